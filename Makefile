@@ -1,0 +1,26 @@
+export OMP_NUM_THREADS = 1
+
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all schematic layout signoff test
+
+all: signoff
+
+signoff: schematic layout
+	signoff run signoff/frontend.toml
+
+schematic:
+	tclsh xschem/generate.tcl
+
+layout: build/layout/ota_a2.gds
+
+# Magic exits 0 when its script fails, so the GDS itself is the proof of a finished run.
+build/layout/ota_a2.gds: layout/ota_a2.tcl design/ota_a2.params $(wildcard layout/*.tcl)
+	test -f $(MAGICRC)
+	rm -f $@
+	mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota_a2.tcl < /dev/null
+	test -s $@
+
+test:
+	tclsh tests/all.tcl

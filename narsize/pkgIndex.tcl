@@ -1,0 +1,2 @@
+package ifneeded narsize 0.1 [list source [file join $dir narsize.tcl]]
+package ifneeded narsize::ota_cell 0.1 [list source [file join $dir ota_cell.tcl]]
