@@ -1,0 +1,179 @@
+package require Tcl 8.6
+
+namespace eval ::narsize::dc_margins {
+    variable quantities {vds vdsat}
+}
+
+# NETLIST
+# Gives the MOS instances of subcircuit CELL as a list of dicts: instance, model, nets (d g s b).
+proc ::narsize::dc_margins::mos_devices {text cell} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string index $line 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set inside 0
+    set found 0
+    set devices {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {![llength $words]} {
+            continue
+        }
+        lassign $words first second
+        if {$first eq ".subckt" && $second eq [string tolower $cell]} {
+            set inside 1
+            set found 1
+            continue
+        }
+        if {$inside && $first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || [string index $first 0] ne "x"} {
+            continue
+        }
+        set model [lsearch -inline -regexp $words {^sky130_fd_pr__[np]fet_}]
+        if {$model eq ""} {
+            continue
+        }
+        set position [lsearch -exact $words $model]
+        if {$position != 5} {
+            error "netlist: a MOS instance needs four nets before its model: $line"
+        }
+        lappend devices [dict create instance $first model $model nets [lrange $words 1 4]]
+    }
+    if {!$found} {
+        error "netlist: no subcircuit $cell"
+    }
+    if {![llength $devices]} {
+        error "netlist: subcircuit $cell has no MOS device"
+    }
+    return $devices
+}
+
+proc ::narsize::dc_margins::probe {device quantity} {
+    return "@m.xdut.[dict get $device instance].m[dict get $device model]\[$quantity\]"
+}
+
+# DECK
+# A2 sits in its shaper stage: R1b = 14.25 k in, R2b = 25 k and C2b = 2 pF back, 0.4 pF on each output.
+proc ::narsize::dc_margins::deck {header netlist cell devices} {
+    variable quantities
+    set lines [list "* DC margins of $cell in its shaper feedback" \
+        ".include $header" ".include $netlist" \
+        "vdd vdd 0 {vdd}" "vcm vcm 0 {vdd/2}" "iref vdd ibias 10u" \
+        "xdut inp inn outp outn vcm ibias vdd 0 $cell" \
+        "r1p vcm inp 14.25k" "r1n vcm inn 14.25k" \
+        "r2p outn inp 25k" "r2n outp inn 25k" \
+        "c2p outn inp 2p" "c2n outp inn 2p" \
+        "cloadp outp 0 0.4p" "cloadn outn 0 0.4p" \
+        ".control" "op"]
+    foreach device $devices {
+        foreach quantity $quantities {
+            lappend lines "print [probe $device $quantity]"
+        }
+    }
+    lappend lines "print v(outp) v(outn) v(vcm)" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# PARSE
+# Every probe must appear once with a number; anything else is an error, never a zero.
+proc ::narsize::dc_margins::parse {output devices} {
+    variable quantities
+    set printed [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^\s*(\S+)\s+=\s+(\S+)\s*$} $line -> name value]} {
+            set name [string tolower $name]
+            if {[dict exists $printed $name]} {
+                error "ngspice output: $name printed twice"
+            }
+            dict set printed $name $value
+        }
+    }
+    set values {}
+    foreach device $devices {
+        set record $device
+        foreach quantity $quantities {
+            set name [string tolower [probe $device $quantity]]
+            if {![dict exists $printed $name]} {
+                error "ngspice output: $name missing"
+            }
+            set value [dict get $printed $name]
+            if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+                error "ngspice output: $name is not a number: $value"
+            }
+            dict set record $quantity $value
+        }
+        dict set record margin [expr {abs([dict get $record vds]) - abs([dict get $record vdsat])}]
+        lappend values $record
+    }
+    foreach name {v(outp) v(outn) v(vcm)} {
+        if {![dict exists $printed $name] || ![string is double -strict [dict get $printed $name]]} {
+            error "ngspice output: $name missing or not a number"
+        }
+    }
+    return $values
+}
+
+# FIGURES
+# Fingers and parallel devices share their nets, so a figure is named by the drain, gate and source.
+proc ::narsize::dc_margins::label {device} {
+    lassign [dict get $device nets] drain gate source
+    return [regsub -all {[^a-z0-9_]} "${drain}_${gate}_$source" _]
+}
+
+proc ::narsize::dc_margins::native {device} {
+    return [string match *nfet_03v3_nvt [dict get $device model]]
+}
+
+proc ::narsize::dc_margins::smallest {table name value} {
+    if {![dict exists $table $name] || $value < [dict get $table $name]} {
+        dict set table $name $value
+    }
+    return $table
+}
+
+proc ::narsize::dc_margins::figures {values} {
+    set margins [dict create]
+    set natives [dict create]
+    foreach record $values {
+        set name [label $record]
+        set margins [smallest $margins $name [dict get $record margin]]
+        if {[native $record]} {
+            set natives [smallest $natives $name [expr {abs([dict get $record vds])}]]
+        }
+    }
+    if {![dict size $natives]} {
+        error "no native device: the native VDS cannot be judged"
+    }
+    set lines {}
+    foreach {prefix table} [list margin $margins native_vds $natives] {
+        set least {}
+        foreach name [lsort [dict keys $table]] {
+            set value [dict get $table $name]
+            lappend lines [list ${prefix}_$name $value]
+            if {$least eq "" || $value < $least} {
+                set least $value
+            }
+        }
+        lappend lines [list ${prefix}_min_v $least]
+    }
+    return $lines
+}
+
+# Six significant digits, so that 0.09996 never prints as 0.100.
+proc ::narsize::dc_margins::format_figures {lines} {
+    set text {}
+    foreach line $lines {
+        lassign $line name value
+        lappend text [format "%s = %.6g" $name $value]
+    }
+    return [join $text \n]
+}
+
+package provide narsize::dc_margins 0.1
