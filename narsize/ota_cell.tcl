@@ -10,6 +10,10 @@ namespace eval ::narsize::ota_cell {
         wide_resistor sky130_fd_pr__res_xhigh_po_1p41 \
     ]
     variable ports {inp inn outp outn vcm ibias vdd vss}
+    # Modelled length ranges in um: the kit bins nfet_03v3_nvt from 0.5 to 0.908 um, and the
+    # specification's least length is 0.35 um. PMOS current sources stay at 1 um or more (design review m4).
+    variable lengths [dict create native {0.5 0.908} nmos {0.35 100} pmos {0.35 100}]
+    variable source_length 1.0
     variable keys [dict create \
         mos {width length fingers} \
         resistor {length units} \
@@ -112,9 +116,19 @@ proc ::narsize::ota_cell::devices {params} {
         error_diode:sense   cmfb    nmos    {cmc cmc vss vss}
         error_diode:reference cmfb  nmos    {ed ed vss vss}
     }
+    variable lengths
+    variable source_length
     foreach {label block kind nets} $mos {
         set name [lindex [split $label :] 0]
         set sizes [group $params $name mos]
+        set length [dict get $sizes length]
+        lassign [dict get $lengths $kind] least greatest
+        if {$length < $least || $length > $greatest} {
+            error "params: $name length $length um is outside the modelled $least to $greatest um of [dict get $models $kind]"
+        }
+        if {$kind eq "pmos" && [lindex $nets 1] eq "pb" && $length < $source_length} {
+            error "params: $name is a PMOS current source at $length um, under $source_length um"
+        }
         lappend devices [dict merge $sizes [dict create name [string map {: _} $label] \
             group $name block $block kind $kind model [dict get $models $kind] nets $nets]]
     }
