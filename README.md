@@ -1,10 +1,6 @@
 # narsize
 
-narsize is a Tcl 8.6 tool that sizes a continuous-time analog front end for its integrated output noise over
-process corners, supply, temperature and mismatch. We prove it on a fully differential CR-RC² shaper with
-τ = 50 ns and its threshold discriminator in SKY130 at 1.2 V. The tool turns ngspice device tables into filter
-values and amplifier sizes, writes them to `design/*.params`, and generates the schematics and Magic layouts from
-those files. The specification is the locked limits file in `signoff/`.
+narsize is a Tcl 8.6 tool that sizes a continuous-time analog front end for its integrated output noise over process corners, supply, temperature and mismatch, rather than for one amplifier's GBW at the typical corner. We prove it on a fully differential CR-RC² shaper with τ = 50 ns and its threshold discriminator in SKY130 at 1.2 V. The tool turns ngspice device tables into filter values and amplifier sizes and writes them to `design/*.params`. Generators read those files and type out the schematics and the Magic layouts. The specification is the locked limits file in `signoff/`.
 
 ## Tools
 
@@ -16,11 +12,10 @@ those files. The specification is the locked limits file in `signoff/`.
 | xschem | schematics and symbols |
 | KLayout | the kit's DRC deck |
 | OpenVAF | the Verilog-A model of the shaper's transfer function |
-| tcllib | optimiser, integration, CSV and command-line parsing in the tool |
+| tcllib | optimiser, interpolation, CSV and command-line parsing |
 | `signoff` | the project's sign-off |
 
-A design is signed off only when the last line of `signoff run` reads `SIGNOFF PASS`. What is not met yet is
-listed in `signoff/pending`.
+`signoff run signoff/frontend.toml` is the project's sign-off. A design is signed off only when its last line reads `SIGNOFF PASS`. What is not met yet is listed in `signoff/pending`, which CI prints.
 
 ## Set-up
 
@@ -30,3 +25,18 @@ listed in `signoff/pending`.
 make         # builds the schematic and the layout, then runs signoff run signoff/frontend.toml
 make test    # runs the tcltest suites, closing with a line "N passed, N failed"
 ```
+
+A tcltest case that fails and is listed as `narsize:miss:NAME` in `signoff/pending` is a known miss. It is counted as failed but does not fail `make test`.
+
+## Folders
+
+| folder | contents |
+|---|---|
+| `narsize/`, `bin/` | the tool |
+| `design/` | sizes of each cell |
+| `xschem/` | the schematic generator and the generated schematics |
+| `layout/` | Magic Tcl generators and the guard-ring check |
+| `benches/` | bench decks and commands for signoff |
+| `signoff/` | `frontend.toml`, the locked limits and the pending list |
+| `doc/` | design notes, the design review table and run reports |
+| `tests/` | tcltest suites and their inputs |
