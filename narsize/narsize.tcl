@@ -4,6 +4,7 @@ namespace eval ::narsize {
     namespace export main
     variable subcommands [dict create \
         help "print this list" \
+        report "write the 27-point tables of a cell from a signoff run" \
     ]
 }
 
@@ -21,6 +22,31 @@ proc ::narsize::help {args} {
         return -code error -errorcode {NARSIZE USAGE} "help takes no arguments"
     }
     puts [usage]
+}
+
+proc ::narsize::report {args} {
+    package require cmdline
+    package require narsize::report
+    set options {
+        {config.arg signoff/frontend.toml "signoff configuration"}
+        {limits.arg signoff/frontend.limits.toml "the specification's limits, for the corners"}
+        {runs.arg build/signoff/frontend/spec "signoff's spec run folder"}
+        {figures.arg design/ota_a2.report "figures to tabulate, with title and unit"}
+        {out.arg doc/ota_a2_figures.md "report to write"}
+    }
+    try {
+        set values [cmdline::getoptions args $options "narsize report ?options?"]
+    } trap {CMDLINE USAGE} message {
+        return -code error -errorcode {NARSIZE USAGE} $message
+    }
+    if {[llength $args]} {
+        return -code error -errorcode {NARSIZE USAGE} "report takes options only: $args"
+    }
+    set text [report::write [dict get $values config] [dict get $values limits] \
+        [dict get $values runs] [dict get $values figures]]
+    set channel [open [dict get $values out] w]
+    puts -nonewline $channel $text
+    close $channel
 }
 
 proc ::narsize::main {args} {

@@ -1,0 +1,36 @@
+* A2 open-loop gain, GBW and input-referred noise, loaded as in its shaper feedback
+vdd vdd 0 {vdd}
+vcm vcm 0 {vdd/2}
+* The 1 GH inductors close the loop at DC only, so the outputs sit at the common mode.
+iref vdd ibias 10u
+xdut ip in op on vcm ibias vdd 0 ota_a2
+lp op feedp 1g
+ln on feedn 1g
+rfp feedp in 25k
+rfn feedn ip 25k
+rip vcm ip 14.25k
+rin vcm in 14.25k
+cip ip sp 1
+cin in sn 1
+vsignal sp sn dc 0 ac 1
+vreturn sn vcm dc 0
+cop op 0 2.4p
+con on 0 2.4p
+
+.control
+ac dec 40 10 1g
+let open = v(op) - v(on)
+let open_db = db(open)
+meas ac aol_db find open_db at=10
+meas ac gbw_hz when open_db=0
+let gbw_mhz = gbw_hz / 1e6
+echo "gbw_mhz = $&gbw_mhz"
+* A one-point sweep gives the density at exactly that frequency.
+noise v(op, on) vsignal lin 1 10k 10k
+let input_noise_10k_nv = inoise_spectrum * 1e9
+echo "input_noise_10k_nv = $&input_noise_10k_nv"
+noise v(op, on) vsignal lin 1 1meg 1meg
+let input_noise_1meg_nv = inoise_spectrum * 1e9
+echo "input_noise_1meg_nv = $&input_noise_1meg_nv"
+.endc
+.end

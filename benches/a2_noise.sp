@@ -1,0 +1,20 @@
+* A2 output noise in its shaper feedback, 1 kHz to 1 GHz, with noiseless feedback resistors
+vdd vdd 0 {vdd}
+vcm vcm 0 {vdd/2}
+vsignal drive vcm dc 0 ac 1
+iref vdd ibias 10u
+xdut inp inn outp outn vcm ibias vdd 0 ota_a2
+r1p drive inp 14.25k noisy=0
+r1n vcm inn 14.25k noisy=0
+r2p outn inp 25k noisy=0
+r2n outp inn 25k noisy=0
+c2p outn inp 2p
+c2n outp inn 2p
+cloadp outp 0 0.4p
+cloadn outn 0 0.4p
+.control
+noise v(outp, outn) vsignal dec 20 1k 1g
+let output_noise_uv = onoise_total * 1e6
+echo "output_noise_uv = $&output_noise_uv"
+.endc
+.end

@@ -1,0 +1,38 @@
+* A2 closed-loop gain at 0.95 V differential output against its small-signal gain
+.param direction=1
+vdd vdd 0 {vdd}
+vcm vcm 0 {vdd/2}
+vhalf drivep vcm dc 0 pwl(0 0 200u {0.3*direction})
+emirror driven vcm drivep vcm -1
+iref vdd ibias 10u
+xdut inp inn outp outn vcm ibias vdd 0 ota_a2
+r1p drivep inp 14.25k
+r1n driven inn 14.25k
+r2p outn inp 25k
+r2n outp inn 25k
+c2p outn inp 2p
+c2n outp inn 2p
+eoutput output 0 outp outn 1
+eoutput_half output_half 0 drivep vcm 1
+.control
+op
+tf v(output) vhalf
+let small = transfer_function
+echo "small_gain = $&small"
+* A slow ramp rather than a DC sweep: from clipped outputs the sweep lands on wrong solutions.
+* At 1.5 mV/us the 50 ns closed-loop lag shifts the crossing by under 0.02 %.
+tran 0.5u 200u
+meas tran high_time when v(output)=0.95
+meas tran high_half find v(output_half) at=high_time
+alterparam direction=-1
+reset
+tran 0.5u 200u
+meas tran low_time when v(output)=-0.95
+meas tran low_half find v(output_half) at=low_time
+* Both gains are per volt of the half drive.
+let error_high = 100 * (1 - 0.95 / abs(tran1.high_half) / tf1.small)
+let error_low = 100 * (1 - 0.95 / abs(low_half) / tf1.small)
+let gain_error_pct = (error_high + error_low + abs(error_high - error_low)) / 2
+echo "gain_error_pct = $&gain_error_pct"
+.endc
+.end

@@ -1,0 +1,314 @@
+package require Tcl 8.6
+
+namespace eval ::narsize::report {}
+
+# CONFIGURATION
+# Reads the [[corner]] and [[spec]] tables of signoff configurations. Only flat keys with numbers,
+# strings, booleans and arrays are read; anything else in those tables is kept as text.
+proc ::narsize::report::read_tables {paths} {
+    set tables {}
+    foreach path $paths {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        set current ""
+        set number 0
+        foreach line [split $text \n] {
+            incr number
+            set line [string trim $line]
+            if {$line eq "" || [string index $line 0] eq "#"} {
+                continue
+            }
+            if {[regexp {^\[\[(\w+)\]\]$} $line -> kind]} {
+                if {$current ne ""} {
+                    lappend tables $current
+                }
+                set current [dict create kind $kind]
+                continue
+            }
+            if {[regexp {^\[} $line]} {
+                if {$current ne ""} {
+                    lappend tables $current
+                }
+                set current ""
+                continue
+            }
+            if {$current eq ""} {
+                continue
+            }
+            if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
+                error "$path:$number: cannot read the line: $line"
+            }
+            set value [string trim $value]
+            if {[regexp {^"(.*)"$} $value -> inner]} {
+                set value $inner
+            } elseif {[regexp {^\[(.*)\]$} $value -> inner]} {
+                set value [lmap item [split $inner ,] {string trim [string trim $item] \"}]
+            }
+            dict set current $key $value
+        }
+        if {$current ne ""} {
+            lappend tables $current
+        }
+    }
+    return $tables
+}
+
+proc ::narsize::report::tables_of {tables kind} {
+    lmap table $tables {
+        if {[dict get $table kind] ne $kind} continue
+        set table
+    }
+}
+
+# RUNS
+# A run folder is CORNER, then _temp_T and _vdd_V where the bench ran away from the corner's own values.
+proc ::narsize::report::point {folder corners} {
+    if {![regexp {^([a-z]+)(?:_temp_(-?[0-9.]+))?(?:_vdd_([0-9.]+))?$} $folder -> name temp vdd]} {
+        error "run folder $folder is not a corner and point"
+    }
+    set corner ""
+    foreach candidate $corners {
+        if {[dict get $candidate name] eq $name} {
+            set corner $candidate
+        }
+    }
+    if {$corner eq ""} {
+        error "run folder $folder names no corner of the configuration"
+    }
+    if {$temp eq ""} {
+        set temp [dict get $corner temp]
+    }
+    if {$vdd eq ""} {
+        set vdd [dict get $corner vdd]
+    }
+    return [list [dict get $corner process] [format %g $vdd] [format %g $temp]]
+}
+
+# Figures are lines NAME = NUMBER. A name given twice, or a value that is no number, fails.
+proc ::narsize::report::figures {text} {
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$} $line -> name value]} {
+            continue
+        }
+        if {[dict exists $figures $name]} {
+            error "figure $name printed twice"
+        }
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            error "figure $name is not a number: $value"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# Gives a dict from point {process vdd temp} to the value of FIGURE in each run of BENCH.
+proc ::narsize::report::values {folder bench figure corners} {
+    set runs [glob -nocomplain -directory [file join $folder $bench] -type d *]
+    if {![llength $runs]} {
+        error "no run of bench $bench in $folder"
+    }
+    set values [dict create]
+    foreach run [lsort $runs] {
+        set log ""
+        foreach name {run.log command.log} {
+            if {[file exists [file join $run $name]]} {
+                set log [file join $run $name]
+            }
+        }
+        if {$log eq ""} {
+            error "run $run has no log"
+        }
+        set channel [open $log r]
+        set text [read $channel]
+        close $channel
+        set printed [figures $text]
+        if {![dict exists $printed $figure]} {
+            error "run $run printed no $figure"
+        }
+        dict set values [point [file tail $run] $corners] [dict get $printed $figure]
+    }
+    return $values
+}
+
+# WORST
+# The worst value is the least against a minimum, the greatest against a maximum,
+# and the farthest from the middle against both. Ties keep the first point.
+proc ::narsize::report::worst {values row} {
+    set worst ""
+    set badness ""
+    dict for {point value} $values {
+        if {[dict exists $row min] && [dict exists $row max]} {
+            set score [expr {abs($value - ([dict get $row min] + [dict get $row max]) / 2.0)}]
+        } elseif {[dict exists $row min]} {
+            set score [expr {-$value}]
+        } elseif {[dict exists $row max]} {
+            set score $value
+        } else {
+            return ""
+        }
+        if {$badness eq "" || $score > $badness} {
+            set badness $score
+            set worst $point
+        }
+    }
+    return $worst
+}
+
+proc ::narsize::report::meets {value row} {
+    if {[dict exists $row min] && $value < [dict get $row min]} {
+        return 0
+    }
+    if {[dict exists $row max] && $value > [dict get $row max]} {
+        return 0
+    }
+    return 1
+}
+
+# Whether ROW holds at POINT: its corners and its at values, where it names them.
+proc ::narsize::report::applies {row point corners} {
+    lassign $point process vdd temp
+    if {[dict exists $row corners]} {
+        set names [dict get $row corners]
+        set found 0
+        foreach corner $corners {
+            if {[dict get $corner name] in $names && [dict get $corner process] eq $process} {
+                set found 1
+            }
+        }
+        if {!$found} {
+            return 0
+        }
+    }
+    if {[dict exists $row at]} {
+        set at [dict get $row at]
+        foreach {key value} [list vdd $vdd temp $temp] {
+            if {[regexp "$key\\s*=\\s*(\\\[\[^\\\]\]*\\\]|\[-0-9.\]+)" $at -> allowed]} {
+                set allowed [lmap item [split [string trim $allowed {[]}] ,] {format %g [string trim $item]}]
+                if {$value ni $allowed} {
+                    return 0
+                }
+            }
+        }
+    }
+    return 1
+}
+
+# TABLE
+# Points in the configuration's corner order, then by supply, then by temperature.
+proc ::narsize::report::compare {order first second} {
+    lassign $first process_a vdd_a temp_a
+    lassign $second process_b vdd_b temp_b
+    set by_process [expr {[lsearch -exact $order $process_a] - [lsearch -exact $order $process_b]}]
+    if {$by_process != 0} {
+        return $by_process
+    }
+    if {$vdd_a != $vdd_b} {
+        return [expr {$vdd_a < $vdd_b ? -1 : 1}]
+    }
+    if {$temp_a != $temp_b} {
+        return [expr {$temp_a < $temp_b ? -1 : 1}]
+    }
+    return 0
+}
+
+proc ::narsize::report::table {title unit values row corners} {
+    set judged [dict create]
+    if {$row ne ""} {
+        dict for {point value} $values {
+            if {[applies $row $point $corners]} {
+                dict set judged $point $value
+            }
+        }
+    }
+    set worst [expr {[dict size $judged] ? [worst $judged $row] : ""}]
+    set lines [list "### $title" ""]
+    if {$row ne ""} {
+        set bounds {}
+        if {[dict exists $row min]} {
+            lappend bounds "at least [dict get $row min] $unit"
+        }
+        if {[dict exists $row max]} {
+            lappend bounds "at most [dict get $row max] $unit"
+        }
+        lappend lines "Target: [join $bounds { and }], row `[dict get $row name]`." ""
+    } else {
+        lappend lines "No target." ""
+    }
+    lappend lines "| process | VDD (V) | T (°C) | $title ($unit) | |" "|---|---|---|---|---|"
+    set order [lmap corner $corners {dict get $corner process}]
+    set points [lsort -command [list ::narsize::report::compare $order] [dict keys $values]]
+    foreach point $points {
+        lassign $point process vdd temp
+        set value [dict get $values $point]
+        set mark ""
+        if {[dict exists $judged $point]} {
+            if {![meets $value $row]} {
+                set mark "miss"
+            }
+            if {$point eq $worst} {
+                set mark [string trim "worst $mark"]
+            }
+        }
+        lappend lines [format "| %s | %s | %s | %.4g | %s |" $process $vdd $temp $value $mark]
+    }
+    return [join $lines \n]
+}
+
+# REPORT
+# FIGURES lists one figure a line: bench.figure, unit and title.
+proc ::narsize::report::read_figures {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set figures {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^(\w+)\.(\w+)\s+(\S+)\s+(.+)$} $line -> bench figure unit title]} {
+            error "$path:$number: expected bench.figure, unit and title: $line"
+        }
+        lappend figures [list $bench $figure $unit $title]
+    }
+    if {![llength $figures]} {
+        error "$path: no figure listed"
+    }
+    return $figures
+}
+
+proc ::narsize::report::commit {} {
+    if {[catch {exec git rev-parse --short HEAD} hash]} {
+        error "no git commit to name: $hash"
+    }
+    if {[catch {exec git status --porcelain --untracked-files=no} changes] || $changes ne ""} {
+        set hash "$hash with uncommitted changes"
+    }
+    return $hash
+}
+
+proc ::narsize::report::write {config limits runs figures_path} {
+    set tables [read_tables [list $config $limits]]
+    set corners [tables_of $tables corner]
+    set rows [tables_of $tables spec]
+    set parts [list \
+        "# Figures of A2 at the PVT points" "" \
+        "Generated by `bin/narsize report` from the runs of `signoff run signoff/frontend.toml` at commit [commit]. Each table marks the worst point against its row and every miss." ""]
+    foreach item [read_figures $figures_path] {
+        lassign $item bench figure unit title
+        set row ""
+        foreach candidate $rows {
+            if {[dict get $candidate figure] eq "$bench.$figure"} {
+                set row $candidate
+            }
+        }
+        lappend parts [table $title $unit [values $runs $bench $figure $corners] $row $corners] ""
+    }
+    return [join $parts \n]
+}
+
+package provide narsize::report 0.1
