@@ -2,11 +2,11 @@ export OMP_NUM_THREADS = 1
 
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all schematic layout signoff test
+.PHONY: all schematic layout check-layout signoff test
 
 all: signoff
 
-signoff: schematic layout
+signoff: schematic layout check-layout
 	signoff run signoff/frontend.toml
 
 schematic:
@@ -15,12 +15,15 @@ schematic:
 layout: build/layout/ota_a2.gds
 
 # Magic exits 0 when its script fails, so the GDS itself is the proof of a finished run.
-build/layout/ota_a2.gds: layout/ota_a2.tcl design/ota_a2.params $(wildcard layout/*.tcl)
+build/layout/ota_a2.gds: design/ota_a2.params narsize/ota_cell.tcl $(wildcard layout/*.tcl)
 	test -f $(MAGICRC)
 	rm -f $@
 	mkdir -p $(dir $@)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota_a2.tcl < /dev/null
 	test -s $@
+
+check-layout: build/layout/ota_a2.gds
+	tclsh bin/check_guard_ring build/layout/ota_a2.gds
 
 test:
 	tclsh tests/all.tcl

@@ -44,6 +44,11 @@ proc ::narsize::dc_margins::mos_devices {text cell} {
         if {$position != 5} {
             error "netlist: a MOS instance needs four nets before its model: $line"
         }
+        lassign [lrange $words 1 4] drain gate source
+        # A dummy with drain and source on one net carries no current and has no margin to keep.
+        if {$drain eq $source} {
+            continue
+        }
         lappend devices [dict create instance $first model $model nets [lrange $words 1 4]]
     }
     if {!$found} {
@@ -121,10 +126,12 @@ proc ::narsize::dc_margins::parse {output devices} {
 }
 
 # FIGURES
-# Fingers and parallel devices share their nets, so a figure is named by the drain, gate and source.
+# Fingers and parallel devices share their nets, so a figure is named by the channel's two nets,
+# in alphabetical order because extraction may swap drain and source, with the gate between them.
 proc ::narsize::dc_margins::label {device} {
     lassign [dict get $device nets] drain gate source
-    return [regsub -all {[^a-z0-9_]} "${drain}_${gate}_$source" _]
+    lassign [lsort [list $drain $source]] first second
+    return [regsub -all {[^a-z0-9_]} "${first}_${gate}_$second" _]
 }
 
 proc ::narsize::dc_margins::native {device} {

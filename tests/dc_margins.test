@@ -32,9 +32,13 @@ proc figure {lines name} {
 }
 
 # NETLIST
-test dc-netlist-finds-mos {only the MOS devices of the named subcircuit, continued lines joined} -body {
+test dc-netlist-finds-mos {the MOS devices of the named subcircuit, continued lines joined, the shorted dummy left out} -body {
     lmap device [devices] {list [dict get $device instance] [dict get $device nets]}
-} -result {{x0 {fp inp tail vss}} {x1 {fp inp tail vss}} {x2 {fp pb vdd vdd}} {x3 {outp o1p vss vss}}}
+} -result {{x0 {fp inp tail vss}} {x1 {tail inp fp vss}} {x2 {fp pb vdd vdd}} {x3 {outp o1p vss vss}}}
+
+test dc-label-swapped {a finger with drain and source swapped gets the same name} -body {
+    lmap device [devices] {narsize::dc_margins::label $device}
+} -result {fp_inp_tail fp_inp_tail fp_pb_vdd outp_o1p_vss}
 
 test dc-netlist-missing-cell {a netlist without the cell fails} -body {
     narsize::dc_margins::mos_devices [slurp netlist.spice] nosuch
@@ -68,7 +72,7 @@ foreach {name about} {
 }
 
 # FIGURES
-test dc-figures-good {one figure per drain, gate and source, with the smallest of each kind} -body {
+test dc-figures-good {one figure per channel and gate, with the smallest of each kind} -body {
     narsize::dc_margins::format_figures \
         [narsize::dc_margins::figures [narsize::dc_margins::parse [slurp good.out] [devices]]]
 } -result {margin_fp_inp_tail = 0.142

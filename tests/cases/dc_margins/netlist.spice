@@ -4,7 +4,8 @@ Xother a b a a sky130_fd_pr__nfet_01v8_lvt w=1 l=1
 .ends
 .subckt ota_a2 inp inn outp outn vcm ibias vdd vss
 X0 fp inp tail vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5
-X1 fp inp tail vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5
+X1 tail inp fp vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5
+X5 tail tail tail vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5
 X2 fp pb vdd vdd
 + sky130_fd_pr__pfet_01v8_lvt w=5 l=1
 X3 outp o1p vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35
