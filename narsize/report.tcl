@@ -127,7 +127,13 @@ proc ::narsize::report::values {folder bench figure corners} {
         if {![dict exists $printed $figure]} {
             error "run $run printed no $figure"
         }
-        dict set values [point [file tail $run] $corners] [dict get $printed $figure]
+        # A row held at one corner's own point runs there again; both runs must agree.
+        set where [point [file tail $run] $corners]
+        set value [dict get $printed $figure]
+        if {[dict exists $values $where] && [dict get $values $where] != $value} {
+            error "runs at $where printed $figure as [dict get $values $where] and $value"
+        }
+        dict set values $where $value
     }
     return $values
 }

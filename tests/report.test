@@ -66,6 +66,7 @@ foreach {name message} {
     garbled {figure idd_ma is not a number: 0.3l}
     twice {figure idd_ma printed twice}
     badfolder {run folder xx_vdd_1 names no corner of the configuration}
+    disagree {runs at ss 1.08 -40 printed idd_ma as 0.28 and 0.29}
 } {
     test report-values-$name "a run folder that is $name fails" -body {
         values [file join broken $name] idd_ma
