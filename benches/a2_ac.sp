@@ -17,7 +17,18 @@ vreturn sn vcm dc 0
 cop op 0 2.4p
 con on 0 2.4p
 
+.nodeset v(op)={vdd/2} v(on)={vdd/2} v(ip)={vdd/2} v(in)={vdd/2}
 .control
+op
+* A solution with the outputs off the common mode is not the amplifier's, and voids the run.
+let output_common = (v(op) + v(on)) / 2 - v(vcm)
+if abs(output_common) gt 0.1
+  echo "Error: output common mode $&output_common V from vcm, not the amplifier's operating point"
+end
+let off_rails = (v(op) lt -0.05) + (v(op) gt v(vdd) + 0.05) + (v(on) lt -0.05) + (v(on) gt v(vdd) + 0.05)
+if off_rails gt 0
+  echo "Error: an output lies outside the supply, not the amplifier's operating point"
+end
 ac dec 40 10 1g
 let open = v(op) - v(on)
 let open_db = db(open)

@@ -1,17 +1,15 @@
 * A2 differential and common-mode loop gains in its shaper feedback
-.param vinjected=1 iinjected=0 reference=0
 vdd vdd 0 {vdd}
-vcm vcm 0 dc {vdd/2} ac {reference}
+vcm vcm 0 dc {vdd/2} ac 0
 vcmbench vcmbench 0 {vdd/2}
-
 * Middlebrook's double injection at the outputs: x is the feedback side, y the amplifier side.
 * The CMFB senses the output pins inside the cell, so its loop is read at the sense node instead.
 iref vdd ibias 10u
 xdut inp inn yp yn vcm ibias vdd 0 ota_a2
-vinjectp xp yp dc 0 ac {vinjected/2}
-vinjectn xn yn dc 0 ac {-vinjected/2}
-iinjectp 0 yp dc 0 ac {iinjected/2}
-iinjectn 0 yn dc 0 ac {-iinjected/2}
+vinjectp xp yp dc 0 ac 0.5
+vinjectn xn yn dc 0 ac 0.5 180
+iinjectp 0 yp dc 0 ac 0
+iinjectn 0 yn dc 0 ac 0 180
 r1p vcmbench inp 14.25k
 r1n vcmbench inn 14.25k
 r2p xn inp 25k
@@ -20,13 +18,26 @@ c2p xn inp 2p
 c2n xp inn 2p
 cloadp xp 0 0.4p
 cloadn xn 0 0.4p
-
+.nodeset v(yp)={vdd/2} v(yn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2}
 .control
+op
+* A solution with the outputs off the common mode is not the amplifier's, and voids the run.
+let output_common = (v(yp) + v(yn)) / 2 - v(vcm)
+if abs(output_common) gt 0.1
+  echo "Error: output common mode $&output_common V from vcm, not the amplifier's operating point"
+end
+let off_rails = (v(yp) lt -0.05) + (v(yp) gt v(vdd) + 0.05) + (v(yn) lt -0.05) + (v(yn) gt v(vdd) + 0.05)
+if off_rails gt 0
+  echo "Error: an output lies outside the supply, not the amplifier's operating point"
+end
+* The sources are altered rather than the circuit reset, so each analysis starts from the solved
+* operating point. A fresh solution can overflow a res_xhigh_po body during gmin stepping.
 ac dec 40 10 1g
 let tv = -(v(yp) - v(yn)) / (v(xp) - v(xn))
-alterparam vinjected=0
-alterparam iinjected=1
-reset
+alter @vinjectp[acmag] = 0
+alter @vinjectn[acmag] = 0
+alter @iinjectp[acmag] = 0.5
+alter @iinjectn[acmag] = 0.5
 ac dec 40 10 1g
 let ix = -(i(vinjectp) - i(vinjectn))
 let ti = (1 - ix) / ix
@@ -37,9 +48,9 @@ meas ac loop_crossing_hz when loop_db=0
 meas ac loop_phase_deg find loop_phase at=loop_crossing_hz
 let pm_deg = 180 + loop_phase_deg
 echo "pm_deg = $&pm_deg"
-alterparam iinjected=0
-alterparam reference=1
-reset
+alter @iinjectp[acmag] = 0
+alter @iinjectn[acmag] = 0
+alter @vcm[acmag] = 1
 ac dec 40 10 1g
 * The error amplifier sees vcm - v(cms), so the loop gain is v(cms) over that difference.
 let common = v(xdut.cms) / (v(vcm) - v(xdut.cms))

@@ -12,7 +12,18 @@ c2p outn inp 2p
 c2n outp inn 2p
 cloadp outp 0 0.4p
 cloadn outn 0 0.4p
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2}
 .control
+op
+* A solution with the outputs off the common mode is not the amplifier's, and voids the run.
+let output_common = (v(outp) + v(outn)) / 2 - v(vcm)
+if abs(output_common) gt 0.1
+  echo "Error: output common mode $&output_common V from vcm, not the amplifier's operating point"
+end
+let off_rails = (v(outp) lt -0.05) + (v(outp) gt v(vdd) + 0.05) + (v(outn) lt -0.05) + (v(outn) gt v(vdd) + 0.05)
+if off_rails gt 0
+  echo "Error: an output lies outside the supply, not the amplifier's operating point"
+end
 noise v(outp, outn) vsignal dec 20 1k 1g
 let output_noise_uv = onoise_total * 1e6
 echo "output_noise_uv = $&output_noise_uv"

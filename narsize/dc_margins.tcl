@@ -76,13 +76,15 @@ proc ::narsize::dc_margins::deck {header netlist cell devices} {
         "r2p outn inp 25k" "r2n outp inn 25k" \
         "c2p outn inp 2p" "c2n outp inn 2p" \
         "cloadp outp 0 0.4p" "cloadn outn 0 0.4p" \
+        ".nodeset v(outp)=\{vdd/2\} v(outn)=\{vdd/2\} v(inp)=\{vdd/2\} v(inn)=\{vdd/2\}" \
         ".control" "op"]
+    # Current, gm and gds go to the output for hand calculations and are not parsed.
     foreach device $devices {
-        foreach quantity $quantities {
+        foreach quantity [concat $quantities {id gm gds}] {
             lappend lines "print [probe $device $quantity]"
         }
     }
-    lappend lines "print v(outp) v(outn) v(vcm)" ".endc" ".end"
+    lappend lines "print v(outp) v(outn) v(vcm) v(vdd)" "print all" ".endc" ".end"
     return [join $lines \n]
 }
 
@@ -117,10 +119,21 @@ proc ::narsize::dc_margins::parse {output devices} {
         dict set record margin [expr {abs([dict get $record vds]) - abs([dict get $record vdsat])}]
         lappend values $record
     }
-    foreach name {v(outp) v(outn) v(vcm)} {
+    foreach name {v(outp) v(outn) v(vcm) v(vdd)} {
         if {![dict exists $printed $name] || ![string is double -strict [dict get $printed $name]]} {
             error "ngspice output: $name missing or not a number"
         }
+    }
+    # ngspice can report success on a solution far off the rails, so such a point is not judged.
+    foreach name {v(outp) v(outn)} {
+        set value [dict get $printed $name]
+        if {$value < -0.05 || $value > [dict get $printed v(vdd)] + 0.05} {
+            error "ngspice output: $name is $value V, outside the supply"
+        }
+    }
+    set common [expr {([dict get $printed v(outp)] + [dict get $printed v(outn)]) / 2.0 - [dict get $printed v(vcm)]}]
+    if {abs($common) > 0.1} {
+        error [format "ngspice output: the outputs sit %.3g V from vcm, not at the amplifier's operating point" $common]
     }
     return $values
 }

@@ -65,11 +65,18 @@ foreach {name about} {
     nan {a value that is nan}
     twice {a probe printed twice}
     truncated {an output that stops early}
+    offrails {an output outside the supply}
+    offcommon {outputs 0.12 V from vcm}
 } {
     test dc-parse-$name "$about fails" -body {
         narsize::dc_margins::parse [slurp $name.out] [devices]
     } -returnCodes error -match glob -result {ngspice output: *}
 }
+
+test dc-parse-near-common {outputs 0.09 V from vcm are still judged} -body {
+    set text [string map {"v(outp) = 5.4000000000e-01" "v(outp) = 6.3000000000e-01" "v(outn) = 5.4000000000e-01" "v(outn) = 6.3000000000e-01"} [slurp good.out]]
+    llength [narsize::dc_margins::parse $text [devices]]
+} -result 4
 
 # FIGURES
 test dc-figures-good {one figure per channel and gate, with the smallest of each kind} -body {

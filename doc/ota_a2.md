@@ -9,7 +9,7 @@ A2 is the third stage of the CR-RC² shaper, the lossy integrator with R1b = 14.
 - The cascode gate comes from a native replica of the pair. The replica's source follows the pair's common source, a res_xhigh_po segment lifts it by about 0.15 V to the fold-node level, and a PMOS diode matched to the cascodes sets the gate below that. The cascodes and this diode sit in their own n-wells, tied to their sources, so that body effect does not push the gate into the sink's triode region at ss, −40 °C.
 - A second stage of nfet_01v8_lvt common-source drivers at L = 0.35 µm with PMOS loads at L = 1 µm.
 - Miller compensation with five 10 × 10 µm cap_mim_m3_1 units a side and a res_xhigh_po_1p41 nulling resistor.
-- A continuous-time CMFB. Four res_xhigh_po segments a side (about 250 kΩ, ten times R2b) and an 8 × 8 µm MIM unit sense the output common mode. A folded native error amplifier compares it with `vcm` and drives the first-stage sinks through a 1 : 3 mirror.
+- A continuous-time CMFB. One 34 µm res_xhigh_po segment a side (about 250 kΩ, ten times R2b) and an 8 × 8 µm MIM unit sense the output common mode. A chain of shorter segments left floating nodes between bodies, on which ngspice found false operating points. A folded native error amplifier compares it with `vcm` and drives the first-stage sinks through a 1 : 3 mirror.
 - All PMOS current sources are at L = 1 µm (design review m4), and every native stage is folded (design review R5).
 
 | port | direction | function |
