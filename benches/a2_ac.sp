@@ -17,7 +17,8 @@ vreturn sn vcm dc 0
 cop op 0 2.4p
 con on 0 2.4p
 
-.nodeset v(op)={vdd/2} v(on)={vdd/2} v(ip)={vdd/2} v(in)={vdd/2}
+* The sense node and the Miller zero nodes reach the rest only through behavioural resistor bodies.
+.nodeset v(op)={vdd/2} v(on)={vdd/2} v(ip)={vdd/2} v(in)={vdd/2} v(xdut.cms)={vdd/2} v(xdut.zp)={vdd/2} v(xdut.zn)={vdd/2}
 .control
 op
 * A solution with the outputs off the common mode is not the amplifier's, and voids the run.

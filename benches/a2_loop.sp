@@ -18,7 +18,8 @@ c2p xn inp 2p
 c2n xp inn 2p
 cloadp xp 0 0.4p
 cloadn xn 0 0.4p
-.nodeset v(yp)={vdd/2} v(yn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2}
+* The sense node and the Miller zero nodes reach the rest only through behavioural resistor bodies.
+.nodeset v(yp)={vdd/2} v(yn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2} v(xdut.cms)={vdd/2} v(xdut.zp)={vdd/2} v(xdut.zn)={vdd/2}
 .control
 op
 * A solution with the outputs off the common mode is not the amplifier's, and voids the run.
