@@ -22,13 +22,13 @@ A2 is the third stage of the CR-RC² shaper, the lossy integrator with R1b = 14.
 
 ## Layout
 
-The cell is 107.8 × 123.0 µm inside a closed p-tap guard ring tied to `vss`. NMOS devices sit in the bottom row with the native devices in one island in its middle. The own-well PMOS cascodes are above them, then two rows of PMOS on the shared `vdd` well, and the MIM array with the resistor chains on top. The input pair is common-centroid (A A B B B B A A) with a shorted dummy at each end, and the error pair is A B B A. Every port is labelled on metal 3 at the ring.
+The cell is 107.8 × 122.2 µm inside a closed p-tap guard ring tied to `vss`. NMOS devices sit in the bottom row with the native devices in one island in its middle. The own-well PMOS cascodes are above them, then two rows of PMOS on the shared `vdd` well, and the MIM array with the resistors beside it on top. The input pair is common-centroid (A A B B B B A A) with a shorted dummy at each end, and the error pair is A B B A. Every port is labelled on metal 3 at the ring.
 
 `bin/check_guard_ring` checks in Magic that the ring is closed, made of p-diffusion, local interconnect and metal 1, tied to `vss` and around every device. The planted fault `guard_ring_removed` in `signoff/frontend.toml` shows that the check fails without the ring.
 
 ## Operating point after extraction
 
-The bench `a2_dc` (`benches/a2_dc.tcl`) runs an operating point of the extracted netlist with A2 in its shaper feedback (gain 1.755, C2b = 2 pF, 0.4 pF on each output, the 10 µA reference from `vdd`). It prints VDS − VDSAT of every device and the VDS of every native device, named by the two channel nets with the gate between them. Shorted dummies are left out. The figures below come from `signoff run signoff/frontend.toml` at commit 9ccf789, from the runs `ss` (ss, −40 °C, 1.08 V) and `ff_temp_85_vdd_1.32` (ff, 85 °C, 1.32 V).
+The bench `a2_dc` (`benches/a2_dc.tcl`) runs an operating point of the extracted netlist with A2 in its shaper feedback (gain 1.755, C2b = 2 pF, 0.4 pF on each output, the 10 µA reference from `vdd`). It prints VDS − VDSAT of every device and the VDS of every native device, named by the two channel nets with the gate between them. Shorted dummies are left out. The figures below come from `signoff run signoff/frontend.toml` at commit cbf745b, from the runs `ss` (ss, −40 °C, 1.08 V) and `ff_temp_85_vdd_1.32` (ff, 85 °C, 1.32 V).
 
 | device | channel, gate | VDS − VDSAT at ss, −40 °C, 1.08 V (V) | VDS − VDSAT at ff, 85 °C, 1.32 V (V) |
 |---|---|---|---|
@@ -43,8 +43,8 @@ The bench `a2_dc` (`benches/a2_dc.tcl`) runs an operating point of the extracted
 | tail | tail, ibias, vss | 0.430 | 0.735 |
 | input pair | fp (fn), inp (inn), tail | 0.184 | 0.136 |
 | folding source | fp (fn), pb, vdd | 0.220 | 0.067 |
-| cascode | fp (fn), pc, o1p (o1n) | 0.097 | 0.508 |
-| sink | o1p (o1n), cmc, vss | 0.524 | 0.345 |
+| cascode | fp (fn), pc, o1p (o1n) | 0.097 | 0.507 |
+| sink | o1p (o1n), cmc, vss | 0.525 | 0.345 |
 | driver | outp (outn), o1p (o1n), vss | 0.484 | 0.595 |
 | load | outp (outn), pb, vdd | 0.446 | 0.477 |
 | error tail | etail, ibias, vss | 0.421 | 0.734 |
@@ -68,4 +68,4 @@ Every device is saturated at both corners. The smallest native VDS at ss, −40 
 
 ## Power-up
 
-The bench `a2_startup` ramps `vdd`, `vcm` and the reference current from zero over 10 µs with every node at 0 V, and reads each output 30 µs later. With the input pair off, the sense side of the error amplifier takes its whole folding current, and the 1 : 3 mirror lets each first-stage sink take about three times its nominal 15 µA, more than the 40 µA folding current. The first-stage outputs are therefore pulled low, the drivers turn off and the outputs rise to VCM. In the run at commit 9ccf789 the outputs came within 15 mV of VCM at all 27 points, the largest error being at ff, 85 °C, 1.08 V, where the CMFB's static error is largest.
+The bench `a2_startup` ramps `vdd`, `vcm` and the reference current from zero over 10 µs with every node at 0 V, and reads each output 30 µs later. With the input pair off, the sense side of the error amplifier takes its whole folding current, and the 1 : 3 mirror lets each first-stage sink take about three times its nominal 15 µA, more than the 40 µA folding current. The first-stage outputs are therefore pulled low, the drivers turn off and the outputs rise to VCM. In the run at commit cbf745b the outputs came within 15 mV of VCM at all 27 points, the largest error being at ff, 85 °C, 1.08 V, where the CMFB's static error is largest.
