@@ -28,5 +28,12 @@ end
 noise v(outp, outn) vsignal dec 20 1k 1g
 let output_noise_uv = onoise_total * 1e6
 echo "output_noise_uv = $&output_noise_uv"
+* The same integral stopped at 10 MHz and at 100 MHz shows where the noise lies.
+noise v(outp, outn) vsignal dec 20 1k 10meg
+let output_noise_10meg_uv = onoise_total * 1e6
+echo "output_noise_10meg_uv = $&output_noise_10meg_uv"
+noise v(outp, outn) vsignal dec 20 1k 100meg
+let output_noise_100meg_uv = onoise_total * 1e6
+echo "output_noise_100meg_uv = $&output_noise_100meg_uv"
 .endc
 .end

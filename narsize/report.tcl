@@ -172,33 +172,34 @@ proc ::narsize::report::meets {value row} {
     return 1
 }
 
-# Whether ROW holds at POINT: its corners and its at values, where it names them.
+# Whether ROW holds at POINT. A row holds at its corners, or at all, and at the supplies and
+# temperatures of its at table; where that table is silent, at the corner's own value.
 proc ::narsize::report::applies {row point corners} {
     lassign $point process vdd temp
-    if {[dict exists $row corners]} {
-        set names [dict get $row corners]
-        set found 0
-        foreach corner $corners {
-            if {[dict get $corner name] in $names && [dict get $corner process] eq $process} {
-                set found 1
-            }
+    set at [expr {[dict exists $row at] ? [dict get $row at] : ""}]
+    foreach corner $corners {
+        if {[dict exists $row corners] && [dict get $corner name] ni [dict get $row corners]} {
+            continue
         }
-        if {!$found} {
-            return 0
+        if {[dict get $corner process] ne $process} {
+            continue
         }
-    }
-    if {[dict exists $row at]} {
-        set at [dict get $row at]
+        set held 1
         foreach {key value} [list vdd $vdd temp $temp] {
             if {[regexp "$key\\s*=\\s*(\\\[\[^\\\]\]*\\\]|\[-0-9.\]+)" $at -> allowed]} {
                 set allowed [lmap item [split [string trim $allowed {[]}] ,] {format %g [string trim $item]}]
-                if {$value ni $allowed} {
-                    return 0
-                }
+            } else {
+                set allowed [list [format %g [dict get $corner $key]]]
+            }
+            if {$value ni $allowed} {
+                set held 0
             }
         }
+        if {$held} {
+            return 1
+        }
     }
-    return 1
+    return 0
 }
 
 # TABLE

@@ -121,6 +121,16 @@ test report-applies-corner-and-point {a row held at ss, 1.08 V, -40 C applies th
     lmap point {{ss 1.08 -40} {ss 1.2 27} {tt 1.08 -40}} {narsize::report::applies $row $point [corners]}
 } -result {1 0 0}
 
+test report-applies-own-point {a row without an at table holds at each corner's own point only} -body {
+    set row [row margin_case]
+    lmap point {{tt 1.2 27} {tt 1.08 -40} {ss 1.08 -40} {ss 1.2 27}} {narsize::report::applies $row $point [corners]}
+} -result {1 0 1 0}
+
+test report-applies-at-lists {a row with supply and temperature lists holds at each combination} -body {
+    set row [row supply_case]
+    lmap point {{tt 1.08 27} {ss 1.2 -40} {tt 1.32 27}} {narsize::report::applies $row $point [corners]}
+} -result {1 1 0}
+
 # TABLE
 test report-table-marks {the worst point and each miss are marked} -body {
     narsize::report::table "Supply current" mA [values runs idd_ma] [row supply_case] [corners]
@@ -152,12 +162,12 @@ test report-figures-empty {a figure list with no figure fails} -setup {
     removeFile empty.list
 } -returnCodes error -match glob -result {*no figure listed}
 
-test report-write {the report has a table a figure, each against its row} -body {
+test report-write {the report has a table a figure, each against its row, judged where the row holds} -body {
     set text [narsize::report::write [file join $cases config.toml] [file join $cases config.toml] \
         [file join $cases runs] [file join $cases figures.list]]
     list [regexp -all {\n### } $text] [regexp {row `supply_case`} $text] [regexp {row `margin_case`} $text] \
-        [regexp {\| tt \| 1.08 \| -40 \| 59.99 \| worst miss \|} $text]
-} -result {2 1 1 1}
+        [regexp {\| tt \| 1.08 \| -40 \| 59.99 \|  \|} $text] [regexp {\| ss \| 1.08 \| -40 \| 65 \| worst \|} $text]
+} -result {2 1 1 1 1}
 
 test report-write-missing-figure {a listed figure that no run printed fails} -setup {
     set path [makeFile "bench.nosuch_v V Nothing\n" nosuch.list]
