@@ -21,13 +21,13 @@ First review, serious findings
      - Not built yet. Pending rows ``narsize:benches:resistor_model`` and ``narsize:tau_over_temperature``.
    * - R3
      - A 1.00 V nominal peak needs each output at 0.04 V and 1.04 V at 1.08 V, where the output devices are in triode.
-     - The gains are set for a 0.95 V peak in the plan. The ``dc`` bench prints the VDS − VDSAT of A2's output devices at tt, ss and ff, and the row ``ota_a2_dc_margin`` prints the smallest margin. The swing bench and the step bench are pending under ``narsize:ota_*:*`` and ``frontend:spec:peak_output``.
+     - The gains are set for a 0.95 V peak in the plan. The ``a2_swing`` bench measures A2's closed-loop gain at 0.95 V differential output against small signal at ss, −40 °C and ff, 85 °C, 1.08 V (stretch row ``ota_a2_swing``), and the ``a2_dc`` bench prints the VDS − VDSAT of A2's output devices at the 27 points (stretch row ``ota_a2_dc_margin``). The shaper's step bench is pending under ``frontend:spec:peak_output``.
    * - R4
      - A fault planted in a copied schematic never reaches the extracted netlist, and halving one resistor on one side moves the peak too little.
      - Not built yet. Pending rows ``narsize:fault:integrator_resistor_halved`` and ``narsize:fault:disc_input_half_width``. A2's schematic and layout are both generated from ``design/ota_a2.params``, which is where these faults will be planted.
    * - R5
      - A native pair into a PMOS mirror has a VDS of 35 mV at ss, −40 °C, 1.08 V.
-     - A2's first stage and its CMFB error amplifier are folded, with the fold node biased from a native replica. The ``dc`` bench prints every native device's VDS on the extracted netlist, and the stretch row ``ota_a2_native_vds`` holds it to 0.1 V. The discriminator is pending under ``frontend:spec:disc_offset``.
+     - A2's first stage and its CMFB error amplifier are folded, with the fold node biased from a native replica. The ``a2_dc`` bench prints every native device's VDS on the extracted netlist, and the stretch row ``ota_a2_native_vds`` holds it to 0.1 V at ss, −40 °C, 1.08 V. The discriminator is pending under ``frontend:spec:disc_offset``.
 
 First review, minor findings
 ----------------------------
@@ -50,7 +50,7 @@ First review, minor findings
      - The A2 generator refuses a native length outside that range (tcltest ``ota-native-length-short`` and ``ota-native-length-long``). The look-up tables are pending under ``narsize:lut``.
    * - m4
      - A pfet_01v8_lvt mirror at 0.35 µm copies 1.88 times at ff, 85 °C, 1.32 V.
-     - A2's PMOS current sources are at 1 µm, and the generator refuses a shorter one (tcltest ``ota-pmos-source-length``). The supply bench at the 27 points is pending under ``narsize:ota_*:*``.
+     - A2's PMOS current sources are at 1 µm, and the generator refuses a shorter one (tcltest ``ota-pmos-source-length``). The ``a2_supply`` bench measures A2's current, reference included, at the 27 points (stretch row ``ota_a2_supply``).
 
 Second review
 -------------
@@ -67,7 +67,7 @@ Second review
      - Not built yet. The rule for the resistor model is that the noise resistor has the value k(T) · R and its cancelling VCCS −1/(k(T) · R), and that the kT/C test runs at −40, 27 and 85 °C. Pending row ``narsize:benches:resistor_model``.
    * - 2
      - An amplifier can latch with both outputs low at power-up when the input pair is off and the sinks cannot take the whole folding current.
-     - In A2 the CMFB drives every first-stage sink through a 1 : 3 mirror, so with the sense pair off the sinks take up to three times their nominal current, more than the folding current. The ``startup`` bench ramps VDD and the reference current from zero with every node discharged, and the stretch row ``ota_a2_startup`` holds each output near VCM at tt, ss and ff. A0 and A1 are pending under ``narsize:ota_a0:startup`` and ``narsize:ota_a1:startup``.
+     - In A2 the CMFB drives every first-stage sink through a 1 : 3 mirror, so with the sense pair off the sinks take up to three times their nominal current, more than the folding current. The ``a2_startup`` bench ramps VDD and the reference current from zero with every node discharged, and the stretch row ``ota_a2_startup`` holds each output near VCM at the 27 points. A0 and A1 are pending under ``narsize:ota_a0:startup`` and ``narsize:ota_a1:startup``.
    * - 3
      - The shaper's baseline offset, about 22 mV σ, swamps the discriminator's ±10 mV and can hold ``hit`` high.
      - Not built yet. The rule is that shaper and discriminator offset are budgeted together and that a mismatch bench of the connected chain checks the trip point from the shaper input. Pending row ``narsize:mc200``.

@@ -69,3 +69,55 @@ Every device is saturated at both corners. The smallest native VDS at ss, −40 
 ## Power-up
 
 The bench `a2_startup` ramps `vdd`, `vcm` and the reference current from zero over 10 µs with every node at 0 V, and reads each output 30 µs later. With the input pair off, the sense side of the error amplifier takes its whole folding current, and the 1 : 3 mirror lets each first-stage sink take about three times its nominal 15 µA, more than the 40 µA folding current. The first-stage outputs are therefore pulled low, the drivers turn off and the outputs rise to VCM. In the run at commit cbf745b the outputs came within 15 mV of VCM at all 27 points, the largest error being at ff, 85 °C, 1.08 V, where the CMFB's static error is largest.
+
+## Figures at the 27 points
+
+Seven benches run A2's extracted netlist in its shaper feedback at tt, ss and ff, each at 1.08, 1.2 and 1.32 V and at −40, 27 and 85 °C. The swing bench runs only at its two points, ss, −40 °C and ff, 85 °C at 1.08 V. Their targets are stretch rows of `signoff/frontend.toml` with `cell = "ota_a2"`, which signoff prints and which gate nothing. `doc/ota_a2_figures.md` holds one table a figure with the 27 points as rows and the worst point marked. It is written by `bin/narsize report` from the run folders of `signoff run signoff/frontend.toml` at commit c17aab8. The worst points of that run are below.
+
+| figure | bench | target | worst | at |
+|---|---|---|---|---|
+| open-loop gain | `a2_ac` | at least 60 dB | 61.5 dB | ff, 1.08 V, 85 °C |
+| GBW, 2.4 pF on each output | `a2_ac` | 36 to 44 MHz at tt, 1.2 V, 27 °C | 40.1 MHz | tt, 1.2 V, 27 °C |
+| phase margin in the shaper feedback | `a2_loop` | at least 60° | 87.6° | ss, 1.08 V, −40 °C |
+| CMFB phase margin | `a2_loop` | at least 45° | 46.0° | ss, 1.32 V, −40 °C |
+| gain loss at 0.95 V differential output | `a2_swing` | at most 2 % | 0.75 % | ff, 1.08 V, 85 °C |
+| supply current, reference included | `a2_supply` | at most 0.6 mA | 0.330 mA | ff, 1.32 V, 85 °C |
+| output noise, 1 kHz to 1 GHz | `a2_noise` | at most 146 µVrms | 240.8 µVrms, a miss at all 27 points | ff, 1.32 V, 85 °C |
+| smallest VDS − VDSAT | `a2_dc` | at least 0 V | 4 mV | ss, 1.08 V, −40 °C |
+| smallest native VDS | `a2_dc` | at least 0.1 V at ss, 1.08 V, −40 °C | 0.186 V | ss, 1.08 V, −40 °C |
+| output distance from VCM after power-up | `a2_startup` | at most 25 mV | 14.9 mV | ff, 1.08 V, 85 °C |
+
+The input-referred noise at 10 kHz and 1 MHz has no target and is tabulated only.
+
+The loops are measured as follows.
+
+- `a2_loop` breaks the differential loop at the outputs with Middlebrook's voltage and current injection and combines the two runs. The CMFB senses the output pins inside the cell, where no injection can reach, so its loop gain is read as v(cms) / (v(vcm) − v(cms)) with `vcm` driven.
+- `a2_ac` closes the loop through 1 GH inductors, so that the outputs sit at the common mode at DC, and drives the inputs through 1 F capacitors.
+- `a2_swing` ramps the differential input slowly in a transient, because a DC sweep from clipped outputs landed on false solutions under the kit's ngspice compatibility mode.
+- Every bench checks its operating point and voids the run when the output common mode is more than 0.1 V from `vcm` or an output lies outside the supply. Before we added nodesets and a 1 TΩ shunt on every node (`[spice]` in `signoff/frontend.toml`), ngspice reported success on such false points.
+
+## Checks by hand
+
+Each kind of figure above that comes from the project's own benches is compared here, at tt, 27 °C, 1.2 V, with a hand calculation from the operating point that `a2_dc` writes to its run folder. The numbers are from the run at commit c17aab8. MIM and resistor values are ngspice's for one body at tt (0.206 pF for a 10 × 10 µm unit, 1229 Ω for the 1.41 × 0.8 µm nulling resistor, 18.2 kΩ for the 0.35 × 2.5 µm shift resistor).
+
+| figure | hand calculation | hand | simulated |
+|---|---|---|---|
+| supply current | mirror ratios from the 10 µA reference: 10 + 10 + 20 + 2 · 40 + 2 · 15 + 2 · 80 + 5 µA | 315 µA | 308.8 µA |
+| GBW | gm1 · k / (2π Cc), with gm1 = 0.541 mS, Cc = 1.03 pF and k = gm,casc / (gm,casc + gds,pair + gds,fold) = 0.158 / (0.158 + 0.101 + 0.019) = 0.568 | 47.5 MHz | 40.1 MHz |
+| phase margin | 90° + 7.9° (phase of the feedback factor at the 39.3 MHz crossing) − atan(39.3 / 75.1) + atan(39.3 / 243), with p2 = gm2 Cc / (2π (C1 C2 + Cc (C1 + C2))), gm2 = 1.688 mS, C1 = 0.26 pF, C2 = 2.65 pF, and the zero at 1 / (2π Cc (Rz − 1/gm2)) | 79.5° | 90.0° |
+| native pair VDS | shift current times shift resistor, 8.90 µA · 18.2 kΩ, plus the cascode's VSG over the diode's in weak inversion, n UT ln(0.267 / 0.164) | 0.180 V | 0.214 V |
+| input-referred noise at 1 MHz | 2 · 4kT (gm1 + gm,fold + gm,sink / k²) / gm1² with γ = 1, gm,fold = 0.419 mS, gm,sink = 0.154 mS, and the 10 kHz figure scaled as 1/f for flicker | 14.3 nV/√Hz | 15.5 nV/√Hz |
+
+All five agree within 20 %, close enough to catch a factor of 2 or a wrong sign. The factor k is the first-stage design's main weakness. The native pair sits at a VDS of about 0.2 V, where its own gds is 0.1 mS, and the body-tied cascodes carry only 11 µA, so 43 % of the signal current is lost at the fold node. The same division raises the sinks' share of the noise by 1/k².
+
+## Output noise
+
+A2's output noise in its feedback misses the 146 µVrms that we take as its share of the noise budget, at all 27 points. The run at commit c17aab8 gives 237 µVrms at tt, 85 °C, 1.2 V, of which 116 µVrms lies below 10 MHz and 172 µVrms below 100 MHz. Almost half of the noise power therefore lies above 100 MHz, beyond the loop's 39 MHz crossing, where the drivers' and loads' noise currents see the output node with its 2.4 pF. We made three attempts, none of which reached the target.
+
+| attempt | change | run | output noise | outcome |
+|---|---|---|---|---|
+| 1 | sinks at L = 4 µm and the nulling resistor at 0.4 µm | `signoff run` on the sources of commit 0db7437 with the two changes, not committed | 164.5 to 221.7 µVrms over the 27 points, against 173.9 to 240.8 | rejected: the CMFB phase margin fell to 26° to 38° and the 0.4 µm resistor fails Magic's P+poly.1a |
+| 2 | 1, 2 and 4 pF more on each output | ngspice .noise of the schematic in the `a2_noise` circuit at tt, 85 °C, 1.2 V, with plain capacitors | 207, 193 and 181 µVrms against 253 µVrms | not adopted: 10 to 40 more MIM units a side and less phase margin, still above target |
+| 3 | drivers at L = 0.5 µm, same W/L | as in attempt 2 | 265 µVrms | worse, rejected |
+
+The in-band part alone, 116 µVrms below 10 MHz, needs a first stage with less noise per unit gm1, which is the sizing of step 3 (pending under `narsize:ota_sizing`). The miss stays listed as `narsize:ota_a2:noise`.
