@@ -2,11 +2,11 @@ export OMP_NUM_THREADS = 1
 
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all schematic layout check-layout signoff test
+.PHONY: all lut schematic layout check-layout signoff test
 
 all: signoff
 
-signoff: schematic layout check-layout
+signoff: lut schematic layout check-layout
 	signoff run signoff/frontend.toml
 
 schematic:
@@ -25,5 +25,13 @@ build/layout/ota_a2.gds: design/ota_a2.params narsize/ota_cell.tcl $(wildcard la
 check-layout: build/layout/ota_a2.gds
 	tclsh bin/check_guard_ring build/layout/ota_a2.gds
 
-test:
+# The LUT checks among the suites read the tables.
+test: lut
 	tclsh tests/all.tcl
+
+LUT = build/lut/nfet_01v8_lvt.csv build/lut/pfet_01v8_lvt.csv build/lut/nfet_03v3_nvt.csv
+
+lut: $(LUT)
+
+$(LUT) &: narsize/lut.tcl
+	tclsh bin/narsize lut -plots doc

@@ -5,6 +5,7 @@ namespace eval ::narsize {
     variable subcommands [dict create \
         help "print this list" \
         report "write the 27-point tables of a cell from a signoff run" \
+        lut "build the gm/ID tables of the three device types from ngspice sweeps" \
     ]
 }
 
@@ -47,6 +48,50 @@ proc ::narsize::report {args} {
     set channel [open [dict get $values out] w]
     puts -nonewline $channel $text
     close $channel
+}
+
+proc ::narsize::lut {args} {
+    package require cmdline
+    package require narsize::lut
+    set options {
+        {out.arg build/lut "folder of the tables and the run folders"}
+        {jobs.arg 0 "ngspice runs at once, 0 for one a core"}
+        {devices.arg "" "device types, all when empty"}
+        {corners.arg "" "corners, all when empty"}
+        {temps.arg "" "temperatures, all when empty"}
+        {plots.arg "" "folder for the PNG plots, none when empty"}
+    }
+    try {
+        set values [cmdline::getoptions args $options "narsize lut ?options?"]
+    } trap {CMDLINE USAGE} message {
+        return -code error -errorcode {NARSIZE USAGE} $message
+    }
+    if {[llength $args]} {
+        return -code error -errorcode {NARSIZE USAGE} "lut takes options only: $args"
+    }
+    set jobs [dict get $values jobs]
+    if {![string is integer -strict $jobs] || $jobs < 0} {
+        return -code error -errorcode {NARSIZE USAGE} "lut: -jobs needs a whole number: $jobs"
+    }
+    if {$jobs == 0} {
+        set jobs [cores]
+    }
+    set folder [dict get $values out]
+    file mkdir $folder
+    set start [clock milliseconds]
+    lut::build $folder $jobs [dict get $values devices] [dict get $values corners] [dict get $values temps]
+    puts [format "lut: tables in %s, %d ngspice runs at once, %.1f s" $folder $jobs \
+        [expr {([clock milliseconds] - $start) / 1000.0}]]
+    if {[dict get $values plots] ne ""} {
+        lut::plot $folder [dict get $values plots]
+    }
+}
+
+proc ::narsize::cores {} {
+    if {![catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count] && [string is integer -strict $count] && $count > 0} {
+        return $count
+    }
+    return 1
 }
 
 proc ::narsize::main {args} {
