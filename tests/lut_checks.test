@@ -65,6 +65,7 @@ foreach {corner temp} {ss -40 ff 85} {
             set table [narsize::lut::load $tables $name $corner $temp]
             set looked [narsize::lut::look_up $table vgs -l $length -vds 0.15 -id_w $density]
             set simulated [expr {$sign * [dict get $values v(g$index)]}]
+            puts [format "headroom %s %s %s: table %.4f V, direct %.4f V" $name $corner $temp $looked $simulated]
             expr {abs($looked - $simulated) <= 0.010 ? "ok" : "table $looked V, direct $simulated V"}
         } -result ok
     }
@@ -110,6 +111,7 @@ foreach {name length vgs sign} $points {
     dict for {quantity value} $expected {
         test lut-point-$name-$quantity "$quantity of $name at a swept point within 2 % of a direct run" -body {
             set looked [narsize::lut::look_up $table $quantity -l $length -vds 0.6 -vgs $vgs]
+            puts [format "point %s %s: table %.5g, direct %.5g" $name $quantity $looked $value]
             expr {[within $looked $value 0.02] ? "ok" : "table $looked, direct $value"}
         } -result ok
     }
@@ -124,6 +126,7 @@ foreach {quantity value fraction} [list gm_id [expr {$gm / $current}] 0.02 \
         id_w [expr {$current / 5}] 0.05 gm_gds [expr {$gm / [measured $values 4 nfet_01v8_lvt gds]}] 0.10] {
     test lut-between-$quantity "$quantity between swept points within [expr {int($fraction * 100)}] % of a direct run" -body {
         set looked [narsize::lut::look_up $table $quantity -l 0.6 -vds 0.45 -vgs 0.555]
+        puts [format "between %s: table %.5g, direct %.5g" $quantity $looked $value]
         expr {[within $looked $value $fraction] ? "ok" : "table $looked, direct $value"}
     } -result ok
 }
