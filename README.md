@@ -13,6 +13,7 @@ narsize is a Tcl 8.6 tool that sizes a continuous-time analog front end for its 
 | KLayout | the kit's DRC deck |
 | OpenVAF | the Verilog-A model of the shaper's transfer function |
 | tcllib | optimiser, interpolation, CSV and command-line parsing |
+| gnuplot | plots of the device tables |
 | `signoff` | the project's sign-off |
 
 `signoff run signoff/frontend.toml` is the project's sign-off. A design is signed off only when its last line reads `SIGNOFF PASS`. What is not met yet is listed in `signoff/pending`, which CI prints.
@@ -22,8 +23,8 @@ narsize is a Tcl 8.6 tool that sizes a continuous-time analog front end for its 
 `PDK_ROOT` must name the folder that holds the `sky130A` kit.
 
 ```
-make         # builds the schematic and the layout, then runs signoff run signoff/frontend.toml
-make test    # runs the tcltest suites, closing with a line "N passed, N failed"
+make         # builds the device tables, the schematic and the layout, then runs signoff run signoff/frontend.toml
+make test    # builds the device tables, then runs the tcltest suites, closing with a line "N passed, N failed"
 ```
 
 A tcltest case that fails and is listed as `narsize:miss:NAME` in `signoff/pending` is a known miss. It is counted as failed but does not fail `make test`.
