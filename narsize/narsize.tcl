@@ -6,6 +6,7 @@ namespace eval ::narsize {
         help "print this list" \
         report "write the 27-point tables of a cell from a signoff run" \
         lut "build the gm/ID tables of the three device types from ngspice sweeps" \
+        filter "print the filter's optimum and write its noise map" \
     ]
 }
 
@@ -84,6 +85,41 @@ proc ::narsize::lut {args} {
         [expr {([clock milliseconds] - $start) / 1000.0}]]
     if {[dict get $values plots] ne ""} {
         lut::plot $folder [dict get $values plots]
+    }
+}
+
+proc ::narsize::filter {args} {
+    package require cmdline
+    package require narsize::filter
+    set options {
+        {cmax.arg 19.8 "total filter capacitance per channel, pF"}
+        {g0max.arg 0.8 "largest first-stage gain"}
+        {map.arg "" "folder for the noise map's table and plot, none when empty"}
+    }
+    try {
+        set values [cmdline::getoptions args $options "narsize filter ?options?"]
+    } trap {CMDLINE USAGE} message {
+        return -code error -errorcode {NARSIZE USAGE} $message
+    }
+    if {[llength $args]} {
+        return -code error -errorcode {NARSIZE USAGE} "filter takes options only: $args"
+    }
+    foreach key {cmax g0max} {
+        if {![string is double -strict [dict get $values $key]] || [dict get $values $key] <= 0} {
+            return -code error -errorcode {NARSIZE USAGE} "filter: -$key needs a positive number"
+        }
+    }
+    set cmax [expr {[dict get $values cmax] * 1e-12}]
+    set result [filter::optimise $cmax [dict get $values g0max]]
+    puts [filter::describe $result $cmax [dict get $values g0max]]
+    if {![dict get $result feasible]} {
+        return -code error -errorcode {NARSIZE INFEASIBLE} "filter: no design within the limits"
+    }
+    if {[dict get $values map] ne ""} {
+        set rows [filter::map [lmap value {10 15 20 25 30 40 50 60} {expr {$value * 1e-12}}] {0.5 0.8 1.0 1.5}]
+        foreach path [filter::write_map $rows [dict get $values map]] {
+            puts "wrote $path"
+        }
     }
 }
 
