@@ -3,3 +3,5 @@ package ifneeded narsize::ota_cell 0.1 [list source [file join $dir ota_cell.tcl
 package ifneeded narsize::dc_margins 0.1 [list source [file join $dir dc_margins.tcl]]
 package ifneeded narsize::report 0.1 [list source [file join $dir report.tcl]]
 package ifneeded narsize::lut 0.1 [list source [file join $dir lut.tcl]]
+package ifneeded narsize::resistor_model 0.1 [list source [file join $dir resistor_model.tcl]]
+package ifneeded narsize::filter 0.1 [list source [file join $dir filter.tcl]]
