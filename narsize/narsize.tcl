@@ -7,6 +7,7 @@ namespace eval ::narsize {
         report "write the 27-point tables of a cell from a signoff run" \
         lut "build the gm/ID tables of the three device types from ngspice sweeps" \
         filter "print the filter's optimum and write its noise map" \
+        tau "print the cascade's peak and residual at the 27 points with the resistor drift" \
     ]
 }
 
@@ -121,6 +122,34 @@ proc ::narsize::filter {args} {
             puts "wrote $path"
         }
     }
+}
+
+proc ::narsize::tau {args} {
+    package require cmdline
+    package require narsize::tau
+    set options {
+        {cmax.arg 19.8 "total filter capacitance per channel, pF"}
+        {g0max.arg 0.8 "largest first-stage gain"}
+        {report.arg doc/ota_a2_figures.md "A2's report, for its GBW at the 27 points"}
+        {lut.arg build/lut "folder of the device tables"}
+    }
+    try {
+        set values [cmdline::getoptions args $options "narsize tau ?options?"]
+    } trap {CMDLINE USAGE} message {
+        return -code error -errorcode {NARSIZE USAGE} $message
+    }
+    if {[llength $args]} {
+        return -code error -errorcode {NARSIZE USAGE} "tau takes options only: $args"
+    }
+    set result [filter::optimise [expr {[dict get $values cmax] * 1e-12}] [dict get $values g0max]]
+    if {![dict get $result feasible]} {
+        return -code error -errorcode {NARSIZE INFEASIBLE} "tau: no filter design within the limits"
+    }
+    set rows [tau::table [filter::from_counts [dict get $result counts]] \
+        [tau::read_gbw [dict get $values report]] [dict get $values lut]]
+    puts [tau::format_table $rows]
+    set missed [llength [lmap row $rows {if {![llength [dict get $row marks]]} continue; set row}]]
+    puts "$missed of [llength $rows] points leave the window"
 }
 
 proc ::narsize::cores {} {

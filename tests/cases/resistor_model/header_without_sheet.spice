@@ -1,0 +1,3 @@
+* no resistor parameters
+.param MC_PR_SWITCH=0
+.param corner_factor=1

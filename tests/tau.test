@@ -1,0 +1,70 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases tau]
+lappend auto_path [file join $root narsize]
+package require narsize::tau
+
+# GBW
+test tau-read-gbw {the GBW table gives 27 points in hertz, other tables left alone} -body {
+    set values [narsize::tau::read_gbw [file join $cases good.md]]
+    list [dict size $values] [dict get $values {ss 1.32 85}]
+} -result {27 40000000.0}
+
+foreach {name message} {
+    short {tau: the A2 report gives GBW at 26 points, not 27}
+    garbled {tau: garbled GBW row: | tt | 1.2 | 85 | 4O |  |}
+    nosection {tau: the A2 report gives GBW at 0 points, not 27}
+} {
+    test tau-read-gbw-$name "a report that is $name fails" -body {
+        narsize::tau::read_gbw [file join $cases $name.md]
+    } -returnCodes error -result $message
+}
+
+test tau-read-gbw-missing {a missing report fails} -body {
+    narsize::tau::read_gbw [file join $cases nosuch.md]
+} -returnCodes error -match glob -result {tau: no A2 report at *}
+
+# TABLE
+# With amplifiers far faster than the filter only the drift moves tau: 50 ns grows to 58.6 ns at
+# -40 C, past the residual limit, and shrinks to 43.1 ns at 85 C, before the 90 ns peak.
+proc fast {} {
+    set values [dict create]
+    foreach process {tt ss ff} {
+        foreach vdd {1.08 1.2 1.32} {
+            foreach temp {-40 27 85} {
+                dict set values [list $process $vdd $temp] 1e13
+            }
+        }
+    }
+    return $values
+}
+
+proc filter_of_50ns {} {
+    narsize::filter::components [dict create g0 0.8 g1 2.5 g2 1.755 cf0 3e-12 c2a 2.5e-12 c2b 2e-12]
+}
+
+test tau-marks {cold points are marked slow and hot ones early, from the resistor drift alone} -body {
+    set rows [narsize::tau::table [filter_of_50ns] [fast] [file join $root build lut]]
+    set marks [dict create]
+    foreach row $rows {
+        dict set marks [dict get $row temp] [dict get $row marks]
+    }
+    list [dict get $marks -40] [dict get $marks 27] [dict get $marks 85]
+} -result {{{residual high}} {} {{peak early}}}
+
+test tau-amplifier-share {a 40 MHz A2 adds (1 + G2) / (2 pi GBW) to the last stage's tau} -body {
+    set gbw [fast]
+    dict set gbw {tt 1.2 27} 40e6
+    set rows [narsize::tau::table [filter_of_50ns] $gbw [file join $root build lut]]
+    foreach row $rows {
+        if {[dict get $row process] eq "tt" && [dict get $row vdd] == 1.2 && [dict get $row temp] == 27} {
+            set tau [lindex [dict get $row taus] 2]
+        }
+    }
+    set expected [expr {50e-9 * [narsize::resistor_model::factor 27] + 2.755 / (2 * acos(-1) * 40e6)}]
+    expr {abs($tau - $expected) < 1e-12 ? "ok" : "$tau, not $expected"}
+} -result ok
+
+cleanupTests

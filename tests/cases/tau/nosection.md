@@ -1,0 +1,5 @@
+# Input of tests/tau.test
+
+### Open-loop gain
+
+| tt | 1.2 | 27 | 66 |  |
