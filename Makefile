@@ -2,11 +2,11 @@ export OMP_NUM_THREADS = 1
 
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all lut schematic layout check-layout signoff test
+.PHONY: all lut filter schematic layout check-layout signoff test
 
 all: signoff
 
-signoff: lut schematic layout check-layout
+signoff: lut filter schematic layout check-layout
 	signoff run signoff/frontend.toml
 
 schematic:
@@ -24,6 +24,11 @@ build/layout/ota_a2.gds: design/ota_a2.params narsize/ota_cell.tcl $(wildcard la
 
 check-layout: build/layout/ota_a2.gds
 	tclsh bin/check_guard_ring build/layout/ota_a2.gds
+
+filter: doc/filter_map.csv
+
+doc/filter_map.csv doc/filter_map.png &: narsize/filter.tcl
+	tclsh bin/narsize filter -map doc
 
 # The LUT checks among the suites read the tables.
 test: lut
