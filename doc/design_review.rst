@@ -15,10 +15,10 @@ First review, serious findings
      - covered by
    * - R1
      - The res_xhigh_po body is a behavioural element in ngspice and has no thermal noise, so the noise rows would read only the amplifiers.
-     - Not built yet. Pending row ``narsize:benches:resistor_model``.
+     - ``narsize::resistor_model`` adds a plain resistor and a cancelling VCCS across each body. tcltest ``resistor_model.test`` holds a 147 kΩ body into 1 pF to kT/C within 2 % at −40, 27 and 85 °C and shows the kit device alone far below it, and ``filter_bench.test`` holds the filter in kit units to narsize's resistor-noise total within 5 % at 27 and 85 °C. The shaper benches that will use it are pending under ``narsize:benches:resistor_model``.
    * - R2
      - The same body drops the card's tc1 and tc2, so the benches miss the resistor's drift of 1.36 between −40 and 85 °C.
-     - Not built yet. Pending rows ``narsize:benches:resistor_model`` and ``narsize:tau_over_temperature``.
+     - ``narsize::resistor_model`` adds a series VCVS of (k(T) − 1) times the body voltage. tcltest ``resistor_model.test`` holds the resistance at −40, 27 and 85 °C to the card's formula within 0.5 %. ``bin/narsize tau`` prints the cascade's peak and residual at the 27 points with the drift, and 19 of them still leave the window, pending under ``narsize:tau_over_temperature``.
    * - R3
      - A 1.00 V nominal peak needs each output at 0.04 V and 1.04 V at 1.08 V, where the output devices are in triode.
      - The gains are set for a 0.95 V peak in the plan. The ``a2_swing`` bench measures A2's closed-loop gain at 0.95 V differential output against small signal at ss, −40 °C and ff, 85 °C, 1.08 V (stretch row ``ota_a2_swing``), and the ``a2_dc`` bench prints the VDS − VDSAT of A2's output devices at the 27 points (stretch row ``ota_a2_dc_margin``). The shaper's step bench is pending under ``frontend:spec:peak_output``.
@@ -64,7 +64,7 @@ Second review
      - covered by
    * - 1
      - The resistor companion multiplies its own noise by the drift factor k(T), so the bench reads resistor noise power as k² · 4kTR, 13 % low at 85 °C.
-     - Not built yet. The rule for the resistor model is that the noise resistor has the value k(T) · R and its cancelling VCCS −1/(k(T) · R), and that the kT/C test runs at −40, 27 and 85 °C. Pending row ``narsize:benches:resistor_model``.
+     - The resistor model gives the noise resistor the value k(T) · R and its cancelling VCCS −1/(k(T) · R). tcltest ``resistor_model.test`` runs the kT/C test at −40, 27 and 85 °C, where a companion of R alone reads 8 % high and 7 % low.
    * - 2
      - An amplifier can latch with both outputs low at power-up when the input pair is off and the sinks cannot take the whole folding current.
      - In A2 the CMFB drives every first-stage sink through a 1 : 3 mirror, so with the sense pair off the sinks take up to three times their nominal current, more than the folding current. The ``a2_startup`` bench ramps VDD and the reference current from zero with every node discharged, and the stretch row ``ota_a2_startup`` holds each output near VCM at the 27 points. A0 and A1 are pending under ``narsize:ota_a0:startup`` and ``narsize:ota_a1:startup``.

@@ -1,0 +1,94 @@
+# Filter
+
+The shaper is a CR-RC² chain of three stages around A0, A1 and A2 (plan, section "Signal chain"). narsize states the filter problem as code in `narsize/filter.tcl`: the transfer function and its step response, the resistors' output noise, the optimiser and the noise map. `narsize/resistor_model.tcl` adds to every bench the resistor noise and drift that the kit's res_xhigh_po model leaves out in ngspice, and `narsize/tau.tcl` follows the effective time constants over the 27 points.
+
+## Transfer function and ideal figures
+
+H(s) = G0 G1 G2 · sτd / (1 + sτd) / (1 + sτ1) / (1 + sτ2), and its unit step response is a sum of exponentials, one a pole. The peak is where the slope crosses zero, found with tcllib's root_brent, and the largest and smallest τ of the table are roots in τ of the residual and the peak time. `tests/filter.test` holds them to the plan's table (section "Ideal figures"): peak at 100.0 ns, peak gain 0.2707 · H0, residual 0.350 % at 554 ns, largest τ with a residual of at most 1 % 56.65 ns, smallest τ with the peak at 90 ns or later 45.0 ns.
+
+## Noise and the optimiser
+
+Each resistor's output noise is the plan's budget term (section "Budgets"), a multiple of kT/C, and the total is their sum over both sides. For the plan's baseline this gives 222 µVrms at 27 °C and 242 µVrms at 85 °C, as the plan does.
+
+The optimiser minimises that total at 27 °C over G0, the split of G1 G2 and the split of the capacitance between Cin + Cf0, C2a and C2b, with
+
+- the gain product fixed at 3.51 for the 0.95 V nominal peak (design review R3),
+- one τ of 50 ns in every stage, which sets each resistor from its capacitor,
+- total capacitance per channel, both sides, at most Cmax, and G0 at most G0max,
+- every resistor within 5 to 500 kΩ and every gain within 0.3 to 5.
+
+tcllib's nelderMead searches from several starts with the bounds mapped away and the resistor and gain bounds as a smooth penalty. The continuous optimum is then rounded to whole counts of one 5 × 5 µm cap_mim_m3_1 unit (53.0 fF) and one 0.69 × 0.5 µm res_xhigh_po_0p69 segment (1572 Ω), both ngspice's values at tt, 27 °C. The rounding keeps the quietest choice within Cmax and G0max whose gain product is within 1 % and whose time constants are within 2 %.
+
+`bin/narsize filter` at commit 64a3dd5 printed this optimum for Cmax = 19.8 pF and G0max = 0.8.
+
+| | G0 | G1 | G2 | Cf0 (pF) | C2a (pF) | C2b (pF) | noise at 27 °C (µVrms) |
+|---|---|---|---|---|---|---|---|
+| continuous | 0.800 | 4.387 | 1.000 | 3.041 | 2.279 | 2.147 | 192.8 |
+| in units | 0.800 | 3.750 | 1.167 | 2.915 | 2.120 | 2.279 | 202.3 |
+
+| part | Cin | Cf0 | C2a | C2b | Rf0 | R1a | R2a | R1b | R2b |
+|---|---|---|---|---|---|---|---|---|---|
+| units or segments | 44 | 55 | 40 | 43 | 11 | 4 | 15 | 12 | 14 |
+| value | 2.332 pF | 2.915 pF | 2.120 pF | 2.279 pF | 17.30 kΩ | 6.29 kΩ | 23.59 kΩ | 18.87 kΩ | 22.01 kΩ |
+
+The rounded design has a gain product of 3.500, time constants of 50.42, 50.00 and 50.17 ns, 19.29 pF per channel, a 0.9515 V peak at 100.40 ns for a 1 V step, a 0.362 % residual, and 202.3 µVrms at 27 °C and 221.0 µVrms at 85 °C. The optimum takes G0 at G0max. Every term after A0 grows with G2, so it then lowers G2 and raises G1 until R1a reaches its 5 kΩ floor. The whole-unit rounding costs 9.5 µVrms, because with R1a at only four segments G1 and G2 cannot keep their continuous split.
+
+## Noise map
+
+`bin/narsize filter -map doc` (`make filter`) writes `doc/filter_map.csv` and `doc/filter_map.png`, the optimum's noise at 27 °C against Cmax from 10 to 60 pF for G0max of 0.5, 0.8, 1.0 and 1.5, the axes of the reference's map ("Dedicated front-end chip for BeamCal", section "Noise as function of Ctotal max and G0max"). At a given Cmax a larger G0max always helps. With G0max = 0.5 the noise stops falling past 50 pF, where the 5 kΩ bound on the input resistors holds the design back. A point whose search ends noisier than the point before keeps the earlier design, which fits the larger Cmax too, so the map is monotonic, and `tests/filter.test` checks that.
+
+## Resistor model in the benches
+
+The kit's res_xhigh_po body is a behavioural resistor in ngspice, with no thermal noise and without its card's tc1 and tc2 (design review R1 and R2). `narsize::resistor_model::add_companions` rewrites a netlist so that each body gets
+
+- a VCVS in series with the device of (k(T) − 1) times the body voltage, with k(T) from the card's tc1 = −1.47e-3 − 5e-7 · rs and tc2 = 2.7e-6 at tnom = 25 °C, and
+- across the body, a plain resistor of k(T) · Rbody for its thermal noise, with a VCCS of −1/(k(T) · Rbody) beside it to cancel its conductance.
+
+The companion is k(T) · Rbody, not Rbody, because the VCVS scales the body's noise voltage too (second review, case 1). `tests/resistor_model.test` at commit 64a3dd5 printed these figures.
+
+| check | −40 °C | 27 °C | 85 °C |
+|---|---|---|---|
+| 0.35 × 20 µm body into 1 pF, .noise 1 kHz to 1 GHz, through the model (µVrms) | 56.67 | 64.30 | 70.24 |
+| kT/C (µVrms) | 56.74 | 64.37 | 70.32 |
+| the same device without the model (µVrms) | 2.18 | 2.51 | 2.64 |
+| 0.35 × 2.5 µm device through the model against the card (Ω) | 21316.8 / 21316.8 | 18138.1 / 18138.1 | 15717.7 / 15717.7 |
+
+The filter in units, built from kit segments and MIM units around ideal amplifiers and passed through the model, is `tests/filter_bench.test`. At commit 64a3dd5 its .noise from 1 kHz to 1 GHz read 201.9 µVrms at 27 °C and 220.5 µVrms at 85 °C against narsize's 202.3 and 221.0 µVrms, and its step at 27 °C peaked 100.15 ns after the edge with a 0.355 % residual against narsize's 100.40 ns and 0.362 %.
+
+No shaper bench exists yet, so no signoff bench uses the model so far.
+
+## Time constant over temperature
+
+`bin/narsize tau` gives each stage at each of the 27 points its RC product times k(T) plus the amplifier's share (1 + G) / (2π GBW), which adds to the integrators' time constants and makes a pole of its own after A0. A2 takes its GBW measured after extraction at each point (`doc/ota_a2_figures.md`). A0 and A1 are not sized yet, so they take A2's GBW at tt, 27 °C, 1.2 V, scaled to each point by the native pair's gm/ID at A2's current density in the device tables. The run at commit 64a3dd5 printed this table.
+
+| process | VDD (V) | T (°C) | k(T) | A2 GBW (MHz) | A0, A1 GBW (MHz) | τ1, τ2 (ns) | peak (ns) | residual (%) | |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.08 | -40 | 1.172 | 48.9 | 50.7 | 73.5, 65.8 | 137.7 | 3.25 | residual high |
+| tt | 1.08 | 27 | 0.995 | 36.4 | 40.1 | 68.6, 59.4 | 125.4 | 1.66 | residual high |
+| tt | 1.08 | 85 | 0.862 | 27.4 | 34.0 | 65.3, 55.8 | 117.3 | 0.98 |  |
+| tt | 1.2 | -40 | 1.172 | 52.6 | 50.7 | 73.5, 65.4 | 137.3 | 3.20 | residual high |
+| tt | 1.2 | 27 | 0.995 | 40.1 | 40.1 | 68.6, 58.5 | 124.8 | 1.60 | residual high |
+| tt | 1.2 | 85 | 0.862 | 31.3 | 34.0 | 65.3, 54.2 | 116.3 | 0.91 |  |
+| tt | 1.32 | -40 | 1.172 | 55.9 | 50.7 | 73.5, 65.0 | 137.1 | 3.16 | residual high |
+| tt | 1.32 | 27 | 0.995 | 42.9 | 40.1 | 68.6, 58.0 | 124.5 | 1.57 | residual high |
+| tt | 1.32 | 85 | 0.862 | 34.6 | 34.0 | 65.3, 53.2 | 115.6 | 0.87 |  |
+| ss | 1.08 | -40 | 1.172 | 49.0 | 51.6 | 73.3, 65.8 | 137.4 | 3.21 | residual high |
+| ss | 1.08 | 27 | 0.995 | 38.0 | 40.8 | 68.3, 59.0 | 124.8 | 1.61 | residual high |
+| ss | 1.08 | 85 | 0.862 | 30.1 | 34.6 | 64.9, 54.7 | 116.2 | 0.91 |  |
+| ss | 1.2 | -40 | 1.172 | 52.2 | 51.6 | 73.3, 65.4 | 137.1 | 3.17 | residual high |
+| ss | 1.2 | 27 | 0.995 | 41.0 | 40.8 | 68.3, 58.3 | 124.4 | 1.56 | residual high |
+| ss | 1.2 | 85 | 0.862 | 33.5 | 34.6 | 64.9, 53.5 | 115.4 | 0.86 |  |
+| ss | 1.32 | -40 | 1.172 | 55.3 | 51.6 | 73.3, 65.0 | 136.9 | 3.13 | residual high |
+| ss | 1.32 | 27 | 0.995 | 43.5 | 40.8 | 68.3, 57.9 | 124.1 | 1.54 | residual high |
+| ss | 1.32 | 85 | 0.862 | 36.0 | 34.6 | 64.9, 52.8 | 114.9 | 0.83 |  |
+| ff | 1.08 | -40 | 1.172 | 48.2 | 49.7 | 73.8, 66.0 | 138.0 | 3.29 | residual high |
+| ff | 1.08 | 27 | 0.995 | 33.8 | 39.3 | 69.0, 60.1 | 126.3 | 1.74 | residual high |
+| ff | 1.08 | 85 | 0.862 | 24.2 | 33.3 | 65.8, 57.5 | 118.8 | 1.08 | residual high |
+| ff | 1.2 | -40 | 1.172 | 52.4 | 49.7 | 73.8, 65.4 | 137.7 | 3.24 | residual high |
+| ff | 1.2 | 27 | 0.995 | 38.2 | 39.3 | 69.0, 59.0 | 125.5 | 1.66 | residual high |
+| ff | 1.2 | 85 | 0.862 | 28.4 | 33.3 | 65.8, 55.4 | 117.4 | 0.98 |  |
+| ff | 1.32 | -40 | 1.172 | 56.0 | 49.7 | 73.8, 65.0 | 137.4 | 3.19 | residual high |
+| ff | 1.32 | 27 | 0.995 | 41.8 | 39.3 | 69.0, 58.2 | 125.0 | 1.61 | residual high |
+| ff | 1.32 | 85 | 0.862 | 32.3 | 33.3 | 65.8, 53.9 | 116.5 | 0.92 |  |
+
+19 of the 27 points leave the window, all by a residual above 1 %, and all −40 °C points peak after 125 ns. The RC parts were sized for 50 ns alone, and the amplifier shares add 19 ns to A1's τ and 9 ns to A2's at 40 MHz. Centring the window needs the RC time constants shortened by the amplifier shares and the GBW chosen as a compensator, which is the amplifier sizing of step 3. The scaled GBW is within 12 % of A2's measured one at −40 °C, but it has no supply dependence, and at 85 °C it runs up to 38 % high (ff, 1.08 V: 24.2 MHz measured, 33.3 MHz scaled). narsize:tau_over_temperature therefore stays on the pending list.
