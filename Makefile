@@ -2,14 +2,14 @@ export OMP_NUM_THREADS = 1
 
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all lut filter schematic layout check-layout signoff test
+.PHONY: all lut filter size schematic layout check-layout signoff test
 
 all: signoff
 
-signoff: lut filter schematic layout check-layout
+signoff: lut filter size schematic layout check-layout
 	signoff run signoff/frontend.toml
 
-schematic:
+schematic: $(SIZED)
 	tclsh xschem/generate.tcl
 
 layout: build/layout/ota_a2.gds
@@ -29,6 +29,13 @@ filter: doc/filter_map.csv
 
 doc/filter_map.csv doc/filter_map.png &: narsize/filter.tcl
 	tclsh bin/narsize filter -map doc
+
+SIZED = design/ota_a0.params design/ota_a1.params design/ota_a2.params design/filter.params
+
+size: $(SIZED)
+
+$(SIZED) &: $(LUT) design/narsize.targets narsize/ota.tcl narsize/filter.tcl
+	tclsh bin/narsize size
 
 # The LUT checks among the suites read the tables.
 test: lut

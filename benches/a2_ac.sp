@@ -17,8 +17,9 @@ vreturn sn vcm dc 0
 cop op 0 2.4p
 con on 0 2.4p
 
-* The sense node and the Miller zero nodes reach the rest only through behavioural resistor bodies.
-.nodeset v(op)={vdd/2} v(on)={vdd/2} v(ip)={vdd/2} v(in)={vdd/2} v(xdut.cms)={vdd/2} v(xdut.zp)={vdd/2} v(xdut.zn)={vdd/2}
+* The sense node and the Miller zero nodes reach the rest only through behavioural resistor bodies,
+* and the first-stage outputs sit near a driver's VGS. Without these starts ngspice finds false solutions.
+.nodeset v(op)={vdd/2} v(on)={vdd/2} v(ip)={vdd/2} v(in)={vdd/2} v(xdut.cms)={vdd/2} v(xdut.zp)={vdd/2} v(xdut.zn)={vdd/2} v(xdut.o1p)=0.5 v(xdut.o1n)=0.5
 .control
 op
 * A solution with the outputs off the common mode is not the amplifier's, and voids the run.

@@ -18,8 +18,9 @@ c2p xn inp 2p
 c2n xp inn 2p
 cloadp xp 0 0.4p
 cloadn xn 0 0.4p
-* The sense node and the Miller zero nodes reach the rest only through behavioural resistor bodies.
-.nodeset v(yp)={vdd/2} v(yn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2} v(xdut.cms)={vdd/2} v(xdut.zp)={vdd/2} v(xdut.zn)={vdd/2}
+* The sense node and the Miller zero nodes reach the rest only through behavioural resistor bodies,
+* and the first-stage outputs sit near a driver's VGS. Without these starts ngspice finds false solutions.
+.nodeset v(yp)={vdd/2} v(yn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2} v(xdut.cms)={vdd/2} v(xdut.zp)={vdd/2} v(xdut.zn)={vdd/2} v(xdut.o1p)=0.5 v(xdut.o1n)=0.5
 .control
 op
 * A solution with the outputs off the common mode is not the amplifier's, and voids the run.

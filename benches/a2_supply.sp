@@ -7,8 +7,9 @@ r1p vcm inp 14.25k
 r1n vcm inn 14.25k
 r2p outn inp 25k
 r2n outp inn 25k
-* The sense node and the Miller zero nodes reach the rest only through behavioural resistor bodies.
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2} v(xdut.cms)={vdd/2} v(xdut.zp)={vdd/2} v(xdut.zn)={vdd/2}
+* The sense node and the Miller zero nodes reach the rest only through behavioural resistor bodies,
+* and the first-stage outputs sit near a driver's VGS. Without these starts ngspice finds false solutions.
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2} v(xdut.cms)={vdd/2} v(xdut.zp)={vdd/2} v(xdut.zn)={vdd/2} v(xdut.o1p)=0.5 v(xdut.o1n)=0.5
 .control
 op
 * A solution with the outputs off the common mode is not the amplifier's, and voids the run.

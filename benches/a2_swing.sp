@@ -14,8 +14,9 @@ c2p outn inp 2p
 c2n outp inn 2p
 eoutput output 0 outp outn 1
 eoutput_half output_half 0 drivep vcm 1
-* The sense node and the Miller zero nodes reach the rest only through behavioural resistor bodies.
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2} v(xdut.cms)={vdd/2} v(xdut.zp)={vdd/2} v(xdut.zn)={vdd/2}
+* The sense node and the Miller zero nodes reach the rest only through behavioural resistor bodies,
+* and the first-stage outputs sit near a driver's VGS. Without these starts ngspice finds false solutions.
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2} v(xdut.cms)={vdd/2} v(xdut.zp)={vdd/2} v(xdut.zn)={vdd/2} v(xdut.o1p)=0.5 v(xdut.o1n)=0.5
 .control
 op
 * A solution with the outputs off the common mode is not the amplifier's, and voids the run.

@@ -66,7 +66,8 @@ proc ::narsize::dc_margins::probe {device quantity} {
 
 # DECK
 # The nodesets start the sense node and the Miller zero nodes, which ngspice reaches only through
-# behavioural resistor bodies, near their values. Without them it can settle on false solutions.
+# behavioural resistor bodies, and the first-stage outputs, near a driver's VGS, near their values.
+# Without them it can settle on false solutions.
 # A2 sits in its shaper stage: R1b = 14.25 k in, R2b = 25 k and C2b = 2 pF back, 0.4 pF on each output.
 proc ::narsize::dc_margins::deck {header netlist cell devices} {
     variable quantities
@@ -78,7 +79,7 @@ proc ::narsize::dc_margins::deck {header netlist cell devices} {
         "r2p outn inp 25k" "r2n outp inn 25k" \
         "c2p outn inp 2p" "c2n outp inn 2p" \
         "cloadp outp 0 0.4p" "cloadn outn 0 0.4p" \
-        ".nodeset v(outp)=\{vdd/2\} v(outn)=\{vdd/2\} v(inp)=\{vdd/2\} v(inn)=\{vdd/2\} v(xdut.cms)=\{vdd/2\} v(xdut.zp)=\{vdd/2\} v(xdut.zn)=\{vdd/2\}" \
+        ".nodeset v(outp)=\{vdd/2\} v(outn)=\{vdd/2\} v(inp)=\{vdd/2\} v(inn)=\{vdd/2\} v(xdut.cms)=\{vdd/2\} v(xdut.zp)=\{vdd/2\} v(xdut.zn)=\{vdd/2\} v(xdut.o1p)=0.5 v(xdut.o1n)=0.5" \
         ".control" "op"]
     # Current, gm and gds go to the output for hand calculations and are not parsed.
     foreach device $devices {

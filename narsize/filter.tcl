@@ -536,4 +536,18 @@ proc ::narsize::filter::describe {result cmax g0max} {
     return [join $lines \n]
 }
 
+
+# Runs SCRIPT in the caller with the stages' RC time constant set to TAU, as the amplifier sizing
+# shortens it by the amplifiers' shares.
+proc ::narsize::filter::with_tau {value script} {
+    variable tau
+    set saved $tau
+    set tau $value
+    try {
+        return [uplevel 1 $script]
+    } finally {
+        set tau $saved
+    }
+}
+
 package provide narsize::filter 0.1

@@ -34,9 +34,20 @@ proc read_misses {path} {
     return $misses
 }
 
-# Each file runs in its own tclsh, and its output is passed through as it comes.
+# Each file runs in its own tclsh, in a folder of its own under build/tests where its temporary
+# files land, and its output is passed through as it comes.
 proc run_file {path} {
-    set channel [open |[list [info nameofexecutable] $path 2>@1] r]
+    set path [file normalize $path]
+    set folder [file join $::root build tests [file rootname [file tail $path]]]
+    file delete -force $folder
+    file mkdir $folder
+    set here [pwd]
+    cd $folder
+    try {
+        set channel [open |[list [info nameofexecutable] $path 2>@1] r]
+    } finally {
+        cd $here
+    }
     set output ""
     while {[gets $channel line] >= 0} {
         puts $line

@@ -24,7 +24,7 @@ test narsize-help-lists-subcommands {help prints the subcommand list} -body {
 
 test narsize-unknown-subcommand {an unknown subcommand is an error naming it} -body {
     narsize::main frobnicate
-} -returnCodes error -result {unknown subcommand "frobnicate": must be help, report, lut, filter, tau}
+} -returnCodes error -result {unknown subcommand "frobnicate": must be help, report, lut, filter, tau, compare, size}
 
 test narsize-no-subcommand {no subcommand is an error} -body {
     narsize::main
@@ -40,6 +40,6 @@ test narsize-command-help {bin/narsize help exits 0} -body {
 
 test narsize-command-unknown {bin/narsize exits 2 for an unknown subcommand} -body {
     run_command frobnicate
-} -result {2 {narsize: unknown subcommand "frobnicate": must be help, report, lut, filter, tau}}
+} -result {2 {narsize: unknown subcommand "frobnicate": must be help, report, lut, filter, tau, compare, size}}
 
 cleanupTests

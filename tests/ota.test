@@ -1,0 +1,107 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases ota]
+lappend auto_path [file join $root narsize]
+package require narsize::ota
+set narsize::ota::folder [file join $root build lut]
+
+proc targets {name} {
+    narsize::ota::read_targets [file join $::cases $name.targets]
+}
+
+proc values {} {
+    narsize::filter::from_counts [narsize::ota::read_filter [file join $::cases good.filter]]
+}
+
+# TARGETS
+test ota-targets {the targets give the three amplifiers} -body {
+    lsort [dict keys [targets good]]
+} -result {a0 a1 a2}
+
+foreach {name message} {
+    missing {ota: no sizing targets for a2}
+    garbled {ota: garbled target line: a2 pair_current 25}
+} {
+    test ota-targets-$name "targets that are $name fail" -body {
+        targets $name
+    } -returnCodes error -result $message
+}
+
+test ota-filter-read {the filter params give nine counts} -body {
+    dict size [narsize::ota::read_filter [file join $cases good.filter]]
+} -result 9
+
+foreach {name message} {
+    missing {ota: filter params have no r1b}
+    garbled {ota: garbled filter line: r2b 1O}
+} {
+    test ota-filter-$name "filter params that are $name fail" -body {
+        narsize::ota::read_filter [file join $cases $name.filter]
+    } -returnCodes error -result $message
+}
+
+# SIZING
+test ota-native-long {a native pair at 1 um is refused (design review m3)} -body {
+    narsize::ota::size a1 [targets long] 20e6 [narsize::ota::stage a1 [values]]
+} -returnCodes error -result {ota: a1: a native length of 1.0 um is outside the modelled 0.5 to 0.9 um (design review m3)}
+
+test ota-native-short {a native pair at 0.45 um is refused} -body {
+    narsize::ota::size a1 [targets short] 20e6 [narsize::ota::stage a1 [values]]
+} -returnCodes error -match glob -result {ota: a1: a native length of 0.45 um is outside*}
+
+test ota-gbw-within-budget {A2 at 40 MHz fits a ceiling equal to the current it needs} -body {
+    set stage [narsize::ota::stage a2 [values]]
+    set needed [dict get [narsize::ota::size a2 [targets good] 40e6 $stage] output_current]
+    set targets [targets good]
+    dict set targets a2 output_ceiling [expr {$needed * 1e6}]
+    expr {[dict get [narsize::ota::size a2 $targets 40e6 $stage] output_current] == $needed}
+} -result 1
+
+test ota-gbw-past-budget {A2 at 40 MHz is refused with a ceiling one step under what it needs} -body {
+    set stage [narsize::ota::stage a2 [values]]
+    set needed [dict get [narsize::ota::size a2 [targets good] 40e6 $stage] output_current]
+    set targets [targets good]
+    dict set targets a2 output_ceiling [expr {$needed * 1e6 - 10}]
+    narsize::ota::size a2 $targets 40e6 $stage
+} -returnCodes error -match glob -result {ota: a2: a GBW of 40 MHz needs more than the * uA output current ceiling}
+
+test ota-missing-table {a missing device table fails} -body {
+    set saved $narsize::ota::folder
+    set narsize::ota::folder [file join $cases nosuch]
+    set narsize::ota::tables [dict create]
+    try {
+        narsize::ota::size a2 [targets good] 40e6 [narsize::ota::stage a2 [values]]
+    } finally {
+        set narsize::ota::folder $saved
+    }
+} -returnCodes error -match glob -result {lut: no table *}
+
+test ota-missing-corner {a corner without tables fails} -body {
+    set stage [narsize::ota::stage a2 [values]]
+    narsize::ota::predict_point a2 [narsize::ota::size a2 [targets good] 40e6 $stage] $stage sf 27
+} -returnCodes error -match glob -result {lut: corner sf was not swept*}
+
+# WORST CORNER
+test ota-worst-corner-both-orders {the cascade's worst corner is found in either order} -body {
+    set slow [dict create {tt 27} 1.0 {ss -40} 2.0]
+    set fast [dict create {ss -40} 2.0 {tt 27} 1.0]
+    list [lrange [narsize::ota::window_margin 36e-9 20e-9 9e-9 9e-9 $slow] 1 2] \
+        [lrange [narsize::ota::window_margin 36e-9 20e-9 9e-9 9e-9 $fast] 1 2]
+} -result {{ss -40} {ss -40}}
+
+test ota-params-round-trip {an amplifier's params give back the sizes it was written from} -body {
+    set stage [narsize::ota::stage a2 [values]]
+    set sizes [narsize::ota::size a2 [targets good] 40e6 $stage]
+    set path [makeFile [narsize::ota::params_text a2 $sizes] round.params]
+    set back [narsize::ota::sizes_of [narsize::ota_cell::read_params $path]]
+    removeFile round.params
+    set same {}
+    foreach key {pair_current pair_width cascode_width fold_width sink_width output_current driver_width load_width miller_units zero_length} {
+        lappend same [expr {abs([dict get $back $key] - [dict get $sizes $key]) <= 1e-9 * max(1, abs([dict get $sizes $key]))}]
+    }
+    set same
+} -result {1 1 1 1 1 1 1 1 1 1}
+
+cleanupTests
