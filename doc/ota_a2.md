@@ -1,6 +1,6 @@
 # A2, the shaper's last amplifier
 
-A2 is the third stage of the CR-RC² shaper, the lossy integrator with R1b = 14.25 kΩ, R2b = 25 kΩ and C2b = 2 pF, which drives the outputs and 0.4 pF on each. The reference calls this stage critical ("Dedicated front-end chip for BeamCal", section "Third stage design is critical"), and the plan's headroom at 1.08 V is tightest here. We sized it by hand from ngspice operating points at tt 27 °C, ss −40 °C and ff 85 °C. The sizes are in `design/ota_a2.params`, and both the schematic (`xschem/ota_a2.spice`) and the layout (`layout/ota_a2.tcl`) are generated from that file.
+A2 is the third stage of the CR-RC² shaper, the lossy integrator with R1b = 14.25 kΩ, R2b = 25 kΩ and C2b = 2 pF, which drives the outputs and 0.4 pF on each. The reference calls this stage critical ("Dedicated front-end chip for BeamCal", section "Third stage design is critical"), and the plan's headroom at 1.08 V is tightest here. We first sized it by hand from ngspice operating points at tt 27 °C, ss −40 °C and ff 85 °C. Since step 3, `bin/narsize size` writes its sizes to `design/ota_a2.params` (see the sizing note), and both the schematic (`xschem/ota_a2.spice`) and the layout (`layout/ota_a2.tcl`) are generated from that file. The figures in this note up to the checks by hand are from the hand-sized A2, in runs that name their commits. narsize's A2 has the same topology with a 60 µm cascode, 120 µA in 120 µm drivers and 240 µm loads, six Miller units and a 0.9 µm nulling resistor, in 148.6 × 122.2 µm.
 
 ## Design
 
@@ -72,20 +72,20 @@ The bench `a2_startup` ramps `vdd`, `vcm` and the reference current from zero ov
 
 ## Figures at the 27 points
 
-Seven benches run A2's extracted netlist in its shaper feedback at tt, ss and ff, each at 1.08, 1.2 and 1.32 V and at −40, 27 and 85 °C. The swing bench runs only at its two points, ss, −40 °C and ff, 85 °C at 1.08 V. Their targets are stretch rows of `signoff/frontend.toml` with `cell = "ota_a2"`, which signoff prints and which gate nothing. `doc/ota_a2_figures.md` holds one table a figure with the 27 points as rows and the worst point marked. It is written by `bin/narsize report` from the run folders of `signoff run signoff/frontend.toml` at commit c17aab8. The worst points of that run are below.
+Seven benches run A2's extracted netlist in its shaper feedback at tt, ss and ff, each at 1.08, 1.2 and 1.32 V and at −40, 27 and 85 °C. The swing bench runs only at its two points, ss, −40 °C and ff, 85 °C at 1.08 V. Their targets are stretch rows of `signoff/frontend.toml` with `cell = "ota_a2"`, which signoff prints and which gate nothing. `doc/ota_a2_figures.md` holds one table a figure with the 27 points as rows and the worst point marked, written by `bin/narsize report` from the run folders of `signoff run signoff/frontend.toml`. It now shows narsize's A2, from the run at commit cdfbb8e. The worst points of the hand-sized A2, from the run at commit c17aab8, are below, with narsize's beside them.
 
-| figure | bench | target | worst | at |
-|---|---|---|---|---|
-| open-loop gain | `a2_ac` | at least 60 dB | 61.5 dB | ff, 1.08 V, 85 °C |
-| GBW, 2.4 pF on each output | `a2_ac` | 36 to 44 MHz at tt, 1.2 V, 27 °C | 40.1 MHz | tt, 1.2 V, 27 °C |
-| phase margin in the shaper feedback | `a2_loop` | at least 60° | 87.6° | ss, 1.08 V, −40 °C |
-| CMFB phase margin | `a2_loop` | at least 45° | 46.0° | ss, 1.32 V, −40 °C |
-| gain loss at 0.95 V differential output | `a2_swing` | at most 2 % | 0.75 % | ff, 1.08 V, 85 °C |
-| supply current, reference included | `a2_supply` | at most 0.6 mA | 0.330 mA | ff, 1.32 V, 85 °C |
-| output noise, 1 kHz to 1 GHz | `a2_noise` | at most 146 µVrms | 240.8 µVrms, a miss at all 27 points | ff, 1.32 V, 85 °C |
-| smallest VDS − VDSAT | `a2_dc` | at least 0 V | 4 mV | ss, 1.08 V, −40 °C |
-| smallest native VDS | `a2_dc` | at least 0.1 V at ss, 1.08 V, −40 °C | 0.186 V | ss, 1.08 V, −40 °C |
-| output distance from VCM after power-up | `a2_startup` | at most 25 mV | 14.9 mV | ff, 1.08 V, 85 °C |
+| figure | bench | target | hand-sized, worst | at | narsize's, worst | at |
+|---|---|---|---|---|---|---|
+| open-loop gain | `a2_ac` | at least 60 dB | 61.5 dB | ff, 1.08 V, 85 °C | 61.9 dB | ff, 1.08 V, 85 °C |
+| GBW, 2.4 pF on each output | `a2_ac` | 36 to 44 MHz at tt, 1.2 V, 27 °C | 40.1 MHz | tt, 1.2 V, 27 °C | 37.2 MHz | tt, 1.2 V, 27 °C |
+| phase margin in the shaper feedback | `a2_loop` | at least 60° | 87.6° | ss, 1.08 V, −40 °C | 98.1° | ss, 1.32 V, 85 °C |
+| CMFB phase margin | `a2_loop` | at least 45° | 46.0° | ss, 1.32 V, −40 °C | 55.5° | ss, 1.32 V, −40 °C |
+| gain loss at 0.95 V differential output | `a2_swing` | at most 2 % | 0.75 % | ff, 1.08 V, 85 °C | 0.54 % | ff, 1.08 V, 85 °C |
+| supply current, reference included | `a2_supply` | at most 0.6 mA | 0.330 mA | ff, 1.32 V, 85 °C | 0.420 mA | ff, 1.32 V, 85 °C |
+| output noise, 1 kHz to 1 GHz | `a2_noise` | at most 146 µVrms | 240.8 µVrms, a miss at all 27 points | ff, 1.32 V, 85 °C | 249.9 µVrms, a miss at all 27 points | ff, 1.32 V, 85 °C |
+| smallest VDS − VDSAT | `a2_dc` | at least 0 V | 4 mV | ss, 1.08 V, −40 °C | 4 mV | ss, 1.08 V, −40 °C |
+| smallest native VDS | `a2_dc` | at least 0.1 V at ss, 1.08 V, −40 °C | 0.186 V | ss, 1.08 V, −40 °C | 0.184 V | ss, 1.08 V, −40 °C |
+| output distance from VCM after power-up | `a2_startup` | at most 25 mV | 14.9 mV | ff, 1.08 V, 85 °C | 8.6 mV | ss, 1.08 V, −40 °C |
 
 The input-referred noise at 10 kHz and 1 MHz has no target and is tabulated only.
 
@@ -94,7 +94,7 @@ The loops are measured as follows.
 - `a2_loop` breaks the differential loop at the outputs with Middlebrook's voltage and current injection and combines the two runs. The CMFB senses the output pins inside the cell, where no injection can reach, so its loop gain is read as v(cms) / (v(vcm) − v(cms)) with `vcm` driven.
 - `a2_ac` closes the loop through 1 GH inductors, so that the outputs sit at the common mode at DC, and drives the inputs through 1 F capacitors.
 - `a2_swing` ramps the differential input slowly in a transient, because a DC sweep from clipped outputs landed on false solutions under the kit's ngspice compatibility mode.
-- Every bench checks its operating point and voids the run when the output common mode is more than 0.1 V from `vcm` or an output lies outside the supply. Before we added nodesets and a 1 TΩ shunt on every node (`[spice]` in `signoff/frontend.toml`), ngspice reported success on such false points.
+- Every bench checks its operating point and voids the run when the output common mode is more than 0.1 V from `vcm` or an output lies outside the supply. Before we added nodesets, a 1 TΩ shunt on every node and 500 Newton iterations before gmin stepping (`[spice]` in `signoff/frontend.toml`), ngspice reported success on such false points.
 
 ## Checks by hand
 
