@@ -303,37 +303,44 @@ proc ::narsize::ota::supply {sizes} {
     return [expr {10e-6 + 10e-6 + 25e-6 + 2 * $fold + 2 * 15e-6 + 2 * [dict get $sizes output_current]}]
 }
 
-# The amplifier's own output noise in the stage's feedback, 1 kHz to 1 GHz, both sides.
-# The input-referred density is the reference's, with the z1 term and flicker, and term 3 summing
-# the folding sources and the sinks. The output devices' noise current also reaches the output
-# node directly, where the loop suppresses it only below the crossing.
+# The amplifier's own output noise in the stage's feedback, 1 kHz to 1 GHz, both sides, in total
+# and by group of devices. The input-referred density is the reference's, with the z1 term and
+# flicker, and term 3 summing the folding sources and the sinks. The output devices' noise current
+# also reaches the output node directly, where the loop suppresses it only below the crossing.
 proc ::narsize::ota::output_noise {sizes small stage process temp aol gbw p2 z c2 cc response} {
+    set groups [noise_groups $sizes $small $stage $process $temp $aol $gbw $p2 $z $c2 $cc $response]
+    set total 0.0
+    dict for {name value} $groups {
+        set total [expr {$total + $value ** 2}]
+    }
+    return [expr {sqrt($total)}]
+}
+
+proc ::narsize::ota::noise_groups {sizes small stage process temp aol gbw p2 z c2 cc response} {
     variable boltzmann
     set kt4 [expr {4 * $boltzmann * ($temp + 273.15)}]
     set pi2 [expr {2 * acos(-1)}]
     set gm1 [dict get $small gm1]
     set share [dict get $small share]
-    set devices [list \
-        [list nfet_03v3_nvt [dict get $sizes pair_length] [dict get $sizes pair_width] $gm1 1.0] \
-        [list pfet_01v8_lvt 1 [dict get $sizes fold_width] [dict get $small gm_fold] 1.0] \
-        [list nfet_01v8_lvt 2 [dict get $sizes sink_width] [dict get $small gm_sink] [expr {1.0 / $share}]]]
-    set white 0.0
-    set flicker 0.0
-    foreach device $devices {
-        lassign $device type length width gm scale
-        set current [expr {[dict get $sizes pair_current]}]
+    set current [dict get $sizes pair_current]
+    # Each group's white and flicker density at the pair's input, per side.
+    set inputs [dict create]
+    foreach {name type length width gm scale} [list \
+            pair nfet_03v3_nvt [dict get $sizes pair_length] [dict get $sizes pair_width] $gm1 1.0 \
+            fold pfet_01v8_lvt 1 [dict get $sizes fold_width] [dict get $small gm_fold] 1.0 \
+            sink nfet_01v8_lvt 2 [dict get $sizes sink_width] [dict get $small gm_sink] [expr {1.0 / $share}]] {
         lassign [noise_of $type $process $temp $length [expr {$gm / $current}]] gamma area
-        set white [expr {$white + $kt4 * $gamma * $gm * ($scale / $gm1) ** 2}]
-        # area is the input-referred flicker density at 10 kHz times W L; referred to the pair's input.
-        set flicker [expr {$flicker + $area / ($width * $length) * ($gm * $scale / $gm1) ** 2 * 1e4}]
+        dict set inputs $name [list [expr {$kt4 * $gamma * $gm * ($scale / $gm1) ** 2}] \
+            [expr {$area / ($width * $length) * ($gm * $scale / $gm1) ** 2 * 1e4}]]
     }
     set gm2 [dict get $small gm2]
-    lassign [noise_of nfet_01v8_lvt $process $temp 0.35 [expr {$gm2 / [dict get $sizes output_current]}]] gamma2 -
-    lassign [noise_of pfet_01v8_lvt $process $temp 1 [expr {[dict get $small gm_load] / [dict get $sizes output_current]}]] gamma_load -
+    set output_current [dict get $sizes output_current]
+    lassign [noise_of nfet_01v8_lvt $process $temp 0.35 [expr {$gm2 / $output_current}]] gamma2 -
+    lassign [noise_of pfet_01v8_lvt $process $temp 1 [expr {[dict get $small gm_load] / $output_current}]] gamma_load -
     set second_current [expr {$kt4 * ($gamma2 * $gm2 + $gamma_load * [dict get $small gm_load])}]
     set gain1 [dict get $small gain1]
     set first_pole [expr {$gm1 * $share / ($pi2 * $cc * $gain1)}]
-    set total 0.0
+    set totals [dict create pair 0.0 fold 0.0 sink 0.0 second 0.0 output_node 0.0]
     set points 400
     set previous ""
     for {set index 0} {$index <= $points} {incr index} {
@@ -342,23 +349,28 @@ proc ::narsize::ota::output_noise {sizes small stage process temp aol gbw p2 z c
         lassign [beta $stage $f] br bi
         set tr [expr {$ar * $br - $ai * $bi}]
         set ti [expr {$ar * $bi + $ai * $br}]
-        set t2 [expr {$tr * $tr + $ti * $ti}]
         set one_plus [expr {(1 + $tr) ** 2 + $ti ** 2}]
-        set closed [expr {$t2 / $one_plus}]
-        set beta2 [expr {$br * $br + $bi * $bi}]
-        set input [expr {2 * ($white + $flicker / $f)}]
-        set second [expr {2 * $second_current / $gm2 ** 2 * (1 + ($f / $first_pole) ** 2) / $gain1 ** 2}]
-        set density [expr {($input + $second) / $beta2 * $closed}]
-        # The output devices' current into the output node, where 1/gm2 meets the load.
-        set node [expr {2 * $second_current / ($gm2 ** 2 + ($pi2 * $f * $c2) ** 2) / $one_plus}]
-        set density [expr {$density + $node}]
+        set closed [expr {($tr * $tr + $ti * $ti) / $one_plus}]
+        set gain_to_output [expr {$closed / ($br * $br + $bi * $bi)}]
+        set densities [dict create]
+        dict for {name pair} $inputs {
+            lassign $pair white flicker
+            dict set densities $name [expr {2 * ($white + $flicker / $f) * $gain_to_output}]
+        }
+        dict set densities second [expr {2 * $second_current / $gm2 ** 2 * (1 + ($f / $first_pole) ** 2) / $gain1 ** 2 * $gain_to_output}]
+        dict set densities output_node [expr {2 * $second_current / ($gm2 ** 2 + ($pi2 * $f * $c2) ** 2) / $one_plus}]
         if {$previous ne ""} {
             lassign $previous f0 d0
-            set total [expr {$total + ($d0 + $density) / 2 * ($f - $f0)}]
+            dict for {name density} $densities {
+                dict set totals $name [expr {[dict get $totals $name] + ([dict get $d0 $name] + $density) / 2 * ($f - $f0)}]
+            }
         }
-        set previous [list $f $density]
+        set previous [list $f $densities]
     }
-    return [expr {sqrt($total)}]
+    dict for {name value} $totals {
+        dict set totals $name [expr {sqrt($value)}]
+    }
+    return $totals
 }
 
 # SIZING
