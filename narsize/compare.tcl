@@ -1,0 +1,520 @@
+package require Tcl 8.6
+package require narsize::report
+
+namespace eval ::narsize::compare {
+    variable amplifiers {a0 a1 a2}
+    variable processes {tt ss ff}
+    variable supplies {1.08 1.2 1.32}
+    variable temps {-40 27 85}
+    variable figures {aol_db gbw_hz pm_deg tau_s noise_uv idd_ma}
+    # Title, unit and scale of each figure in the tables.
+    variable display [dict create \
+        aol_db {"open-loop gain" dB 1} \
+        gbw_hz {GBW MHz 1e-6} \
+        pm_deg {"phase margin" deg 1} \
+        tau_s {"time constant" ns 1e9} \
+        noise_uv {"output noise, 1 kHz to 1 GHz" uVrms 1} \
+        idd_ma {"supply current" mA 1} \
+    ]
+    # Bench, figure and scale of the configuration's rows that hold a figure, as A2's rows name them.
+    variable targets [dict create \
+        aol_db {ac aol_db 1} \
+        gbw_hz {ac gbw_mhz 1e6} \
+        pm_deg {loop pm_deg 1} \
+        noise_uv {noise output_noise_uv 1} \
+        idd_ma {supply idd_ma 1} \
+    ]
+    # Elements of each stage, per side, named as narsize::filter names its values. An input or load
+    # whose name begins with c is a capacitor, otherwise a resistor. A2's load is a capacitor of its own.
+    variable stages [dict create \
+        a0 {input cin resistor rf0 capacitor cf0 load r1a} \
+        a1 {input r1a resistor r2a capacitor c2a load r1b} \
+        a2 {input r1b resistor r2b capacitor c2b load {}} \
+    ]
+    variable output_load 0.4e-12
+    # A2's open-loop load is the one of its signoff bench, 0.4 pF plus the 2 pF of the plan's C2b.
+    variable a2_open_load 2.4e-12
+    variable reference_current 10e-6
+}
+
+# DECKS
+proc ::narsize::compare::stage {amplifier} {
+    variable stages
+    if {![dict exists $stages $amplifier]} {
+        error "compare: unknown amplifier $amplifier: must be one of [join [dict keys $stages] {, }]"
+    }
+    return [dict get $stages $amplifier]
+}
+
+proc ::narsize::compare::value {network name} {
+    if {![dict exists $network $name]} {
+        error "compare: the filter network has no $name"
+    }
+    set value [dict get $network $name]
+    if {![string is double -strict $value] || $value <= 0} {
+        error "compare: the filter network's $name is not a positive number: $value"
+    }
+    return [format %.6g $value]
+}
+
+# One element of NAME's kind, a capacitor for c and a resistor otherwise. EXTRA goes on resistors only.
+proc ::narsize::compare::element {label network name from to {extra ""}} {
+    set value [value $network $name]
+    if {[string index $name 0] eq "c"} {
+        return "c$label $from $to $value"
+    }
+    return [string trim "r$label $from $to $value $extra"]
+}
+
+proc ::narsize::compare::subcircuit_name {text} {
+    set names [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)} $text]
+    if {[llength $names] != 2} {
+        error "compare: the amplifier's text holds [expr {[llength $names] / 2}] subcircuits, not one"
+    }
+    return [lindex $names 1]
+}
+
+# Checks of the operating point of one instance, as the signoff benches make them.
+proc ::narsize::compare::checks {bench positive negative} {
+    set lines [list \
+        "let ${bench}_common = (v($positive) + v($negative)) / 2 - v(vcm)" \
+        "if abs(${bench}_common) gt 0.1" \
+        "  echo \"Error: $bench bench output common mode \$&${bench}_common V from vcm, not the amplifier's operating point\"" \
+        "end"]
+    set terms {}
+    foreach node [list $positive $negative] {
+        lappend terms "(v($node) lt -0.05)" "(v($node) gt v(${bench}_vdd) + 0.05)"
+    }
+    lappend lines "let ${bench}_off_rails = [join $terms { + }]" \
+        "if ${bench}_off_rails gt 0" \
+        "  echo \"Error: $bench bench has an output outside the supply, not the amplifier's operating point\"" \
+        "end"
+    return $lines
+}
+
+# The ngspice deck of AMPLIFIER, whose subcircuit is SUBCIRCUIT, in its stage of the filter NETWORK
+# at one process, supply and temperature. Three instances, each with its own supply, make the open-loop,
+# the loop-gain and the closed-loop benches.
+proc ::narsize::compare::deck {amplifier process vdd temp subcircuit network library} {
+    variable output_load
+    variable a2_open_load
+    variable reference_current
+    set spec [stage $amplifier]
+    set name [subcircuit_name $subcircuit]
+    set input [dict get $spec input]
+    set resistor [dict get $spec resistor]
+    set capacitor [dict get $spec capacitor]
+    set load [dict get $spec load]
+    set vcm [format %g [expr {$vdd / 2.0}]]
+    set lines [list "* $amplifier at $process, $vdd V, $temp C, written by narsize::compare::deck" \
+        ".lib $library $process" ".temp $temp" \
+        "* A 1 TOhm shunt on every node keeps the res_xhigh_po bodies, which are behavioural in ngspice," \
+        "* from overflowing while gmin stepping solves the operating point, and 500 Newton iterations" \
+        "* before gmin stepping keep some points from reaching it at all." \
+        ".options rshunt=1e12 itl1=500" $subcircuit "vcm vcm 0 $vcm"]
+    foreach bench {open loop stage} {
+        lappend lines "vdd$bench ${bench}_vdd 0 $vdd" "iref$bench ${bench}_vdd ${bench}_ibias $reference_current"
+    }
+
+    lappend lines "* OPEN LOOP" \
+        "* The 1 GH inductors close the loop at DC only, so the outputs sit at the common mode." \
+        "xopen open_inp open_inn open_outp open_outn vcm open_ibias open_vdd 0 $name" \
+        "lopenp open_outp open_feedp 1g" "lopenn open_outn open_feedn 1g" \
+        [element openfeedp $network $resistor open_feedp open_inn] \
+        [element openfeedn $network $resistor open_feedn open_inp]
+    if {[string index $input 0] ne "c"} {
+        lappend lines [element openinp $network $input vcm open_inp] [element openinn $network $input vcm open_inn]
+    }
+    lappend lines "copeninp open_inp open_sp 1" "copeninn open_inn open_sn 1" \
+        "vopensignal open_sp open_sn dc 0 ac 1" "vopenreturn open_sn vcm dc 0"
+    if {$load eq ""} {
+        set value [format %g $a2_open_load]
+        lappend lines "copenloadp open_outp 0 $value" "copenloadn open_outn 0 $value"
+    } else {
+        # The load of the stage and the feedback network seen from the output, its far end at the
+        # virtual ground: resistors to vcm and the feedback capacitor to ground.
+        lappend lines "* Each output carries the stage's load [string totitle $load] and its feedback\
+                [string totitle $resistor] to vcm, and [string totitle $capacitor] to ground." \
+            [element openloadp $network $load open_outp vcm] [element openloadn $network $load open_outn vcm] \
+            [element openfeedloadp $network $resistor open_outp vcm] \
+            [element openfeedloadn $network $resistor open_outn vcm] \
+            [element openfeedcapp $network $capacitor open_outp 0] \
+            [element openfeedcapn $network $capacitor open_outn 0]
+    }
+
+    lappend lines "* LOOP" \
+        "* Middlebrook's double injection at the outputs: x is the feedback side, y the amplifier side." \
+        "xloop loop_inp loop_inn loop_yp loop_yn vcm loop_ibias loop_vdd 0 $name" \
+        "vinjectp loop_xp loop_yp dc 0 ac 0.5" "vinjectn loop_xn loop_yn dc 0 ac 0.5 180" \
+        "iinjectp 0 loop_yp dc 0 ac 0" "iinjectn 0 loop_yn dc 0 ac 0 180" \
+        [element loopinp $network $input vcm loop_inp] [element loopinn $network $input vcm loop_inn] \
+        [element loopfeedp $network $resistor loop_xn loop_inp] \
+        [element loopfeedn $network $resistor loop_xp loop_inn] \
+        [element loopfeedcapp $network $capacitor loop_xn loop_inp] \
+        [element loopfeedcapn $network $capacitor loop_xp loop_inn]
+    if {$load eq ""} {
+        lappend lines "cloadloopp loop_xp 0 [format %g $output_load]" "cloadloopn loop_xn 0 [format %g $output_load]"
+    } else {
+        lappend lines [element looploadp $network $load loop_xp vcm] [element looploadn $network $load loop_xn vcm]
+    }
+
+    lappend lines "* STAGE" "* The passives are noiseless, so the output noise is the amplifier's own." \
+        "xstage stage_inp stage_inn stage_outp stage_outn vcm stage_ibias stage_vdd 0 $name" \
+        "vsignal stage_drive vcm dc 0 ac 1" \
+        [element stageinp $network $input stage_drive stage_inp noisy=0] \
+        [element stageinn $network $input vcm stage_inn noisy=0] \
+        [element stagefeedp $network $resistor stage_outn stage_inp noisy=0] \
+        [element stagefeedn $network $resistor stage_outp stage_inn noisy=0] \
+        [element stagefeedcapp $network $capacitor stage_outn stage_inp] \
+        [element stagefeedcapn $network $capacitor stage_outp stage_inn]
+    if {$load eq ""} {
+        lappend lines "cloadstagep stage_outp 0 [format %g $output_load]" "cloadstagen stage_outn 0 [format %g $output_load]"
+    } else {
+        lappend lines [element stageloadp $network $load stage_outp vcm noisy=0] \
+            [element stageloadn $network $load stage_outn vcm noisy=0]
+    }
+
+    set nodes {}
+    foreach {bench nets} {open {open_outp open_outn open_inp open_inn} loop {loop_yp loop_yn loop_inp loop_inn}
+            stage {stage_outp stage_outn stage_inp stage_inn}} {
+        foreach net $nets {
+            lappend nodes "v($net)=$vcm"
+        }
+        foreach net {cms zp zn} {
+            lappend nodes "v(x$bench.$net)=$vcm"
+        }
+        lappend nodes "v(x$bench.o1p)=0.5" "v(x$bench.o1n)=0.5"
+    }
+    lappend lines "* The sense node and the Miller zero nodes reach the rest only through behavioural resistor bodies," \
+        "* and the first-stage outputs sit near a driver's VGS. Without these starts ngspice finds false solutions." \
+        ".nodeset [join $nodes]"
+
+    # The sources are altered rather than the circuit reset, so each analysis starts from the solved
+    # operating point. A fresh solution can overflow a res_xhigh_po body during gmin stepping.
+    lappend lines ".control" "op" \
+        "* A solution with the outputs off the common mode is not the amplifier's, and voids the run." \
+        {*}[checks open open_outp open_outn] {*}[checks loop loop_yp loop_yn] {*}[checks stage stage_outp stage_outn] \
+        "let idd_ma = -i(vddstage) * 1000" {echo "idd_ma = $&idd_ma"} \
+        "ac dec 40 10 1g" \
+        "let open_db = db(v(open_outp) - v(open_outn))" \
+        "meas ac open_gain find open_db at=10" \
+        "meas ac open_crossing when open_db=0" \
+        "let aol_db = open_gain" {echo "aol_db = $&aol_db"} \
+        "let gbw_hz = open_crossing" {echo "gbw_hz = $&gbw_hz"} \
+        "let stage_response = v(stage_outp) - v(stage_outn)"
+    if {$amplifier eq "a0"} {
+        set tau [expr {[value $network $resistor] * [value $network $capacitor]}]
+        set gain [expr {[value $network $input] / [value $network $capacitor]}]
+        # A0's high-pass corner is the filter's, so its time constant comes from the low-pass factor,
+        # the response over the ideal high-pass of its passives. The factor's magnitude need not reach
+        # -3 dB at all, because the capacitors feed the input through to the output above the loop's
+        # crossing, so the corner is taken where its phase has fallen by 45 degrees, as a single pole's does.
+        lappend lines "* A0's time constant is the corner of its response over the ideal high-pass, where that lags by 45 degrees." \
+            [format "let highpass = %.6g * j(2 * pi * frequency * %.6g) / (1 + j(2 * pi * frequency * %.6g))" $gain $tau $tau] \
+            "let stage_phase = 180 * cph(stage_response / highpass) / pi" \
+            "meas ac stage_phase_low find stage_phase at=10" \
+            "let stage_lag = stage_phase - stage_phase_low" \
+            "meas ac stage_corner when stage_lag=-45 fall=1"
+    } else {
+        lappend lines "let stage_db = db(stage_response)" \
+            "meas ac stage_gain find stage_db at=10" \
+            "let stage_relative = stage_db - stage_gain" \
+            "meas ac stage_corner when stage_relative=-3.0103 fall=1"
+    }
+    lappend lines "let tau_s = 1 / (2 * pi * stage_corner)" {echo "tau_s = $&tau_s"} \
+        "let tv = -(v(loop_yp) - v(loop_yn)) / (v(loop_xp) - v(loop_xn))" \
+        "alter @vinjectp\[acmag\] = 0" "alter @vinjectn\[acmag\] = 0" \
+        "alter @iinjectp\[acmag\] = 0.5" "alter @iinjectn\[acmag\] = 0.5" \
+        "ac dec 40 10 1g" \
+        "let ix = -(i(vinjectp) - i(vinjectn))" \
+        "let ti = (1 - ix) / ix" \
+        "let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)" \
+        "let loop_db = db(loop)" \
+        "let loop_phase = 180 * cph(loop) / pi" \
+        "meas ac loop_crossing when loop_db=0" \
+        "meas ac loop_phase_deg find loop_phase at=loop_crossing" \
+        "let pm_deg = 180 + loop_phase_deg" {echo "pm_deg = $&pm_deg"} \
+        "noise v(stage_outp, stage_outn) vsignal dec 20 1k 1g" \
+        "let noise_uv = onoise_total * 1e6" {echo "noise_uv = $&noise_uv"} \
+        ".endc" ".end"
+    return [join $lines \n]
+}
+
+# PARSE
+# The figures of one run folder. A missing, garbled or repeated figure, an error line in the log
+# or in ngspice's error output, and a non-zero or missing exit status fail.
+proc ::narsize::compare::parse {folder} {
+    variable figures
+    set texts [dict create]
+    foreach name {status run.log run.err} {
+        set path [file join $folder $name]
+        if {![file exists $path]} {
+            error "compare: $folder has no $name"
+        }
+        set channel [open $path r]
+        dict set texts $name [read $channel]
+        close $channel
+    }
+    set status [string trim [dict get $texts status]]
+    if {$status ne "0"} {
+        error "compare: ngspice in $folder ended with exit status [expr {$status eq "" ? "(none)" : $status}]"
+    }
+    foreach name {run.log run.err} {
+        foreach line [split [dict get $texts $name] \n] {
+            if {[regexp -nocase {^\s*error\y} $line]} {
+                error "compare: $folder/$name: [string trim $line]"
+            }
+        }
+    }
+    set found [dict create]
+    foreach line [split [dict get $texts run.log] \n] {
+        if {![regexp {^\s*(\w+)\s*=\s*(.*?)\s*$} $line -> name value] || $name ni $figures} {
+            continue
+        }
+        if {[dict exists $found $name]} {
+            error "compare: $folder/run.log prints $name twice"
+        }
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            error "compare: $folder/run.log: $name is not a number: $value"
+        }
+        dict set found $name $value
+    }
+    foreach name $figures {
+        if {![dict exists $found $name]} {
+            error "compare: $folder/run.log prints no $name"
+        }
+    }
+    return $found
+}
+
+# RUN
+# The kit's combined models and its ngspice start-up file, which selects the compatibility mode the
+# kit's models are written for.
+proc ::narsize::compare::kit {} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "compare: PDK_ROOT is not set"
+    }
+    set paths [dict create \
+        library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] \
+        init [file join $env(PDK_ROOT) sky130A libs.tech ngspice spinit]]
+    dict for {key path} $paths {
+        if {![file exists $path]} {
+            error "compare: the kit has no $path"
+        }
+    }
+    return $paths
+}
+
+# One single-threaded ngspice a deck in its own folder, as many at once as JOBS, each started with
+# the kit's start-up file INIT. DECKS is a list of folder and deck text. Gives a dict from folder to
+# its figures, or to the error of its run.
+proc ::narsize::compare::run {decks jobs init} {
+    global env
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "compare: runs at once must be a whole number of at least 1: $jobs"
+    }
+    set env(OMP_NUM_THREADS) 1
+    set queue {}
+    foreach {folder text} $decks {
+        file delete -force $folder
+        file mkdir $folder
+        set channel [open [file join $folder deck.sp] w]
+        puts $channel $text
+        close $channel
+        file copy $init [file join $folder .spiceinit]
+        lappend queue $folder
+    }
+    set total [llength $queue]
+    set done 0
+    set running {}
+    set results [dict create]
+    while {[llength $queue] || [llength $running]} {
+        while {[llength $queue] && [llength $running] < $jobs} {
+            set queue [lassign $queue folder]
+            exec sh -c "cd '$folder' && ngspice -b deck.sp > run.log 2> run.err; echo \$? > status" &
+            lappend running $folder
+        }
+        after 100
+        foreach folder $running {
+            set status [file join $folder status]
+            if {![file exists $status] || [file size $status] == 0} {
+                continue
+            }
+            set running [lsearch -all -inline -not -exact $running $folder]
+            incr done
+            if {[catch {parse $folder} figures]} {
+                dict set results $folder [dict create error $figures]
+            } else {
+                dict set results $folder [dict create figures $figures]
+            }
+            puts "compare: $done of $total: $folder"
+            flush stdout
+        }
+    }
+    return $results
+}
+
+# TARGETS
+# The target of each figure at one point, from the rows of the signoff configuration and its limits
+# that hold the amplifier's figures. A figure without a row has an empty target.
+proc ::narsize::compare::targets {paths amplifier point} {
+    variable targets
+    variable display
+    set tables [narsize::report::read_tables $paths]
+    set corners [narsize::report::tables_of $tables corner]
+    set rows [narsize::report::tables_of $tables spec]
+    set found [dict create]
+    dict for {figure entry} $targets {
+        lassign $entry bench name scale
+        set unit [lindex [dict get $display $figure] 1]
+        set show [lindex [dict get $display $figure] 2]
+        foreach row $rows {
+            if {[dict get $row figure] ne "${amplifier}_$bench.$name"
+                    || ![narsize::report::applies $row $point $corners]} {
+                continue
+            }
+            set bounds {}
+            foreach key {min max} {
+                if {[dict exists $row $key]} {
+                    dict set bounds $key [expr {[dict get $row $key] * $scale * $show}]
+                }
+            }
+            set text [bounds_text $bounds $unit]
+            if {[dict exists $found $figure]} {
+                dict append found $figure ", $text"
+            } else {
+                dict set found $figure $text
+            }
+        }
+    }
+    return $found
+}
+
+proc ::narsize::compare::bounds_text {bounds unit} {
+    if {[dict exists $bounds min] && [dict exists $bounds max]} {
+        return [format "%g to %g %s" [dict get $bounds min] [dict get $bounds max] $unit]
+    }
+    if {[dict exists $bounds min]} {
+        return [format "at least %g %s" [dict get $bounds min] $unit]
+    }
+    return [format "at most %g %s" [dict get $bounds max] $unit]
+}
+
+# TABLE
+# ROWS is a dict from figure to a dict of target (text, or empty), predicted and ngspice, in the
+# figure's own unit. The miss is the ngspice figure's distance from the prediction.
+proc ::narsize::compare::table {amplifier corner rows} {
+    variable figures
+    variable display
+    lassign $corner process vdd temp
+    set lines [list "### [string toupper $amplifier] at $process, $vdd V, $temp °C" "" \
+        "| figure | specification | predicted | ngspice | miss (%) |" "|---|---|---|---|---|"]
+    foreach figure $figures {
+        if {![dict exists $rows $figure]} {
+            error "compare: the table of $amplifier has no row $figure"
+        }
+        set row [dict get $rows $figure]
+        foreach key {predicted ngspice} {
+            if {![dict exists $row $key]} {
+                error "compare: the $figure row of $amplifier has no $key figure"
+            }
+            set number [dict get $row $key]
+            if {![string is double -strict $number] || [string match -nocase *nan* $number] || [string match -nocase *inf* $number]} {
+                error "compare: the $figure row of $amplifier has a $key figure that is not a number: $number"
+            }
+        }
+        set predicted [dict get $row predicted]
+        set measured [dict get $row ngspice]
+        if {$predicted == 0} {
+            error "compare: the $figure row of $amplifier has a zero prediction, against which no miss can be taken"
+        }
+        lassign [dict get $display $figure] title unit scale
+        set target [expr {[dict exists $row target] ? [dict get $row target] : ""}]
+        lappend lines [format "| %s (%s) | %s | %.4g | %.4g | %+.1f |" $title $unit $target \
+            [expr {$predicted * $scale}] [expr {$measured * $scale}] [miss $predicted $measured]]
+    }
+    return [join $lines \n]
+}
+
+proc ::narsize::compare::miss {predicted measured} {
+    return [expr {($measured - $predicted) / double($predicted) * 100}]
+}
+
+# PREDICTIONS
+# The sizer's predictions of one amplifier at one point, checked to hold every figure as a number.
+proc ::narsize::compare::predictions {predictor amplifier point} {
+    variable figures
+    lassign $point process vdd temp
+    set predicted [{*}$predictor $amplifier $process $vdd $temp]
+    if {[catch {dict size $predicted}]} {
+        error "compare: the predictions of $amplifier at $process, $vdd V, $temp C are not a dict"
+    }
+    foreach figure $figures {
+        if {![dict exists $predicted $figure]} {
+            error "compare: no prediction of $figure for $amplifier at $process, $vdd V, $temp C"
+        }
+        set value [dict get $predicted $figure]
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            error "compare: the prediction of $figure for $amplifier at $process, $vdd V, $temp C is not a number: $value"
+        }
+    }
+    return $predicted
+}
+
+# The sizer's predict command, or an error when the sizer cannot be loaded.
+proc ::narsize::compare::sizer {} {
+    if {[catch {package require narsize::ota} message]} {
+        error "compare: no predictions: the sizer narsize::ota cannot be loaded: $message"
+    }
+    if {[info commands ::narsize::ota::predict] eq ""} {
+        error "compare: no predictions: the sizer narsize::ota has no command predict"
+    }
+    return ::narsize::ota::predict
+}
+
+# COMPARE
+# Runs the decks of AMPLIFIERS at POINTS, each {process vdd temp}, with the subcircuit text of each
+# amplifier in SUBCIRCUITS. Gives the tables, one an amplifier and point, the errors of the runs that
+# failed, and the figures of the others by {amplifier point}.
+proc ::narsize::compare::sweep {folder jobs amplifiers points subcircuits network predictor target_paths} {
+    set kit [kit]
+    set library [dict get $kit library]
+    set decks {}
+    set jobs_of [dict create]
+    set predicted [dict create]
+    foreach amplifier $amplifiers {
+        stage $amplifier
+        foreach point $points {
+            dict set predicted [list $amplifier $point] [predictions $predictor $amplifier $point]
+            lassign $point process vdd temp
+            set run [file join $folder ${amplifier}_${process}_${vdd}_$temp]
+            lappend decks $run [deck $amplifier $process $vdd $temp [dict get $subcircuits $amplifier] $network $library]
+            dict set jobs_of $run [list $amplifier $point]
+        }
+    }
+    set results [run $decks $jobs [dict get $kit init]]
+    set tables {}
+    set failures {}
+    set measured [dict create]
+    dict for {run job} $jobs_of {
+        lassign $job amplifier point
+        set result [dict get $results $run]
+        if {[dict exists $result error]} {
+            lappend failures [dict get $result error]
+            continue
+        }
+        dict set measured $job [dict get $result figures]
+        set goals [targets $target_paths $amplifier $point]
+        set rows [dict create]
+        dict for {figure value} [dict get $result figures] {
+            dict set rows $figure [dict create \
+                target [expr {[dict exists $goals $figure] ? [dict get $goals $figure] : ""}] \
+                predicted [dict get $predicted $job $figure] ngspice $value]
+        }
+        lappend tables [table $amplifier $point $rows]
+    }
+    return [dict create tables $tables failures $failures figures $measured]
+}
+
+package provide narsize::compare 0.1
