@@ -215,6 +215,7 @@ proc ::narsize::ota::small_signal {sizes process temp} {
     set share [expr {$gm_cascode / ($gm_cascode + $gds1 + $gds_fold)}]
     set rout1 [expr {1.0 / ($gds_sink + $gds_cascode * ($gds1 + $gds_fold) / $gm_cascode)}]
     return [dict create gm1 $gm1 gds1 $gds1 gm_cascode $gm_cascode gm_fold $gm_fold gm_sink $gm_sink \
+        gds_load $gds_load \
         gm2 $gm2 gds2 $gds2 cgg2 $cgg2 gm_load $gm_load gds_load $gds_load share $share rout1 $rout1 \
         gain1 [expr {$gm1 * $share * $rout1}] gain2 [expr {$gm2 / ($gds2 + $gds_load)}]]
 }
@@ -238,7 +239,13 @@ proc ::narsize::ota::predict_point {name sizes stage process temp} {
     set cc [expr {[dict get $sizes miller_units] * $miller_unit}]
     set pi2 [expr {2 * acos(-1)}]
     set gbw [expr {[dict get $small share] * [dict get $small gm1] / ($pi2 * $cc)}]
-    set aol [expr {[dict get $small gain1] * [dict get $small gain2]}]
+    # The output drives the next stage's input resistor and, at DC, its own feedback resistor.
+    set conductance [expr {[dict get $small gds2] + [dict get $small gds_load] + 1.0 / ([dict get $stage feedback_r] + \
+        ([dict get $stage kind] eq "resistive" ? [dict get $stage input] : 1e12))}]
+    if {[dict get $stage load_r] > 0} {
+        set conductance [expr {$conductance + 1.0 / [dict get $stage load_r]}]
+    }
+    set aol [expr {[dict get $small gain1] * [dict get $small gm2] / $conductance}]
     lassign [nodes $sizes $small $stage] c1 c2
     set gm2 [dict get $small gm2]
     set p2 [expr {$gm2 * $cc / ($pi2 * ($c1 * $c2 + $cc * ($c1 + $c2)))}]
@@ -283,16 +290,56 @@ proc ::narsize::ota::predict_point {name sizes stage process temp} {
     lassign [beta $stage $crossing] br bi
     set phase [expr {atan2($ar * $bi + $ai * $br, $ar * $br - $ai * $bi) * 180 / acos(-1)}]
     set pm [expr {180 + $phase}]
-    set gain [dict get $stage gain]
-    set share_tau [expr {(1 + $gain) / ($pi2 * $gbw)}]
-    set drift [narsize::resistor_model::factor $temp]
-    set rc [expr {[dict get $stage feedback_r] * [dict get $stage feedback_c] * $drift}]
-    set tau [expr {[dict get $stage kind] eq "capacitive" ? $share_tau : $rc + $share_tau}]
+    set tau [stage_tau $stage $temp $aol $gbw $p2 $z $response]
     set noise [output_noise $sizes $small $stage $process $temp $aol $gbw $p2 $z $c2 $cc $response]
     return [dict create aol_db [expr {20 * log10($aol)}] gbw_hz $gbw pm_deg $pm tau_s $tau \
         noise_uv [expr {$noise * 1e6}] id1_ua [expr {[dict get $sizes pair_current] * 1e6}] \
         id2_ua [expr {[dict get $sizes output_current] * 1e6}] idd_ma [expr {[supply $sizes] * 1e3}] \
         crossing_hz $crossing p2_hz $p2 share [dict get $small share]]
+}
+
+# The stage's effective time constant as narsize compare measures it: 1 / (2 pi f) at the -3 dB
+# point of an integrator's closed-loop response, and for A0 where the amplifier's part of the
+# response, T / (1 + T), lags by 45 degrees. The feedback resistor drifts with k(T).
+proc ::narsize::ota::stage_tau {stage temp aol gbw p2 z response} {
+    set pi2 [expr {2 * acos(-1)}]
+    set drifted $stage
+    dict set drifted feedback_r [expr {[dict get $stage feedback_r] * [narsize::resistor_model::factor $temp]}]
+    if {[dict get $stage kind] eq "resistive"} {
+        dict set drifted input [expr {[dict get $stage input] * [narsize::resistor_model::factor $temp]}]
+    }
+    set measure {{drifted aol gbw p2 z response f} {
+        lassign [apply $response $aol $gbw $p2 $z $f] ar ai
+        lassign [::narsize::ota::beta $drifted $f] br bi
+        set tr [expr {$ar * $br - $ai * $bi}]
+        set ti [expr {$ar * $bi + $ai * $br}]
+        # T / (1 + T)
+        set dr [expr {1 + $tr}]
+        set m [expr {$dr * $dr + $ti * $ti}]
+        set cr [expr {($tr * $dr + $ti * $ti) / $m}]
+        set ci [expr {($ti * $dr - $tr * $ti) / $m}]
+        if {[dict get $drifted kind] eq "capacitive"} {
+            return [expr {atan2($ci, $cr) * 180 / acos(-1) + 45}]
+        }
+        # Zf / Zi with Zf = Rf / (1 + j w Rf Cf): the ideal lossy integrator, times T / (1 + T).
+        set w [expr {2 * acos(-1) * $f}]
+        set rf [dict get $drifted feedback_r]
+        set x [expr {$w * $rf * [dict get $drifted feedback_c]}]
+        set ideal [expr {$rf / [dict get $drifted input] / sqrt(1 + $x * $x)}]
+        set dc [expr {$rf / [dict get $drifted input]}]
+        return [expr {$ideal * sqrt($cr * $cr + $ci * $ci) - $dc / sqrt(2)}]
+    }}
+    set low 1e4
+    set high 5e9
+    for {set step 0} {$step < 80} {incr step} {
+        set f [expr {sqrt($low * $high)}]
+        if {[apply $measure $drifted $aol $gbw $p2 $z $response $f] > 0} {
+            set low $f
+        } else {
+            set high $f
+        }
+    }
+    return [expr {1.0 / ($pi2 * sqrt($low * $high))}]
 }
 
 # The supply current at the design currents, the 10 uA reference included.
