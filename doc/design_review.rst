@@ -44,10 +44,10 @@ First review, minor findings
      - Not built yet. Pending rows ``frontend:spec:disc_offset`` and ``narsize:stretch:disc_delay``.
    * - m2
      - The native device's flicker noise is about four times an lvt device's at 10 kHz.
-     - Not built yet. Pending rows ``narsize:ota_sizing`` and ``narsize:predictions``.
+     - The sizer's noise model takes γ and the flicker density of each device from the device tables (``doc/ota_sizing.md``). tcltest ``ota_noise.test`` compares it with ngspice's .noise of A2 group by group, and ``narsize compare`` at the 27 points (``doc/ota_compare.md``). The pair currents are not yet sized for noise, pending under ``narsize:ota_sizing``.
    * - m3
      - The kit models nfet_03v3_nvt only from 0.5 to 0.908 µm.
-     - The A2 generator refuses a native length outside that range (tcltest ``ota-native-length-short`` and ``ota-native-length-long``). The look-up tables are pending under ``narsize:lut``.
+     - The tables sweep the native device only from 0.5 to 0.9 µm, and the look-up (tcltest ``lut-look-up-native-long``), the sizer (``ota-native-long`` and ``ota-native-short``) and the A2 generator (``ota-native-length-short`` and ``ota-native-length-long``) refuse a length outside the modelled range.
    * - m4
      - A pfet_01v8_lvt mirror at 0.35 µm copies 1.88 times at ff, 85 °C, 1.32 V.
      - A2's PMOS current sources are at 1 µm, and the generator refuses a shorter one (tcltest ``ota-pmos-source-length``). The ``a2_supply`` bench measures A2's current, reference included, at the 27 points (stretch row ``ota_a2_supply``).
