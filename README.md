@@ -27,7 +27,7 @@ make         # builds the device tables, the schematic and the layout, then runs
 make test    # builds the device tables, then runs the tcltest suites, closing with a line "N passed, N failed"
 ```
 
-`bin/narsize` has the subcommands `lut` (device tables), `filter` (filter optimum and noise map), `size` (amplifier sizes and predictions), `tau` (time constants over temperature), `compare` (the amplifiers' benches beside the predictions) and `report` (A2's figures from a signoff run). `make` runs them in that order where a file depends on them.
+`bin/narsize` has the subcommands `lut` (device tables), `filter` (filter optimum and noise map), `size` (amplifier sizes and predictions), `tau` (time constants over temperature), `compare` (the amplifiers' benches beside the predictions) and `report` (A2's figures from a signoff run). `make` builds the tables, the filter map and the sizes before the views.
 
 A tcltest case that fails and is listed as `narsize:miss:NAME` in `signoff/pending` is a known miss. It is counted as failed but does not fail `make test`.
 
