@@ -260,9 +260,25 @@ proc ::narsize::lut::tables {folder name corner temp} {
 }
 
 # RUN
+# The device types, corners and temperatures asked for, all of each where none is given.
+proc ::narsize::lut::selection {names corner_list temp_list} {
+    variable devices
+    variable corners
+    variable temps
+    if {$names eq ""} {
+        set names [dict keys $devices]
+    }
+    if {$corner_list eq ""} {
+        set corner_list $corners
+    }
+    if {$temp_list eq ""} {
+        set temp_list $temps
+    }
+    return [list $names $corner_list $temp_list]
+}
+
 # One single-threaded ngspice a deck, in its own folder, as many at once as JOBS.
 proc ::narsize::lut::run {folder jobs {names ""} {corner_list ""} {temp_list ""}} {
-    variable devices
     variable corners
     variable temps
     global env
@@ -273,15 +289,7 @@ proc ::narsize::lut::run {folder jobs {names ""} {corner_list ""} {temp_list ""}
     if {![file exists $library]} {
         error "lut: no combined models at $library"
     }
-    if {$names eq ""} {
-        set names [dict keys $devices]
-    }
-    if {$corner_list eq ""} {
-        set corner_list $corners
-    }
-    if {$temp_list eq ""} {
-        set temp_list $temps
-    }
+    lassign [selection $names $corner_list $temp_list] names corner_list temp_list
     set env(OMP_NUM_THREADS) 1
     set queue {}
     foreach name $names {
@@ -341,20 +349,9 @@ proc ::narsize::lut::run {folder jobs {names ""} {corner_list ""} {temp_list ""}
 
 # Runs the decks and writes one dc and one noise CSV table a device.
 proc ::narsize::lut::build {folder jobs {names ""} {corner_list ""} {temp_list ""}} {
-    variable devices
-    variable corners
-    variable temps
     variable columns
     variable noise_columns
-    if {$names eq ""} {
-        set names [dict keys $devices]
-    }
-    if {$corner_list eq ""} {
-        set corner_list $corners
-    }
-    if {$temp_list eq ""} {
-        set temp_list $temps
-    }
+    lassign [selection $names $corner_list $temp_list] names corner_list temp_list
     run $folder $jobs $names $corner_list $temp_list
     foreach name $names {
         set dc_channel [open [file join $folder $name.csv] w]

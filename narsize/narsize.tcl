@@ -30,7 +30,6 @@ proc ::narsize::help {args} {
 }
 
 proc ::narsize::report {args} {
-    package require cmdline
     package require narsize::report
     set options {
         {config.arg signoff/frontend.toml "signoff configuration"}
@@ -39,14 +38,7 @@ proc ::narsize::report {args} {
         {figures.arg design/ota_a2.report "figures to tabulate, with title and unit"}
         {out.arg doc/ota_a2_figures.md "report to write"}
     }
-    try {
-        set values [cmdline::getoptions args $options "narsize report ?options?"]
-    } trap {CMDLINE USAGE} message {
-        return -code error -errorcode {NARSIZE USAGE} $message
-    }
-    if {[llength $args]} {
-        return -code error -errorcode {NARSIZE USAGE} "report takes options only: $args"
-    }
+    set values [options report $options $args]
     set text [report::write [dict get $values config] [dict get $values limits] \
         [dict get $values runs] [dict get $values figures]]
     set channel [open [dict get $values out] w]
@@ -55,7 +47,6 @@ proc ::narsize::report {args} {
 }
 
 proc ::narsize::lut {args} {
-    package require cmdline
     package require narsize::lut
     set options {
         {out.arg build/lut "folder of the tables and the run folders"}
@@ -65,14 +56,7 @@ proc ::narsize::lut {args} {
         {temps.arg "" "temperatures, all when empty"}
         {plots.arg "" "folder for the PNG plots, none when empty"}
     }
-    try {
-        set values [cmdline::getoptions args $options "narsize lut ?options?"]
-    } trap {CMDLINE USAGE} message {
-        return -code error -errorcode {NARSIZE USAGE} $message
-    }
-    if {[llength $args]} {
-        return -code error -errorcode {NARSIZE USAGE} "lut takes options only: $args"
-    }
+    set values [options lut $options $args]
     set jobs [dict get $values jobs]
     if {![string is integer -strict $jobs] || $jobs < 0} {
         return -code error -errorcode {NARSIZE USAGE} "lut: -jobs needs a whole number: $jobs"
@@ -92,21 +76,13 @@ proc ::narsize::lut {args} {
 }
 
 proc ::narsize::filter {args} {
-    package require cmdline
     package require narsize::filter
     set options {
         {cmax.arg 19.8 "total filter capacitance per channel, pF"}
         {g0max.arg 0.8 "largest first-stage gain"}
         {map.arg "" "folder for the noise map's table and plot, none when empty"}
     }
-    try {
-        set values [cmdline::getoptions args $options "narsize filter ?options?"]
-    } trap {CMDLINE USAGE} message {
-        return -code error -errorcode {NARSIZE USAGE} $message
-    }
-    if {[llength $args]} {
-        return -code error -errorcode {NARSIZE USAGE} "filter takes options only: $args"
-    }
+    set values [options filter $options $args]
     foreach key {cmax g0max} {
         if {![string is double -strict [dict get $values $key]] || [dict get $values $key] <= 0} {
             return -code error -errorcode {NARSIZE USAGE} "filter: -$key needs a positive number"
@@ -127,7 +103,6 @@ proc ::narsize::filter {args} {
 }
 
 proc ::narsize::tau {args} {
-    package require cmdline
     package require narsize::tau
     set options {
         {cmax.arg 19.8 "total filter capacitance per channel, pF"}
@@ -135,14 +110,7 @@ proc ::narsize::tau {args} {
         {report.arg doc/ota_a2_figures.md "A2's report, for its GBW at the 27 points"}
         {lut.arg build/lut "folder of the device tables"}
     }
-    try {
-        set values [cmdline::getoptions args $options "narsize tau ?options?"]
-    } trap {CMDLINE USAGE} message {
-        return -code error -errorcode {NARSIZE USAGE} $message
-    }
-    if {[llength $args]} {
-        return -code error -errorcode {NARSIZE USAGE} "tau takes options only: $args"
-    }
+    set values [options tau $options $args]
     set result [filter::optimise [expr {[dict get $values cmax] * 1e-12}] [dict get $values g0max]]
     if {![dict get $result feasible]} {
         return -code error -errorcode {NARSIZE INFEASIBLE} "tau: no filter design within the limits"
@@ -155,7 +123,6 @@ proc ::narsize::tau {args} {
 }
 
 proc ::narsize::size {args} {
-    package require cmdline
     package require narsize::ota
     set options {
         {targets.arg design/narsize.targets "hand-set sizing targets"}
@@ -163,14 +130,7 @@ proc ::narsize::size {args} {
         {design.arg design "folder for the params files"}
         {report.arg doc/ota_predictions.md "the prediction tables, none when empty"}
     }
-    try {
-        set values [cmdline::getoptions args $options "narsize size ?options?"]
-    } trap {CMDLINE USAGE} message {
-        return -code error -errorcode {NARSIZE USAGE} $message
-    }
-    if {[llength $args]} {
-        return -code error -errorcode {NARSIZE USAGE} "size takes options only: $args"
-    }
+    set values [options size $options $args]
     set ota::folder [dict get $values lut]
     set result [ota::run [dict get $values targets]]
     set folder [dict get $values design]
@@ -214,7 +174,6 @@ proc ::narsize::size {args} {
 }
 
 proc ::narsize::compare {args} {
-    package require cmdline
     package require narsize::compare
     package require narsize::filter
     package require narsize::ota_cell
@@ -227,14 +186,7 @@ proc ::narsize::compare {args} {
         {config.arg signoff/frontend.toml "signoff configuration, for the targets"}
         {limits.arg signoff/frontend.limits.toml "the specification's limits, for the corners"}
     }
-    try {
-        set values [cmdline::getoptions args $options "narsize compare ?options?"]
-    } trap {CMDLINE USAGE} message {
-        return -code error -errorcode {NARSIZE USAGE} $message
-    }
-    if {[llength $args]} {
-        return -code error -errorcode {NARSIZE USAGE} "compare takes options only: $args"
-    }
+    set values [options compare $options $args]
     set jobs [dict get $values jobs]
     if {![string is integer -strict $jobs] || $jobs < 1} {
         return -code error -errorcode {NARSIZE USAGE} "compare: -jobs needs a whole number of at least 1: $jobs"
@@ -291,6 +243,20 @@ proc ::narsize::compare {args} {
         return -code error "compare: [llength $failures] of [expr {[llength $amplifiers] * [llength $points]}]\
             runs failed:\n[join $failures \n]"
     }
+}
+
+# The options of subcommand NAME, or a usage error for an unknown option or a stray argument.
+proc ::narsize::options {name spec arguments} {
+    package require cmdline
+    try {
+        set values [cmdline::getoptions arguments $spec "$name ?options?"]
+    } trap {CMDLINE USAGE} message {
+        return -code error -errorcode {NARSIZE USAGE} $message
+    }
+    if {[llength $arguments]} {
+        return -code error -errorcode {NARSIZE USAGE} "$name takes options only: $arguments"
+    }
+    return $values
 }
 
 proc ::narsize::cores {} {
