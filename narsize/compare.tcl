@@ -1,4 +1,5 @@
 package require Tcl 8.6
+package require narsize::text
 package require narsize::report
 
 namespace eval ::narsize::compare {
@@ -274,7 +275,7 @@ proc ::narsize::compare::parse {folder} {
         if {[dict exists $found $name]} {
             error "compare: $folder/run.log prints $name twice"
         }
-        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+        if {![narsize::text::finite $value]} {
             error "compare: $folder/run.log: $name is not a number: $value"
         }
         dict set found $name $value
@@ -420,7 +421,7 @@ proc ::narsize::compare::table {amplifier corner rows} {
                 error "compare: the $figure row of $amplifier has no $key figure"
             }
             set number [dict get $row $key]
-            if {![string is double -strict $number] || [string match -nocase *nan* $number] || [string match -nocase *inf* $number]} {
+            if {![narsize::text::finite $number]} {
                 error "compare: the $figure row of $amplifier has a $key figure that is not a number: $number"
             }
         }
@@ -455,7 +456,7 @@ proc ::narsize::compare::predictions {predictor amplifier point} {
             error "compare: no prediction of $figure for $amplifier at $process, $vdd V, $temp C"
         }
         set value [dict get $predicted $figure]
-        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+        if {![narsize::text::finite $value]} {
             error "compare: the prediction of $figure for $amplifier at $process, $vdd V, $temp C is not a number: $value"
         }
     }

@@ -1,4 +1,5 @@
 package require Tcl 8.6
+package require narsize::text
 
 namespace eval ::narsize::dc_margins {
     variable quantities {vds vdsat}
@@ -114,7 +115,7 @@ proc ::narsize::dc_margins::parse {output devices} {
                 error "ngspice output: $name missing"
             }
             set value [dict get $printed $name]
-            if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            if {![narsize::text::finite $value]} {
                 error "ngspice output: $name is not a number: $value"
             }
             dict set record $quantity $value

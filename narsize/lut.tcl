@@ -1,4 +1,5 @@
 package require Tcl 8.6
+package require narsize::text
 package require csv
 package require math::interpolate
 
@@ -136,7 +137,7 @@ proc ::narsize::lut::parse_dc {path probes expected} {
             error "lut: $path:$number: [llength $values] values instead of [llength $header]"
         }
         foreach value $values {
-            if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            if {![narsize::text::finite $value]} {
                 error "lut: $path:$number: not a number: $value"
             }
         }

@@ -1,4 +1,5 @@
 package require Tcl 8.6
+package require narsize::text
 package require math::optimize
 package require narsize::lut
 package require narsize::filter
@@ -103,15 +104,9 @@ proc ::narsize::ota::read_targets {path} {
     if {![file exists $path]} {
         error "ota: no sizing targets at $path"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
     set targets [dict create]
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach entry [narsize::text::lines $path] {
+        set line [lindex $entry 1]
         if {[catch {llength $line} count] || $count != 2 || [catch {dict size [lindex $line 1]}]} {
             error "ota: garbled target line: $line"
         }
@@ -680,20 +675,14 @@ proc ::narsize::ota::read_filter {path} {
     if {![file exists $path]} {
         error "ota: no filter params at $path"
     }
-    set channel [open $path r]
     set counts [dict create]
-    foreach line [split [read $channel] \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach entry [narsize::text::lines $path] {
+        set line [lindex $entry 1]
         if {![regexp {^(\w+)\s+(\d+)$} $line -> name count]} {
-            close $channel
             error "ota: garbled filter line: $line"
         }
         dict set counts $name $count
     }
-    close $channel
     foreach name {cin cf0 c2a c2b rf0 r1a r2a r1b r2b} {
         if {![dict exists $counts $name]} {
             error "ota: filter params have no $name"

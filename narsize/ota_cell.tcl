@@ -1,4 +1,5 @@
 package require Tcl 8.6
+package require narsize::text
 
 namespace eval ::narsize::ota_cell {
     variable models [dict create \
@@ -23,17 +24,9 @@ namespace eval ::narsize::ota_cell {
 
 # PARAMS
 proc ::narsize::ota_cell::read_params {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
     set params [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach entry [narsize::text::lines $path] {
+        lassign $entry number line
         if {[catch {llength $line} count] || $count != 2 || [catch {dict size [lindex $line 1]}]} {
             error "$path:$number: expected a group name and a list of keys and values: $line"
         }

@@ -1,4 +1,5 @@
 package require Tcl 8.6
+package require narsize::text
 
 namespace eval ::narsize::report {}
 
@@ -95,7 +96,7 @@ proc ::narsize::report::figures {text} {
         if {[dict exists $figures $name]} {
             error "figure $name printed twice"
         }
-        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+        if {![narsize::text::finite $value]} {
             error "figure $name is not a number: $value"
         }
         dict set figures $name $value
@@ -266,17 +267,9 @@ proc ::narsize::report::table {title unit values row corners} {
 # REPORT
 # FIGURES lists one figure a line: bench.figure, unit and title.
 proc ::narsize::report::read_figures {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
     set figures {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach entry [narsize::text::lines $path] {
+        lassign $entry number line
         if {![regexp {^(\w+)\.(\w+)\s+(\S+)\s+(.+)$} $line -> bench figure unit title]} {
             error "$path:$number: expected bench.figure, unit and title: $line"
         }
