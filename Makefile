@@ -1,6 +1,9 @@
 export OMP_NUM_THREADS = 1
 
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# Make reads prerequisites as it meets them, so these lists come before every rule that names them.
+LUT = build/lut/nfet_01v8_lvt.csv build/lut/pfet_01v8_lvt.csv build/lut/nfet_03v3_nvt.csv
+SIZED = design/ota_a0.params design/ota_a1.params design/ota_a2.params design/filter.params
 
 .PHONY: all lut filter size schematic layout check-layout signoff test
 
@@ -15,7 +18,7 @@ schematic: $(SIZED)
 layout: build/layout/ota_a2.gds
 
 # Magic exits 0 when its script fails, so the GDS itself is the proof of a finished run.
-build/layout/ota_a2.gds: design/ota_a2.params narsize/ota_cell.tcl $(wildcard layout/*.tcl)
+build/layout/ota_a2.gds: design/ota_a2.params narsize/ota_cell.tcl narsize/text.tcl $(wildcard layout/*.tcl)
 	test -f $(MAGICRC)
 	rm -f $@
 	mkdir -p $(dir $@)
@@ -30,8 +33,6 @@ filter: doc/filter_map.csv
 doc/filter_map.csv doc/filter_map.png &: narsize/filter.tcl
 	tclsh bin/narsize filter -map doc
 
-SIZED = design/ota_a0.params design/ota_a1.params design/ota_a2.params design/filter.params
-
 size: $(SIZED)
 
 $(SIZED) &: $(LUT) design/narsize.targets narsize/ota.tcl narsize/filter.tcl
@@ -40,8 +41,6 @@ $(SIZED) &: $(LUT) design/narsize.targets narsize/ota.tcl narsize/filter.tcl
 # The LUT checks among the suites read the tables.
 test: lut
 	tclsh tests/all.tcl
-
-LUT = build/lut/nfet_01v8_lvt.csv build/lut/pfet_01v8_lvt.csv build/lut/nfet_03v3_nvt.csv
 
 lut: $(LUT)
 
