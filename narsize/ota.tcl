@@ -427,7 +427,6 @@ proc ::narsize::ota::size {name targets gbw stage} {
     variable cascode_share
     variable miller_unit
     variable pole_ratio
-    variable zero_least
     set target [dict get $targets $name]
     set length [dict get $target pair_length]
     if {$length < 0.5 || $length > 0.9} {
@@ -470,12 +469,18 @@ proc ::narsize::ota::size {name targets gbw stage} {
             $name [expr {$gbw / 1e6}] [expr {$ceiling * 1e6}]]
     }
     # The nulling resistor puts the zero on the second pole, as long as the body is long enough.
-    set rz [expr {(1 + $c2 / $cc) / $gm2}]
-    set length_rz [expr {max($zero_least, ($rz - 136.0) * 1.354 / 2000 + 0.0592)}]
-    set length_rz [expr {round($length_rz * 20) / 20.0}]
+    set length_rz [zero_length [expr {(1 + $c2 / $cc) / $gm2}]]
     dict set sizes zero_length $length_rz
     dict set sizes zero_resistance [expr {2000 * ($length_rz - 0.0592) / 1.354 + 136.0}]
     return $sizes
+}
+
+# The length of a res_xhigh_po_1p41 body for RESISTANCE, in steps of 0.05 um and never under the
+# least length that Magic's rules pass.
+proc ::narsize::ota::zero_length {resistance} {
+    variable zero_least
+    set length [expr {max($zero_least, ($resistance - 136.0) * 1.354 / 2000 + 0.0592)}]
+    return [expr {round($length * 20) / 20.0}]
 }
 
 # TIME CONSTANT COMPENSATION

@@ -83,6 +83,10 @@ test ota-missing-corner {a corner without tables fails} -body {
     narsize::ota::predict_point a2 [narsize::ota::size a2 [targets good] 40e6 $stage] $stage sf 27
 } -returnCodes error -match glob -result {lut: corner sf was not swept*}
 
+test ota-zero-resistor-least {a nulling resistor under 1.23 kOhm is drawn at 0.8 um, the least Magic's rules pass} -body {
+    list [narsize::ota::zero_length 500] [narsize::ota::zero_length 1229] [narsize::ota::zero_length 2338]
+} -result {0.8 0.8 1.55}
+
 # WORST CORNER
 test ota-worst-corner-both-orders {the cascade's worst corner is found in either order} -body {
     set slow [dict create {tt 27} 1.0 {ss -40} 2.0]
