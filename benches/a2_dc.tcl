@@ -17,7 +17,8 @@ try {
     puts $channel [narsize::dc_margins::deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) ota_a2 $devices]
     close $channel
     set ::env(OMP_NUM_THREADS) 1
-    set output [exec ngspice -b $deck 2>@1]
+    # Model warnings on stderr would land in the middle of printed lines, so they go to a file.
+    set output [exec ngspice -b $deck 2> [file join $::env(SIGNOFF_DIR) dc_margins.err]]
     set channel [open [file join $::env(SIGNOFF_DIR) dc_margins.out] w]
     puts $channel $output
     close $channel

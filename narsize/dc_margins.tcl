@@ -98,6 +98,9 @@ proc ::narsize::dc_margins::parse {output devices} {
     variable quantities
     set printed [dict create]
     foreach line [split $output \n] {
+        if {[regexp {^\s*(Error|ERROR|Fatal)\y} $line]} {
+            error "ngspice output: [string trim $line]"
+        }
         if {[regexp {^\s*(\S+)\s+=\s+(\S+)\s*$} $line -> name value]} {
             set name [string tolower $name]
             if {[dict exists $printed $name]} {

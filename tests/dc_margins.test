@@ -67,6 +67,7 @@ foreach {name about} {
     truncated {an output that stops early}
     offrails {an output outside the supply}
     offcommon {outputs 0.12 V from vcm}
+    error {an output with an ngspice error line}
 } {
     test dc-parse-$name "$about fails" -body {
         narsize::dc_margins::parse [slurp $name.out] [devices]
