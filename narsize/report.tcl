@@ -9,17 +9,9 @@ namespace eval ::narsize::report {}
 proc ::narsize::report::read_tables {paths} {
     set tables {}
     foreach path $paths {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
         set current ""
-        set number 0
-        foreach line [split $text \n] {
-            incr number
-            set line [string trim $line]
-            if {$line eq "" || [string index $line 0] eq "#"} {
-                continue
-            }
+        foreach entry [narsize::text::lines $path] {
+            lassign $entry number line
             if {[regexp {^\[\[(\w+)\]\]$} $line -> kind]} {
                 if {$current ne ""} {
                     lappend tables $current

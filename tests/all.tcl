@@ -2,20 +2,14 @@ package require Tcl 8.6
 package require cmdline
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root narsize]
+package require narsize::text
 
 # A row narsize:miss:NAME lists the failing test NAME as a known miss.
 proc read_misses {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
     set misses {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach entry [narsize::text::lines $path] {
+        lassign $entry number line
         if {![regexp {^(\S+)\s+\S} $line -> key]} {
             error "$path:$number: a row needs a key and a reason: $line"
         }
