@@ -1,0 +1,111 @@
+package require Tcl 8.6
+
+namespace eval ::narsize::spice {
+    variable error_pattern {^\s*(error|fatal)\y|simulation\(s\) aborted}
+}
+
+# ngspice exits 0 after most errors and prints them to either stream, so a run is judged by its
+# lines as well as by its exit status.
+proc ::narsize::spice::errors {text} {
+    variable error_pattern
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase $error_pattern $line]} {
+            lappend lines [string trim $line]
+        }
+    }
+    return $lines
+}
+
+# RUN FOLDERS
+# A run folder holds deck.sp, and after the run run.log (stdout), run.err (stderr) and status.
+proc ::narsize::spice::command {folder} {
+    return "cd '$folder' && OMP_NUM_THREADS=1 ngspice -b deck.sp > run.log 2> run.err; echo \$? > status"
+}
+
+proc ::narsize::spice::finished {folder} {
+    set path [file join $folder status]
+    expr {[file exists $path] && [file size $path] > 0}
+}
+
+# The log of a finished run, or an error for a missing file, a non-zero or missing exit status
+# or an error line in either stream.
+proc ::narsize::spice::check {folder} {
+    set texts [dict create]
+    foreach name {status run.log run.err} {
+        set path [file join $folder $name]
+        if {![file exists $path]} {
+            error "ngspice run $folder has no $name"
+        }
+        set channel [open $path r]
+        dict set texts $name [read $channel]
+        close $channel
+    }
+    set status [string trim [dict get $texts status]]
+    if {$status ne "0"} {
+        error "ngspice in $folder ended with exit status [expr {$status eq "" ? "(none)" : $status}]"
+    }
+    foreach name {run.log run.err} {
+        set lines [errors [dict get $texts $name]]
+        if {[llength $lines]} {
+            error "ngspice in $folder: $name: [lindex $lines 0]"
+        }
+    }
+    return [dict get $texts run.log]
+}
+
+proc ::narsize::spice::write_deck {folder text} {
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel $text
+    close $channel
+}
+
+# Runs TEXT as deck.sp in a fresh FOLDER with one thread and gives its log.
+proc ::narsize::spice::batch {folder text} {
+    write_deck $folder $text
+    exec sh -c [command $folder]
+    return [check $folder]
+}
+
+# Runs the decks of FOLDERS, each already holding deck.sp, JOBS at once. REPORT is called with
+# the count done, the total and the folder as each run ends. Gives a dict from folder to its log,
+# or to {error MESSAGE} where the run failed.
+proc ::narsize::spice::parallel {folders jobs {report ""}} {
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "ngspice runs at once must be a whole number of at least 1: $jobs"
+    }
+    set queue $folders
+    set total [llength $queue]
+    set done 0
+    set running {}
+    set results [dict create]
+    while {[llength $queue] || [llength $running]} {
+        while {[llength $queue] && [llength $running] < $jobs} {
+            set queue [lassign $queue folder]
+            file delete -force [file join $folder status]
+            exec sh -c [command $folder] &
+            lappend running $folder
+        }
+        after 100
+        foreach folder $running {
+            if {![finished $folder]} {
+                continue
+            }
+            set running [lsearch -all -inline -not -exact $running $folder]
+            incr done
+            if {[catch {check $folder} log]} {
+                dict set results $folder [list error $log]
+            } else {
+                dict set results $folder [list log $log]
+            }
+            if {$report ne ""} {
+                {*}$report $done $total $folder
+            }
+        }
+    }
+    return $results
+}
+
+package provide narsize::spice 0.1

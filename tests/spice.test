@@ -1,0 +1,81 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases spice]
+lappend auto_path [file join $root narsize]
+package require narsize::spice
+
+# A finished run folder from the case files LOG and ERR and the exit status STATUS.
+proc run_folder {name log err status} {
+    set folder [makeDirectory spice_$name]
+    foreach {case target} [list $log run.log $err run.err] {
+        if {$case ne "none"} {
+            file copy -force [file join $::cases $case] [file join $folder $target]
+        }
+    }
+    if {$status ne "none"} {
+        set channel [open [file join $folder status] w]
+        puts $channel $status
+        close $channel
+    }
+    return $folder
+}
+
+test spice-check-clean {a run with warnings on stderr and status 0 gives its log} -body {
+    string trim [narsize::spice::check [run_folder clean clean.log warnings.err 0]]
+} -result "Circuit: * t\nv(a) = 1.000000e+00"
+
+test spice-check-error-on-stderr {an error line on stderr fails a run that exited 0} -body {
+    narsize::spice::check [run_folder stderr clean.log error_stderr.err 0]
+} -returnCodes error -match glob -result {*run.err: Error: no such device or model name m.x9.msky130_fd_pr__nfet_01v8_lvt}
+
+test spice-check-error-on-stdout {an error line on stdout fails a run that exited 0} -body {
+    narsize::spice::check [run_folder stdout error_stdout.log warnings.err 0]
+} -returnCodes error -match glob -result {*run.log: Error: no such device or model name m.x9}
+
+test spice-check-aborted {an aborted analysis fails} -body {
+    narsize::spice::check [run_folder aborted clean.log aborted.err 0]
+} -returnCodes error -match glob -result {*run simulation(s) aborted}
+
+test spice-check-status {a non-zero exit status fails} -body {
+    narsize::spice::check [run_folder status clean.log warnings.err 1]
+} -returnCodes error -match glob -result {*ended with exit status 1}
+
+test spice-check-no-status {a run without its status file fails} -body {
+    narsize::spice::check [run_folder nostatus clean.log warnings.err none]
+} -returnCodes error -match glob -result {*has no status}
+
+test spice-check-no-log {a run without its log fails} -body {
+    narsize::spice::check [run_folder nolog none warnings.err 0]
+} -returnCodes error -match glob -result {*has no run.log}
+
+test spice-batch-error {a deck that probes a missing device fails though ngspice exits 0} -body {
+    narsize::spice::batch [file join [temporaryDirectory] spice_batch] [join [list "* probe of a missing device" \
+        "v1 a 0 1" "r1 a 0 1k" ".control" "op" "print @m.x9.mnone\[gm\]" "print v(a)" ".endc" ".end"] \n]
+} -returnCodes error -match glob -result {*run.err: Error: no such device*}
+
+test spice-batch-clean {a clean deck gives its printed lines} -body {
+    set log [narsize::spice::batch [file join [temporaryDirectory] spice_batch] [join [list "* divider" \
+        "v1 a 0 1" "r1 a b 1k" "r2 b 0 1k" ".control" "op" "print v(b)" ".endc" ".end"] \n]]
+    regexp -line {^v\(b\) = (\S+)$} $log -> value
+    format %.3f $value
+} -result 0.500
+
+test spice-parallel-mixed {a parallel run gives each folder's log or its error} -body {
+    set good [file join [temporaryDirectory] spice_good]
+    set bad [file join [temporaryDirectory] spice_bad]
+    narsize::spice::write_deck $good [join [list "* good" "v1 a 0 1" "r1 a 0 1k" ".control" "op" "print v(a)" ".endc" ".end"] \n]
+    narsize::spice::write_deck $bad [join [list "* bad" "v1 a 0 1" "r1 a 0 1k" ".control" "op" "print @m.x9.mnone\[gm\]" ".endc" ".end"] \n]
+    set results [narsize::spice::parallel [list $good $bad] 2]
+    list [lindex [dict get $results $good] 0] [lindex [dict get $results $bad] 0]
+} -result {log error}
+
+test spice-parallel-jobs {a count of runs at once that is no whole number is refused} -body {
+    narsize::spice::parallel {} 0
+} -returnCodes error -result {ngspice runs at once must be a whole number of at least 1: 0}
+
+foreach name {spice_good spice_bad spice_batch} {
+    file delete -force [file join [temporaryDirectory] $name]
+}
+cleanupTests
