@@ -1,5 +1,6 @@
 package require Tcl 8.6
 package require narsize::text
+package require narsize::spice
 
 namespace eval ::narsize::dc_margins {
     variable quantities {vds vdsat}
@@ -96,11 +97,12 @@ proc ::narsize::dc_margins::deck {header netlist cell devices} {
 # Every probe must appear once with a number; anything else is an error, never a zero.
 proc ::narsize::dc_margins::parse {output devices} {
     variable quantities
+    set errors [narsize::spice::errors $output]
+    if {[llength $errors]} {
+        error "ngspice output: [lindex $errors 0]"
+    }
     set printed [dict create]
     foreach line [split $output \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal)\y} $line]} {
-            error "ngspice output: [string trim $line]"
-        }
         if {[regexp {^\s*(\S+)\s+=\s+(\S+)\s*$} $line -> name value]} {
             set name [string tolower $name]
             if {[dict exists $printed $name]} {
@@ -127,7 +129,7 @@ proc ::narsize::dc_margins::parse {output devices} {
         lappend values $record
     }
     foreach name {v(outp) v(outn) v(vcm) v(vdd)} {
-        if {![dict exists $printed $name] || ![string is double -strict [dict get $printed $name]]} {
+        if {![dict exists $printed $name] || ![narsize::text::finite [dict get $printed $name]]} {
             error "ngspice output: $name missing or not a number"
         }
     }

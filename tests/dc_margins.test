@@ -79,6 +79,35 @@ test dc-parse-near-common {outputs 0.09 V from vcm are still judged} -body {
     llength [narsize::dc_margins::parse $text [devices]]
 } -result 4
 
+# The outputs of the good run moved to OUTP and OUTN.
+proc outputs {outp outn} {
+    string map [list "v(outp) = 5.4000000000e-01" "v(outp) = $outp" "v(outn) = 5.4000000000e-01" "v(outn) = $outn"] [slurp good.out]
+}
+
+test dc-parse-upper-rail {an output 0.06 V above vdd fails though the common mode is near vcm} -body {
+    narsize::dc_margins::parse [outputs 1.14 -0.02] [devices]
+} -returnCodes error -result {ngspice output: v(outp) is 1.14 V, outside the supply}
+
+test dc-parse-inside-upper-rail {an output 0.04 V above vdd is still judged} -body {
+    llength [narsize::dc_margins::parse [outputs 1.12 -0.02] [devices]]
+} -result 4
+
+test dc-parse-lower-rail {an output 0.06 V below ground fails though the common mode is near vcm} -body {
+    narsize::dc_margins::parse [outputs 1.1 -0.06] [devices]
+} -returnCodes error -result {ngspice output: v(outn) is -0.06 V, outside the supply}
+
+test dc-parse-negative-common {outputs 0.101 V below vcm fail} -body {
+    narsize::dc_margins::parse [outputs 0.439 0.439] [devices]
+} -returnCodes error -match glob -result {ngspice output: the outputs sit -0.101 V from vcm*}
+
+test dc-parse-negative-common-inside {outputs 0.099 V below vcm are still judged} -body {
+    llength [narsize::dc_margins::parse [outputs 0.441 0.441] [devices]]
+} -result 4
+
+test dc-parse-nan-output {an output voltage that is nan fails} -body {
+    narsize::dc_margins::parse [outputs nan 0.54] [devices]
+} -returnCodes error -result {ngspice output: v(outp) missing or not a number}
+
 # FIGURES
 test dc-figures-good {one figure per channel and gate, with the smallest of each kind} -body {
     narsize::dc_margins::format_figures \
@@ -110,6 +139,22 @@ test dc-figures-fingers-both-orders {of two fingers on the same nets the smaller
     list [figure $first native_vds_a_g_s] [figure $second native_vds_a_g_s]
 } -result {0.11 0.11}
 
+test dc-figures-least-sorts-last {the least margin is found when its name sorts last, in either order} -body {
+    set small [record b g s nfet_01v8_lvt 0.35 0.25]
+    set large [record a g s nfet_03v3_nvt 0.45 0.05]
+    set first [narsize::dc_margins::figures [list $small $large]]
+    set second [narsize::dc_margins::figures [list $large $small]]
+    list [format %.6g [figure $first margin_min_v]] [format %.6g [figure $second margin_min_v]]
+} -result {0.1 0.1}
+
+test dc-figures-native-least-sorts-last {the least native VDS is found when its name sorts last, in either order} -body {
+    set small [record b g s nfet_03v3_nvt 0.12 0.05]
+    set large [record a g s nfet_03v3_nvt 0.2 0.05]
+    set first [narsize::dc_margins::figures [list $small $large]]
+    set second [narsize::dc_margins::figures [list $large $small]]
+    list [figure $first native_vds_min_v] [figure $second native_vds_min_v]
+} -result {0.12 0.12}
+
 test dc-figures-no-native {without a native device the native VDS cannot be judged} -body {
     narsize::dc_margins::figures [list [record a g s nfet_01v8_lvt 0.3 0.1]]
 } -returnCodes error -match glob -result {no native device*}
@@ -123,34 +168,91 @@ test dc-format-just-above-limit {a native VDS just over 0.1 V prints over 0.1 V}
 } -result {native_vds_min_v = 0.10004}
 
 # COMMAND
-test dc-command-without-netlist {the bench command fails when signoff gave no netlist} -body {
-    set saved [array get ::env SIGNOFF_*]
-    foreach name [array names ::env SIGNOFF_*] {
-        unset ::env($name)
+# Runs the bench with the environment VARIABLES and, where FAKE names a folder, a stand-in ngspice
+# from there ahead of the real one. Gives the exit status and the output.
+proc run_bench {variables {fake ""}} {
+    set command [list env -u SIGNOFF_HEADER -u SIGNOFF_NETLIST -u SIGNOFF_DIR]
+    if {$fake ne ""} {
+        lappend command PATH=$fake:$::env(PATH)
     }
+    foreach {name value} $variables {
+        lappend command $name=$value
+    }
+    lappend command [info nameofexecutable] [file join $::root benches a2_dc.tcl]
+    set channel [open |[concat $command [list 2>@1]] r]
+    set output [read $channel]
     set status 0
     try {
-        exec [info nameofexecutable] [file join $::root benches dc_margins.tcl] 2>@1
+        close $channel
     } trap CHILDSTATUS {- options} {
         set status [lindex [dict get $options -errorcode] 2]
     }
-    array set ::env $saved
-    set status
-} -result 1
+    return [list $status [string trimright $output \n]]
+}
 
-test dc-command-missing-netlist-file {the bench command fails when the netlist file is missing} -setup {
-    set folder [makeDirectory dc_command]
-} -body {
-    set status 0
-    try {
-        exec env SIGNOFF_HEADER=[file join $folder header.spice] SIGNOFF_NETLIST=[file join $folder nosuch.spice] \
-            SIGNOFF_DIR=$folder [info nameofexecutable] [file join $::root benches dc_margins.tcl] 2>@1
-    } trap CHILDSTATUS {- options} {
-        set status [lindex [dict get $options -errorcode] 2]
+# A folder with an ngspice that prints the case STDOUT, and STDERR on its error stream, and exits 0.
+proc fake_ngspice {name stdout {stderr ""}} {
+    set folder [makeDirectory fake_$name]
+    set script [list "#!/bin/sh" "cat '[file join $::cases $stdout]'"]
+    if {$stderr ne ""} {
+        lappend script "echo '$stderr' >&2"
     }
-    set status
-} -cleanup {
-    removeDirectory dc_command
-} -result 1
+    lappend script "exit 0"
+    set path [file join $folder ngspice]
+    set channel [open $path w]
+    puts $channel [join $script \n]
+    close $channel
+    file attributes $path -permissions 0755
+    return $folder
+}
+
+proc bench_files {name} {
+    set folder [makeDirectory bench_$name]
+    set header [file join $folder header.spice]
+    set channel [open $header w]
+    puts $channel "* header"
+    close $channel
+    return [list SIGNOFF_HEADER $header SIGNOFF_NETLIST [file join $::cases netlist.spice] SIGNOFF_DIR $folder]
+}
+
+test dc-command-without-netlist {the bench fails and names the variable when signoff gave no netlist} -body {
+    run_bench {}
+} -result {1 {dc_margins: SIGNOFF_HEADER is not set}}
+
+test dc-command-missing-netlist-file {the bench fails and names the file when the netlist is missing} -body {
+    set variables [bench_files missing]
+    dict set variables SIGNOFF_NETLIST [file join [temporaryDirectory] nosuch.spice]
+    run_bench $variables
+} -match glob -result {1 {dc_margins: couldn't open "*nosuch.spice": no such file or directory}}
+
+test dc-command-good {the bench prints the figures of a clean run} -body {
+    run_bench [bench_files good] [fake_ngspice good good.out]
+} -result {0 {margin_fp_inp_tail = 0.142
+margin_fp_pb_vdd = 0.242
+margin_outp_o1p_vss = 0.491
+margin_min_v = 0.142
+native_vds_fp_inp_tail = 0.187
+native_vds_min_v = 0.187}}
+
+test dc-command-error-on-stderr {an ngspice error line on stderr fails the bench though ngspice exits 0} -body {
+    run_bench [bench_files stderr] [fake_ngspice stderr good.out "Error: no such device or model name m.xdut.x9"]
+} -match glob -result {1 {dc_margins: ngspice in *run.err: Error: no such device or model name m.xdut.x9}}
+
+test dc-command-error-on-stdout {an ngspice error line on stdout fails the bench} -body {
+    run_bench [bench_files stdout] [fake_ngspice stdout error.out]
+} -match glob -result {1 {dc_margins: ngspice in *run.log: Error: measure failed, timestep too small}}
+
+test dc-command-no-ngspice {the bench fails when ngspice cannot be started} -body {
+    set empty [makeDirectory no_ngspice]
+    set variables [bench_files no_ngspice]
+    set saved $::env(PATH)
+    set ::env(PATH) $empty:/usr/bin:/bin
+    try {
+        set result [run_bench $variables]
+    } finally {
+        set ::env(PATH) $saved
+    }
+    set result
+} -match glob -result {1 {dc_margins: ngspice in * ended with exit status 127}}
 
 cleanupTests

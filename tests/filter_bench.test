@@ -5,6 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root narsize]
 package require narsize::filter
 package require narsize::resistor_model
+package require narsize::spice
 
 # The default optimum in kit resistor segments and MIM units around ideal amplifiers, through the
 # resistor model, against narsize's own figures for its rounded design.
@@ -23,13 +24,7 @@ proc run_bench {temp} {
         "let peaking_ns = (peak_at - 10.5e-9) * 1e9" {echo "peaking_ns = $&peaking_ns"} \
         "meas tran late find out at=564.5n" "let residual_pct = 100 * late / peak" \
         {echo "residual_pct = $&residual_pct"} ".endc" ".end"] \n]
-    set folder [makeDirectory filter_bench_$temp]
-    set channel [open [file join $folder deck.sp] w]
-    puts $channel $deck
-    close $channel
-    set ::env(OMP_NUM_THREADS) 1
-    set output [exec sh -c "cd '$folder' && ngspice -b deck.sp 2>/dev/null"]
-    removeDirectory filter_bench_$temp
+    set output [narsize::spice::batch [file join [temporaryDirectory] filter_bench_$temp] $deck]
     set values [dict create]
     foreach line [split $output \n] {
         if {[regexp {^(noise_uv|peaking_ns|residual_pct) = (\S+)$} [string trim $line] -> name value]} {

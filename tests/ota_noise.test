@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root narsize]
 package require narsize::ota
+package require narsize::spice
 set narsize::ota::folder [file join $root build lut]
 
 # narsize's noise model of A2 against ngspice's .noise of A2's schematic in its stage, at tt, 27 C,
@@ -41,7 +42,7 @@ set response {{aol gbw p2 z f} {
 set groups [narsize::ota::noise_groups $sizes $small $stage tt 27 [expr {10 ** ([dict get $prediction aol_db] / 20)}] \
     [dict get $prediction gbw_hz] [dict get $prediction p2_hz] $z $c2 $cc $response]
 
-set folder [makeDirectory ota_noise]
+set folder [file join [temporaryDirectory] ota_noise]
 dict with values {
     set deck [join [list "* A2 noise by device" \
         ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" ".temp 27" \
@@ -54,12 +55,7 @@ dict with values {
         ".nodeset v(outp)=0.6 v(outn)=0.6 v(xdut.o1p)=0.5 v(xdut.o1n)=0.5 v(xdut.cms)=0.6" \
         ".control" "noise v(outp, outn) vsignal dec 20 1k 1g 1" "print all" ".endc" ".end"] \n]
 }
-set channel [open [file join $folder deck.sp] w]
-puts $channel $deck
-close $channel
-set ::env(OMP_NUM_THREADS) 1
-set output [exec sh -c "cd '$folder' && ngspice -b deck.sp 2>/dev/null"]
-removeDirectory ota_noise
+set output [narsize::spice::batch $folder $deck]
 
 # ngspice's integrated noise of each device, in volts, summed in power by group.
 set simulated [dict create]

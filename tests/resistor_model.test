@@ -5,6 +5,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases resistor_model]
 lappend auto_path [file join $root narsize]
 package require narsize::resistor_model
+package require narsize::spice
+package require narsize::text
 
 proc slurp {name} {
     set channel [open [file join $::cases $name] r]
@@ -240,16 +242,7 @@ proc simulate {celsius} {
         "noise v(kout) vkit dec 20 1k 1g" "let noise_kit = onoise_total" "print noise_kit" \
         ".endc" ".end"
     lappend names noise_helper noise_kit
-    set folder [makeDirectory resistor_model_$celsius]
-    set channel [open [file join $folder deck.sp] w]
-    puts $channel [join $lines \n]
-    close $channel
-    set ::env(OMP_NUM_THREADS) 1
-    try {
-        set output [exec sh -c "cd '$folder' && ngspice -b deck.sp" 2>@1]
-    } finally {
-        removeDirectory resistor_model_$celsius
-    }
+    set output [narsize::spice::batch [file join [temporaryDirectory] resistor_model_$celsius] [join $lines \n]]
     set values [dict create]
     foreach line [split $output \n] {
         if {[regexp {^\s*(\S+)\s+=\s+(\S+)\s*$} $line -> name value]} {
@@ -257,7 +250,7 @@ proc simulate {celsius} {
         }
     }
     foreach name $names {
-        if {![dict exists $values $name] || ![string is double -strict [dict get $values $name]]} {
+        if {![dict exists $values $name] || ![narsize::text::finite [dict get $values $name]]} {
             error "ngspice at $celsius C: $name missing or not a number"
         }
     }
