@@ -8,6 +8,9 @@ namespace eval ::narsize::filter {
     variable peak_target 0.95
     variable tau 50e-9
     variable residual_time 554e-9
+    # The specification's peaking-time window and residual limit.
+    variable peak_window {90e-9 125e-9}
+    variable residual_limit 0.01
     # Units: a 5 x 5 um cap_mim_m3_1 and a 0.69 x 0.5 um res_xhigh_po segment, both at tt, 27 C.
     variable capacitor_unit 53.0e-15
     variable resistor_unit 1572.45
@@ -94,6 +97,24 @@ proc ::narsize::filter::figures {gain taus} {
     set peak [step $gain $taus $peak_time]
     set residual [expr {[step $gain $taus $residual_time] / $peak}]
     return [dict create peak_time $peak_time peak $peak residual $residual]
+}
+
+# What FIGURES break of the peaking-time window and the residual limit; none means held.
+proc ::narsize::filter::marks {figures} {
+    variable peak_window
+    variable residual_limit
+    lassign $peak_window earliest latest
+    set marks {}
+    if {[dict get $figures peak_time] < $earliest} {
+        lappend marks "peak early"
+    }
+    if {[dict get $figures peak_time] > $latest} {
+        lappend marks "peak late"
+    }
+    if {[dict get $figures residual] > $residual_limit} {
+        lappend marks "residual high"
+    }
+    return $marks
 }
 
 proc ::narsize::filter::tau_for_residual {limit} {
@@ -350,7 +371,7 @@ proc ::narsize::filter::cost {cmax g0max args} {
 }
 
 proc ::narsize::filter::optimise {cmax g0max {warm ""}} {
-    set best ""
+    set results {}
     # Several starts, because the penalised surface has flat shelves. A warm start from a
     # neighbouring optimum keeps the map monotonic.
     set starts {{0 0 0 0 1.5} {1 -0.5 0.5 0 1.5} {-1 0.5 -0.5 0.3 0.5} {1.5 0 1 1 1.5}}
@@ -363,17 +384,14 @@ proc ::narsize::filter::optimise {cmax g0max {warm ""}} {
             -maxiter 4000 -ftol 1e-10]
         set result [math::optimize::nelderMead [list ::narsize::filter::cost $cmax $g0max] [dict get $result x] \
             -maxiter 4000 -ftol 1e-10]
-        set point [dict get $result x]
-        set value [dict get $result y]
-        if {$best eq "" || $value < [lindex $best 1]} {
-            set best [list $point $value]
-        }
+        lappend results $result
     }
-    set design [design_of [lindex $best 0] $cmax $g0max]
+    set best [least $results]
+    set design [design_of [dict get $best x] $cmax $g0max]
     set values [components $design]
     set problems [violations $values $cmax $g0max]
     set result [dict create feasible [expr {![llength $problems]}] problems $problems design $design \
-        point [lindex $best 0] values $values noise [noise $design 27]]
+        point [dict get $best x] values $values noise [noise $design 27]]
     if {[llength $problems]} {
         return $result
     }
@@ -381,6 +399,20 @@ proc ::narsize::filter::optimise {cmax g0max {warm ""}} {
     set rounded [from_counts $counts]
     return [dict merge $result [dict create counts $counts rounded [evaluate $rounded] \
         rounded_problems [violations $rounded $cmax $g0max]]]
+}
+
+# The search result with the least cost y among RESULTS; a tie keeps the first.
+proc ::narsize::filter::least {results} {
+    if {![llength $results]} {
+        error "filter: no search result to choose from"
+    }
+    set best ""
+    foreach result $results {
+        if {$best eq "" || [dict get $result y] < [dict get $best y]} {
+            set best $result
+        }
+    }
+    return $best
 }
 
 # MAP

@@ -497,8 +497,8 @@ proc ::narsize::ota::window_margin {rc share1 share2 share0 ratios} {
         set taus [list [expr {$rc * $drift}] [expr {$rc * $drift + $share1 * $ratio}] \
             [expr {$rc * $drift + $share2 * $ratio}] [expr {$share0 * $ratio}]]
         set figures [narsize::filter::figures 1.0 $taus]
-        set early [expr {([dict get $figures peak_time] - 90e-9) / 90e-9}]
-        set slow [expr {(0.01 - [dict get $figures residual]) / 0.01}]
+        set early [expr {([dict get $figures peak_time] - $earliest) / $earliest}]
+        set slow [expr {($limit - [dict get $figures residual]) / $limit}]
         set margin [expr {min($early, $slow)}]
         if {$worst eq "" || $margin < [lindex $worst 0]} {
             set worst [list $margin $process $temp]
@@ -533,13 +533,11 @@ proc ::narsize::ota::compensate {share2} {
         lassign [apply $map $x0 $x1 $x2] rc share1 share0
         expr {-[lindex [::narsize::ota::window_margin $rc $share1 $share2 $share0 $ratios] 0]}
     }}
-    set best ""
+    set results {}
     foreach start {{0 0 0} {-0.5 -0.5 0.5} {0.5 0.5 1.2}} {
-        set result [math::optimize::nelderMead [list apply $cost $map $share2 $ratios] $start -maxiter 300 -ftol 1e-8]
-        if {$best eq "" || [dict get $result y] < [dict get $best y]} {
-            set best $result
-        }
+        lappend results [math::optimize::nelderMead [list apply $cost $map $share2 $ratios] $start -maxiter 300 -ftol 1e-8]
     }
+    set best [narsize::filter::least $results]
     lassign [apply $map {*}[dict get $best x]] rc share1 share0
     set worst [window_margin $rc $share1 $share2 $share0 $ratios]
     return [dict create rc $rc share1 $share1 share2 $share2 share0 $share0 margin [lindex $worst 0] \
@@ -635,9 +633,9 @@ proc ::narsize::ota::cascade_window {designs values} {
         set taus [list $rc0 [dict get $designs a1 predictions $key tau_s] \
             [dict get $designs a2 predictions $key tau_s] [dict get $designs a0 predictions $key tau_s]]
         set figures [narsize::filter::figures 1.0 $taus]
-        set held [expr {[dict get $figures peak_time] >= 90e-9 && [dict get $figures residual] <= 0.01}]
+        set marks [narsize::filter::marks $figures]
         lappend rows [dict create process $process temp $temp taus $taus peak_time [dict get $figures peak_time] \
-            residual [dict get $figures residual] held $held]
+            residual [dict get $figures residual] held [expr {![llength $marks]}] marks $marks]
     }
     return $rows
 }

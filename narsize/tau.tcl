@@ -2,6 +2,7 @@ package require Tcl 8.6
 package require narsize::filter
 package require narsize::lut
 package require narsize::resistor_model
+package require narsize::text
 
 namespace eval ::narsize::tau {
     # A2's input pair: 26 uA in 40 um of nfet_03v3_nvt at L = 0.5 um and a VDS near 0.2 V.
@@ -34,11 +35,15 @@ proc ::narsize::tau::read_gbw {path} {
         }
         lassign $cells process vdd temp gbw
         foreach value [list $vdd $temp $gbw] {
-            if {![string is double -strict $value]} {
+            if {![narsize::text::finite $value]} {
                 error "tau: garbled GBW row: $line"
             }
         }
-        dict set values [list $process [format %g $vdd] [format %g $temp]] [expr {$gbw * 1e6}]
+        set point [list $process [format %g $vdd] [format %g $temp]]
+        if {[dict exists $values $point]} {
+            error "tau: the A2 report gives GBW at $process, [format %g $vdd] V, [format %g $temp] C twice"
+        }
+        dict set values $point [expr {$gbw * 1e6}]
     }
     if {[dict size $values] != 27} {
         error "tau: the A2 report gives GBW at [dict size $values] points, not 27"
@@ -77,13 +82,7 @@ proc ::narsize::tau::table {values gbw folder} {
             [expr {[lindex $rc 1] * $drift + [lindex $shares 1]}] \
             [expr {[lindex $rc 2] * $drift + [lindex $shares 2]}] [lindex $shares 0]]
         set figures [narsize::filter::figures 1.0 $taus]
-        set marks {}
-        if {[dict get $figures peak_time] < 90e-9} {
-            lappend marks "peak early"
-        }
-        if {[dict get $figures residual] > 0.01} {
-            lappend marks "residual high"
-        }
+        set marks [narsize::filter::marks $figures]
         lappend rows [dict create process $process vdd $vdd temp $temp drift $drift a2_gbw $measured \
             stage_gbw $stage_gbw taus $taus peak_time [dict get $figures peak_time] \
             residual [dict get $figures residual] marks $marks]

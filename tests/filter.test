@@ -88,6 +88,24 @@ test filter-g0-just-inside {a G0 of 0.799 against a G0max of 0.8 is accepted} -b
     narsize::filter::violations [values_with cin 0.99875] 30e-12 0.8
 } -result {}
 
+# BEST OF STARTS
+# optimise and ota::compensate keep the least of their searches' results.
+test filter-least-last {the least cost is kept when it comes last} -body {
+    dict get [narsize::filter::least {{x a y 2.0} {x b y 1.0}}] x
+} -result b
+
+test filter-least-first {the least cost is kept when it comes first} -body {
+    dict get [narsize::filter::least {{x b y 1.0} {x a y 2.0}}] x
+} -result b
+
+test filter-least-middle {the least cost is kept among three} -body {
+    dict get [narsize::filter::least {{x a y 3.0} {x b y -1.0} {x c y 0.5}}] x
+} -result b
+
+test filter-least-none {no result to choose from fails} -body {
+    narsize::filter::least {}
+} -returnCodes error -result {filter: no search result to choose from}
+
 test filter-infeasible {a Cmax too small for the resistor bounds is reported infeasible} -body {
     set result [narsize::filter::optimise 0.5e-12 0.8]
     list [dict get $result feasible] [expr {[llength [dict get $result problems]] > 0}]

@@ -2,10 +2,20 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set work [file join $root build tests layout]
+set work [file join $root build tests layout work]
 file delete -force $work
 file mkdir $work
-set good [file join $root build layout ota_a2.gds]
+# The generator writes into the tree it is run from, so each case runs a copy under build/tests
+# and never touches build/layout, which signoff reads.
+proc copy_tree {name} {
+    set copy [file join $::work $name]
+    file mkdir $copy
+    foreach folder {layout narsize design} {
+        file copy -force [file join $::root $folder] $copy
+    }
+    return $copy
+}
+set good [file join $work good build layout ota_a2.gds]
 
 # Runs a Magic script from the project's root with extra environment, and gives its output.
 proc run_magic {script {variables {}}} {
@@ -46,19 +56,13 @@ proc variant {name} {
     return $output
 }
 
-test layout-generator-writes-gds {the generator writes the GDS and names the cell's size} -setup {
-    file delete $good
-} -body {
-    set output [run_magic [file join $root layout ota_a2.tcl]]
+test layout-generator-writes-gds {the generator writes the GDS and names the cell's size} -body {
+    set output [run_magic [file join [copy_tree good] layout ota_a2.tcl]]
     list [file isfile $good] [regexp -line {^ota_a2: [0-9.]+ um x [0-9.]+ um$} $output]
 } -result {1 1}
 
 test layout-generator-error-leaves-no-gds {a generator error leaves no GDS behind} -setup {
-    set copy [file join $work copy]
-    file mkdir $copy
-    foreach folder {layout narsize design} {
-        file copy -force [file join $root $folder] $copy
-    }
+    set copy [copy_tree broken]
     set path [file join $copy design ota_a2.params]
     set channel [open $path r]
     set text [read $channel]

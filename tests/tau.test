@@ -16,6 +16,9 @@ foreach {name message} {
     short {tau: the A2 report gives GBW at 26 points, not 27}
     garbled {tau: garbled GBW row: | tt | 1.2 | 85 | 4O |  |}
     nosection {tau: the A2 report gives GBW at 0 points, not 27}
+    nan {tau: garbled GBW row: | tt | 1.2 | 85 | nan |  |}
+    inf {tau: garbled GBW row: | tt | 1.2 | 85 | inf |  |}
+    twice {tau: the A2 report gives GBW at tt, 1.2 V, 85 C twice}
 } {
     test tau-read-gbw-$name "a report that is $name fails" -body {
         narsize::tau::read_gbw [file join $cases $name.md]
@@ -25,6 +28,40 @@ foreach {name message} {
 test tau-read-gbw-missing {a missing report fails} -body {
     narsize::tau::read_gbw [file join $cases nosuch.md]
 } -returnCodes error -match glob -result {tau: no A2 report at *}
+
+# MARKS
+# tau::table and ota::cascade_window mark a point with narsize::filter::marks.
+proc marks {peak_time residual} {
+    narsize::filter::marks [dict create peak_time $peak_time residual $residual]
+}
+
+test tau-marks-peak-at-90 {a peak at 90 ns is in the window} -body {
+    marks 90e-9 0.005
+} -result {}
+
+test tau-marks-peak-just-early {a peak at 89.99 ns is early} -body {
+    marks 89.99e-9 0.005
+} -result {{peak early}}
+
+test tau-marks-peak-at-125 {a peak at 125 ns is in the window} -body {
+    marks 125e-9 0.005
+} -result {}
+
+test tau-marks-peak-just-late {a peak at 125.01 ns is late} -body {
+    marks 125.01e-9 0.005
+} -result {{peak late}}
+
+test tau-marks-residual-at-limit {a residual of 1 % is within the limit} -body {
+    marks 100e-9 0.01
+} -result {}
+
+test tau-marks-residual-just-high {a residual of 1.001 % is high} -body {
+    marks 100e-9 0.01001
+} -result {{residual high}}
+
+test tau-marks-both {an early peak and a high residual are both marked} -body {
+    marks 80e-9 0.02
+} -result {{peak early} {residual high}}
 
 # TABLE
 # With amplifiers far faster than the filter only the drift moves tau: 50 ns grows to 58.6 ns at
