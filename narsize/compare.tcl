@@ -1,5 +1,6 @@
 package require Tcl 8.6
 package require narsize::text
+package require narsize::spice
 package require narsize::report
 
 namespace eval ::narsize::compare {
@@ -7,7 +8,7 @@ namespace eval ::narsize::compare {
     variable processes {tt ss ff}
     variable supplies {1.08 1.2 1.32}
     variable temps {-40 27 85}
-    variable figures {aol_db gbw_hz pm_deg tau_s noise_uv idd_ma}
+    variable figures {aol_db gbw_hz pm_deg tau_s noise_uv idd_ma id1_ua id2_ua}
     # Title, unit and scale of each figure in the tables.
     variable display [dict create \
         aol_db {"open-loop gain" dB 1} \
@@ -16,6 +17,26 @@ namespace eval ::narsize::compare {
         tau_s {"time constant" ns 1e9} \
         noise_uv {"output noise, 1 kHz to 1 GHz" uVrms 1} \
         idd_ma {"supply current" mA 1} \
+        id1_ua {"input device current" uA 1} \
+        id2_ua {"driver current" uA 1} \
+    ]
+    # How far a prediction may lie from ngspice's figure, as a share of ngspice's figure or, for the
+    # gain, in dB. Each is under a factor of 2, which is 6 dB. The currents are mirror ratios of the
+    # 10 uA reference, which only the mirrors' unequal drain voltages move.
+    variable tolerances [dict create \
+        aol_db {dB 3} \
+        gbw_hz {share 0.30} \
+        pm_deg {share 0.30} \
+        tau_s {share 0.05} \
+        noise_uv {share 0.30} \
+        idd_ma {share 0.10} \
+        id1_ua {share 0.10} \
+        id2_ua {share 0.10} \
+    ]
+    # Instances of the amplifier whose drain currents give each current figure, both sides averaged.
+    variable branches [dict create \
+        id1_ua {Xinput_pair_p Xinput_pair_n} \
+        id2_ua {Xdriver_p Xdriver_n} \
     ]
     # Bench, figure and scale of the configuration's rows that hold a figure, as A2's rows name them.
     variable targets [dict create \
@@ -52,7 +73,7 @@ proc ::narsize::compare::value {network name} {
         error "compare: the filter network has no $name"
     }
     set value [dict get $network $name]
-    if {![string is double -strict $value] || $value <= 0} {
+    if {![narsize::text::finite $value] || $value <= 0} {
         error "compare: the filter network's $name is not a positive number: $value"
     }
     return [format %.6g $value]
@@ -73,6 +94,29 @@ proc ::narsize::compare::subcircuit_name {text} {
         error "compare: the amplifier's text holds [expr {[llength $names] / 2}] subcircuits, not one"
     }
     return [lindex $names 1]
+}
+
+# The MOS model of INSTANCE in the amplifier's TEXT.
+proc ::narsize::compare::model_of {text instance} {
+    set pattern [format {^\s*%s\s+(?:\S+\s+){4}(sky130_fd_pr__[np]fet_\w+)\y} $instance]
+    set found [regexp -all -inline -line -nocase $pattern $text]
+    if {[llength $found] != 2} {
+        error "compare: the amplifier's text holds [expr {[llength $found] / 2}] MOS instances $instance, not one"
+    }
+    return [lindex $found 1]
+}
+
+# The branch currents from the drain currents of the stage bench's instances, in uA a side.
+proc ::narsize::compare::branch_lines {text} {
+    variable branches
+    set lines {}
+    dict for {figure instances} $branches {
+        set terms [lmap instance $instances {
+            string tolower "@m.xstage.$instance.m[model_of $text $instance]\[id\]"
+        }]
+        lappend lines "let $figure = ([join $terms { + }]) / [llength $terms] * 1e6" "echo \"$figure = \$&$figure\""
+    }
+    return $lines
 }
 
 # Checks of the operating point of one instance, as the signoff benches make them.
@@ -195,7 +239,7 @@ proc ::narsize::compare::deck {amplifier process vdd temp subcircuit network lib
     lappend lines ".control" "op" \
         "* A solution with the outputs off the common mode is not the amplifier's, and voids the run." \
         {*}[checks open open_outp open_outn] {*}[checks loop loop_yp loop_yn] {*}[checks stage stage_outp stage_outn] \
-        "let idd_ma = -i(vddstage) * 1000" {echo "idd_ma = $&idd_ma"} \
+        "let idd_ma = -i(vddstage) * 1000" {echo "idd_ma = $&idd_ma"} {*}[branch_lines $subcircuit] \
         "ac dec 40 10 1g" \
         "let open_db = db(v(open_outp) - v(open_outn))" \
         "meas ac open_gain find open_db at=10" \
@@ -242,33 +286,12 @@ proc ::narsize::compare::deck {amplifier process vdd temp subcircuit network lib
 }
 
 # PARSE
-# The figures of one run folder. A missing, garbled or repeated figure, an error line in the log
-# or in ngspice's error output, and a non-zero or missing exit status fail.
-proc ::narsize::compare::parse {folder} {
+# The figures of the LOG of the run in FOLDER, which narsize::spice has judged. A missing, garbled
+# or repeated figure fails.
+proc ::narsize::compare::parse {log folder} {
     variable figures
-    set texts [dict create]
-    foreach name {status run.log run.err} {
-        set path [file join $folder $name]
-        if {![file exists $path]} {
-            error "compare: $folder has no $name"
-        }
-        set channel [open $path r]
-        dict set texts $name [read $channel]
-        close $channel
-    }
-    set status [string trim [dict get $texts status]]
-    if {$status ne "0"} {
-        error "compare: ngspice in $folder ended with exit status [expr {$status eq "" ? "(none)" : $status}]"
-    }
-    foreach name {run.log run.err} {
-        foreach line [split [dict get $texts $name] \n] {
-            if {[regexp -nocase {^\s*error\y} $line]} {
-                error "compare: $folder/$name: [string trim $line]"
-            }
-        }
-    }
     set found [dict create]
-    foreach line [split [dict get $texts run.log] \n] {
+    foreach line [split $log \n] {
         if {![regexp {^\s*(\w+)\s*=\s*(.*?)\s*$} $line -> name value] || $name ni $figures} {
             continue
         }
@@ -307,53 +330,33 @@ proc ::narsize::compare::kit {} {
     return $paths
 }
 
-# One single-threaded ngspice a deck in its own folder, as many at once as JOBS, each started with
-# the kit's start-up file INIT. DECKS is a list of folder and deck text. Gives a dict from folder to
-# its figures, or to the error of its run.
+# Runs each deck of DECKS, a list of folder and deck text, in its own folder through narsize::spice,
+# JOBS at once, each started with the kit's start-up file INIT. Gives a dict from folder to its
+# figures, or to the error of its run.
 proc ::narsize::compare::run {decks jobs init} {
-    global env
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        error "compare: runs at once must be a whole number of at least 1: $jobs"
-    }
-    set env(OMP_NUM_THREADS) 1
-    set queue {}
+    set folders {}
     foreach {folder text} $decks {
-        file delete -force $folder
-        file mkdir $folder
-        set channel [open [file join $folder deck.sp] w]
-        puts $channel $text
-        close $channel
+        narsize::spice::write_deck $folder $text
         file copy $init [file join $folder .spiceinit]
-        lappend queue $folder
+        lappend folders $folder
     }
-    set total [llength $queue]
-    set done 0
-    set running {}
     set results [dict create]
-    while {[llength $queue] || [llength $running]} {
-        while {[llength $queue] && [llength $running] < $jobs} {
-            set queue [lassign $queue folder]
-            exec sh -c "cd '$folder' && ngspice -b deck.sp > run.log 2> run.err; echo \$? > status" &
-            lappend running $folder
-        }
-        after 100
-        foreach folder $running {
-            set status [file join $folder status]
-            if {![file exists $status] || [file size $status] == 0} {
-                continue
-            }
-            set running [lsearch -all -inline -not -exact $running $folder]
-            incr done
-            if {[catch {parse $folder} figures]} {
-                dict set results $folder [dict create error $figures]
-            } else {
-                dict set results $folder [dict create figures $figures]
-            }
-            puts "compare: $done of $total: $folder"
-            flush stdout
+    dict for {folder outcome} [narsize::spice::parallel $folders $jobs ::narsize::compare::progress] {
+        lassign $outcome kind text
+        if {$kind eq "error"} {
+            dict set results $folder [dict create error "compare: $text"]
+        } elseif {[catch {parse $text $folder} figures]} {
+            dict set results $folder [dict create error $figures]
+        } else {
+            dict set results $folder [dict create figures $figures]
         }
     }
     return $results
+}
+
+proc ::narsize::compare::progress {done total folder} {
+    puts "compare: $done of $total: $folder"
+    flush stdout
 }
 
 # TARGETS
@@ -378,6 +381,9 @@ proc ::narsize::compare::targets {paths amplifier point} {
             set bounds {}
             foreach key {min max} {
                 if {[dict exists $row $key]} {
+                    if {![narsize::text::finite [dict get $row $key]]} {
+                        error "compare: the $key of [dict get $row figure] is not a number: [dict get $row $key]"
+                    }
                     dict set bounds $key [expr {[dict get $row $key] * $scale * $show}]
                 }
             }
@@ -440,6 +446,37 @@ proc ::narsize::compare::table {amplifier corner rows} {
 
 proc ::narsize::compare::miss {predicted measured} {
     return [expr {($measured - $predicted) / double($predicted) * 100}]
+}
+
+# AGREEMENT
+# Whether the PREDICTED figure lies within its tolerance of ngspice's MEASURED one: ok, or the miss.
+proc ::narsize::compare::agreement {figure predicted measured} {
+    variable tolerances
+    if {![dict exists $tolerances $figure]} {
+        error "compare: no tolerance for $figure"
+    }
+    foreach {key number} [list predicted $predicted ngspice $measured] {
+        if {![narsize::text::finite $number]} {
+            error "compare: the $key $figure is not a number: $number"
+        }
+    }
+    lassign [dict get $tolerances $figure] kind limit
+    if {$kind eq "dB"} {
+        set apart [expr {$predicted - $measured}]
+        if {abs($apart) <= $limit} {
+            return ok
+        }
+        return [format "predicted %.4g dB, ngspice %.4g dB, %+.2f dB apart, past %g dB" $predicted $measured $apart $limit]
+    }
+    if {$measured == 0} {
+        error "compare: ngspice's $figure is zero, against which no share can be taken"
+    }
+    set apart [expr {$predicted / double($measured) - 1}]
+    if {abs($apart) <= $limit} {
+        return ok
+    }
+    return [format "predicted %.4g, ngspice %.4g, %+.1f %% apart, past %g %%" $predicted $measured \
+        [expr {$apart * 100}] [expr {$limit * 100}]]
 }
 
 # PREDICTIONS

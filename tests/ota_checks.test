@@ -8,8 +8,9 @@ package require narsize::compare
 set narsize::ota::folder [file join $root build lut]
 
 # The sizer's predictions for A0, A1 and A2 at tt, 27 C, 1.2 V against the amplifiers' own benches
-# in their stages, on the generated schematics: GBW, phase margin and noise within 30 %, the stage's
-# time constant within 5 %.
+# in their stages, on the generated schematics, each figure within its tolerance in narsize::compare:
+# the open-loop gain within 3 dB, GBW, phase margin and noise within 30 %, the stage's time constant
+# within 5 %, the supply current and the input device and driver currents within 10 %.
 set subcircuits [dict create]
 foreach amplifier {a0 a1 a2} {
     set params [narsize::ota_cell::read_params [file join $root design ota_$amplifier.params]]
@@ -34,12 +35,14 @@ test ota-checks-ran {every bench ran} -body {
 foreach amplifier {a0 a1 a2} {
     set measured [dict get $outcome figures [list $amplifier {tt 1.2 27}]]
     set predicted [narsize::ota::predict $amplifier tt 1.2 27 $root]
-    foreach {figure limit} {gbw_hz 0.30 pm_deg 0.30 noise_uv 0.30 tau_s 0.05} {
-        test ota-check-$figure-$amplifier "$amplifier's predicted $figure at tt, 27 C, 1.2 V is ngspice's within [expr {int($limit * 100)}] %" -body {
+    foreach figure $narsize::compare::figures {
+        lassign [dict get $narsize::compare::tolerances $figure] kind limit
+        set within [expr {$kind eq "dB" ? "$limit dB" : "[expr {round($limit * 100)}] %"}]
+        test ota-check-$figure-$amplifier "$amplifier's predicted $figure at tt, 27 C, 1.2 V is ngspice's within $within" -body {
             set value [dict get $measured $figure]
             set guess [dict get $predicted $figure]
             puts [format "%s %s at tt, 27 C, 1.2 V: predicted %.4g, ngspice %.4g" $amplifier $figure $guess $value]
-            expr {abs($guess / $value - 1) <= $limit ? "ok" : "predicted $guess, ngspice $value"}
+            narsize::compare::agreement $figure $guess $value
         } -result ok
     }
 }
