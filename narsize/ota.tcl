@@ -57,11 +57,24 @@ proc ::narsize::ota::noise_of {device process temp length gm_id} {
         set channel [open $path r]
         gets $channel
         set rows {}
+        set number 1
         while {[gets $channel line] >= 0} {
+            incr number
             set row [split $line ,]
-            if {[lindex $row 1] eq $process && [lindex $row 2] == $temp} {
-                lappend rows $row
+            if {[lindex $row 1] ne $process || [lindex $row 2] != $temp} {
+                continue
             }
+            if {[llength $row] != 9} {
+                close $channel
+                error "ota: $path:$number: [llength $row] values instead of 9"
+            }
+            foreach value [lrange $row 3 end] {
+                if {![narsize::text::finite $value]} {
+                    close $channel
+                    error "ota: $path:$number: not a number: $value"
+                }
+            }
+            lappend rows $row
         }
         close $channel
         if {![llength $rows]} {

@@ -32,7 +32,7 @@ proc ::narsize::ota_cell::read_params {path} {
         }
         lassign $line group values
         dict for {key value} $values {
-            if {![string is double -strict $value] || $value <= 0} {
+            if {![narsize::text::finite $value] || $value <= 0} {
                 error "$path:$number: $group $key must be a positive number: $value"
             }
         }

@@ -1,4 +1,5 @@
 package require Tcl 8.6
+package require narsize::text
 
 namespace eval ::narsize::resistor_model {
     variable widths {0p35 0.35 0p69 0.69 1p41 1.41 2p85 2.85 5p73 5.73}
@@ -11,7 +12,7 @@ proc ::narsize::resistor_model::number {value what} {
     if {$value eq ""} {
         error "$what is not given"
     }
-    if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
+    if {![narsize::text::finite $value]} {
         error "$what is not a number: $value"
     }
     return [expr {double($value)}]

@@ -2,10 +2,13 @@ package require Tcl 8.6
 
 namespace eval ::narsize::text {}
 
-# Whether VALUE is a finite number as ngspice or a table prints it: nan and inf are not.
+# Whether VALUE is a finite number as ngspice or a table prints it. nan, inf and a value such as
+# 1e400, which overflows to infinity, are not.
 proc ::narsize::text::finite {value} {
-    expr {[string is double -strict $value] && ![string match -nocase *nan* $value] \
-        && ![string match -nocase *inf* $value]}
+    if {![string is double -strict $value]} {
+        return 0
+    }
+    expr {$value == $value && abs($value) <= 1.7976931348623157e308}
 }
 
 # The lines of a settings file that are neither blank nor comments, each as {number line}, trimmed.

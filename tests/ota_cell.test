@@ -43,6 +43,12 @@ test ota-params-not-a-number {a size that is not a number fails} -body {
     read_text "tail {width 2O length 1 fingers 1}"
 } -returnCodes error -match glob -result {*tail width must be a positive number: 2O}
 
+foreach value {nan inf 1e400} {
+    test ota-params-$value "a size of $value fails" -body {
+        read_text "tail {width $value length 1 fingers 1}"
+    } -returnCodes error -result "[file join [temporaryDirectory] case.params]:1: tail width must be a positive number: $value"
+}
+
 test ota-params-twice {a group given twice fails} -body {
     read_text "tail {width 20 length 1 fingers 1}\ntail {width 20 length 1 fingers 1}"
 } -returnCodes error -match glob -result {*group tail given twice}
