@@ -5,6 +5,12 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root narsize]
 package require narsize::text
 
+# Every suite that the run must find, each as NAME.test, so that a deleted suite or a new one fails
+set suites {
+    compare dc_margins filter filter_bench layout lut lut_checks narsize ota ota_cell ota_checks
+    ota_noise report resistor_model runner spice tau
+}
+
 # A row narsize:miss:NAME lists the failing test NAME as a known miss.
 proc read_misses {path} {
     set misses {}
@@ -26,6 +32,63 @@ proc read_misses {path} {
         dict set misses $name $number
     }
     return $misses
+}
+
+# A block runs from tcltest's line "==== NAME DESCRIPTION FAILED" to its line "==== NAME FAILED".
+# It is a comparison only when its sole findings are the result and the result it should have
+# been, for tcltest compares the result only when the return code was the expected one.
+proc failure_kind {lines} {
+    set results 0
+    set expected 0
+    set others {}
+    set findings [join {
+        {(Test completed normally|Test generated [a-z ]+); Return code was: -?\d+}
+        {Test setup failed:} {Test cleanup failed:} {Core file produced while running test!.*}
+        {Error testing result: .*} {Error code was: .*}
+        {Output was:} {Error testing output: .*} {Error output was:} {Error testing errorOutput: .*}
+    } |]
+    foreach line $lines {
+        if {$line eq "---- Result was:"} {
+            incr results
+        } elseif {[regexp {^---- Result should have been \(\S+ matching\):$} $line]} {
+            incr expected
+        } elseif {[regexp "^---- ($findings)\$" $line -> finding]} {
+            lappend others $finding
+        } elseif {[string match "---- *" $line]} {
+            lappend others ""
+        }
+    }
+    if {$results == 1 && $expected == 1 && ![llength $others]} {
+        return [list comparison ""]
+    }
+    foreach finding $others {
+        if {$finding ne ""} {
+            return [list other $finding]
+        }
+    }
+    return [list unparsed "no finding that tcltest writes"]
+}
+
+# Gives a name, a kind and a detail for each failure block of a tcltest output.
+proc failure_blocks {output} {
+    set blocks {}
+    set name ""
+    foreach line [split $output \n] {
+        if {$name eq ""} {
+            if {[regexp {^==== (\S+)} $line -> name]} {
+                set lines {}
+            }
+        } elseif {$line eq "==== $name FAILED"} {
+            lappend blocks [list $name {*}[failure_kind $lines]]
+            set name ""
+        } else {
+            lappend lines $line
+        }
+    }
+    if {$name ne ""} {
+        lappend blocks [list $name unparsed "no closing line ==== $name FAILED"]
+    }
+    return $blocks
 }
 
 # Each file runs in its own tclsh, in a folder of its own under build/tests where its temporary
@@ -58,42 +121,53 @@ proc run_file {path} {
 
     set summaries [regexp -all -inline -line \
         {^\S+:\tTotal\t(\d+)\tPassed\t(\d+)\tSkipped\t(\d+)\tFailed\t(\d+)$} $output]
-    set names {}
-    foreach {- name} [regexp -all -inline -line {^==== (\S+) FAILED$} $output] {
-        if {$name ni $names} {
-            lappend names $name
-        }
-    }
-    set result [dict create passed 0 skipped 0 failed 0 names $names]
+    set blocks [failure_blocks $output]
+    set result [dict create passed 0 skipped 0 failed 0 blocks $blocks]
     if {[llength $summaries] == 5} {
         lassign $summaries - total passed skipped failed
         dict set result passed $passed
         dict set result skipped $skipped
         dict set result failed $failed
-        if {$failed != [llength $names]} {
-            lappend problems "$failed failed but [llength $names] failures were reported by name"
+        if {$total == 0} {
+            lappend problems "no case"
+        } elseif {$total != $passed + $skipped + $failed} {
+            lappend problems "a total of $total is not $passed passed, $skipped skipped and $failed failed"
+        }
+        if {$skipped > 0} {
+            lappend problems "$skipped skipped"
+        }
+        if {$failed != [llength $blocks]} {
+            lappend problems "$failed failed but [llength $blocks] failure blocks were written"
         }
     } else {
         lappend problems "[expr {[llength $summaries] / 5}] tcltest summary lines instead of one"
+    }
+    foreach block $blocks {
+        lassign $block name kind detail
+        if {$kind eq "unparsed"} {
+            lappend problems "failure block of $name not parsed: $detail"
+        }
     }
     dict set result problem [join $problems ", "]
     return $result
 }
 
 # OPTIONS
-set usage "tclsh tests/all.tcl ?-testdir FOLDER? ?-pending FILE?"
+set usage "tclsh tests/all.tcl ?-testdir FOLDER? ?-pending FILE? ?-suites NAMES?"
 set spec [list \
     [list testdir.arg [file join $root tests] "folder of the .test files"] \
     [list pending.arg [file join $root signoff pending] "pending list with the narsize:miss rows"] \
+    [list suites.arg [join $suites] "names of the suites that the folder must hold"] \
 ]
 try {
     set options [cmdline::getoptions argv $spec $usage]
+    if {[llength $argv]} {
+        error "unexpected arguments: $argv\n$usage"
+    }
+    set suites [lsort -unique [dict get $options suites]]
 } on error message {
     puts stderr $message
-    exit 2
-}
-if {[llength $argv]} {
-    puts stderr "unexpected arguments: $argv\n$usage"
+    puts "0 passed, 1 failed"
     exit 2
 }
 
@@ -107,33 +181,56 @@ try {
 }
 
 # SUITES
+# tcltest reads TCLTEST_OPTIONS in every suite's tclsh, where -skip, -match or -limitconstraints
+# leave cases out and -outfile takes the output away from the runner.
+if {[info exists env(TCLTEST_OPTIONS)] && [string trim $env(TCLTEST_OPTIONS)] ne ""} {
+    lappend problems "TCLTEST_OPTIONS is set to \"$env(TCLTEST_OPTIONS)\": the suites run only with tcltest's defaults"
+}
 set files [lsort [glob -nocomplain -directory [dict get $options testdir] -type f *.test]]
 if {![llength $files]} {
     lappend problems "no .test file in [dict get $options testdir]"
 }
+set found [lmap file $files {file rootname [file tail $file]}]
+foreach name $suites {
+    if {$name ni $found} {
+        lappend problems "$name.test is missing from [dict get $options testdir]"
+    }
+}
+foreach name $found {
+    if {$name ni $suites} {
+        lappend problems "$name.test is not among the runner's suites: add it to the list in tests/all.tcl"
+    }
+}
 set passed 0
 set failed 0
 set skipped 0
-set failures {}
+set blocks {}
 foreach file $files {
     set result [run_file $file]
     incr passed [dict get $result passed]
     incr failed [dict get $result failed]
     incr skipped [dict get $result skipped]
-    lappend failures {*}[dict get $result names]
+    lappend blocks {*}[dict get $result blocks]
     if {[dict get $result problem] ne ""} {
-        lappend problems "[file tail $file] did not finish cleanly: [dict get $result problem]"
+        lappend problems "[file tail $file]: [dict get $result problem]"
     }
 }
 
 # VERDICT
+# A listed miss is known only when it failed by its comparison.
 set known {}
 set unlisted {}
-foreach name $failures {
-    if {[dict exists $misses $name]} {
+set wrong {}
+set failures {}
+foreach block $blocks {
+    lassign $block name kind detail
+    lappend failures $name
+    if {![dict exists $misses $name]} {
+        lappend unlisted $name
+    } elseif {$kind eq "comparison"} {
         lappend known $name
     } else {
-        lappend unlisted $name
+        lappend wrong "$name ($detail)"
     }
 }
 foreach name [dict keys $misses] {
@@ -146,6 +243,9 @@ puts ""
 if {[llength $known]} {
     puts "known misses, listed in the pending list: [join $known {, }]"
 }
+if {[llength $wrong]} {
+    puts "listed misses that failed other than by their comparison, counted as unlisted: [join $wrong {, }]"
+}
 if {[llength $unlisted]} {
     puts "failures not listed as misses: [join $unlisted {, }]"
 }
@@ -156,4 +256,4 @@ foreach problem $problems {
 incr failed [llength $problems]
 puts "$skipped skipped"
 puts "$passed passed, $failed failed"
-exit [expr {[llength $unlisted] || [llength $problems]}]
+exit [expr {[llength $unlisted] || [llength $wrong] || [llength $problems]}]

@@ -1,0 +1,5 @@
+# Input of tests/runner.test: a suite without a case.
+package require tcltest
+namespace import ::tcltest::*
+
+cleanupTests
