@@ -24,7 +24,12 @@ proc run_bench {temp} {
         "let peaking_ns = (peak_at - 10.5e-9) * 1e9" {echo "peaking_ns = $&peaking_ns"} \
         "meas tran late find out at=564.5n" "let residual_pct = 100 * late / peak" \
         {echo "residual_pct = $&residual_pct"} ".endc" ".end"] \n]
-    set output [narsize::spice::batch [file join [temporaryDirectory] filter_bench_$temp] $deck]
+    set folder [file join [temporaryDirectory] filter_bench_$temp]
+    try {
+        set output [narsize::spice::batch $folder $deck]
+    } finally {
+        file delete -force $folder
+    }
     set values [dict create]
     foreach line [split $output \n] {
         if {[regexp {^(noise_uv|peaking_ns|residual_pct) = (\S+)$} [string trim $line] -> name value]} {

@@ -55,7 +55,11 @@ dict with values {
         ".nodeset v(outp)=0.6 v(outn)=0.6 v(xdut.o1p)=0.5 v(xdut.o1n)=0.5 v(xdut.cms)=0.6" \
         ".control" "noise v(outp, outn) vsignal dec 20 1k 1g 1" "print all" ".endc" ".end"] \n]
 }
-set output [narsize::spice::batch $folder $deck]
+try {
+    set output [narsize::spice::batch $folder $deck]
+} finally {
+    file delete -force $folder
+}
 
 # ngspice's integrated noise of each device, in volts, summed in power by group.
 set simulated [dict create]

@@ -242,7 +242,12 @@ proc simulate {celsius} {
         "noise v(kout) vkit dec 20 1k 1g" "let noise_kit = onoise_total" "print noise_kit" \
         ".endc" ".end"
     lappend names noise_helper noise_kit
-    set output [narsize::spice::batch [file join [temporaryDirectory] resistor_model_$celsius] [join $lines \n]]
+    set folder [file join [temporaryDirectory] resistor_model_$celsius]
+    try {
+        set output [narsize::spice::batch $folder [join $lines \n]]
+    } finally {
+        file delete -force $folder
+    }
     set values [dict create]
     foreach line [split $output \n] {
         if {[regexp {^\s*(\S+)\s+=\s+(\S+)\s*$} $line -> name value]} {
