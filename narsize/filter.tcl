@@ -536,36 +536,64 @@ proc ::narsize::filter::bench_netlist {counts} {
 }
 
 # REPORT
+# The optimum as markdown tables: the continuous and whole-unit designs, the parts, and the
+# whole-unit design's figures.
 proc ::narsize::filter::describe {result cmax g0max} {
-    set lines [list [format "filter optimum for Cmax = %.3g pF, G0max = %g" [expr {$cmax * 1e12}] $g0max]]
     if {![dict get $result feasible]} {
-        lappend lines "infeasible: [join [dict get $result problems] {; }]"
-        return [join $lines \n]
+        error "filter: no optimum to describe: [join [dict get $result problems] {; }]"
     }
-    set design [dict get $result design]
-    lappend lines [format "continuous: G0 %.4f, G1 %.4f, G2 %.4f, Cf0 %.3f pF, C2a %.3f pF, C2b %.3f pF, noise %.1f uVrms at 27 C" \
-        [dict get $design g0] [dict get $design g1] [dict get $design g2] [expr {[dict get $design cf0] * 1e12}] \
-        [expr {[dict get $design c2a] * 1e12}] [expr {[dict get $design c2b] * 1e12}] [expr {[dict get $result noise] * 1e6}]]
+    set lines [list [format "Filter optimum for Cmax = %g pF and G0max = %g." [expr {$cmax * 1e12}] $g0max] "" \
+        "| | G0 | G1 | G2 | Cf0 (pF) | C2a (pF) | C2b (pF) | noise at 27 °C (µVrms) |" "|---|---|---|---|---|---|---|---|"]
+    set rounded [dict get $result rounded]
+    foreach label {continuous "in units"} design [list [dict get $result design] [dict get $rounded design]] \
+        noise [list [dict get $result noise] [dict get $rounded noise_27]] {
+        lappend lines [format "| %s | %.3f | %.3f | %.3f | %.3f | %.3f | %.3f | %.1f |" $label \
+            [dict get $design g0] [dict get $design g1] [dict get $design g2] [expr {[dict get $design cf0] * 1e12}] \
+            [expr {[dict get $design c2a] * 1e12}] [expr {[dict get $design c2b] * 1e12}] [expr {$noise * 1e6}]]
+    }
     set counts [dict get $result counts]
     set values [from_counts $counts]
-    set parts {}
-    foreach name {cin cf0 c2a c2b} {
-        lappend parts [format "%s %d units (%.3f pF)" $name [dict get $counts $name] [expr {[dict get $values $name] * 1e12}]]
-    }
-    foreach name {rf0 r1a r2a r1b r2b} {
-        lappend parts [format "%s %d segments (%.2f kOhm)" $name [dict get $counts $name] [expr {[dict get $values $name] / 1e3}]]
-    }
-    lappend lines "in units: [join $parts {, }]"
-    set rounded [dict get $result rounded]
+    set names {cin cf0 c2a c2b rf0 r1a r2a r1b r2b}
+    set cells [lmap name $names {
+        if {[string index $name 0] eq "c"} {
+            format "%.3f pF" [expr {[dict get $values $name] * 1e12}]
+        } else {
+            format "%.2f kΩ" [expr {[dict get $values $name] / 1e3}]
+        }
+    }]
+    lappend lines "" "| part | [join [lmap name $names {string totitle $name}] { | }] |" \
+        "|---[string repeat |--- [llength $names]]|" \
+        "| units or segments | [join [lmap name $names {dict get $counts $name}] { | }] |" \
+        "| value | [join $cells { | }] |"
     set taus [lmap tau [dict get $rounded taus] {format %.2f [expr {$tau * 1e9}]}]
-    lappend lines [format "rounded: gain %.4f, tau %s ns, capacitance %.2f pF, peak %.4f V at %.2f ns for a 1 V step, residual %.3f %%, noise %.1f uVrms at 27 C and %.1f at 85 C" \
-        [dict get $rounded gain] [join $taus {, }] [expr {[dict get $rounded capacitance] * 1e12}] \
-        [dict get $rounded peak] [expr {[dict get $rounded peak_time] * 1e9}] [expr {[dict get $rounded residual] * 100}] \
-        [expr {[dict get $rounded noise_27] * 1e6}] [expr {[dict get $rounded noise_85] * 1e6}]]
-    if {[llength [dict get $result rounded_problems]]} {
-        lappend lines "rounded design breaks: [join [dict get $result rounded_problems] {; }]"
-    }
+    lappend lines "" \
+        "| | gain product | τ (ns) | capacitance (pF) | peak for a 1 V step (V) | peak time (ns) | residual (%) | noise at 27 °C (µVrms) | noise at 85 °C (µVrms) |" \
+        "|---|---|---|---|---|---|---|---|---|" \
+        [format "| in units | %.3f | %s | %.2f | %.4f | %.2f | %.3f | %.1f | %.1f |" \
+            [dict get $rounded gain] [join $taus {, }] [expr {[dict get $rounded capacitance] * 1e12}] \
+            [dict get $rounded peak] [expr {[dict get $rounded peak_time] * 1e9}] [expr {[dict get $rounded residual] * 100}] \
+            [expr {[dict get $rounded noise_27] * 1e6}] [expr {[dict get $rounded noise_85] * 1e6}]]
     return [join $lines \n]
+}
+
+# Where the whole-unit design leaves what round_to_units aims for, a gain product within 1 % and
+# each time constant within 2 %, or breaks a limit. With no close choice that rounding keeps the
+# nearest one, which can miss the peak by 10 % or more.
+proc ::narsize::filter::rounding_misses {result} {
+    variable tau
+    set rounded [dict get $result rounded]
+    set misses [dict get $result rounded_problems]
+    set gain [dict get $rounded gain]
+    if {abs($gain / [product] - 1) > 0.01} {
+        lappend misses [format "gain product %.4f more than 1 %% from %.4f" $gain [product]]
+    }
+    foreach stage {"Rf0 Cf0" "R2a C2a" "R2b C2b"} time [dict get $rounded taus] {
+        if {abs($time / $tau - 1) > 0.02} {
+            lappend misses [format "%s time constant %.2f ns more than 2 %% from %.2f ns" $stage \
+                [expr {$time * 1e9}] [expr {$tau * 1e9}]]
+        }
+    }
+    return $misses
 }
 
 

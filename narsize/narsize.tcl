@@ -44,6 +44,7 @@ proc ::narsize::report {args} {
     set channel [open [dict get $values out] w]
     puts -nonewline $channel $text
     close $channel
+    puts "wrote [dict get $values out]"
 }
 
 proc ::narsize::lut {args} {
@@ -67,11 +68,16 @@ proc ::narsize::lut {args} {
     set folder [dict get $values out]
     file mkdir $folder
     set start [clock milliseconds]
-    lut::build $folder $jobs [dict get $values devices] [dict get $values corners] [dict get $values temps]
+    set paths [lut::build $folder $jobs [dict get $values devices] [dict get $values corners] [dict get $values temps]]
     puts [format "lut: tables in %s, %d ngspice runs at once, %.1f s" $folder $jobs \
         [expr {([clock milliseconds] - $start) / 1000.0}]]
+    foreach path $paths {
+        puts "wrote $path"
+    }
     if {[dict get $values plots] ne ""} {
-        lut::plot $folder [dict get $values plots]
+        foreach path [lut::plot $folder [dict get $values plots]] {
+            puts "wrote $path"
+        }
     }
 }
 
@@ -83,17 +89,8 @@ proc ::narsize::filter {args} {
         {map.arg "" "folder for the noise map's table and plot, none when empty"}
     }
     set values [options filter $options $args]
-    foreach key {cmax g0max} {
-        if {![string is double -strict [dict get $values $key]] || [dict get $values $key] <= 0} {
-            return -code error -errorcode {NARSIZE USAGE} "filter: -$key needs a positive number"
-        }
-    }
-    set cmax [expr {[dict get $values cmax] * 1e-12}]
-    set result [filter::optimise $cmax [dict get $values g0max]]
-    puts [filter::describe $result $cmax [dict get $values g0max]]
-    if {![dict get $result feasible]} {
-        return -code error -errorcode {NARSIZE INFEASIBLE} "filter: no design within the limits"
-    }
+    lassign [filter_limits filter $values] cmax g0max
+    puts [filter::describe [optimum filter $cmax $g0max] $cmax $g0max]
     if {[dict get $values map] ne ""} {
         set rows [filter::map [lmap value {10 15 20 25 30 40 50 60} {expr {$value * 1e-12}}] {0.5 0.8 1.0 1.5}]
         foreach path [filter::write_map $rows [dict get $values map]] {
@@ -111,15 +108,47 @@ proc ::narsize::tau {args} {
         {lut.arg build/lut "folder of the device tables"}
     }
     set values [options tau $options $args]
-    set result [filter::optimise [expr {[dict get $values cmax] * 1e-12}] [dict get $values g0max]]
-    if {![dict get $result feasible]} {
-        return -code error -errorcode {NARSIZE INFEASIBLE} "tau: no filter design within the limits"
-    }
+    lassign [filter_limits tau $values] cmax g0max
+    set result [optimum tau $cmax $g0max]
     set rows [tau::table [filter::from_counts [dict get $result counts]] \
         [tau::read_gbw [dict get $values report]] [dict get $values lut]]
     puts [tau::format_table $rows]
     set missed [llength [lmap row $rows {if {![llength [dict get $row marks]]} continue; set row}]]
     puts "$missed of [llength $rows] points leave the window"
+}
+
+# Cmax in farads and G0max from the options of filter or tau, or a usage error. Above the
+# optimiser's bound on every gain, G0max would not change the optimum, so it is refused.
+proc ::narsize::filter_limits {name values} {
+    package require narsize::text
+    foreach key {cmax g0max} {
+        set value [dict get $values $key]
+        if {![narsize::text::finite $value] || $value <= 0} {
+            return -code error -errorcode {NARSIZE USAGE} "$name: -$key needs a positive number"
+        }
+    }
+    set bound [lindex $filter::gain_bounds 1]
+    if {[dict get $values g0max] > $bound} {
+        return -code error -errorcode {NARSIZE USAGE} \
+            "$name: -g0max [dict get $values g0max] is over $bound, the optimiser's bound on every gain"
+    }
+    return [list [expr {[dict get $values cmax] * 1e-12}] [dict get $values g0max]]
+}
+
+# The filter optimum in whole units, or an error that names what it cannot meet.
+proc ::narsize::optimum {name cmax g0max} {
+    set result [filter::optimise $cmax $g0max]
+    set limits [format "Cmax = %g pF and G0max = %g" [expr {$cmax * 1e12}] $g0max]
+    if {![dict get $result feasible]} {
+        return -code error -errorcode {NARSIZE INFEASIBLE} \
+            "$name: no filter design within the limits for $limits: [join [dict get $result problems] {; }]"
+    }
+    set misses [filter::rounding_misses $result]
+    if {[llength $misses]} {
+        return -code error -errorcode {NARSIZE INFEASIBLE} \
+            "$name: no filter design in whole units for $limits: [join $misses {; }]"
+    }
+    return $result
 }
 
 proc ::narsize::size {args} {
@@ -134,14 +163,17 @@ proc ::narsize::size {args} {
     set ota::folder [dict get $values lut]
     set result [ota::run [dict get $values targets]]
     set folder [dict get $values design]
+    set texts [dict create]
     foreach name $ota::amplifiers {
-        set channel [open [file join $folder ota_$name.params] w]
-        puts $channel [ota::params_text $name [dict get $result designs $name sizes]]
-        close $channel
+        dict set texts [file join $folder ota_$name.params] [ota::params_text $name [dict get $result designs $name sizes]]
     }
-    set channel [open [file join $folder filter.params] w]
-    puts $channel [ota::filter_params_text [dict get $result filter counts]]
-    close $channel
+    dict set texts [file join $folder filter.params] [ota::filter_params_text [dict get $result filter counts]]
+    dict for {path text} $texts {
+        set channel [open $path w]
+        puts $channel $text
+        close $channel
+        puts "wrote $path"
+    }
     set compensation [dict get $result compensation]
     set summary [format "RC time constant %.2f ns, amplifier shares at tt, 27 C: A0 %.2f ns, A1 %.2f ns, A2 %.2f ns; model margin %.1f %% at %s" \
         [expr {[dict get $compensation rc] * 1e9}] [expr {[dict get $compensation share0] * 1e9}] \
@@ -170,6 +202,7 @@ proc ::narsize::size {args} {
         set channel [open [dict get $values report] w]
         puts $channel [join $parts \n]
         close $channel
+        puts "wrote [dict get $values report]"
     }
 }
 
@@ -245,13 +278,34 @@ proc ::narsize::compare {args} {
     }
 }
 
-# The options of subcommand NAME, or a usage error for an unknown option or a stray argument.
+# The options of subcommand NAME. tcllib's getoptions raises the same error for -help, an unknown
+# option and a missing value, and names none of them, so the options are read one at a time.
 proc ::narsize::options {name spec arguments} {
     package require cmdline
-    try {
-        set values [cmdline::getoptions arguments $spec "$name ?options?"]
-    } trap {CMDLINE USAGE} message {
-        return -code error -errorcode {NARSIZE USAGE} $message
+    set values [dict create]
+    set flags {}
+    foreach entry $spec {
+        set flag [lindex $entry 0]
+        lappend flags $flag
+        if {[regsub {\.arg$} $flag {} key]} {
+            dict set values $key [lindex $entry 1]
+        } else {
+            dict set values $flag 0
+        }
+    }
+    while {[set found [cmdline::getKnownOpt arguments $flags option value]] != 0} {
+        if {$found == 1} {
+            dict set values $option $value
+        } elseif {$option in {help ?}} {
+            return -code error -errorcode {NARSIZE HELP} \
+                [string trimright [cmdline::usage $spec "$name ?options?"] \n]
+        } elseif {$found == -2} {
+            return -code error -errorcode {NARSIZE USAGE} "$name: option -$option needs a value"
+        } else {
+            set known [lmap flag $flags {regsub {\.arg$} -$flag {}}]
+            return -code error -errorcode {NARSIZE USAGE} \
+                "$name: unknown option -$option: must be [join $known {, }] or -help"
+        }
     }
     if {[llength $arguments]} {
         return -code error -errorcode {NARSIZE USAGE} "$name takes options only: $arguments"
@@ -272,6 +326,9 @@ proc ::narsize::main {args} {
         return -code error -errorcode {NARSIZE USAGE} "no subcommand given\n[usage]"
     }
     set args [lassign $args name]
+    if {$name in {-help --help -?}} {
+        set name help
+    }
     if {![dict exists $subcommands $name]} {
         return -code error -errorcode {NARSIZE USAGE} \
             "unknown subcommand \"$name\": must be [join [dict keys $subcommands] {, }]"

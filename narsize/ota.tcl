@@ -114,19 +114,43 @@ proc ::narsize::ota::noise_of {device process temp length gm_id} {
 # TARGETS
 proc ::narsize::ota::read_targets {path} {
     variable amplifiers
-    if {![file exists $path]} {
+    # The ranges of the hand-set targets, as low, high and unit. At 1 uA the pair, cascode, fold
+    # and sink widths are already one step each, and at 625 uA the pair and its folding sources
+    # alone draw 2 mA, the whole shaper's supply limit. The native pair is modelled from 0.5 to
+    # 0.9 um (design review m3). The output current search starts at 20 uA, and 1000 uA a side is 2 mA.
+    set ranges {pair_current {1 625 uA} pair_length {0.5 0.9 um} output_ceiling {20 1000 uA}}
+    if {![file isfile $path]} {
         error "ota: no sizing targets at $path"
     }
     set targets [dict create]
     foreach entry [narsize::text::lines $path] {
-        set line [lindex $entry 1]
+        lassign $entry number line
+        set where "$path:$number"
         if {[catch {llength $line} count] || $count != 2 || [catch {dict size [lindex $line 1]}]} {
-            error "ota: garbled target line: $line"
+            error "ota: $where: garbled target line: $line"
         }
         lassign $line name values
-        foreach key {pair_current pair_length output_ceiling} {
-            if {![dict exists $values $key] || ![string is double -strict [dict get $values $key]]} {
-                error "ota: target $name needs a number for $key"
+        if {$name ni $amplifiers} {
+            error "ota: $where: unknown amplifier $name: must be one of [join $amplifiers {, }]"
+        }
+        if {[dict exists $targets $name]} {
+            error "ota: $where: a second line for $name"
+        }
+        dict for {key value} $values {
+            if {![dict exists $ranges $key]} {
+                error "ota: $where: unknown key $key: must be one of [join [dict keys $ranges] {, }]"
+            }
+            if {![narsize::text::finite $value]} {
+                error "ota: $where: $name $key is not a number: $value"
+            }
+            lassign [dict get $ranges $key] low high unit
+            if {$value < $low || $value > $high} {
+                error "ota: $where: $name $key of $value $unit is outside $low to $high $unit"
+            }
+        }
+        foreach key [dict keys $ranges] {
+            if {![dict exists $values $key]} {
+                error "ota: $where: $name needs a number for $key"
             }
         }
         dict set targets $name $values
@@ -688,18 +712,33 @@ proc ::narsize::ota::predict {name process vdd temp {root .}} {
 }
 
 proc ::narsize::ota::read_filter {path} {
-    if {![file exists $path]} {
+    set names {cin cf0 c2a c2b rf0 r1a r2a r1b r2b}
+    if {![file isfile $path]} {
         error "ota: no filter params at $path"
     }
     set counts [dict create]
     foreach entry [narsize::text::lines $path] {
-        set line [lindex $entry 1]
-        if {![regexp {^(\w+)\s+(\d+)$} $line -> name count]} {
-            error "ota: garbled filter line: $line"
+        lassign $entry number line
+        set where "$path:$number"
+        if {![regexp {^(\S+)\s+(\S+)$} $line -> name count]} {
+            error "ota: $where: garbled filter line: $line"
+        }
+        if {$name ni $names} {
+            error "ota: $where: unknown part $name: must be one of [join $names {, }]"
+        }
+        if {[dict exists $counts $name]} {
+            error "ota: $where: a second count for $name"
+        }
+        if {![narsize::text::finite $count]} {
+            error "ota: $where: the count of $name is not a number: $count"
+        }
+        # A leading zero would read as octal.
+        if {![regexp {^[1-9][0-9]*$} $count]} {
+            error "ota: $where: the count of $name is not a whole number of at least 1: $count"
         }
         dict set counts $name $count
     }
-    foreach name {cin cf0 c2a c2b rf0 r1a r2a r1b r2b} {
+    foreach name $names {
         if {![dict exists $counts $name]} {
             error "ota: filter params have no $name"
         }
