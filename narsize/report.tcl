@@ -1,5 +1,6 @@
 package require Tcl 8.6
 package require narsize::text
+package require json
 
 namespace eval ::narsize::report {}
 
@@ -155,16 +156,6 @@ proc ::narsize::report::worst {values row} {
     return $worst
 }
 
-proc ::narsize::report::meets {value row} {
-    if {[dict exists $row min] && $value < [dict get $row min]} {
-        return 0
-    }
-    if {[dict exists $row max] && $value > [dict get $row max]} {
-        return 0
-    }
-    return 1
-}
-
 # Whether ROW holds at POINT. A row holds at its corners, or at all, and at the supplies and
 # temperatures of its at table; where that table is silent, at the corner's own value.
 proc ::narsize::report::applies {row point corners} {
@@ -195,6 +186,58 @@ proc ::narsize::report::applies {row point corners} {
     return 0
 }
 
+# VERDICTS
+# Signoff judges a binding row as an item of its spec check, and a stretch row only in a note
+# "stretch row NAME, STATUS: ...". Gives a dict from row name to pass, miss or signoff's own word
+# for anything else, such as "not measured".
+proc ::narsize::report::verdicts {path} {
+    if {![file exists $path]} {
+        error "no signoff report at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    # json2dict takes trailing text after the first value, and validate passes some truncated files.
+    if {[catch {json::validate $text} valid] || !$valid || [catch {json::json2dict $text} report]} {
+        error "$path: not JSON"
+    }
+    if {[catch {dict get $report checks spec items} items] || [catch {dict get $report checks spec notes} notes]} {
+        error "$path: no spec check with items and notes"
+    }
+    set judged {}
+    foreach item $items {
+        if {[catch {dict get $item name} name] || [catch {dict get $item status} status]} {
+            error "$path: a spec item without a name and status: $item"
+        }
+        lappend judged $name [expr {$status eq "fail" ? "miss" : $status}]
+    }
+    foreach note $notes {
+        if {[regexp {^stretch row (\w+), ([^:]+)} $note -> name status]} {
+            lappend judged $name [expr {$status eq "met" ? "pass" : $status eq "missed" ? "miss" : $status}]
+        }
+    }
+    set verdicts [dict create]
+    foreach {name verdict} $judged {
+        if {[dict exists $verdicts $name]} {
+            error "$path: row $name is judged twice"
+        }
+        dict set verdicts $name $verdict
+    }
+    return $verdicts
+}
+
+proc ::narsize::report::verdict {verdicts row} {
+    set name [dict get $row name]
+    if {![dict exists $verdicts $name]} {
+        error "signoff's report judges no row $name"
+    }
+    set verdict [dict get $verdicts $name]
+    if {$verdict ni {pass miss}} {
+        error "signoff's report gives row $name as $verdict, neither a pass nor a miss"
+    }
+    return $verdict
+}
+
 # TABLE
 # Points in the configuration's corner order, then by supply, then by temperature.
 proc ::narsize::report::compare {order first second} {
@@ -213,7 +256,8 @@ proc ::narsize::report::compare {order first second} {
     return 0
 }
 
-proc ::narsize::report::table {title unit values row corners} {
+# The verdict beside the target is signoff's. The table marks only the worst point where the row holds.
+proc ::narsize::report::table {title unit values row corners verdict} {
     set judged [dict create]
     if {$row ne ""} {
         dict for {point value} $values {
@@ -232,7 +276,7 @@ proc ::narsize::report::table {title unit values row corners} {
         if {[dict exists $row max]} {
             lappend bounds "at most [dict get $row max] $unit"
         }
-        lappend lines "Target: [join $bounds { and }], row `[dict get $row name]`." ""
+        lappend lines "Target: [join $bounds { and }], row `[dict get $row name]`. Signoff's verdict: $verdict." ""
     } else {
         lappend lines "No target." ""
     }
@@ -242,15 +286,7 @@ proc ::narsize::report::table {title unit values row corners} {
     foreach point $points {
         lassign $point process vdd temp
         set value [dict get $values $point]
-        set mark ""
-        if {[dict exists $judged $point]} {
-            if {![meets $value $row]} {
-                set mark "miss"
-            }
-            if {$point eq $worst} {
-                set mark [string trim "worst $mark"]
-            }
-        }
+        set mark [expr {$point eq $worst ? "worst" : ""}]
         lappend lines [format "| %s | %s | %s | %.4g | %s |" $process $vdd $temp $value $mark]
     }
     return [join $lines \n]
@@ -273,32 +309,40 @@ proc ::narsize::report::read_figures {path} {
     return $figures
 }
 
+# A figure names the commit that made it, so a tree with uncommitted changes to tracked files has none.
 proc ::narsize::report::commit {} {
     if {[catch {exec git rev-parse --short HEAD} hash]} {
         error "no git commit to name: $hash"
     }
-    if {[catch {exec git status --porcelain --untracked-files=no} changes] || $changes ne ""} {
-        set hash "$hash with uncommitted changes"
+    if {[catch {exec git status --porcelain --untracked-files=no} changes]} {
+        error "cannot read the state of the tree: $changes"
+    }
+    if {$changes ne ""} {
+        error "the tree has uncommitted changes to tracked files; commit them first"
     }
     return $hash
 }
 
+# Signoff writes report.json beside the spec folder of the same run.
 proc ::narsize::report::write {config limits runs figures_path} {
     set tables [read_tables [list $config $limits]]
     set corners [tables_of $tables corner]
     set rows [tables_of $tables spec]
+    set verdicts [verdicts [file join [file dirname $runs] report.json]]
     set parts [list \
         "# Figures of A2 at the PVT points" "" \
-        "Generated by `bin/narsize report` from the runs of `signoff run signoff/frontend.toml` at commit [commit]. Each table marks the worst point against its row and every miss." ""]
+        "Generated by `bin/narsize report` from the runs of `signoff run signoff/frontend.toml` at commit [commit]. Each table gives signoff's verdict on its row and marks the worst point where the row holds." ""]
     foreach item [read_figures $figures_path] {
         lassign $item bench figure unit title
         set row ""
+        set verdict ""
         foreach candidate $rows {
             if {[dict get $candidate figure] eq "$bench.$figure"} {
                 set row $candidate
+                set verdict [verdict $verdicts $row]
             }
         }
-        lappend parts [table $title $unit [values $runs $bench $figure $corners] $row $corners] ""
+        lappend parts [table $title $unit [values $runs $bench $figure $corners] $row $corners $verdict] ""
     }
     return [join $parts \n]
 }

@@ -26,6 +26,45 @@ proc values {folder figure} {
     narsize::report::values [file join $::cases $folder] bench $figure [corners]
 }
 
+# A git repository of one commit, with one tracked file, in the suite's temporary folder.
+proc repository {name} {
+    set folder [makeDirectory $name]
+    exec git -C $folder init -q
+    set channel [open [file join $folder tracked.txt] w]
+    puts $channel first
+    close $channel
+    exec git -C $folder add tracked.txt
+    exec git -C $folder -c user.name=narsize -c user.email=narsize@example.invalid -c commit.gpgsign=false \
+        commit -q -m first
+    return $folder
+}
+
+proc within {folder script} {
+    set here [pwd]
+    cd $folder
+    try {
+        uplevel 1 $script
+    } finally {
+        cd $here
+    }
+}
+
+# A signoff run folder with the test runs as its spec folder and the named verdict case, if any,
+# as its report.json.
+proc signoff_run {name verdicts} {
+    set folder [makeDirectory $name]
+    file copy [file join $::cases runs] [file join $folder spec]
+    if {$verdicts ne ""} {
+        file copy [file join $::cases verdicts $verdicts.json] [file join $folder report.json]
+    }
+    return $folder
+}
+
+proc write_run {folder} {
+    narsize::report::write [file join $::cases config.toml] [file join $::cases config.toml] \
+        [file join $folder spec] [file join $::cases figures.list]
+}
+
 # CONFIGURATION
 test report-read-rows {rows, corners and their keys are read} -body {
     set row [row native_case]
@@ -108,14 +147,6 @@ test report-worst-window {against both bounds the value farthest from the middle
         [narsize::report::worst {{b} 36.5 {a} 43} {min 36 max 44}]
 } -result {b b}
 
-test report-meets-just-past-max {0.6001 mA misses a 0.6 mA maximum} -body {
-    list [narsize::report::meets 0.6 {max 0.6}] [narsize::report::meets 0.6001 {max 0.6}]
-} -result {1 0}
-
-test report-meets-just-past-min {59.99 degrees misses a 60 degree minimum} -body {
-    list [narsize::report::meets 60 {min 60}] [narsize::report::meets 59.99 {min 60}]
-} -result {1 0}
-
 test report-applies-corner-and-point {a row held at ss, 1.08 V, -40 C applies there only} -body {
     set row [row native_case]
     lmap point {{ss 1.08 -40} {ss 1.2 27} {tt 1.08 -40}} {narsize::report::applies $row $point [corners]}
@@ -131,23 +162,73 @@ test report-applies-at-lists {a row with supply and temperature lists holds at e
     lmap point {{tt 1.08 27} {ss 1.2 -40} {tt 1.32 27}} {narsize::report::applies $row $point [corners]}
 } -result {1 1 0}
 
+# VERDICTS
+test report-verdicts {a binding row's verdict comes from its spec item, a stretch row's from its note} -body {
+    narsize::report::verdicts [file join $cases report.json]
+} -result {supply_case miss corners pass margin_case pass native_case miss}
+
+test report-verdicts-signoff {signoff's own report.json, unmodified, gives the A2 rows and the binding rows} -body {
+    set verdicts [narsize::report::verdicts [file join $root tests fixtures report report.json]]
+    lmap name {ota_a2_gain ota_a2_gbw ota_a2_noise peaking_time corners} {dict get $verdicts $name}
+} -result {pass pass miss miss pass}
+
+test report-verdicts-missing {a missing report.json fails} -body {
+    narsize::report::verdicts [file join $cases nosuch.json]
+} -returnCodes error -match glob -result {no signoff report at *nosuch.json}
+
+foreach {name message} {
+    garbled {*garbled.json: not JSON}
+    trailing {*trailing.json: not JSON}
+    nospec {*nospec.json: no spec check with items and notes}
+    nostatus {*nostatus.json: a spec item without a name and status: *}
+    twice {*twice.json: row supply_case is judged twice}
+} {
+    test report-verdicts-$name "a report.json that is $name fails" -body {
+        narsize::report::verdicts [file join $cases verdicts $name.json]
+    } -returnCodes error -match glob -result $message
+}
+
+foreach {name row message} {
+    unjudged margin_case {signoff's report judges no row margin_case}
+    notapplicable supply_case {signoff's report gives row supply_case as n/a, neither a pass nor a miss}
+    notmeasured margin_case {signoff's report gives row margin_case as not measured, neither a pass nor a miss}
+} {
+    test report-verdict-$name "a row that report.json leaves $name fails" -body {
+        set verdicts [narsize::report::verdicts [file join $cases verdicts $name.json]]
+        narsize::report::verdict $verdicts [row $row]
+    } -returnCodes error -result $message
+}
+
+test report-verdict-pass-miss {a passing item gives a pass, a failing one a miss} -body {
+    set verdicts [narsize::report::verdicts [file join $cases report.json]]
+    lmap name {supply_case margin_case native_case} {narsize::report::verdict $verdicts [row $name]}
+} -result {miss pass miss}
+
 # TABLE
-test report-table-marks {the worst point and each miss are marked} -body {
-    narsize::report::table "Supply current" mA [values runs idd_ma] [row supply_case] [corners]
+test report-table-miss {a row that signoff misses is marked a miss, and the worst point where it holds is marked} -body {
+    narsize::report::table "Supply current" mA [values runs idd_ma] [row supply_case] [corners] miss
 } -result {### Supply current
 
-Target: at most 0.6 mA, row `supply_case`.
+Target: at most 0.6 mA, row `supply_case`. Signoff's verdict: miss.
 
 | process | VDD (V) | T (°C) | Supply current (mA) | |
 |---|---|---|---|---|
-| tt | 1.08 | -40 | 0.6001 | worst miss |
+| tt | 1.08 | -40 | 0.6001 | worst |
 | tt | 1.2 | 27 | 0.31 |  |
 | ss | 1.08 | -40 | 0.28 |  |
 | ss | 1.2 | 27 | 0.59 |  |}
 
-test report-table-just-under {a native VDS of 0.09996 V at the judged point is a miss} -body {
-    narsize::report::table "Native VDS" V [values runs native_vds_min_v] [row native_case] [corners]
-} -match glob -result {*| ss | 1.08 | -40 | 0.09996 | worst miss |*}
+test report-table-pass {a row that signoff passes is marked a pass} -body {
+    narsize::report::table "Phase margin" deg [values runs pm_deg] [row margin_case] [corners] pass
+} -match glob -result {*row `margin_case`. Signoff's verdict: pass.*}
+
+test report-table-worst-own-point {the worst is picked among the points where the row holds} -body {
+    narsize::report::table "Phase margin" deg [values runs pm_deg] [row margin_case] [corners] pass
+} -match glob -result {*| tt | 1.08 | -40 | 59.99 |  |*| ss | 1.08 | -40 | 65 | worst |*}
+
+test report-table-no-row {a figure without a row has no target and no mark} -body {
+    narsize::report::table "Supply current" mA [values runs idd_ma] "" [corners] ""
+} -match glob -result {*No target.*| tt | 1.08 | -40 | 0.6001 |  |*}
 
 # REPORT
 test report-figures-garbled {a figure line without a title fails} -body {
@@ -162,20 +243,116 @@ test report-figures-empty {a figure list with no figure fails} -setup {
     removeFile empty.list
 } -returnCodes error -match glob -result {*no figure listed}
 
-test report-write {the report has a table a figure, each against its row, judged where the row holds} -body {
-    set text [narsize::report::write [file join $cases config.toml] [file join $cases config.toml] \
-        [file join $cases runs] [file join $cases figures.list]]
-    list [regexp -all {\n### } $text] [regexp {row `supply_case`} $text] [regexp {row `margin_case`} $text] \
-        [regexp {\| tt \| 1.08 \| -40 \| 59.99 \|  \|} $text] [regexp {\| ss \| 1.08 \| -40 \| 65 \| worst \|} $text]
+test report-write {the report has a table a figure, each with signoff's verdict on its row} -setup {
+    set repository [repository clean]
+} -body {
+    set text [within $repository {
+        narsize::report::write [file join $cases config.toml] [file join $cases config.toml] \
+            [file join $cases runs] [file join $cases figures.list]
+    }]
+    list [regexp -all {\n### } $text] [regexp {row `supply_case`. Signoff's verdict: miss.} $text] \
+        [regexp {row `margin_case`. Signoff's verdict: pass.} $text] \
+        [regexp {\| ss \| 1.08 \| -40 \| 65 \| worst \|} $text] \
+        [regexp "at commit [exec git -C $repository rev-parse --short HEAD]\\." $text]
+} -cleanup {
+    removeDirectory clean
 } -result {2 1 1 1 1}
 
+test report-write-flipped {the verdicts are signoff's, even where the figures would judge otherwise} -setup {
+    set repository [repository clean]
+    set run [signoff_run flipped flipped]
+} -body {
+    set text [within $repository {write_run $run}]
+    list [regexp {row `supply_case`. Signoff's verdict: pass.} $text] [regexp {row `margin_case`. Signoff's verdict: miss.} $text]
+} -cleanup {
+    removeDirectory clean
+    removeDirectory flipped
+} -result {1 1}
+
+test report-write-no-verdicts {a signoff run without report.json fails} -setup {
+    set repository [repository clean]
+    set run [signoff_run noreport ""]
+} -body {
+    within $repository {write_run $run}
+} -cleanup {
+    removeDirectory clean
+    removeDirectory noreport
+} -returnCodes error -match glob -result {no signoff report at *noreport/report.json}
+
+test report-write-unjudged {a listed figure whose row report.json does not judge fails} -setup {
+    set repository [repository clean]
+    set run [signoff_run unjudged unjudged]
+} -body {
+    within $repository {write_run $run}
+} -cleanup {
+    removeDirectory clean
+    removeDirectory unjudged
+} -returnCodes error -result {signoff's report judges no row margin_case}
+
 test report-write-missing-figure {a listed figure that no run printed fails} -setup {
+    set repository [repository clean]
     set path [makeFile "bench.nosuch_v V Nothing\n" nosuch.list]
 } -body {
-    narsize::report::write [file join $cases config.toml] [file join $cases config.toml] \
-        [file join $cases runs] $path
+    within $repository {
+        narsize::report::write [file join $cases config.toml] [file join $cases config.toml] \
+            [file join $cases runs] $path
+    }
 } -cleanup {
     removeFile nosuch.list
+    removeDirectory clean
 } -returnCodes error -match glob -result {run * printed no nosuch_v}
+
+# COMMIT
+test report-commit-clean {a clean tree gives its commit} -setup {
+    set repository [repository clean]
+} -body {
+    expr {[within $repository {narsize::report::commit}] eq [exec git -C $repository rev-parse --short HEAD]}
+} -cleanup {
+    removeDirectory clean
+} -result 1
+
+test report-commit-untracked {an untracked file leaves the tree clean} -setup {
+    set repository [repository untracked]
+    close [open [file join $repository untracked.txt] w]
+} -body {
+    expr {[within $repository {narsize::report::commit}] eq [exec git -C $repository rev-parse --short HEAD]}
+} -cleanup {
+    removeDirectory untracked
+} -result 1
+
+test report-commit-changed {a tracked file with an uncommitted change is refused} -setup {
+    set repository [repository changed]
+    set channel [open [file join $repository tracked.txt] a]
+    puts $channel second
+    close $channel
+} -body {
+    within $repository {narsize::report::commit}
+} -cleanup {
+    removeDirectory changed
+} -returnCodes error -result {the tree has uncommitted changes to tracked files; commit them first}
+
+test report-commit-staged {a staged change that is not committed is refused} -setup {
+    set repository [repository staged]
+    close [open [file join $repository added.txt] w]
+    exec git -C $repository add added.txt
+} -body {
+    within $repository {narsize::report::commit}
+} -cleanup {
+    removeDirectory staged
+} -returnCodes error -result {the tree has uncommitted changes to tracked files; commit them first}
+
+test report-commit-dirty-write {a report is not written from a tree with uncommitted changes} -setup {
+    set repository [repository dirty]
+    set channel [open [file join $repository tracked.txt] a]
+    puts $channel second
+    close $channel
+} -body {
+    within $repository {
+        narsize::report::write [file join $cases config.toml] [file join $cases config.toml] \
+            [file join $cases runs] [file join $cases figures.list]
+    }
+} -cleanup {
+    removeDirectory dirty
+} -returnCodes error -result {the tree has uncommitted changes to tracked files; commit them first}
 
 cleanupTests

@@ -22,7 +22,6 @@ name = "supply_case"
 figure = "bench.idd_ma"
 cell = "ota_a2"
 max = 0.6
-stretch = true
 at = {vdd = [1.08, 1.2], temp = [-40, 27]}
 
 [[spec]]
