@@ -1,18 +1,24 @@
 package require Tcl 8.6
 package require narsize::text
+package require narsize::spice
 package require csv
 package require math::interpolate
 
 namespace eval ::narsize::lut {
     # Lengths in um. The kit models nfet_03v3_nvt only from 0.5 to 0.908 um (design review m3), and
     # the specification's least length is 0.35 um.
+    # The kit's continuous/models_fet.spice bins each device by length, with the same edges in every
+    # width bin: nfet_01v8_lvt at 0.15, 0.18, 0.25, 0.5, 1, 2, 4, 8 and 20.2 um, pfet_01v8_lvt at
+    # 0.35, 0.5, 1, 1.5, 2, 4, 8 and 20.2 um, nfet_03v3_nvt at 0.5, 0.6 and 0.908 um. ngspice gives
+    # a length on an edge to the shorter bin, so each edge inside the modelled range is swept, and
+    # so is the first length above it on the 5 nm grid. look_up interpolates only within a bin.
     variable devices [dict create \
         nfet_01v8_lvt [dict create model sky130_fd_pr__nfet_01v8_lvt polarity n least 0.35 greatest 4 \
-            lengths {0.35 0.5 0.75 1 1.5 2 3 4} vgs {0 1.3}] \
+            lengths {0.35 0.5 0.505 0.75 1 1.005 1.5 2 2.005 3 4} edges {0.5 1 2} vgs {0 1.3}] \
         pfet_01v8_lvt [dict create model sky130_fd_pr__pfet_01v8_lvt polarity p least 0.35 greatest 4 \
-            lengths {0.35 0.5 0.75 1 1.5 2 3 4} vgs {0 1.3}] \
+            lengths {0.35 0.5 0.505 0.75 1 1.005 1.5 1.505 2 2.005 3 4} edges {0.5 1 1.5 2} vgs {0 1.3}] \
         nfet_03v3_nvt [dict create model sky130_fd_pr__nfet_03v3_nvt polarity n least 0.5 greatest 0.908 \
-            lengths {0.5 0.6 0.7 0.8 0.9} vgs {-0.4 1.3}] \
+            lengths {0.5 0.6 0.605 0.7 0.8 0.9} edges {0.6} vgs {-0.4 1.3}] \
     ]
     variable corners {tt ss ff}
     variable temps {-40 27 85}
@@ -161,7 +167,7 @@ proc ::narsize::lut::parse_noise {text model count vgs_values} {
             if {$vgs eq "" || $name ne $model} {
                 error "lut: noise line out of place: $line"
             }
-            if {![string is double -strict $value] || $value < 0} {
+            if {![narsize::text::finite $value] || $value < 0} {
                 error "lut: noise value is not a number: $line"
             }
             if {[dict exists $found [list $vgs $device] $kind]} {
@@ -194,6 +200,7 @@ proc ::narsize::lut::tables {folder name corner temp} {
     variable band
     variable sense
     variable boltzmann
+    set text [narsize::spice::check $folder]
     set spec [device $name]
     set model [dict get $spec model]
     set lengths [dict get $spec lengths]
@@ -231,13 +238,6 @@ proc ::narsize::lut::tables {folder name corner temp} {
         }
         incr vsb_index
     }
-    set log [file join $folder run.log]
-    if {![file exists $log]} {
-        error "lut: no log in $folder"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
     set noise_vgs [grid $low $high $noise_step]
     set found [parse_noise $text $model [llength $lengths] $noise_vgs]
     set kelvin [expr {$temp + 273.15}]
@@ -275,104 +275,159 @@ proc ::narsize::lut::selection {names corner_list temp_list} {
     if {$temp_list eq ""} {
         set temp_list $temps
     }
+    foreach name $names {
+        device $name
+    }
+    foreach corner $corner_list {
+        if {$corner ni $corners} {
+            error "lut: corner $corner is not swept: must be one of [join $corners {, }]"
+        }
+    }
+    foreach temp $temp_list {
+        if {$temp ni $temps} {
+            error "lut: temperature $temp is not swept: must be one of [join $temps {, }]"
+        }
+    }
     return [list $names $corner_list $temp_list]
 }
 
-# One single-threaded ngspice a deck, in its own folder, as many at once as JOBS.
-proc ::narsize::lut::run {folder jobs {names ""} {corner_list ""} {temp_list ""}} {
-    variable corners
-    variable temps
+proc ::narsize::lut::library {} {
     global env
     if {![info exists env(PDK_ROOT)]} {
         error "lut: PDK_ROOT is not set"
     }
-    set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file exists $library]} {
-        error "lut: no combined models at $library"
+    set path [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file exists $path]} {
+        error "lut: no combined models at $path"
     }
-    lassign [selection $names $corner_list $temp_list] names corner_list temp_list
-    set env(OMP_NUM_THREADS) 1
-    set queue {}
+    return $path
+}
+
+# One single-threaded ngspice a deck, in its own folder under FOLDER/runs, as many at once as JOBS.
+proc ::narsize::lut::run {folder jobs names corner_list temp_list} {
+    set library [library]
+    set runs {}
     foreach name $names {
-        device $name
         foreach corner $corner_list {
-            if {$corner ni $corners} {
-                error "lut: corner $corner is not swept: must be one of [join $corners {, }]"
-            }
             foreach temp $temp_list {
-                if {$temp ni $temps} {
-                    error "lut: temperature $temp is not swept: must be one of [join $temps {, }]"
-                }
                 set run [file join $folder runs ${name}_${corner}_$temp]
-                file delete -force $run
-                file mkdir $run
-                set channel [open [file join $run deck.sp] w]
-                puts $channel [deck $name $corner $temp $library]
-                close $channel
-                lappend queue [list $name $corner $temp $run]
+                narsize::spice::write_deck $run [deck $name $corner $temp $library]
+                lappend runs $run
             }
         }
     }
-    set total [llength $queue]
-    set done 0
-    set running [dict create]
+    set report {{done total run} {
+        puts "lut: $done of $total: [file tail $run]"
+        flush stdout
+    }}
     set failures {}
-    while {[llength $queue] || [dict size $running]} {
-        while {[llength $queue] && [dict size $running] < $jobs} {
-            set queue [lassign $queue job]
-            set run [lindex $job 3]
-            set pid [exec sh -c "cd '$run' && ngspice -b deck.sp > run.log 2> run.err; echo \$? > status" &]
-            dict set running $pid $job
-        }
-        after 100
-        foreach pid [dict keys $running] {
-            set job [dict get $running $pid]
-            set status_file [file join [lindex $job 3] status]
-            if {[file exists $status_file] && [file size $status_file] > 0} {
-                set channel [open $status_file r]
-                set status [string trim [read $channel]]
-                close $channel
-                dict unset running $pid
-                incr done
-                lassign $job name corner temp
-                if {$status ne "0"} {
-                    lappend failures "$name $corner $temp (exit status $status)"
-                }
-                puts "lut: $done of $total: $name $corner $temp"
-                flush stdout
-            }
+    dict for {run result} [narsize::spice::parallel $runs $jobs [list apply $report]] {
+        lassign $result kind text
+        if {$kind eq "error"} {
+            lappend failures $text
         }
     }
     if {[llength $failures]} {
-        error "lut: ngspice failed on [join $failures {, }]"
+        error "lut: [llength $failures] of [llength $runs] ngspice runs failed, the first: [lindex $failures 0]"
     }
 }
 
-# Runs the decks and writes one dc and one noise CSV table a device.
+# The corners and temperatures of the rows of a table, each as {corner temp}.
+proc ::narsize::lut::held {path header} {
+    set channel [open $path r]
+    set first [gets $channel]
+    if {[csv::split $first] ne $header} {
+        close $channel
+        error "lut: $path does not have the expected columns"
+    }
+    set pairs [dict create]
+    while {[gets $channel line] >= 0} {
+        lassign [split $line ,] - corner temp
+        dict set pairs [list $corner $temp] 1
+    }
+    close $channel
+    return [dict keys $pairs]
+}
+
+# A run of some corners or temperatures may not replace a table that holds others, so that a
+# table in the folder is either whole or as partial as the run that wrote it.
+proc ::narsize::lut::guard {folder names corner_list temp_list} {
+    variable columns
+    variable noise_columns
+    variable corners
+    variable temps
+    if {[lsort -unique $corner_list] eq [lsort $corners] && [lsort -unique $temp_list] eq [lsort $temps]} {
+        return
+    }
+    foreach name $names {
+        foreach {path header} [list [file join $folder $name.csv] $columns \
+                [file join $folder ${name}_noise.csv] $noise_columns] {
+            if {![file exists $path]} {
+                continue
+            }
+            set dropped {}
+            foreach pair [held $path $header] {
+                lassign $pair corner temp
+                if {$corner ni $corner_list || $temp ni $temp_list} {
+                    lappend dropped "$corner $temp C"
+                }
+            }
+            if {[llength $dropped]} {
+                set more [expr {[llength $dropped] - 1}]
+                set others [expr {$more ? " and $more more" : ""}]
+                error "lut: $path holds rows of [lindex $dropped 0]$others outside this selection: run them too or write to another folder"
+            }
+        }
+    }
+}
+
+# Runs the decks and writes one dc and one noise CSV table a device, each to a new file that
+# replaces the old one only once every table of the run is written. Gives the paths of the tables.
 proc ::narsize::lut::build {folder jobs {names ""} {corner_list ""} {temp_list ""}} {
     variable columns
     variable noise_columns
     lassign [selection $names $corner_list $temp_list] names corner_list temp_list
+    guard $folder $names $corner_list $temp_list
     run $folder $jobs $names $corner_list $temp_list
-    foreach name $names {
-        set dc_channel [open [file join $folder $name.csv] w]
-        set noise_channel [open [file join $folder ${name}_noise.csv] w]
-        puts $dc_channel [csv::join $columns]
-        puts $noise_channel [csv::join $noise_columns]
-        foreach corner $corner_list {
-            foreach temp $temp_list {
-                lassign [tables [file join $folder runs ${name}_${corner}_$temp] $name $corner $temp] dc noise
-                foreach row $dc {
-                    puts $dc_channel [csv::join $row]
-                }
-                foreach row $noise {
-                    puts $noise_channel [csv::join $row]
+    set paths {}
+    set dc_channel ""
+    set noise_channel ""
+    try {
+        foreach name $names {
+            set dc_path [file join $folder $name.csv]
+            set noise_path [file join $folder ${name}_noise.csv]
+            lappend paths $dc_path $noise_path
+            set dc_channel [open $dc_path.new w]
+            set noise_channel [open $noise_path.new w]
+            puts $dc_channel [csv::join $columns]
+            puts $noise_channel [csv::join $noise_columns]
+            foreach corner $corner_list {
+                foreach temp $temp_list {
+                    lassign [tables [file join $folder runs ${name}_${corner}_$temp] $name $corner $temp] dc noise
+                    foreach row $dc {
+                        puts $dc_channel [csv::join $row]
+                    }
+                    foreach row $noise {
+                        puts $noise_channel [csv::join $row]
+                    }
                 }
             }
+            close $dc_channel
+            close $noise_channel
         }
-        close $dc_channel
-        close $noise_channel
+    } on error {message options} {
+        foreach channel [list $dc_channel $noise_channel] {
+            catch {close $channel}
+        }
+        foreach path $paths {
+            file delete $path.new
+        }
+        return -options $options $message
     }
+    foreach path $paths {
+        file rename -force $path.new $path
+    }
+    return $paths
 }
 
 # LOOK-UP
@@ -567,6 +622,13 @@ proc ::narsize::lut::look_up {table quantity args} {
     set vsbs [lsort -unique -real [lmap key $keys {lindex $key 1}]]
     set vdss [lsort -unique -real [lmap key $keys {lindex $key 2}]]
     lassign [bracket $lengths $length "L"] l0 l1 wl
+    if {$wl > 0 && $wl < 1} {
+        foreach edge [dict get $spec edges] {
+            if {$l0 <= $edge && $edge < $l1} {
+                error "lut: L = $length um lies between the swept $l0 and $l1 um, across the bin edge at $edge um of [dict get $spec model]"
+            }
+        }
+    }
     lassign [bracket $vsbs [dict get $options -vsb] "VSB"] s0 s1 ws
     lassign [bracket $vdss [dict get $options -vds] "VDS"] d0 d1 wd
     set total 0.0
@@ -591,16 +653,21 @@ proc ::narsize::lut::look_up {table quantity args} {
 
 # PLOTS
 # One PNG a device: gm/ID against ID/W, and gm/gds and fT against gm/ID, at the shortest swept
-# length, VDS = 0.6 V and VSB = 0, with a curve a corner and temperature.
-proc ::narsize::lut::plot {folder out} {
+# length, VDS = 0.6 V and VSB = 0, with a curve a corner and temperature. LABEL names the run in
+# each title. Gives the paths of the PNGs.
+proc ::narsize::lut::plot {folder out label} {
     variable devices
     variable corners
     variable temps
     variable noise_vds
+    if {[string trim $label] eq "" || [regexp {['\n]} $label]} {
+        error "lut: a plot needs a run label of one line without quotes: '$label'"
+    }
     if {[auto_execok gnuplot] eq ""} {
         error "lut: gnuplot is missing"
     }
     file mkdir $out
+    set paths {}
     foreach name [dict keys $devices] {
         set length [lindex [dict get $devices $name lengths] 0]
         set data [file join $folder ${name}_plot.dat]
@@ -626,7 +693,7 @@ proc ::narsize::lut::plot {folder out} {
         close $channel
         set png [file join $out lut_$name.png]
         set script [list "set terminal png size 1500,450 noenhanced" "set output '$png'" \
-            "set multiplot layout 1,3 title '$name, L = $length um, VDS = $noise_vds V, VSB = 0'" \
+            "set multiplot layout 1,3 title '$name, L = $length um, VDS = $noise_vds V, VSB = 0, run $label'" \
             "set key top right font ',8'" "set grid"]
         # Log axes get every second decade, or their labels run into each other.
         foreach {xlabel ylabel columns logx logy} {
@@ -656,7 +723,9 @@ proc ::narsize::lut::plot {folder out} {
         if {![file exists $png] || [file size $png] == 0} {
             error "lut: gnuplot wrote no $png"
         }
+        lappend paths $png
     }
+    return $paths
 }
 
 package provide narsize::lut 0.1
