@@ -353,17 +353,37 @@ test narsize-filter-params-no-r1b {filter params without R1b fail} -body {
 } -returnCodes error -result {ota: filter params have no r1b}
 
 # WRITTEN FILES
-test narsize-size-wrote {size names each file it writes, in the temporary folder} -body {
-    set folder [makeDirectory sized]
-    set report [file join $folder predictions.md]
-    lassign [run_apart size -targets [file join $root design narsize.targets] -lut [file join $root build lut] \
-        -design $folder -report $report] status output error
-    set wrote [lmap line [split $output \n] {
+# The paths after "wrote" in OUTPUT, and those of them that are missing or empty.
+proc wrote {output} {
+    set paths [lmap line [split $output \n] {
         if {![string match "wrote *" $line]} continue
         string range $line 6 end
     }]
-    set missing [lmap path $wrote {if {[file size $path] > 0} continue; set path}]
-    list $status $error [lmap path $wrote {file tail $path}] $missing
-} -result {0 {} {ota_a0.params ota_a1.params ota_a2.params filter.params predictions.md} {}}
+    set empty [lmap path $paths {if {[file isfile $path] && [file size $path] > 0} continue; set path}]
+    return [list [lmap path $paths {file tail $path}] $empty]
+}
+
+# The predictions report names the commit, which a tree with uncommitted changes has not, so it is
+# left out here.
+test narsize-size-wrote {size names each file it writes, in the temporary folder} -body {
+    set folder [makeDirectory sized]
+    lassign [run_apart size -targets [file join $root design narsize.targets] -lut [file join $root build lut] \
+        -design $folder -report ""] status output error
+    list $status $error {*}[wrote $output]
+} -result {0 {} {ota_a0.params ota_a1.params ota_a2.params filter.params} {}}
+
+test narsize-lut-wrote {lut names each table it writes, one deck into the temporary folder} -body {
+    set folder [makeDirectory tables]
+    lassign [run_apart lut -out $folder -devices nfet_01v8_lvt -corners tt -temps 27 -jobs 1] status output error
+    list $status $error {*}[wrote $output]
+} -result {0 {} {nfet_01v8_lvt.csv nfet_01v8_lvt_noise.csv} {}}
+
+test narsize-lut-jobs {lut refuses a -jobs that is no whole number in one line} -body {
+    refusal lut -out [makeDirectory tables] -jobs 1.5
+} -result {2 {narsize: lut: -jobs needs a whole number: 1.5}}
+
+test narsize-lut-device {lut refuses an unknown device in one line} -body {
+    refusal lut -out [makeDirectory tables] -devices nfet_nokit -jobs 1
+} -match glob -result {1 {narsize: lut: unknown device nfet_nokit: must be one of *}}
 
 cleanupTests
