@@ -527,6 +527,8 @@ proc ::narsize::ota::zero_length {resistance} {
 # follows the native pair's gm/ID at constant current; the drift is the resistor's k(T).
 # The supply does not enter this model.
 proc ::narsize::ota::window_margin {rc share1 share2 share0 ratios} {
+    set earliest [lindex $narsize::filter::peak_window 0]
+    set limit $narsize::filter::residual_limit
     set worst ""
     dict for {key ratio} $ratios {
         lassign $key process temp

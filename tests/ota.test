@@ -22,11 +22,11 @@ test ota-targets {the targets give the three amplifiers} -body {
 
 foreach {name message} {
     missing {ota: no sizing targets for a2}
-    garbled {ota: garbled target line: a2 pair_current 25}
+    garbled {ota: *garbled.targets:4: garbled target line: a2 pair_current 25}
 } {
     test ota-targets-$name "targets that are $name fail" -body {
         targets $name
-    } -returnCodes error -result $message
+    } -returnCodes error -match glob -result $message
 }
 
 test ota-filter-read {the filter params give nine counts} -body {
@@ -35,20 +35,50 @@ test ota-filter-read {the filter params give nine counts} -body {
 
 foreach {name message} {
     missing {ota: filter params have no r1b}
-    garbled {ota: garbled filter line: r2b 1O}
+    garbled {ota: *garbled.filter:9: the count of r2b is not a number: 1O}
 } {
     test ota-filter-$name "filter params that are $name fail" -body {
         narsize::ota::read_filter [file join $cases $name.filter]
-    } -returnCodes error -result $message
+    } -returnCodes error -match glob -result $message
+}
+
+# NOISE TABLE
+# The noise of a native device read from the noise table in the case folder NAME alone.
+proc noise_from {name} {
+    set saved $narsize::ota::folder
+    set narsize::ota::folder [file join $::cases $name]
+    unset -nocomplain narsize::ota::noise_tables
+    try {
+        narsize::ota::noise_of nfet_03v3_nvt tt 27 0.5 10
+    } finally {
+        set narsize::ota::folder $saved
+        unset -nocomplain narsize::ota::noise_tables
+    }
+}
+
+foreach {name message} {
+    noise_nan {ota: */noise_nan/nfet_03v3_nvt_noise.csv:3: not a number: nan}
+    noise_inf {ota: */noise_inf/nfet_03v3_nvt_noise.csv:3: not a number: inf}
+    noise_short {ota: */noise_short/nfet_03v3_nvt_noise.csv:2: 8 values instead of 9}
+    nosuch {ota: no noise table */nosuch/nfet_03v3_nvt_noise.csv}
+} {
+    test ota-$name "a noise table case $name fails" -body {
+        noise_from $name
+    } -returnCodes error -match glob -result $message
 }
 
 # SIZING
+# The targets reader refuses these lengths too, so the sizer is given them directly.
 test ota-native-long {a native pair at 1 um is refused (design review m3)} -body {
-    narsize::ota::size a1 [targets long] 20e6 [narsize::ota::stage a1 [values]]
+    set targets [targets good]
+    dict set targets a1 pair_length 1.0
+    narsize::ota::size a1 $targets 20e6 [narsize::ota::stage a1 [values]]
 } -returnCodes error -result {ota: a1: a native length of 1.0 um is outside the modelled 0.5 to 0.9 um (design review m3)}
 
 test ota-native-short {a native pair at 0.45 um is refused} -body {
-    narsize::ota::size a1 [targets short] 20e6 [narsize::ota::stage a1 [values]]
+    set targets [targets good]
+    dict set targets a1 pair_length 0.45
+    narsize::ota::size a1 $targets 20e6 [narsize::ota::stage a1 [values]]
 } -returnCodes error -match glob -result {ota: a1: a native length of 0.45 um is outside*}
 
 test ota-gbw-within-budget {A2 at 40 MHz fits a ceiling equal to the current it needs} -body {
@@ -94,6 +124,34 @@ test ota-worst-corner-both-orders {the cascade's worst corner is found in either
     list [lrange [narsize::ota::window_margin 36e-9 20e-9 9e-9 9e-9 $slow] 1 2] \
         [lrange [narsize::ota::window_margin 36e-9 20e-9 9e-9 9e-9 $fast] 1 2]
 } -result {{ss -40} {ss -40}}
+
+# CASCADE WINDOW
+# Stages at one RC of 50 ns with the resistor drift and a 1 ns A0 pole: -40 C leaves the residual
+# limit, 85 C peaks early and 27 C holds.
+proc cascade {order} {
+    set values [dict create rf0 25e3 cf0 2e-12]
+    set designs [dict create]
+    foreach key $order {
+        lassign $key process temp
+        set rc [expr {50e-9 * [narsize::resistor_model::factor $temp]}]
+        dict set designs a0 predictions $key tau_s 1e-9
+        dict set designs a1 predictions $key tau_s $rc
+        dict set designs a2 predictions $key tau_s $rc
+    }
+    set found {}
+    foreach row [narsize::ota::cascade_window $designs $values] {
+        lappend found [list [dict get $row process] [dict get $row temp] [dict get $row held] [dict get $row marks]]
+    }
+    lsort -index 1 -integer $found
+}
+
+test ota-cascade-window {each point is held or marked by the window} -body {
+    cascade {{tt 27} {ss -40} {ff 85}}
+} -result {{ss -40 0 {{residual high}}} {tt 27 1 {}} {ff 85 0 {{peak early}}}}
+
+test ota-cascade-window-order {the marks do not depend on the order of the points} -body {
+    expr {[cascade {{ff 85} {tt 27} {ss -40}}] eq [cascade {{tt 27} {ss -40} {ff 85}}]}
+} -result 1
 
 test ota-params-round-trip {an amplifier's params give back the sizes it was written from} -body {
     set stage [narsize::ota::stage a2 [values]]
