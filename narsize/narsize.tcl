@@ -7,7 +7,7 @@ namespace eval ::narsize {
         report "write the 27-point tables of a cell from a signoff run" \
         lut "build the gm/ID tables of the three device types from ngspice sweeps" \
         filter "print the filter's optimum and write its noise map" \
-        tau "print the cascade's peak and residual at the 27 points with the resistor drift" \
+        tau "print the sized cascade's peak and residual at the 27 points with the resistor drift" \
         compare "run the amplifiers' ngspice decks and print them beside the sizer's predictions" \
         size "size A0, A1 and A2 and write their params and predictions" \
     ]
@@ -112,17 +112,27 @@ proc ::narsize::filter {args} {
 
 proc ::narsize::tau {args} {
     package require narsize::tau
+    package require narsize::ota
     set options {
-        {cmax.arg 19.8 "total filter capacitance per channel, pF"}
-        {g0max.arg 0.8 "largest first-stage gain"}
-        {report.arg doc/ota_a2_figures.md "A2's report, for its GBW at the 27 points"}
+        {filter.arg design/filter.params "the filter in unit counts"}
+        {design.arg design "folder of the amplifiers' params, for A0's and A1's predicted GBW"}
+        {report.arg doc/ota_a2_figures.md "A2's report, for its GBW after extraction at the 27 points"}
         {lut.arg build/lut "folder of the device tables"}
     }
     set values [options tau $options $args]
-    lassign [filter_limits tau $values] cmax g0max
-    set result [optimum tau $cmax $g0max]
-    set rows [tau::table [filter::from_counts [dict get $result counts]] \
-        [tau::read_gbw [dict get $values report]] [dict get $values lut]]
+    set ota::folder [dict get $values lut]
+    set network [filter::from_counts [ota::read_filter [dict get $values filter]]]
+    set measured [tau::read_gbw [dict get $values report]]
+    set design [dict get $values design]
+    set sizes [dict create]
+    foreach amplifier {a0 a1} {
+        dict set sizes $amplifier [ota::sizes_of [ota_cell::read_params [file join $design ota_$amplifier.params]]]
+    }
+    set predictor [list apply {{sizes network amplifier process vdd temp} {
+        narsize::ota::predict_point $amplifier [dict get $sizes $amplifier] \
+            [narsize::ota::stage $amplifier $network] $process $temp
+    }} $sizes $network]
+    set rows [tau::table $network [tau::stage_gbws $measured $predictor]]
     puts [tau::format_table $rows]
     set missed [llength [lmap row $rows {if {![llength [dict get $row marks]]} continue; set row}]]
     puts "$missed of [llength $rows] points leave the window"

@@ -1,14 +1,9 @@
 package require Tcl 8.6
 package require narsize::filter
-package require narsize::lut
 package require narsize::resistor_model
 package require narsize::text
 
-namespace eval ::narsize::tau {
-    # A2's input pair: 26 uA in 40 um of nfet_03v3_nvt at L = 0.5 um and a VDS near 0.2 V.
-    variable pair [dict create length 0.5 vds 0.15 density 0.65e-6]
-    variable reference {tt 1.2 27}
-}
+namespace eval ::narsize::tau {}
 
 # GBW
 # Reads the GBW table of A2's report: rows of process, VDD, temperature and MHz.
@@ -51,39 +46,44 @@ proc ::narsize::tau::read_gbw {path} {
     return $values
 }
 
-# gm/ID of the native pair at a corner and temperature, at A2's current density.
-proc ::narsize::tau::pair_gm_id {folder process temp} {
-    variable pair
-    set table [narsize::lut::load $folder nfet_03v3_nvt $process $temp]
-    return [narsize::lut::look_up $table gm_id -l [dict get $pair length] -vds [dict get $pair vds] \
-        -id_w [dict get $pair density]]
+# GBW of A0, A1 and A2 at each point of MEASURED, A2's GBW after extraction: A0's and A1's are the
+# sizer's predictions for their params, which leave out the supply.
+proc ::narsize::tau::stage_gbws {measured predictor} {
+    set gbws [dict create]
+    dict for {point a2} $measured {
+        lassign $point process vdd temp
+        set row {}
+        foreach amplifier {a0 a1} {
+            set predicted [dict get [{*}$predictor $amplifier $process $vdd $temp] gbw_hz]
+            if {![narsize::text::finite $predicted] || $predicted <= 0} {
+                error "tau: the predicted GBW of $amplifier at $process, $vdd V, $temp C is not a positive number: $predicted"
+            }
+            lappend row $predicted
+        }
+        dict set gbws $point [lappend row $a2]
+    }
+    return $gbws
 }
 
 # TABLE
 # At each point, each stage's tau is its RC product with the resistor drift, and the amplifiers add
 # (1 + G) / (2 pi GBW): to the integrators' taus, and as a pole of its own after A0.
-proc ::narsize::tau::table {values gbw folder} {
-    variable reference
-    set design [dict get [narsize::filter::evaluate_design $values] design]
+proc ::narsize::tau::table {values gbws} {
+    set both [narsize::filter::evaluate_design $values]
+    set design [dict get $both design]
     set gains [list [dict get $design g0] [dict get $design g1] [dict get $design g2]]
-    set rc [dict get [narsize::filter::evaluate_design $values] taus]
-    lassign $reference ref_process ref_vdd ref_temp
-    set reference_gbw [dict get $gbw $reference]
-    set reference_gm_id [pair_gm_id $folder $ref_process $ref_temp]
+    set rc [dict get $both taus]
     set rows {}
-    dict for {point measured} $gbw {
+    dict for {point stage_gbw} $gbws {
         lassign $point process vdd temp
         set drift [narsize::resistor_model::factor $temp]
-        set scaled [expr {$reference_gbw * [pair_gm_id $folder $process $temp] / $reference_gm_id}]
-        # A0 and A1 are not sized yet: they take A2's GBW at tt, 27 C, 1.2 V, scaled by the pair's gm/ID.
-        set stage_gbw [list $scaled $scaled $measured]
         set shares [lmap gain $gains bandwidth $stage_gbw {expr {(1 + $gain) / (2 * acos(-1) * $bandwidth)}}]
         set taus [list [expr {[lindex $rc 0] * $drift}] \
             [expr {[lindex $rc 1] * $drift + [lindex $shares 1]}] \
             [expr {[lindex $rc 2] * $drift + [lindex $shares 2]}] [lindex $shares 0]]
         set figures [narsize::filter::figures 1.0 $taus]
         set marks [narsize::filter::marks $figures]
-        lappend rows [dict create process $process vdd $vdd temp $temp drift $drift a2_gbw $measured \
+        lappend rows [dict create process $process vdd $vdd temp $temp drift $drift \
             stage_gbw $stage_gbw taus $taus peak_time [dict get $figures peak_time] \
             residual [dict get $figures residual] marks $marks]
     }
@@ -91,14 +91,14 @@ proc ::narsize::tau::table {values gbw folder} {
 }
 
 proc ::narsize::tau::format_table {rows} {
-    set lines [list "| process | VDD (V) | T (°C) | k(T) | A2 GBW (MHz) | A0, A1 GBW (MHz) | τ1, τ2 (ns) | peak (ns) | residual (%) | |" \
-        "|---|---|---|---|---|---|---|---|---|---|"]
+    set lines [list "| process | VDD (V) | T (°C) | k(T) | A0, A1, A2 GBW (MHz) | A0 pole, τ1, τ2 (ns) | peak (ns) | residual (%) | |" \
+        "|---|---|---|---|---|---|---|---|---|"]
     foreach row $rows {
         set taus [dict get $row taus]
-        lappend lines [format "| %s | %s | %s | %.3f | %.1f | %.1f | %.1f, %.1f | %.1f | %.2f | %s |" \
+        lappend lines [format "| %s | %s | %s | %.3f | %s | %.1f, %.1f, %.1f | %.1f | %.2f | %s |" \
             [dict get $row process] [dict get $row vdd] [dict get $row temp] [dict get $row drift] \
-            [expr {[dict get $row a2_gbw] / 1e6}] [expr {[lindex [dict get $row stage_gbw] 0] / 1e6}] \
-            [expr {[lindex $taus 1] * 1e9}] [expr {[lindex $taus 2] * 1e9}] \
+            [join [lmap gbw [dict get $row stage_gbw] {format %.1f [expr {$gbw / 1e6}]}] ", "] \
+            [expr {[lindex $taus 3] * 1e9}] [expr {[lindex $taus 1] * 1e9}] [expr {[lindex $taus 2] * 1e9}] \
             [expr {[dict get $row peak_time] * 1e9}] [expr {[dict get $row residual] * 100}] \
             [join [dict get $row marks] ", "]]
     }

@@ -138,17 +138,15 @@ test narsize-help-in-process {-help raises NARSIZE HELP with the usage} -body {
     }
 } -result 1
 
-# FILTER AND TAU NUMBERS
-foreach name {filter tau} {
-    foreach {key value} {cmax 0 cmax -19.8 cmax 2O cmax nan cmax inf cmax 1e400 g0max 0 g0max -0.8 g0max nan} {
-        test narsize-$name-$key-$value "bin/narsize $name refuses -$key $value in one line" -body {
-            refusal $name -$key $value
-        } -result [list 2 "narsize: $name: -$key needs a positive number"]
-    }
-    test narsize-$name-g0max-past-bound "bin/narsize $name refuses a G0max just over the optimiser's gain bound of 5" -body {
-        refusal $name -g0max 5.001
-    } -result [list 2 "narsize: $name: -g0max 5.001 is over 5.0, the optimiser's bound on every gain"]
+# FILTER NUMBERS
+foreach {key value} {cmax 0 cmax -19.8 cmax 2O cmax nan cmax inf cmax 1e400 g0max 0 g0max -0.8 g0max nan} {
+    test narsize-filter-$key-$value "bin/narsize filter refuses -$key $value in one line" -body {
+        refusal filter -$key $value
+    } -result [list 2 "narsize: filter: -$key needs a positive number"]
 }
+test narsize-filter-g0max-past-bound "bin/narsize filter refuses a G0max just over the optimiser's gain bound of 5" -body {
+    refusal filter -g0max 5.001
+} -result [list 2 "narsize: filter: -g0max 5.001 is over 5.0, the optimiser's bound on every gain"]
 
 test narsize-filter-g0max-at-bound {bin/narsize filter takes a G0max at the gain bound of 5} -body {
     lindex [run_apart filter -g0max 5] 0
@@ -162,16 +160,30 @@ test narsize-filter-rounding-misses {at Cmax = 1 pF the design in whole units mi
     refusal filter -cmax 1
 } -match glob -result {1 {narsize: filter: no filter design in whole units for Cmax = 1 pF and G0max = 0.8: gain product 3.0496 more than 1 % from 3.5098*}}
 
-test narsize-tau-infeasible {tau refuses a Cmax that no filter design meets} -body {
-    refusal tau -cmax 0.5
-} -match glob -result {1 {narsize: tau: no filter design within the limits for Cmax = 0.5 pF and G0max = 0.8: *}}
+# The project's own inputs of tau, with one of them replaced.
+proc tau_inputs {args} {
+    set inputs [dict create -filter [file join $::root design filter.params] -design [file join $::root design] \
+        -report [file join $::root doc ota_a2_figures.md] -lut [file join $::root build lut]]
+    foreach {key value} $args {
+        dict set inputs $key $value
+    }
+    return $inputs
+}
+
+test narsize-tau-missing-filter {tau with no filter params fails in one line} -body {
+    refusal tau {*}[tau_inputs -filter [file join $cases nosuch.params]]
+} -match glob -result {1 {narsize: ota: no filter params at */nosuch.params}}
+
+test narsize-tau-missing-design {tau with no amplifier params fails in one line} -body {
+    refusal tau {*}[tau_inputs -design [file join $cases nosuch]]
+} -match glob -result {1 {narsize: couldn't open "*/nosuch/ota_a0.params": no such file or directory}}
 
 test narsize-tau-missing-tables {tau with no device tables fails in one line} -body {
-    refusal tau -report [file join $root doc ota_a2_figures.md] -lut [file join $cases nosuch]
+    refusal tau {*}[tau_inputs -lut [file join $cases nosuch]]
 } -match glob -result {1 {narsize: lut: no table */nosuch/nfet_03v3_nvt.csv*}}
 
 test narsize-tau-missing-report {tau with no A2 report fails in one line} -body {
-    refusal tau -report [file join $cases nosuch.md]
+    refusal tau {*}[tau_inputs -report [file join $cases nosuch.md]]
 } -match glob -result {1 {narsize: tau: no A2 report at */nosuch.md}}
 
 test narsize-filter-table {bin/narsize filter prints its optimum as three markdown tables with as many cells a row as their header} -body {

@@ -71,7 +71,7 @@ proc fast {} {
     foreach process {tt ss ff} {
         foreach vdd {1.08 1.2 1.32} {
             foreach temp {-40 27 85} {
-                dict set values [list $process $vdd $temp] 1e13
+                dict set values [list $process $vdd $temp] {1e13 1e13 1e13}
             }
         }
     }
@@ -82,8 +82,17 @@ proc filter_of_50ns {} {
     narsize::filter::components [dict create g0 0.8 g1 2.5 g2 1.755 cf0 3e-12 c2a 2.5e-12 c2b 2e-12]
 }
 
+proc tau_at {rows point index} {
+    foreach row $rows {
+        if {[list [dict get $row process] [dict get $row vdd] [dict get $row temp]] eq $point} {
+            return [lindex [dict get $row taus] $index]
+        }
+    }
+    error "no row at $point"
+}
+
 test tau-marks {cold points are marked slow and hot ones early, from the resistor drift alone} -body {
-    set rows [narsize::tau::table [filter_of_50ns] [fast] [file join $root build lut]]
+    set rows [narsize::tau::table [filter_of_50ns] [fast]]
     set marks [dict create]
     foreach row $rows {
         dict set marks [dict get $row temp] [dict get $row marks]
@@ -92,16 +101,39 @@ test tau-marks {cold points are marked slow and hot ones early, from the resisto
 } -result {{{residual high}} {} {{peak early}}}
 
 test tau-amplifier-share {a 40 MHz A2 adds (1 + G2) / (2 pi GBW) to the last stage's tau} -body {
-    set gbw [fast]
-    dict set gbw {tt 1.2 27} 40e6
-    set rows [narsize::tau::table [filter_of_50ns] $gbw [file join $root build lut]]
-    foreach row $rows {
-        if {[dict get $row process] eq "tt" && [dict get $row vdd] == 1.2 && [dict get $row temp] == 27} {
-            set tau [lindex [dict get $row taus] 2]
-        }
-    }
+    set gbws [fast]
+    dict set gbws {tt 1.2 27} {1e13 1e13 40e6}
+    set tau [tau_at [narsize::tau::table [filter_of_50ns] $gbws] {tt 1.2 27} 2]
     set expected [expr {50e-9 * [narsize::resistor_model::factor 27] + 2.755 / (2 * acos(-1) * 40e6)}]
     expr {abs($tau - $expected) < 1e-12 ? "ok" : "$tau, not $expected"}
 } -result ok
+
+test tau-a0-pole {a 20 MHz A0 adds a pole of (1 + G0) / (2 pi GBW) and moves no integrator} -body {
+    set gbws [fast]
+    dict set gbws {ss 1.08 -40} {20e6 1e13 1e13}
+    set rows [narsize::tau::table [filter_of_50ns] $gbws]
+    list [format %.4f [expr {[tau_at $rows {ss 1.08 -40} 3] * 2 * acos(-1) * 20e6}]] \
+        [expr {abs([tau_at $rows {ss 1.08 -40} 1] - 50e-9 * [narsize::resistor_model::factor -40]) < 1e-12}]
+} -result {1.8000 1}
+
+# STAGE GBW
+# A stand-in predictor: A0 at 30 MHz and A1 at 20 MHz at tt, 10 % more at ss.
+proc predictor {amplifier process vdd temp} {
+    set base [dict get {a0 30e6 a1 20e6} $amplifier]
+    dict create gbw_hz [expr {$process eq "ss" ? 1.1 * $base : $base}]
+}
+
+test tau-stage-gbws {each point takes A0's and A1's predicted GBW and A2's measured one} -body {
+    set gbws [narsize::tau::stage_gbws {{tt 1.2 27} 40e6 {ss 1.08 -40} 45e6} predictor]
+    dict map {point row} $gbws {lmap gbw $row {format %.4g [expr {$gbw / 1e6}]}}
+} -result {{tt 1.2 27} {30 20 40} {ss 1.08 -40} {33 22 45}}
+
+test tau-stage-gbws-nan {a predicted GBW that is not a number fails} -body {
+    narsize::tau::stage_gbws {{tt 1.2 27} 40e6} {apply {{amplifier process vdd temp} {dict create gbw_hz nan}}}
+} -returnCodes error -result {tau: the predicted GBW of a0 at tt, 1.2 V, 27 C is not a positive number: nan}
+
+test tau-stage-gbws-zero {a predicted GBW of zero fails} -body {
+    narsize::tau::stage_gbws {{tt 1.2 27} 40e6} {apply {{amplifier process vdd temp} {dict create gbw_hz 0}}}
+} -returnCodes error -result {tau: the predicted GBW of a0 at tt, 1.2 V, 27 C is not a positive number: 0}
 
 cleanupTests
