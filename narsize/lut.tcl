@@ -660,7 +660,7 @@ proc ::narsize::lut::plot {folder out label} {
     variable corners
     variable temps
     variable noise_vds
-    if {[string trim $label] eq "" || [regexp {['\n]} $label]} {
+    if {![narsize::text::run_label $label]} {
         error "lut: a plot needs a run label of one line without quotes: '$label'"
     }
     if {[auto_execok gnuplot] eq ""} {

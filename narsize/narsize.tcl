@@ -63,15 +63,9 @@ proc ::narsize::lut {args} {
     if {![string is integer -strict $jobs] || $jobs < 0} {
         return -code error -errorcode {NARSIZE USAGE} "lut: -jobs needs a whole number: $jobs"
     }
-    # The commit is asked for before the decks run, as a tree with uncommitted changes has none.
     set label [dict get $values label]
     if {[dict get $values plots] ne "" && $label eq ""} {
-        package require narsize::report
-        try {
-            set label [report::commit]
-        } on error message {
-            error "lut: the plot titles need the run's commit or a -label: $message"
-        }
+        set label [run_commit lut "the plot titles"]
     }
     if {$jobs == 0} {
         set jobs [cores]
@@ -98,13 +92,18 @@ proc ::narsize::filter {args} {
         {cmax.arg 19.8 "total filter capacitance per channel, pF"}
         {g0max.arg 0.8 "largest first-stage gain"}
         {map.arg "" "folder for the noise map's table and plot, none when empty"}
+        {label.arg "" "run named in the map, the commit when empty"}
     }
     set values [options filter $options $args]
     lassign [filter_limits filter $values] cmax g0max
+    set label [dict get $values label]
+    if {[dict get $values map] ne "" && $label eq ""} {
+        set label [run_commit filter "the map"]
+    }
     puts [filter::describe [optimum filter $cmax $g0max] $cmax $g0max]
     if {[dict get $values map] ne ""} {
         set rows [filter::map [lmap value {10 15 20 25 30 40 50 60} {expr {$value * 1e-12}}] {0.5 0.8 1.0 1.5}]
-        foreach path [filter::write_map $rows [dict get $values map]] {
+        foreach path [filter::write_map $rows [dict get $values map] $label] {
             puts "wrote $path"
         }
     }
@@ -181,14 +180,8 @@ proc ::narsize::size {args} {
         {report.arg doc/ota_predictions.md "the prediction tables, none when empty"}
     }
     set values [options size $options $args]
-    # The commit is asked for before anything is written, as a tree with uncommitted changes has none.
     if {[dict get $values report] ne ""} {
-        package require narsize::report
-        try {
-            set commit [report::commit]
-        } on error message {
-            error "size: the predictions report needs the run's commit: $message"
-        }
+        set commit [run_commit size "the predictions report"]
     }
     set ota::folder [dict get $values lut]
     set result [ota::run [dict get $values targets]]
@@ -340,6 +333,17 @@ proc ::narsize::options {name spec arguments} {
         return -code error -errorcode {NARSIZE USAGE} "$name takes options only: $arguments"
     }
     return $values
+}
+
+# The commit that a generated figure names. It is asked for before a run, as a tree with
+# uncommitted changes has none.
+proc ::narsize::run_commit {name what} {
+    package require narsize::report
+    try {
+        return [report::commit]
+    } on error message {
+        error "$name: $what must name the run's commit: $message"
+    }
 }
 
 proc ::narsize::cores {} {

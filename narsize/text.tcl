@@ -29,4 +29,10 @@ proc ::narsize::text::lines {path} {
     return $lines
 }
 
+# Whether VALUE can name a run in a plot title: one line, not blank, and without the quote that
+# gnuplot's strings end on.
+proc ::narsize::text::run_label {value} {
+    expr {[string trim $value] ne "" && ![regexp {['\n]} $value]}
+}
+
 package provide narsize::text 0.1

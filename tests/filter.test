@@ -148,4 +148,24 @@ test filter-map-monotonic {the map's noise falls as Cmax grows} -body {
     expr {$noises eq [lsort -real -decreasing $noises] ? "ok" : $noises}
 } -result ok
 
+# MAP FILES
+set rows {{10e-12 0.8 250e-6 1} {20e-12 0.8 200e-6 1} {10e-12 1.5 230e-6 0} {20e-12 1.5 190e-6 1}}
+
+test filter-map-files {the map's table and plot name their run} -body {
+    set folder [makeDirectory map]
+    lassign [narsize::filter::write_map $rows $folder run-1234abc] csv png
+    set channel [open $csv r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    list [string match "*run run-1234abc:*" [lindex $lines 0]] [llength $lines] [lindex $lines 4] [expr {[file size $png] > 0}]
+} -cleanup {
+    removeDirectory map
+} -result {1 6 10,1.5,230.00,0 1}
+
+foreach {name label} {empty {} blank {  } quoted {run 'x'} lines "run\nx"} {
+    test filter-map-label-$name "a $name run label is refused" -body {
+        narsize::filter::write_map $rows [file join [temporaryDirectory] nomap] $label
+    } -returnCodes error -match glob -result {filter: the map needs a run label of one line without quotes:*}
+}
+
 cleanupTests
