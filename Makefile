@@ -5,11 +5,11 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LUT = build/lut/nfet_01v8_lvt.csv build/lut/pfet_01v8_lvt.csv build/lut/nfet_03v3_nvt.csv
 SIZED = design/ota_a0.params design/ota_a1.params design/ota_a2.params design/filter.params
 
-.PHONY: all lut filter size schematic layout check-layout signoff test
+.PHONY: all lut size schematic layout check-layout signoff test docs
 
 all: signoff
 
-signoff: lut filter size schematic layout check-layout
+signoff: lut size schematic layout check-layout
 	signoff run signoff/frontend.toml
 
 schematic: $(SIZED)
@@ -28,15 +28,11 @@ build/layout/ota_a2.gds: design/ota_a2.params narsize/ota_cell.tcl narsize/text.
 check-layout: build/layout/ota_a2.gds
 	tclsh bin/check_guard_ring build/layout/ota_a2.gds
 
-filter: doc/filter_map.csv
-
-doc/filter_map.csv doc/filter_map.png &: narsize/filter.tcl
-	tclsh bin/narsize filter -map doc
-
 size: $(SIZED)
 
+# The flow writes no note. The prediction tables name their commit and come from make docs.
 $(SIZED) &: $(LUT) design/narsize.targets narsize/ota.tcl narsize/filter.tcl
-	tclsh bin/narsize size
+	tclsh bin/narsize size -report ""
 
 # The LUT checks among the suites read the tables.
 test: lut
@@ -44,5 +40,18 @@ test: lut
 
 lut: $(LUT)
 
-$(LUT) &: narsize/lut.tcl
-	tclsh bin/narsize lut -plots doc
+$(LUT) &: narsize/lut.tcl narsize/spice.tcl
+	tclsh bin/narsize lut
+
+# DOCS
+# The generated notes and plots name the commit they were made at, so a tree with uncommitted changes
+# is refused before anything runs. The A2 figures come from the last signoff run, which must be of
+# this commit.
+COMMIT = $(shell git rev-parse --short HEAD)
+
+docs:
+	git diff --quiet HEAD
+	tclsh bin/narsize lut -plots doc -label $(COMMIT)
+	tclsh bin/narsize filter -map doc -label $(COMMIT)
+	tclsh bin/narsize size -label $(COMMIT)
+	tclsh bin/narsize report -label $(COMMIT)

@@ -37,10 +37,15 @@ proc ::narsize::report {args} {
         {runs.arg build/signoff/frontend/spec "signoff's spec run folder"}
         {figures.arg design/ota_a2.report "figures to tabulate, with title and unit"}
         {out.arg doc/ota_a2_figures.md "report to write"}
+        {label.arg "" "commit of the signoff run, the current one when empty"}
     }
     set values [options report $options $args]
+    set label [dict get $values label]
+    if {$label eq ""} {
+        set label [run_commit report "the report"]
+    }
     set text [report::write [dict get $values config] [dict get $values limits] \
-        [dict get $values runs] [dict get $values figures]]
+        [dict get $values runs] [dict get $values figures] $label]
     set channel [open [dict get $values out] w]
     puts -nonewline $channel $text
     close $channel
@@ -59,6 +64,11 @@ proc ::narsize::lut {args} {
         {label.arg "" "run named in the plot titles, the commit when empty"}
     }
     set values [options lut $options $args]
+    set partial [lmap key {devices corners temps} {if {[dict get $values $key] eq ""} continue; set key}]
+    if {[llength $partial] && [file normalize [dict get $values out]] eq [file normalize build/lut]} {
+        return -code error -errorcode {NARSIZE USAGE} \
+            "lut: a selection of [join $partial {, }] goes to a folder of its own with -out, as make reads the whole tables from build/lut"
+    }
     set jobs [dict get $values jobs]
     if {![string is integer -strict $jobs] || $jobs < 0} {
         return -code error -errorcode {NARSIZE USAGE} "lut: -jobs needs a whole number: $jobs"
@@ -178,9 +188,11 @@ proc ::narsize::size {args} {
         {lut.arg build/lut "folder of the device tables"}
         {design.arg design "folder for the params files"}
         {report.arg doc/ota_predictions.md "the prediction tables, none when empty"}
+        {label.arg "" "commit named in the prediction tables, the current one when empty"}
     }
     set values [options size $options $args]
-    if {[dict get $values report] ne ""} {
+    set commit [dict get $values label]
+    if {[dict get $values report] ne "" && $commit eq ""} {
         set commit [run_commit size "the predictions report"]
     }
     set ota::folder [dict get $values lut]
