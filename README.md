@@ -27,9 +27,11 @@ make         # builds the device tables, the schematic and the layout, then runs
 make test    # builds the device tables, then runs the tcltest suites, closing with a line "N passed, N failed"
 ```
 
-`bin/narsize` has the subcommands `lut` (device tables), `filter` (filter optimum and noise map), `size` (amplifier sizes and predictions), `tau` (time constants over temperature), `compare` (the amplifiers' benches beside the predictions) and `report` (A2's figures from a signoff run). `make` builds the tables, the filter map and the sizes before the views.
+`bin/narsize` has the subcommands `lut` (device tables), `filter` (filter optimum and noise map), `size` (amplifier sizes and predictions), `tau` (the sized cascade's time constants over temperature), `compare` (the amplifiers' benches beside the predictions) and `report` (A2's figures from a signoff run). `make` builds the tables and the sizes before the views. Each subcommand prints its options with `-help`. On bad input it prints one line and exits non-zero, and `NARSIZE_TRACE=1` shows the Tcl trace instead.
 
-A tcltest case that fails and is listed as `narsize:miss:NAME` in `signoff/pending` is a known miss. It is counted as failed but does not fail `make test`.
+The flow writes no note or plot. `make docs` writes the committed plots, the filter map, the prediction tables and A2's figures, each naming the commit it was made at, so it refuses a tree with uncommitted changes. A2's figures come from the last `signoff run`, which must be of the same commit.
+
+A tcltest case that fails by its comparison and is listed as `narsize:miss:NAME` in `signoff/pending` is a known miss. It is counted as failed but does not fail `make test`. A listed case that fails by an error, a skipped case, a suite without cases and a suite missing from the list in `tests/all.tcl` all fail the run, and so does a set `TCLTEST_OPTIONS`.
 
 ## Folders
 
