@@ -129,7 +129,7 @@ proc ::narsize::filter::tau_for_peak {time} {
 }
 
 # NOISE
-# Per-side output variance of each resistor, as in the plan's budget table, for stages with one tau.
+# Per-side output variance of each resistor, a multiple of kT/C, for stages with one tau.
 # A design is a dict of g0, g1, g2 and the per-side capacitors cf0, c2a and c2b in farads.
 proc ::narsize::filter::noise_terms {design temp} {
     variable boltzmann

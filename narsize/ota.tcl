@@ -523,7 +523,7 @@ proc ::narsize::ota::zero_length {resistance} {
 # TIME CONSTANT COMPENSATION
 # Chooses one RC time constant for the three stages, A1's amplifier share and A0's pole so that
 # the cascade holds the peaking-time and residual window at every corner and temperature, with
-# A2's share fixed by its GBW (the plan's 40 MHz at tt, 27 C). The shares follow 1 / GBW, and GBW
+# A2's share fixed by its GBW (40 MHz at tt, 27 C). The shares follow 1 / GBW, and GBW
 # follows the native pair's gm/ID at constant current; the drift is the resistor's k(T).
 # The supply does not enter this model.
 proc ::narsize::ota::window_margin {rc share1 share2 share0 ratios} {

@@ -15,7 +15,7 @@ proc baseline {} {
 }
 
 # IDEAL FIGURES
-# The plan's table of ideal figures, for three equal time constants of 50 ns.
+# The ideal figures for three equal time constants of 50 ns.
 test filter-peak-time {the peak comes at 2 tau = 100.0 ns} -body {
     near [dict get [narsize::filter::figures 1.0 {50e-9 50e-9 50e-9}] peak_time] 100.0e-9 0.05e-9
 } -result 1
@@ -49,7 +49,7 @@ test filter-separate-keeps-mean {equal time constants are pulled apart around th
 } -result {3 1}
 
 # NOISE
-test filter-noise-terms {the baseline's terms are the plan's multiples of kT/C} -body {
+test filter-noise-terms {the baseline's terms are their multiples of kT/C} -body {
     set kt [expr {1.380649e-23 * 300.15}]
     set terms [narsize::filter::noise_terms [baseline] 27]
     lmap {name capacitor plan} {rf0 3e-12 7.22 r1a 2.5e-12 3.85 r2a 2.5e-12 1.54 r1b 2e-12 1.76 r2b 2e-12 1.00} {

@@ -35,7 +35,7 @@ proc within {value expected fraction} {
 }
 
 # HEADROOM
-# The plan's headroom table: VGS at 0.5 uA/um (lvt, L = 0.35 um) and 1 uA/um (native, L = 0.5 um),
+# The headroom figures: VGS at 0.5 uA/um (lvt, L = 0.35 um) and 1 uA/um (native, L = 0.5 um),
 # |VDS| = 0.15 V. The direct run forces the current through a high-gain loop on the gate. A PMOS
 # gate voltage is negated, and a native VGS may be negative.
 # The same deck checks the native device at two unswept lengths, one in each of its length bins.

@@ -104,7 +104,7 @@ test ota-pmos-cascode-short {a PMOS cascode may be short} -body {
 } -result 65
 
 # NETLIST
-test ota-netlist-ports {the subcircuit has the ports in the plan's order} -body {
+test ota-netlist-ports {the subcircuit has the ports in the cell's order} -body {
     lindex [split [narsize::ota_cell::netlist [good]] \n] 0
 } -result {.subckt ota_a2 inp inn outp outn vcm ibias vdd vss}
 
