@@ -18,10 +18,10 @@ First review, serious findings
      - ``narsize::resistor_model`` adds a plain resistor and a cancelling VCCS across each body. tcltest ``resistor_model.test`` holds a 147 kΩ body into 1 pF to kT/C within 2 % at −40, 27 and 85 °C and shows the kit device alone far below it, and ``filter_bench.test`` holds the filter in kit units to narsize's resistor-noise total within 5 % at 27 and 85 °C. The shaper benches that will use it are pending under ``narsize:benches:resistor_model``.
    * - R2
      - The same body drops the card's tc1 and tc2, so the benches miss the resistor's drift of 1.36 between −40 and 85 °C.
-     - ``narsize::resistor_model`` adds a series VCVS of (k(T) − 1) times the body voltage. tcltest ``resistor_model.test`` holds the resistance at −40, 27 and 85 °C to the card's formula within 0.5 %. ``bin/narsize tau`` prints the cascade's peak and residual at the 27 points with the drift, and 19 of them still leave the window, pending under ``narsize:tau_over_temperature``.
+     - ``narsize::resistor_model`` adds a series VCVS of (k(T) − 1) times the body voltage. tcltest ``resistor_model.test`` holds the resistance at −40, 27 and 85 °C to the card's formula within 0.5 %. The sizer compensates the drift with the amplifiers' share of each time constant (``doc/ota_sizing.md``), and ``bin/narsize tau`` prints the sized cascade's peak and residual at the 27 points with the drift, from the amplifiers' GBW (``doc/filter.md``). The shaper's step bench, which measures both, is pending under ``frontend:spec:peaking_time`` and ``frontend:spec:residual``.
    * - R3
      - A 1.00 V nominal peak needs each output at 0.04 V and 1.04 V at 1.08 V, where the output devices are in triode.
-     - The gains are set for a 0.95 V peak in the plan. The ``a2_swing`` bench measures A2's closed-loop gain at 0.95 V differential output against small signal at ss, −40 °C and ff, 85 °C, 1.08 V (stretch row ``ota_a2_swing``), and the ``a2_dc`` bench prints the VDS − VDSAT of A2's output devices at the 27 points (stretch row ``ota_a2_dc_margin``). The shaper's step bench is pending under ``frontend:spec:peak_output``.
+     - The gain product is set for a 0.95 V nominal peak (``narsize::filter::product``). The ``a2_swing`` bench measures A2's closed-loop gain at 0.95 V differential output against small signal at ss, −40 °C and ff, 85 °C, 1.08 V (stretch row ``ota_a2_swing``), and the ``a2_dc`` bench prints the VDS − VDSAT of A2's output devices at the 27 points (stretch row ``ota_a2_dc_margin``). The shaper's step bench is pending under ``frontend:spec:peak_output``.
    * - R4
      - A fault planted in a copied schematic never reaches the extracted netlist, and halving one resistor on one side moves the peak too little.
      - Not built yet. Pending rows ``narsize:fault:integrator_resistor_halved`` and ``narsize:fault:disc_input_half_width``. A2's schematic and layout are both generated from ``design/ota_a2.params``, which is where these faults will be planted.

@@ -1,14 +1,14 @@
 # Filter
 
-The shaper is a CR-RC² chain of three stages around A0, A1 and A2 (plan, section "Signal chain"). narsize states the filter problem as code in `narsize/filter.tcl`: the transfer function and its step response, the resistors' output noise, the optimiser and the noise map. `narsize/resistor_model.tcl` adds to every bench the resistor noise and drift that the kit's res_xhigh_po model leaves out in ngspice, and `narsize/tau.tcl` follows the effective time constants over the 27 points.
+The shaper is a CR-RC² chain of three stages around A0, A1 and A2: a capacitive-input high-pass stage and two lossy integrators. narsize states the filter problem as code in `narsize/filter.tcl`: the transfer function and its step response, the resistors' output noise, the optimiser and the noise map. `narsize/resistor_model.tcl` adds to every bench the resistor noise and drift that the kit's res_xhigh_po model leaves out in ngspice, and `narsize/tau.tcl` follows the effective time constants over the 27 points.
 
 ## Transfer function and ideal figures
 
-H(s) = G0 G1 G2 · sτd / (1 + sτd) / (1 + sτ1) / (1 + sτ2), and its unit step response is a sum of exponentials, one a pole. The peak is where the slope crosses zero, found with tcllib's root_brent, and the largest and smallest τ of the table are roots in τ of the residual and the peak time. `tests/filter.test` holds them to the plan's table (section "Ideal figures"): peak at 100.0 ns, peak gain 0.2707 · H0, residual 0.350 % at 554 ns, largest τ with a residual of at most 1 % 56.65 ns, smallest τ with the peak at 90 ns or later 45.0 ns.
+H(s) = G0 G1 G2 · sτd / (1 + sτd) / (1 + sτ1) / (1 + sτ2), and its unit step response is a sum of exponentials, one a pole. The peak is where the slope crosses zero, found with tcllib's root_brent, and the largest and smallest τ of the table are roots in τ of the residual and the peak time. `tests/filter.test` holds them to the ideal figures of three equal time constants of 50 ns: peak at 100.0 ns, peak gain 0.2707 · H0, residual 0.350 % at 554 ns, largest τ with a residual of at most 1 % 56.65 ns, smallest τ with the peak at 90 ns or later 45.0 ns.
 
 ## Noise and the optimiser
 
-Each resistor's output noise is the plan's budget term (section "Budgets"), a multiple of kT/C, and the total is their sum over both sides. For the plan's baseline this gives 222 µVrms at 27 °C and 242 µVrms at 85 °C, as the plan does.
+Each resistor's output noise is a multiple of kT/C of the capacitor that it charges, and the total is their sum over both sides. For the baseline filter (G0 = 0.8, G1 = 2.5, G2 = 1.755, Cf0 = 3 pF, C2a = 2.5 pF, C2b = 2 pF) this gives 222 µVrms at 27 °C and 242 µVrms at 85 °C.
 
 The optimiser minimises that total at 27 °C over G0, the split of G1 G2 and the split of the capacitance between Cin + Cf0, C2a and C2b, with
 
@@ -19,7 +19,7 @@ The optimiser minimises that total at 27 °C over G0, the split of G1 G2 and the
 
 tcllib's nelderMead searches from several starts with the bounds mapped away and the resistor and gain bounds as a smooth penalty. The continuous optimum is then rounded to whole counts of one 5 × 5 µm cap_mim_m3_1 unit (53.0 fF) and one 0.69 × 0.5 µm res_xhigh_po_0p69 segment (1572 Ω), both ngspice's values at tt, 27 °C. The rounding keeps the quietest choice within Cmax and G0max whose gain product is within 1 % and whose time constants are within 2 %.
 
-`bin/narsize filter` at commit 64a3dd5 printed this optimum for Cmax = 19.8 pF and G0max = 0.8.
+`bin/narsize filter` at commit a0608ee printed this optimum for Cmax = 19.8 pF and G0max = 0.8.
 
 | | G0 | G1 | G2 | Cf0 (pF) | C2a (pF) | C2b (pF) | noise at 27 °C (µVrms) |
 |---|---|---|---|---|---|---|---|
@@ -35,7 +35,7 @@ The rounded design has a gain product of 3.500, time constants of 50.42, 50.00 a
 
 ## Noise map
 
-`bin/narsize filter -map doc` (`make filter`) writes `doc/filter_map.csv` and `doc/filter_map.png`, the optimum's noise at 27 °C against Cmax from 10 to 60 pF for G0max of 0.5, 0.8, 1.0 and 1.5, the axes of the reference's map ("Dedicated front-end chip for BeamCal", section "Noise as function of Ctotal max and G0max"). At a given Cmax a larger G0max always helps. With G0max = 0.5 the noise stops falling past 50 pF, where the 5 kΩ bound on the input resistors holds the design back. A point whose search ends noisier than the point before keeps the earlier design, which fits the larger Cmax too, so the map is monotonic, and `tests/filter.test` checks that.
+`bin/narsize filter -map doc` (`make docs`) writes `doc/filter_map.csv` and `doc/filter_map.png`, the optimum's noise at 27 °C against Cmax from 10 to 60 pF for G0max of 0.5, 0.8, 1.0 and 1.5, the axes of the reference's map ("Dedicated front-end chip for BeamCal", section "Noise as function of Ctotal max and G0max"). At a given Cmax a larger G0max always helps. With G0max = 0.5 the noise stops falling past 50 pF, where the 5 kΩ bound on the input resistors holds the design back. A point whose search ends noisier than the point before keeps the earlier design, which fits the larger Cmax too, so the map is monotonic, and `tests/filter.test` checks that.
 
 ## Resistor model in the benches
 

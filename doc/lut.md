@@ -1,38 +1,48 @@
 # Device tables
 
-Every sizing step of narsize reads per-corner tables of the three device types that the plan uses. `bin/narsize lut` (`make lut`) writes one ngspice deck for each device type, corner and temperature, runs them one single-threaded ngspice a deck and as many at once as there are cores, and writes the tables under `build/lut/`. It also draws the plots in this folder.
+Every sizing step of narsize reads per-corner tables of the three device types of the design: nfet_03v3_nvt for every input pair at the signal common mode, nfet_01v8_lvt and pfet_01v8_lvt for the rest. `bin/narsize lut` (`make lut`) writes one ngspice deck for each device type, corner and temperature, runs them one single-threaded ngspice a deck and as many at once as there are cores, and writes the tables under `build/lut/`. `make docs` also draws the plots in this folder.
 
 ## Sweeps
 
-| device | lengths (µm) | VGS or VSG (V) |
-|---|---|---|
-| nfet_01v8_lvt | 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4 | 0 to 1.3 |
-| pfet_01v8_lvt | 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4 | 0 to 1.3 |
-| nfet_03v3_nvt | 0.5, 0.6, 0.7, 0.8, 0.9 | −0.4 to 1.3 |
+| device | lengths (µm) | length bin edges inside the range (µm) | VGS or VSG (V) |
+|---|---|---|---|
+| nfet_01v8_lvt | 0.35, 0.5, 0.505, 0.75, 1, 1.005, 1.5, 2, 2.005, 3, 4 | 0.5, 1, 2 | 0 to 1.3 |
+| pfet_01v8_lvt | 0.35, 0.5, 0.505, 0.75, 1, 1.005, 1.5, 1.505, 2, 2.005, 3, 4 | 0.5, 1, 1.5, 2 | 0 to 1.3 |
+| nfet_03v3_nvt | 0.5, 0.6, 0.605, 0.7, 0.8, 0.9 | 0.6 | −0.4 to 1.3 |
 
 - Every device is 5 µm wide with one finger. Widths are divided out, so the tables hold ID/W, gm/W, gds/W and Cgg/W.
 - The gate is swept in 10 mV steps at |VDS| of 0.05, 0.15, 0.3, 0.6, 0.9 and 1.2 V and at |VSB| of 0, 0.2 and 0.4 V, at tt, ss and ff and at −40, 27 and 85 °C, on the kit's combined models.
 - The native device is swept only over the kit's modelled 0.5 to 0.908 µm (design review m3), and the lvt devices from the specification's least length of 0.35 µm.
 - A noise table holds, every 50 mV of the gate at |VDS| = 0.6 V and VSB = 0, the thermal-noise factor γ = S_id / (4kT gm) and the input-referred flicker noise at 10 kHz times the gate area, in V²·µm²/Hz. Both come from one .noise run a gate voltage over a 200 Hz band around 10 kHz, with each drain on a 1 mΩ noiseless resistor, and ngspice's split of each device's noise into its channel and flicker parts.
 
-The look-up (`narsize::lut::look_up`) gives any column, ID/W, gm/ID, gm/gds, fT or a ratio of two columns at a length, VDS and VSB, and at a VGS, a current density or a gm/ID. It interpolates linearly with tcllib's math::interpolate along the gate sweep, on the logarithm of the current for a current density, and on the falling side of the gm/ID curve for a gm/ID, and then linearly between the swept lengths, supplies and body biases around the point. It refuses a length outside the device's modelled range, a corner or temperature that was not swept, and any point outside the swept ranges.
+The kit's models are binned by length, with a separate card for each bin, and ngspice gives a length on an edge to the shorter bin. The native device's VGS at 1 µA/µm jumps by about 120 mV between L = 0.6 and 0.605 µm, so a straight line between two lengths on either side of an edge can miss a direct operating point by tens of millivolts. The tables therefore sweep every edge inside the modelled range and the first length above it on the 5 nm grid, and the sweeps hold every length that the designs use.
+
+The look-up (`narsize::lut::look_up`) gives any column, ID/W, gm/ID, gm/gds, fT or a ratio of two columns at a length, VDS and VSB, and at a VGS, a current density or a gm/ID. It interpolates linearly with tcllib's math::interpolate along the gate sweep, on the logarithm of the current for a current density, and on the falling side of the gm/ID curve for a gm/ID, and then linearly between the swept lengths, supplies and body biases around the point. It refuses a length outside the device's modelled range, an interpolation between two lengths that lie in different bins, a corner or temperature that was not swept, and any point outside the swept ranges.
+
+A table is written to a temporary file and renamed only when every table of the run is complete, so a failed run leaves the old tables in place. A run of some corners or temperatures into a folder whose table holds others is refused before any deck runs, and `bin/narsize lut` sends such a run to a folder of its own, since `make` reads the whole tables from `build/lut`.
+
+The tables are swept at a width of 5 µm, which falls in the kit's 3 to 5 µm width bin. ngspice bins by the total width, and most lvt devices of the design are wider, so their VGS can differ from the tables' by 4 to 8 mV at the same current density. The native device has one width bin from 4 µm up and is not affected.
 
 ## Checks
 
-`tests/lut_checks.test` compares the tables with direct ngspice operating points of single devices. The figures below are what it printed when run as `tclsh tests/lut_checks.test` at commit a5963f2, on tables built at commit 2434154.
+`tests/lut_checks.test` compares the tables with direct ngspice operating points of single devices. The figures below are what it printed in `.ci/run` on a clean clone of commit 7e2b567.
 
-The plan's headroom table (section "Headroom at 1.08 V") at 0.5 µA/µm for lvt devices at L = 0.35 µm and 1 µA/µm for the native device at L = 0.5 µm, |VDS| = 0.15 V. The direct run forces the current through a high-gain loop on the gate. The limit is 10 mV between the table and the direct run.
+The headroom figures are gate-source voltages at 0.5 µA/µm for lvt devices at L = 0.35 µm and 1 µA/µm for the native device, |VDS| = 0.15 V. The direct run forces the current through a high-gain loop on the gate. The limit is 10 mV between the table and the direct run. The native device at 0.55 and 0.65 µm lies between swept lengths, one in each bin.
 
-| device | corner | plan (V) | table (V) | direct (V) |
+| device | L (µm) | corner | table (V) | direct (V) |
 |---|---|---|---|---|
-| nfet_01v8_lvt VGS | ss, −40 °C | 0.584 | 0.5888 | 0.5888 |
-| nfet_01v8_lvt VGS | ff, 85 °C | 0.446 | 0.4496 | 0.4496 |
-| pfet_01v8_lvt VSG | ss, −40 °C | 0.620 | 0.6167 | 0.6166 |
-| pfet_01v8_lvt VSG | ff, 85 °C | 0.185 | 0.1794 | 0.1794 |
-| nfet_03v3_nvt VGS | ss, −40 °C | −0.012 | −0.0080 | −0.0080 |
-| nfet_03v3_nvt VGS | ff, 85 °C | −0.241 | −0.2357 | −0.2357 |
+| nfet_01v8_lvt VGS | 0.35 | ss, −40 °C | 0.5888 | 0.5888 |
+| nfet_01v8_lvt VGS | 0.35 | ff, 85 °C | 0.4496 | 0.4496 |
+| pfet_01v8_lvt VSG | 0.35 | ss, −40 °C | 0.6167 | 0.6166 |
+| pfet_01v8_lvt VSG | 0.35 | ff, 85 °C | 0.1794 | 0.1794 |
+| nfet_03v3_nvt VGS | 0.5 | ss, −40 °C | −0.0080 | −0.0080 |
+| nfet_03v3_nvt VGS | 0.5 | ff, 85 °C | −0.2357 | −0.2357 |
+| nfet_03v3_nvt VGS | 0.55 | ss, −40 °C | 0.0318 | 0.0320 |
+| nfet_03v3_nvt VGS | 0.55 | ff, 85 °C | −0.1781 | −0.1712 |
+| nfet_03v3_nvt VGS | 0.65 | ss, −40 °C | 0.1394 | 0.1397 |
+| nfet_03v3_nvt VGS | 0.65 | ff, 85 °C | −0.0329 | −0.0325 |
 
-The tables agree with the direct runs within 0.1 mV and with the plan's figures within 6 mV.
+At swept lengths the tables agree with the direct runs within 0.1 mV. Between swept lengths the native device is within 0.4 mV but for 0.55 µm at ff, 85 °C, 6.9 mV off, inside the limit but with little margin.
 
 At one swept point of each device at tt, 27 °C, |VDS| = 0.6 V and L = 0.5 µm, the limit is 2 %.
 
@@ -42,11 +52,13 @@ At one swept point of each device at tt, 27 °C, |VDS| = 0.6 V and L = 0.5 µm, 
 | pfet_01v8_lvt, 0.6 V | 8.501 / 8.501 | 21.30 / 21.30 | 1.372 / 1.372 |
 | nfet_03v3_nvt, 0.1 V | 5.910 / 5.910 | 9.071 / 9.071 | 32.56 / 32.56 |
 
-Between swept points (nfet_01v8_lvt at L = 0.6 µm, VDS = 0.45 V and VGS = 0.555 V, none of them swept), the interpolation gives gm/ID 18.21 S/A against 18.07 (0.8 %, limit 2 %), ID/W 1.320 against 1.354 µA/µm (2.5 %, limit 5 %) and gm/gds 70.8 against 74.3 (4.7 %, limit 10 %). The output conductance bends most between the swept supplies, so sizing that rests on gm/gds should use a swept VDS where it can.
+Between swept points (nfet_01v8_lvt at L = 0.6 µm, VDS = 0.45 V and VGS = 0.555 V, none of them swept), the interpolation gives gm/ID 18.20 S/A against 18.07 (0.7 %, limit 2 %), ID/W 1.322 against 1.354 µA/µm (2.3 %, limit 5 %) and gm/gds 70.8 against 74.3 (4.7 %, limit 10 %). The output conductance bends most between the swept supplies, so sizing that rests on gm/gds should use a swept VDS where it can.
+
+The same suite checks the bin edges against the kit's model file, and that ngspice takes the shorter bin at each edge and the longer one at the next grid length.
 
 ## Plots
 
-At the shortest swept length, |VDS| = 0.6 V and VSB = 0, with a curve for each corner and temperature, `make lut` draws gm/ID against ID/W and gm/gds and fT against gm/ID.
+At the shortest swept length, |VDS| = 0.6 V and VSB = 0, with a curve for each corner and temperature, `make docs` draws gm/ID against ID/W and gm/gds and fT against gm/ID, and names the commit of the run in each title.
 
 - `doc/lut_nfet_01v8_lvt.png`
 - `doc/lut_pfet_01v8_lvt.png`

@@ -6,7 +6,7 @@
 
 All three amplifiers have A2's topology (see the A2 note): a folded first stage on a native pair and a common-source second stage with Miller compensation and a CMFB.
 
-1. **Time constants.** The plan's compensation (section "Time constant over temperature") is solved as code. The three stages share one RC time constant, which drifts with the resistor's k(T). The integrators add the amplifiers' share (1 + G)/(2π GBW) to it, and A0's amplifier adds a pole of its own. A2's share is set by its GBW, the plan's 40 MHz at tt, 27 °C. tcllib's nelderMead chooses the RC time constant, A1's share and A0's pole to give the cascade the most margin to the 90 ns peak and the 1 % residual at every corner and temperature. The shares scale there with the native pair's gm/ID at constant current, from the tables.
+1. **Time constants.** The resistors' drift alone moves each RC time constant by 1.36 between −40 and 85 °C, more than the 1.26 that the peaking-time window and the residual limit allow together, so the amplifiers' share of each time constant, which grows with temperature as the native pair's gm/ID falls, is sized to compensate it. The three stages share one RC time constant, which drifts with the resistor's k(T). The integrators add the amplifiers' share (1 + G)/(2π GBW) to it, and A0's amplifier adds a pole of its own. A2's share is set by its GBW, 40 MHz at tt, 27 °C. tcllib's nelderMead chooses the RC time constant, A1's share and A0's pole to give the cascade the most margin to the 90 ns peak and the 1 % residual at every corner and temperature. The shares scale there with the native pair's gm/ID at constant current, from the tables.
 2. **Filter.** The filter optimiser of step 2 runs at that RC time constant, and the two steps are solved twice, because A2's share depends on the filter's G2.
 3. **Amplifiers.** Each amplifier keeps the hand-sized A2's current densities, which its DC bench holds saturated at every corner. The pair current and native length are the targets'. The pair is 0.65 µA/µm in fingers of 10 µm, an even count a side, and the cascodes carry 0.6 of the pair current. Cc comes from the GBW target as k gm1 / (2π GBW), in whole 10 × 10 µm units, where k is the share of the pair's signal current that passes the fold node. The second-stage current rises in 10 µA steps until the second pole is 2.5 times the GBW, up to the target's ceiling, and the sizer refuses a GBW that the ceiling cannot give. The nulling resistor puts the zero on the second pole, with the body at least 0.8 µm long.
 4. **Predictions.** At tt, ss and ff and at −40, 27 and 85 °C, from the tables: open-loop gain with the stage's resistive load, GBW, phase margin of the loop with the stage's feedback factor, the stage's time constant as the benches measure it, the currents and the output noise. The supply does not enter the predictions.
@@ -23,7 +23,7 @@ The run at commit ddb2310 chose an RC time constant of 36.15 ns, amplifier share
 | A1 | 3.50 | 21.9 | 25 | 7 | 40 | 0.235 |
 | A2 | 1.25 | 40.0 | 25 | 6 | 120 | 0.395 |
 
-With the predicted time constants the cascade holds the window at all nine corners and temperatures, and so at the 27 points, since the supply does not enter the model: peaks from 102.4 to 113.8 ns and residuals from 0.50 to 0.91 %. This is why narsize:tau_over_temperature is off the pending list. The shaper's own step bench on the extracted shaper, pending under frontend:spec:peaking_time and frontend:spec:residual, remains the test of it.
+With the predicted time constants the cascade holds the window at all nine corners and temperatures, and so at the 27 points, since the supply does not enter the model: peaks from 102.4 to 113.8 ns and residuals from 0.50 to 0.91 %. The shaper's own step bench on the extracted shaper, pending under frontend:spec:peaking_time and frontend:spec:residual, remains the test of it.
 
 A2 rebuilt from these sizes passes signoff's drc, lvs and pex, and its stretch rows at the 27 points (run at commit cdfbb8e, see the A2 note) meet every target but the noise.
 
