@@ -59,36 +59,36 @@ No shaper bench exists yet, so no signoff bench uses the model so far.
 
 ## Time constant over temperature
 
-`bin/narsize tau` gives each stage at each of the 27 points its RC product times k(T) plus the amplifier's share (1 + G) / (2π GBW), which adds to the integrators' time constants and makes a pole of its own after A0. A2 takes its GBW measured after extraction at each point (`doc/ota_a2_figures.md`). A0 and A1 are not sized yet, so they take A2's GBW at tt, 27 °C, 1.2 V, scaled to each point by the native pair's gm/ID at A2's current density in the device tables. The run at commit 64a3dd5 printed this table.
+`bin/narsize tau` follows the sized design over the 27 points. Each stage's time constant is its RC product from `design/filter.params` times k(T), plus the amplifier's share (1 + G) / (2π GBW), which adds to the integrators' time constants and makes a pole of its own after A0. A0 and A1 take the GBW that the sizer predicts for their params, which leaves out the supply. A2 takes its GBW measured after extraction at each point (`doc/ota_a2_figures.md`). The run at commit 534cb71 printed this table.
 
-| process | VDD (V) | T (°C) | k(T) | A2 GBW (MHz) | A0, A1 GBW (MHz) | τ1, τ2 (ns) | peak (ns) | residual (%) | |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.08 | -40 | 1.172 | 48.9 | 50.7 | 73.5, 65.8 | 137.7 | 3.25 | residual high |
-| tt | 1.08 | 27 | 0.995 | 36.4 | 40.1 | 68.6, 59.4 | 125.4 | 1.66 | residual high |
-| tt | 1.08 | 85 | 0.862 | 27.4 | 34.0 | 65.3, 55.8 | 117.3 | 0.98 |  |
-| tt | 1.2 | -40 | 1.172 | 52.6 | 50.7 | 73.5, 65.4 | 137.3 | 3.20 | residual high |
-| tt | 1.2 | 27 | 0.995 | 40.1 | 40.1 | 68.6, 58.5 | 124.8 | 1.60 | residual high |
-| tt | 1.2 | 85 | 0.862 | 31.3 | 34.0 | 65.3, 54.2 | 116.3 | 0.91 |  |
-| tt | 1.32 | -40 | 1.172 | 55.9 | 50.7 | 73.5, 65.0 | 137.1 | 3.16 | residual high |
-| tt | 1.32 | 27 | 0.995 | 42.9 | 40.1 | 68.6, 58.0 | 124.5 | 1.57 | residual high |
-| tt | 1.32 | 85 | 0.862 | 34.6 | 34.0 | 65.3, 53.2 | 115.6 | 0.87 |  |
-| ss | 1.08 | -40 | 1.172 | 49.0 | 51.6 | 73.3, 65.8 | 137.4 | 3.21 | residual high |
-| ss | 1.08 | 27 | 0.995 | 38.0 | 40.8 | 68.3, 59.0 | 124.8 | 1.61 | residual high |
-| ss | 1.08 | 85 | 0.862 | 30.1 | 34.6 | 64.9, 54.7 | 116.2 | 0.91 |  |
-| ss | 1.2 | -40 | 1.172 | 52.2 | 51.6 | 73.3, 65.4 | 137.1 | 3.17 | residual high |
-| ss | 1.2 | 27 | 0.995 | 41.0 | 40.8 | 68.3, 58.3 | 124.4 | 1.56 | residual high |
-| ss | 1.2 | 85 | 0.862 | 33.5 | 34.6 | 64.9, 53.5 | 115.4 | 0.86 |  |
-| ss | 1.32 | -40 | 1.172 | 55.3 | 51.6 | 73.3, 65.0 | 136.9 | 3.13 | residual high |
-| ss | 1.32 | 27 | 0.995 | 43.5 | 40.8 | 68.3, 57.9 | 124.1 | 1.54 | residual high |
-| ss | 1.32 | 85 | 0.862 | 36.0 | 34.6 | 64.9, 52.8 | 114.9 | 0.83 |  |
-| ff | 1.08 | -40 | 1.172 | 48.2 | 49.7 | 73.8, 66.0 | 138.0 | 3.29 | residual high |
-| ff | 1.08 | 27 | 0.995 | 33.8 | 39.3 | 69.0, 60.1 | 126.3 | 1.74 | residual high |
-| ff | 1.08 | 85 | 0.862 | 24.2 | 33.3 | 65.8, 57.5 | 118.8 | 1.08 | residual high |
-| ff | 1.2 | -40 | 1.172 | 52.4 | 49.7 | 73.8, 65.4 | 137.7 | 3.24 | residual high |
-| ff | 1.2 | 27 | 0.995 | 38.2 | 39.3 | 69.0, 59.0 | 125.5 | 1.66 | residual high |
-| ff | 1.2 | 85 | 0.862 | 28.4 | 33.3 | 65.8, 55.4 | 117.4 | 0.98 |  |
-| ff | 1.32 | -40 | 1.172 | 56.0 | 49.7 | 73.8, 65.0 | 137.4 | 3.19 | residual high |
-| ff | 1.32 | 27 | 0.995 | 41.8 | 39.3 | 69.0, 58.2 | 125.0 | 1.61 | residual high |
-| ff | 1.32 | 85 | 0.862 | 32.3 | 33.3 | 65.8, 53.9 | 116.5 | 0.92 |  |
+| process | VDD (V) | T (°C) | k(T) | A0, A1, A2 GBW (MHz) | A0 pole, τ1, τ2 (ns) | peak (ns) | residual (%) | |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.08 | -40 | 1.172 | 37.4, 27.2, 46.1 | 7.6, 68.7, 49.8 | 113.1 | 0.86 |  |
+| tt | 1.08 | 27 | 0.995 | 28.8, 20.9, 34.0 | 9.9, 70.2, 46.2 | 108.4 | 0.67 |  |
+| tt | 1.08 | 85 | 0.862 | 24.1, 17.5, 26.1 | 11.9, 72.1, 44.6 | 106.0 | 0.64 |  |
+| tt | 1.2 | -40 | 1.172 | 37.4, 27.2, 49.8 | 7.6, 68.7, 49.2 | 112.7 | 0.84 |  |
+| tt | 1.2 | 27 | 0.995 | 28.8, 20.9, 37.2 | 9.9, 70.2, 45.3 | 107.8 | 0.65 |  |
+| tt | 1.2 | 85 | 0.862 | 24.1, 17.5, 29.4 | 11.9, 72.1, 43.0 | 104.9 | 0.60 |  |
+| tt | 1.32 | -40 | 1.172 | 37.4, 27.2, 53.3 | 7.6, 68.7, 48.7 | 112.3 | 0.82 |  |
+| tt | 1.32 | 27 | 0.995 | 28.8, 20.9, 39.8 | 9.9, 70.2, 44.7 | 107.3 | 0.63 |  |
+| tt | 1.32 | 85 | 0.862 | 24.1, 17.5, 32.1 | 11.9, 72.1, 42.0 | 104.1 | 0.58 |  |
+| ss | 1.08 | -40 | 1.172 | 38.8, 28.2, 46.4 | 7.4, 67.8, 49.7 | 112.3 | 0.81 |  |
+| ss | 1.08 | 27 | 0.995 | 30.0, 21.8, 35.4 | 9.5, 68.8, 45.8 | 107.0 | 0.60 |  |
+| ss | 1.08 | 85 | 0.862 | 25.2, 18.3, 28.4 | 11.4, 70.3, 43.5 | 103.8 | 0.54 |  |
+| ss | 1.2 | -40 | 1.172 | 38.8, 28.2, 49.6 | 7.4, 67.8, 49.2 | 111.9 | 0.79 |  |
+| ss | 1.2 | 27 | 0.995 | 30.0, 21.8, 38.1 | 9.5, 68.8, 45.1 | 106.5 | 0.58 |  |
+| ss | 1.2 | 85 | 0.862 | 25.2, 18.3, 31.1 | 11.4, 70.3, 42.4 | 103.0 | 0.51 |  |
+| ss | 1.32 | -40 | 1.172 | 38.8, 28.2, 52.7 | 7.4, 67.8, 48.8 | 111.6 | 0.77 |  |
+| ss | 1.32 | 27 | 0.995 | 30.0, 21.8, 40.4 | 9.5, 68.8, 44.5 | 106.1 | 0.57 |  |
+| ss | 1.32 | 85 | 0.862 | 25.2, 18.3, 33.3 | 11.4, 70.3, 41.6 | 102.5 | 0.50 |  |
+| ff | 1.08 | -40 | 1.172 | 35.9, 26.1, 45.3 | 8.0, 69.8, 49.9 | 114.1 | 0.92 |  |
+| ff | 1.08 | 27 | 0.995 | 27.5, 20.0, 31.8 | 10.4, 71.7, 46.9 | 110.2 | 0.77 |  |
+| ff | 1.08 | 85 | 0.862 | 22.9, 16.7, 23.5 | 12.5, 74.1, 46.1 | 108.6 | 0.78 |  |
+| ff | 1.2 | -40 | 1.172 | 35.9, 26.1, 49.5 | 8.0, 69.8, 49.2 | 113.6 | 0.90 |  |
+| ff | 1.2 | 27 | 0.995 | 27.5, 20.0, 35.6 | 10.4, 71.7, 45.7 | 109.3 | 0.74 |  |
+| ff | 1.2 | 85 | 0.862 | 22.9, 16.7, 27.1 | 12.5, 74.1, 44.1 | 107.2 | 0.72 |  |
+| ff | 1.32 | -40 | 1.172 | 35.9, 26.1, 53.2 | 8.0, 69.8, 48.7 | 113.2 | 0.88 |  |
+| ff | 1.32 | 27 | 0.995 | 27.5, 20.0, 38.8 | 10.4, 71.7, 44.9 | 108.7 | 0.71 |  |
+| ff | 1.32 | 85 | 0.862 | 22.9, 16.7, 30.2 | 12.5, 74.1, 42.7 | 106.1 | 0.68 |  |
 
-19 of the 27 points leave the window, all by a residual above 1 %, and all −40 °C points peak after 125 ns. The RC parts were sized for 50 ns alone, and the amplifier shares add 19 ns to A1's τ and 9 ns to A2's at 40 MHz. Centring the window needs the RC time constants shortened by the amplifier shares and the GBW chosen as a compensator, which is the amplifier sizing of step 3. The scaled GBW is within 12 % of A2's measured one at −40 °C, but it has no supply dependence, and at 85 °C it runs up to 38 % high (ff, 1.08 V: 24.2 MHz measured, 33.3 MHz scaled). narsize:tau_over_temperature therefore stays on the pending list.
+No point leaves the window in this model. Peaks lie between 102.5 and 114.1 ns and residuals between 0.50 and 0.92 %, the largest at ff, −40 °C, 1.08 V. The RC time constant of 36.15 ns is shorter than 50 ns by the amplifiers' shares. As the temperature rises the resistors fall and the RC products shrink, while the amplifiers' GBW falls and their shares grow, which holds the sum. The model stops at the amplifiers' GBW. The shaper's own step bench, which will measure the same figures on the assembled chain, is pending under frontend:spec:peaking_time and frontend:spec:residual.

@@ -1,15 +1,17 @@
 # A2, the shaper's last amplifier
 
-A2 is the third stage of the CR-RC² shaper, the lossy integrator with R1b = 14.25 kΩ, R2b = 25 kΩ and C2b = 2 pF, which drives the outputs and 0.4 pF on each. The reference calls this stage critical ("Dedicated front-end chip for BeamCal", section "Third stage design is critical"), and the plan's headroom at 1.08 V is tightest here. We first sized it by hand from ngspice operating points at tt 27 °C, ss −40 °C and ff 85 °C. Since step 3, `bin/narsize size` writes its sizes to `design/ota_a2.params` (see the sizing note), and both the schematic (`xschem/ota_a2.spice`) and the layout (`layout/ota_a2.tcl`) are generated from that file. The figures in this note up to the checks by hand are from the hand-sized A2, in runs that name their commits. narsize's A2 has the same topology with a 60 µm cascode, 120 µA in 120 µm drivers and 240 µm loads, six Miller units and a 0.9 µm nulling resistor, in 148.6 × 122.2 µm.
+A2 is the third stage of the CR-RC² shaper, the lossy integrator that drives the outputs and 0.4 pF on each. In the sized filter (`design/filter.params`) its stage has R1b = 12.6 kΩ, R2b = 15.7 kΩ and C2b = 2.28 pF, a gain of 1.25. The reference calls this stage critical ("Dedicated front-end chip for BeamCal", section "Third stage design is critical"), and the headroom at 1.08 V is tightest here. `bin/narsize size` writes A2's sizes to `design/ota_a2.params` (see the sizing note), and both the schematic (`xschem/ota_a2.spice`) and the layout (`layout/ota_a2.tcl`) are generated from that file.
+
+We first sized A2 by hand from ngspice operating points, for a stage of R1b = 14.25 kΩ, R2b = 25 kΩ and C2b = 2 pF, with five Miller units a side, in a 107.8 × 122.2 µm cell. The sections "Checks by hand" and "Output noise" keep that A2's figures with the runs that made them. Everything else in this note is narsize's A2.
 
 ## Design
 
-- A native nfet_03v3_nvt input pair at L = 0.5 µm, four fingers of 10 µm a side, in moderate inversion at about 25 µA each.
-- A folded first stage. PMOS folding sources at L = 1 µm feed PMOS cascodes, which drive NMOS sinks at L = 2 µm.
+- A native nfet_03v3_nvt input pair at L = 0.5 µm, four fingers of 10 µm a side, in moderate inversion at 25 µA each.
+- A folded first stage. PMOS folding sources at L = 1 µm feed 60 µm PMOS cascodes, which drive NMOS sinks at L = 2 µm.
 - The cascode gate comes from a native replica of the pair. The replica's source follows the pair's common source, a res_xhigh_po segment lifts it by about 0.15 V to the fold-node level, and a PMOS diode matched to the cascodes sets the gate below that. The cascodes and this diode sit in their own n-wells, tied to their sources, so that body effect does not push the gate into the sink's triode region at ss, −40 °C.
-- A second stage of nfet_01v8_lvt common-source drivers at L = 0.35 µm with PMOS loads at L = 1 µm.
-- Miller compensation with five 10 × 10 µm cap_mim_m3_1 units a side and a res_xhigh_po_1p41 nulling resistor.
-- A continuous-time CMFB. One 34 µm res_xhigh_po segment a side (about 250 kΩ, ten times R2b) and an 8 × 8 µm MIM unit sense the output common mode. A chain of shorter segments left floating nodes between bodies, on which ngspice found false operating points. A folded native error amplifier compares it with `vcm` and drives the first-stage sinks through a 1 : 3 mirror.
+- A second stage of 120 µm nfet_01v8_lvt common-source drivers at L = 0.35 µm with 240 µm PMOS loads at L = 1 µm, at 120 µA a side.
+- Miller compensation with six 10 × 10 µm cap_mim_m3_1 units a side and a 0.9 µm res_xhigh_po_1p41 nulling resistor.
+- A continuous-time CMFB. One 34 µm res_xhigh_po segment a side (about 250 kΩ, sixteen times R2b) and an 8 × 8 µm MIM unit sense the output common mode. A chain of shorter segments left floating nodes between bodies, on which ngspice found false operating points. A folded native error amplifier compares it with `vcm` and drives the first-stage sinks through a 1 : 3 mirror.
 - All PMOS current sources are at L = 1 µm (design review m4), and every native stage is folded (design review R5).
 
 | port | direction | function |
@@ -22,13 +24,13 @@ A2 is the third stage of the CR-RC² shaper, the lossy integrator with R1b = 14.
 
 ## Layout
 
-The cell is 107.8 × 122.2 µm inside a closed p-tap guard ring tied to `vss`. NMOS devices sit in the bottom row with the native devices in one island in its middle. The own-well PMOS cascodes are above them, then two rows of PMOS on the shared `vdd` well, and the MIM array with the resistors beside it on top. The input pair is common-centroid (A A B B B B A A) with a shorted dummy at each end, and the error pair is A B B A. Every port is labelled on metal 3 at the ring.
+The cell is 148.6 × 122.2 µm inside a closed p-tap guard ring tied to `vss`. NMOS devices sit in the bottom row with the native devices in one island in its middle. The own-well PMOS cascodes are above them, then two rows of PMOS on the shared `vdd` well, and the MIM array with the resistors beside it on top. The input pair is common-centroid (A A B B B B A A) with a shorted dummy at each end, and the error pair is A B B A. Every port is labelled on metal 3 at the ring.
 
 `bin/check_guard_ring` checks in Magic that the ring is closed, made of p-diffusion, local interconnect and metal 1, tied to `vss` and around every device. The planted fault `guard_ring_removed` in `signoff/frontend.toml` shows that the check fails without the ring.
 
 ## Operating point after extraction
 
-The bench `a2_dc` (`benches/a2_dc.tcl`) runs an operating point of the extracted netlist with A2 in its shaper feedback (gain 1.755, C2b = 2 pF, 0.4 pF on each output, the 10 µA reference from `vdd`). It prints VDS − VDSAT of every device and the VDS of every native device, named by the two channel nets with the gate between them. Shorted dummies are left out. The figures below come from `signoff run signoff/frontend.toml` at commit cbf745b, from the runs `ss` (ss, −40 °C, 1.08 V) and `ff_temp_85_vdd_1.32` (ff, 85 °C, 1.32 V).
+The bench `a2_dc` (`benches/a2_dc.tcl`) runs an operating point of the extracted netlist with A2 in a shaper feedback, 0.4 pF on each output and the 10 µA reference from `vdd`. It prints VDS − VDSAT of every device and the VDS of every native device, named by the two channel nets with the gate between them. Shorted dummies are left out. The bench still places A2 in the hand-sized stage's network (gain 1.755, R2b = 25 kΩ, C2b = 2 pF), not in the sized filter's. The figures below come from `signoff run signoff/frontend.toml` at commit f9c7b94, from the runs `ss` (ss, −40 °C, 1.08 V) and `ff_temp_85_vdd_1.32` (ff, 85 °C, 1.32 V).
 
 | device | channel, gate | VDS − VDSAT at ss, −40 °C, 1.08 V (V) | VDS − VDSAT at ff, 85 °C, 1.32 V (V) |
 |---|---|---|---|
@@ -40,39 +42,39 @@ The bench `a2_dc` (`benches/a2_dc.tcl`) runs an operating point of the extracted
 | replica source | fb, pb, vdd | 0.268 | 0.081 |
 | cascode bias diode | fb, pc, pc | 0.558 | 0.109 |
 | cascode bias sink | pc, ibias, vss | 0.004 | 0.718 |
-| tail | tail, ibias, vss | 0.430 | 0.735 |
-| input pair | fp (fn), inp (inn), tail | 0.184 | 0.136 |
-| folding source | fp (fn), pb, vdd | 0.220 | 0.067 |
-| cascode | fp (fn), pc, o1p (o1n) | 0.097 | 0.507 |
-| sink | o1p (o1n), cmc, vss | 0.525 | 0.345 |
-| driver | outp (outn), o1p (o1n), vss | 0.484 | 0.595 |
-| load | outp (outn), pb, vdd | 0.446 | 0.477 |
-| error tail | etail, ibias, vss | 0.421 | 0.734 |
-| error pair, sense | es, cms, etail | 0.165 | 0.108 |
-| error pair, reference | er, vcm, etail | 0.140 | 0.130 |
-| error folding source, sense | es, pb, vdd | 0.245 | 0.096 |
-| error folding source, reference | er, pb, vdd | 0.268 | 0.077 |
-| error cascode, sense | es, pc, cmc | 0.089 | 0.449 |
-| error cascode, reference | er, pc, ed | 0.095 | 0.438 |
-| error diode, sense | cmc, cmc, vss | 0.517 | 0.388 |
-| error diode, reference | ed, ed, vss | 0.506 | 0.396 |
+| tail | tail, ibias, vss | 0.427 | 0.729 |
+| input pair | fp (fn), inp (inn), tail | 0.168 | 0.117 |
+| folding source | fp (fn), pb, vdd | 0.238 | 0.092 |
+| cascode | fp (fn), pc, o1p (o1n) | 0.086 | 0.494 |
+| sink | o1p (o1n), cmc, vss | 0.523 | 0.342 |
+| driver | outp (outn), o1p (o1n), vss | 0.483 | 0.590 |
+| load | outp (outn), pb, vdd | 0.447 | 0.483 |
+| error tail | etail, ibias, vss | 0.421 | 0.732 |
+| error pair, sense | es, cms, etail | 0.168 | 0.116 |
+| error pair, reference | er, vcm, etail | 0.138 | 0.127 |
+| error folding source, sense | es, pb, vdd | 0.243 | 0.092 |
+| error folding source, reference | er, pb, vdd | 0.271 | 0.081 |
+| error cascode, sense | es, pc, cmc | 0.088 | 0.446 |
+| error cascode, reference | er, pc, ed | 0.095 | 0.441 |
+| error diode, sense | cmc, cmc, vss | 0.518 | 0.390 |
+| error diode, reference | ed, ed, vss | 0.505 | 0.394 |
 
 | native device | VDS at ss, −40 °C, 1.08 V (V) | VDS at ff, 85 °C, 1.32 V (V) |
 |---|---|---|
-| input pair | 0.227 | 0.199 |
-| error pair, sense | 0.209 | 0.173 |
-| error pair, reference | 0.186 | 0.192 |
+| input pair | 0.212 | 0.180 |
+| error pair, sense | 0.211 | 0.179 |
+| error pair, reference | 0.184 | 0.190 |
 | replica | 0.529 | 0.419 |
 
-Every device is saturated at both corners. The smallest native VDS at ss, −40 °C, 1.08 V is 0.186 V, above the 0.1 V of design review R5. The cascode bias sink is the tightest device at ss, −40 °C with 4 mV. The folding sources are the tightest at ff, 85 °C with 67 mV.
+Every device is saturated at both corners. The smallest native VDS at ss, −40 °C, 1.08 V is 0.184 V, above the 0.1 V of design review R5. The cascode bias sink is the tightest device at ss, −40 °C with 4 mV. The replica source and the reference side's error folding source are the tightest at ff, 85 °C with 81 mV.
 
 ## Power-up
 
-The bench `a2_startup` ramps `vdd`, `vcm` and the reference current from zero over 10 µs with every node at 0 V, and reads each output 30 µs later. With the input pair off, the sense side of the error amplifier takes its whole folding current, and the 1 : 3 mirror lets each first-stage sink take about three times its nominal 15 µA, more than the 40 µA folding current. The first-stage outputs are therefore pulled low, the drivers turn off and the outputs rise to VCM. In the run at commit cbf745b the outputs came within 15 mV of VCM at all 27 points, the largest error being at ff, 85 °C, 1.08 V, where the CMFB's static error is largest.
+The bench `a2_startup` ramps `vdd`, `vcm` and the reference current from zero over 10 µs with every node at 0 V, and reads each output 30 µs later. With the input pair off, the sense side of the error amplifier takes its whole folding current, and the 1 : 3 mirror lets each first-stage sink take about three times its nominal 15 µA, more than the 40 µA folding current. The first-stage outputs are therefore pulled low, the drivers turn off and the outputs rise to VCM. In the run at commit f9c7b94 the outputs came within 8.6 mV of VCM at all 27 points, the largest error being at ss, −40 °C, 1.08 V.
 
 ## Figures at the 27 points
 
-Seven benches run A2's extracted netlist in its shaper feedback at tt, ss and ff, each at 1.08, 1.2 and 1.32 V and at −40, 27 and 85 °C. The swing bench runs only at its two points, ss, −40 °C and ff, 85 °C at 1.08 V. Their targets are stretch rows of `signoff/frontend.toml` with `cell = "ota_a2"`, which signoff prints and which gate nothing. `doc/ota_a2_figures.md` holds one table a figure with the 27 points as rows and the worst point marked, written by `bin/narsize report` from the run folders of `signoff run signoff/frontend.toml`. It now shows narsize's A2, from the run at commit cdfbb8e. The worst points of the hand-sized A2, from the run at commit c17aab8, are below, with narsize's beside them.
+Seven benches run A2's extracted netlist in its shaper feedback at tt, ss and ff, each at 1.08, 1.2 and 1.32 V and at −40, 27 and 85 °C. The swing bench runs only at its two points, ss, −40 °C and ff, 85 °C at 1.08 V. Their targets are stretch rows of `signoff/frontend.toml` with `cell = "ota_a2"`, which signoff prints and which gate nothing. `doc/ota_a2_figures.md` holds one table a figure with the 27 points as rows and the worst point marked, written by `bin/narsize report` from the run folders and the verdicts of `signoff run signoff/frontend.toml`. It shows narsize's A2, from the run at commit f9c7b94. The worst points of the hand-sized A2, from the run at commit c17aab8, are below, with narsize's beside them.
 
 | figure | bench | target | hand-sized, worst | at | narsize's, worst | at |
 |---|---|---|---|---|---|---|

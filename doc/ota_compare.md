@@ -1,6 +1,6 @@
 # The amplifiers' benches beside the sizer's predictions
 
-Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all` at commit ddb2310, on the generated schematics of A0, A1 and A2 in their stages with the filter of `design/filter.params`. One table an amplifier and point. A miss is (ngspice − predicted) / predicted. The predictions leave out the supply.
+Generated from the output of `bin/narsize compare -jobs 3 -out build/compare_all` at commit f9c7b94, on the generated schematics of A0, A1 and A2 in their stages with the filter of `design/filter.params`. One table an amplifier and point. A miss is (ngspice − predicted) / predicted. The predictions leave out the supply. The input device and driver currents are the means of the two sides' drain currents in the stage bench.
 
 ### A0 at tt, 1.08 V, -40 °C
 
@@ -12,6 +12,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 7.944 | 9.211 | +15.9 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 209 | 145.3 | -30.5 |
 | supply current (mA) |  | 0.315 | 0.2882 | -8.5 |
+| input device current (uA) |  | 25 | 25.51 | +2.0 |
+| driver current (uA) |  | 80 | 75.74 | -5.3 |
 
 ### A0 at tt, 1.08 V, 27 °C
 
@@ -23,6 +25,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 10.97 | 13.08 | +19.2 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 229.4 | 166.9 | -27.2 |
 | supply current (mA) |  | 0.315 | 0.3004 | -4.6 |
+| input device current (uA) |  | 25 | 26.01 | +4.0 |
+| driver current (uA) |  | 80 | 78.4 | -2.0 |
 
 ### A0 at tt, 1.08 V, 85 °C
 
@@ -34,6 +38,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 13.42 | 17.43 | +29.8 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 242.8 | 182.9 | -24.7 |
 | supply current (mA) |  | 0.315 | 0.307 | -2.5 |
+| input device current (uA) |  | 25 | 26.34 | +5.3 |
+| driver current (uA) |  | 80 | 80.64 | +0.8 |
 
 ### A0 at tt, 1.2 V, -40 °C
 
@@ -45,6 +51,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 7.944 | 8.45 | +6.4 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 209 | 149.1 | -28.7 |
 | supply current (mA) |  | 0.315 | 0.2984 | -5.3 |
+| input device current (uA) |  | 25 | 25.78 | +3.1 |
+| driver current (uA) |  | 80 | 78.3 | -2.1 |
 
 ### A0 at tt, 1.2 V, 27 °C
 
@@ -56,6 +64,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 10.97 | 11.88 | +8.3 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 229.4 | 170.6 | -25.6 |
 | supply current (mA) |  | 0.315 | 0.3097 | -1.7 |
+| input device current (uA) |  | 25 | 26.24 | +5.0 |
+| driver current (uA) |  | 80 | 80.63 | +0.8 |
 
 ### A0 at tt, 1.2 V, 85 °C
 
@@ -67,6 +77,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 13.42 | 15.44 | +15.0 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 242.8 | 186.6 | -23.2 |
 | supply current (mA) |  | 0.315 | 0.3161 | +0.3 |
+| input device current (uA) |  | 25 | 26.55 | +6.2 |
+| driver current (uA) |  | 80 | 82.65 | +3.3 |
 
 ### A0 at tt, 1.32 V, -40 °C
 
@@ -78,6 +90,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 7.944 | 7.826 | -1.5 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 209 | 152.5 | -27.1 |
 | supply current (mA) |  | 0.315 | 0.3081 | -2.2 |
+| input device current (uA) |  | 25 | 26.05 | +4.2 |
+| driver current (uA) |  | 80 | 80.83 | +1.0 |
 
 ### A0 at tt, 1.32 V, 27 °C
 
@@ -89,6 +103,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 10.97 | 11.01 | +0.4 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 229.4 | 173.6 | -24.3 |
 | supply current (mA) |  | 0.315 | 0.3184 | +1.1 |
+| input device current (uA) |  | 25 | 26.46 | +5.9 |
+| driver current (uA) |  | 80 | 82.83 | +3.5 |
 
 ### A0 at tt, 1.32 V, 85 °C
 
@@ -100,6 +116,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 13.42 | 14.09 | +4.9 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 242.8 | 189.8 | -21.9 |
 | supply current (mA) |  | 0.315 | 0.3246 | +3.1 |
+| input device current (uA) |  | 25 | 26.75 | +7.0 |
+| driver current (uA) |  | 80 | 84.61 | +5.8 |
 
 ### A0 at ss, 1.08 V, -40 °C
 
@@ -111,6 +129,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 7.662 | 9.182 | +19.8 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 204.2 | 141.9 | -30.5 |
 | supply current (mA) |  | 0.315 | 0.2791 | -11.4 |
+| input device current (uA) |  | 25 | 25.55 | +2.2 |
+| driver current (uA) |  | 80 | 72.81 | -9.0 |
 
 ### A0 at ss, 1.08 V, 27 °C
 
@@ -122,6 +142,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 10.54 | 12.57 | +19.3 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 224.2 | 165.5 | -26.2 |
 | supply current (mA) |  | 0.315 | 0.2942 | -6.6 |
+| input device current (uA) |  | 25 | 26.06 | +4.3 |
+| driver current (uA) |  | 80 | 76.35 | -4.6 |
 
 ### A0 at ss, 1.08 V, 85 °C
 
@@ -133,6 +155,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 12.9 | 16.11 | +24.9 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 244.1 | 182 | -25.4 |
 | supply current (mA) |  | 0.315 | 0.3021 | -4.1 |
+| input device current (uA) |  | 25 | 26.41 | +5.6 |
+| driver current (uA) |  | 80 | 78.58 | -1.8 |
 
 ### A0 at ss, 1.2 V, -40 °C
 
@@ -144,6 +168,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 7.662 | 8.504 | +11.0 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 204.2 | 146.3 | -28.4 |
 | supply current (mA) |  | 0.315 | 0.2902 | -7.9 |
+| input device current (uA) |  | 25 | 25.82 | +3.3 |
+| driver current (uA) |  | 80 | 75.38 | -5.8 |
 
 ### A0 at ss, 1.2 V, 27 °C
 
@@ -155,6 +181,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 10.54 | 11.59 | +9.9 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 224.2 | 169.1 | -24.6 |
 | supply current (mA) |  | 0.315 | 0.3033 | -3.7 |
+| input device current (uA) |  | 25 | 26.29 | +5.2 |
+| driver current (uA) |  | 80 | 78.53 | -1.8 |
 
 ### A0 at ss, 1.2 V, 85 °C
 
@@ -166,6 +194,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 12.9 | 14.59 | +13.2 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 244.1 | 185.7 | -23.9 |
 | supply current (mA) |  | 0.315 | 0.3108 | -1.3 |
+| input device current (uA) |  | 25 | 26.61 | +6.5 |
+| driver current (uA) |  | 80 | 80.6 | +0.7 |
 
 ### A0 at ss, 1.32 V, -40 °C
 
@@ -177,6 +207,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 7.662 | 7.917 | +3.3 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 204.2 | 149.8 | -26.6 |
 | supply current (mA) |  | 0.315 | 0.3 | -4.8 |
+| input device current (uA) |  | 25 | 26.08 | +4.3 |
+| driver current (uA) |  | 80 | 77.9 | -2.6 |
 
 ### A0 at ss, 1.32 V, 27 °C
 
@@ -188,6 +220,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 10.54 | 10.84 | +2.9 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 224.2 | 172.1 | -23.2 |
 | supply current (mA) |  | 0.315 | 0.3117 | -1.0 |
+| input device current (uA) |  | 25 | 26.52 | +6.1 |
+| driver current (uA) |  | 80 | 80.81 | +1.0 |
 
 ### A0 at ss, 1.32 V, 85 °C
 
@@ -199,6 +233,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 12.9 | 13.53 | +4.9 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 244.1 | 189 | -22.6 |
 | supply current (mA) |  | 0.315 | 0.3189 | +1.2 |
+| input device current (uA) |  | 25 | 26.81 | +7.3 |
+| driver current (uA) |  | 80 | 83.09 | +3.9 |
 
 ### A0 at ff, 1.08 V, -40 °C
 
@@ -210,6 +246,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 8.283 | 9.39 | +13.4 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 205.6 | 147.2 | -28.4 |
 | supply current (mA) |  | 0.315 | 0.2961 | -6.0 |
+| input device current (uA) |  | 25 | 25.48 | +1.9 |
+| driver current (uA) |  | 80 | 77.54 | -3.1 |
 
 ### A0 at ff, 1.08 V, 27 °C
 
@@ -221,6 +259,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 11.44 | 13.97 | +22.1 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 227.3 | 168.1 | -26.0 |
 | supply current (mA) |  | 0.315 | 0.3062 | -2.8 |
+| input device current (uA) |  | 25 | 25.95 | +3.8 |
+| driver current (uA) |  | 80 | 80.57 | +0.7 |
 
 ### A0 at ff, 1.08 V, 85 °C
 
@@ -232,6 +272,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 14.02 | 19.3 | +37.6 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 238.8 | 184.5 | -22.7 |
 | supply current (mA) |  | 0.315 | 0.3122 | -0.9 |
+| input device current (uA) |  | 25 | 26.26 | +5.1 |
+| driver current (uA) |  | 80 | 83.2 | +4.0 |
 
 ### A0 at ff, 1.2 V, -40 °C
 
@@ -243,6 +285,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 8.283 | 8.52 | +2.9 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 205.6 | 151 | -26.6 |
 | supply current (mA) |  | 0.315 | 0.3063 | -2.8 |
+| input device current (uA) |  | 25 | 25.75 | +3.0 |
+| driver current (uA) |  | 80 | 80.1 | +0.1 |
 
 ### A0 at ff, 1.2 V, 27 °C
 
@@ -254,6 +298,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 11.44 | 12.4 | +8.4 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 227.3 | 171.8 | -24.4 |
 | supply current (mA) |  | 0.315 | 0.3159 | +0.3 |
+| input device current (uA) |  | 25 | 26.19 | +4.8 |
+| driver current (uA) |  | 80 | 82.8 | +3.5 |
 
 ### A0 at ff, 1.2 V, 85 °C
 
@@ -265,6 +311,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 14.02 | 16.74 | +19.4 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 238.8 | 187.9 | -21.3 |
 | supply current (mA) |  | 0.315 | 0.3217 | +2.1 |
+| input device current (uA) |  | 25 | 26.48 | +5.9 |
+| driver current (uA) |  | 80 | 85.21 | +6.5 |
 
 ### A0 at ff, 1.32 V, -40 °C
 
@@ -276,6 +324,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 8.283 | 7.848 | -5.2 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 205.6 | 154.4 | -24.9 |
 | supply current (mA) |  | 0.315 | 0.3161 | +0.3 |
+| input device current (uA) |  | 25 | 26.02 | +4.1 |
+| driver current (uA) |  | 80 | 82.66 | +3.3 |
 
 ### A0 at ff, 1.32 V, 27 °C
 
@@ -287,6 +337,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 11.44 | 11.33 | -1.0 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 227.3 | 174.9 | -23.0 |
 | supply current (mA) |  | 0.315 | 0.325 | +3.2 |
+| input device current (uA) |  | 25 | 26.42 | +5.7 |
+| driver current (uA) |  | 80 | 85 | +6.2 |
 
 ### A0 at ff, 1.32 V, 85 °C
 
@@ -298,6 +350,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 14.02 | 14.94 | +6.6 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 238.8 | 190.9 | -20.0 |
 | supply current (mA) |  | 0.315 | 0.3308 | +5.0 |
+| input device current (uA) |  | 25 | 26.69 | +6.7 |
+| driver current (uA) |  | 80 | 87.17 | +9.0 |
 
 ### A1 at tt, 1.08 V, -40 °C
 
@@ -309,6 +363,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 66.72 | 62.02 | -7.0 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 295.5 | 224.8 | -23.9 |
 | supply current (mA) |  | 0.235 | 0.2141 | -8.9 |
+| input device current (uA) |  | 25 | 25.53 | +2.1 |
+| driver current (uA) |  | 40 | 38.08 | -4.8 |
 
 ### A1 at tt, 1.08 V, 27 °C
 
@@ -320,6 +376,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 68.13 | 71.46 | +4.9 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 303.3 | 261.9 | -13.6 |
 | supply current (mA) |  | 0.235 | 0.2221 | -5.5 |
+| input device current (uA) |  | 25 | 26.01 | +4.0 |
+| driver current (uA) |  | 40 | 39.21 | -2.0 |
 
 ### A1 at tt, 1.08 V, 85 °C
 
@@ -331,6 +389,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 70.15 | 82.68 | +17.9 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 303.6 | 290.1 | -4.4 |
 | supply current (mA) |  | 0.235 | 0.2258 | -3.9 |
+| input device current (uA) |  | 25 | 26.33 | +5.3 |
+| driver current (uA) |  | 40 | 40.21 | +0.5 |
 
 ### A1 at tt, 1.2 V, -40 °C
 
@@ -342,6 +402,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 66.72 | 60.35 | -9.5 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 295.5 | 228.7 | -22.6 |
 | supply current (mA) |  | 0.235 | 0.2215 | -5.8 |
+| input device current (uA) |  | 25 | 25.8 | +3.2 |
+| driver current (uA) |  | 40 | 39.31 | -1.7 |
 
 ### A1 at tt, 1.2 V, 27 °C
 
@@ -353,6 +415,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 68.13 | 68.48 | +0.5 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 303.3 | 265.2 | -12.6 |
 | supply current (mA) |  | 0.235 | 0.229 | -2.6 |
+| input device current (uA) |  | 25 | 26.24 | +5.0 |
+| driver current (uA) |  | 40 | 40.29 | +0.7 |
 
 ### A1 at tt, 1.2 V, 85 °C
 
@@ -364,6 +428,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 70.15 | 77.36 | +10.3 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 303.6 | 293.2 | -3.4 |
 | supply current (mA) |  | 0.235 | 0.2327 | -1.0 |
+| input device current (uA) |  | 25 | 26.54 | +6.1 |
+| driver current (uA) |  | 40 | 41.17 | +2.9 |
 
 ### A1 at tt, 1.32 V, -40 °C
 
@@ -375,6 +441,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 66.72 | 58.97 | -11.6 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 295.5 | 232.1 | -21.4 |
 | supply current (mA) |  | 0.235 | 0.2284 | -2.8 |
+| input device current (uA) |  | 25 | 26.06 | +4.2 |
+| driver current (uA) |  | 40 | 40.53 | +1.3 |
 
 ### A1 at tt, 1.32 V, 27 °C
 
@@ -386,6 +454,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 68.13 | 66.38 | -2.6 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 303.3 | 268.1 | -11.6 |
 | supply current (mA) |  | 0.235 | 0.2353 | +0.1 |
+| input device current (uA) |  | 25 | 26.46 | +5.8 |
+| driver current (uA) |  | 40 | 41.36 | +3.4 |
 
 ### A1 at tt, 1.32 V, 85 °C
 
@@ -397,6 +467,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 70.15 | 73.8 | +5.2 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 303.6 | 295.8 | -2.6 |
 | supply current (mA) |  | 0.235 | 0.2392 | +1.8 |
+| input device current (uA) |  | 25 | 26.74 | +7.0 |
+| driver current (uA) |  | 40 | 42.12 | +5.3 |
 
 ### A1 at ss, 1.08 V, -40 °C
 
@@ -408,6 +480,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 65.72 | 61.49 | -6.4 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 286.8 | 220.4 | -23.1 |
 | supply current (mA) |  | 0.235 | 0.2075 | -11.7 |
+| input device current (uA) |  | 25 | 25.57 | +2.3 |
+| driver current (uA) |  | 40 | 36.64 | -8.4 |
 
 ### A1 at ss, 1.08 V, 27 °C
 
@@ -419,6 +493,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 66.58 | 69.81 | +4.9 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 294.9 | 259.2 | -12.1 |
 | supply current (mA) |  | 0.235 | 0.2181 | -7.2 |
+| input device current (uA) |  | 25 | 26.07 | +4.3 |
+| driver current (uA) |  | 40 | 38.2 | -4.5 |
 
 ### A1 at ss, 1.08 V, 85 °C
 
@@ -430,6 +506,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 68.08 | 78.72 | +15.6 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 303.6 | 287.5 | -5.3 |
 | supply current (mA) |  | 0.235 | 0.223 | -5.1 |
+| input device current (uA) |  | 25 | 26.4 | +5.6 |
+| driver current (uA) |  | 40 | 39.17 | -2.1 |
 
 ### A1 at ss, 1.2 V, -40 °C
 
@@ -441,6 +519,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 65.72 | 60.16 | -8.4 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 286.8 | 224.8 | -21.6 |
 | supply current (mA) |  | 0.235 | 0.2157 | -8.2 |
+| input device current (uA) |  | 25 | 25.83 | +3.3 |
+| driver current (uA) |  | 40 | 37.87 | -5.3 |
 
 ### A1 at ss, 1.2 V, 27 °C
 
@@ -452,6 +532,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 66.58 | 67.51 | +1.4 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 294.9 | 262.5 | -11.0 |
 | supply current (mA) |  | 0.235 | 0.2247 | -4.4 |
+| input device current (uA) |  | 25 | 26.29 | +5.2 |
+| driver current (uA) |  | 40 | 39.25 | -1.9 |
 
 ### A1 at ss, 1.2 V, 85 °C
 
@@ -463,6 +545,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 68.08 | 74.82 | +9.9 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 303.6 | 290.7 | -4.2 |
 | supply current (mA) |  | 0.235 | 0.2295 | -2.3 |
+| input device current (uA) |  | 25 | 26.61 | +6.4 |
+| driver current (uA) |  | 40 | 40.15 | +0.4 |
 
 ### A1 at ss, 1.32 V, -40 °C
 
@@ -474,6 +558,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 65.72 | 58.92 | -10.3 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 286.8 | 228.3 | -20.4 |
 | supply current (mA) |  | 0.235 | 0.2228 | -5.2 |
+| input device current (uA) |  | 25 | 26.09 | +4.4 |
+| driver current (uA) |  | 40 | 39.08 | -2.3 |
 
 ### A1 at ss, 1.32 V, 27 °C
 
@@ -485,6 +571,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 66.58 | 65.76 | -1.2 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 294.9 | 265.4 | -10.0 |
 | supply current (mA) |  | 0.235 | 0.2309 | -1.8 |
+| input device current (uA) |  | 25 | 26.51 | +6.1 |
+| driver current (uA) |  | 40 | 40.36 | +0.9 |
 
 ### A1 at ss, 1.32 V, 85 °C
 
@@ -496,6 +584,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 68.08 | 72.16 | +6.0 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 303.6 | 293.6 | -3.3 |
 | supply current (mA) |  | 0.235 | 0.2355 | +0.2 |
+| input device current (uA) |  | 25 | 26.8 | +7.2 |
+| driver current (uA) |  | 40 | 41.36 | +3.4 |
 
 ### A1 at ff, 1.08 V, -40 °C
 
@@ -507,6 +597,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 67.92 | 62.75 | -7.6 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 290.6 | 228 | -21.5 |
 | supply current (mA) |  | 0.235 | 0.2194 | -6.6 |
+| input device current (uA) |  | 25 | 25.5 | +2.0 |
+| driver current (uA) |  | 40 | 38.95 | -2.6 |
 
 ### A1 at ff, 1.08 V, 27 °C
 
@@ -518,6 +610,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 69.89 | 74.11 | +6.0 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 301.7 | 264.7 | -12.2 |
 | supply current (mA) |  | 0.235 | 0.2256 | -4.0 |
+| input device current (uA) |  | 25 | 25.95 | +3.8 |
+| driver current (uA) |  | 40 | 40.3 | +0.7 |
 
 ### A1 at ff, 1.08 V, 85 °C
 
@@ -529,6 +623,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 72.54 | 88.27 | +21.7 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 300 | 293.6 | -2.2 |
 | supply current (mA) |  | 0.235 | 0.2286 | -2.7 |
+| input device current (uA) |  | 25 | 26.26 | +5.0 |
+| driver current (uA) |  | 40 | 41.49 | +3.7 |
 
 ### A1 at ff, 1.2 V, -40 °C
 
@@ -540,6 +636,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 67.92 | 60.73 | -10.6 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 290.6 | 231.8 | -20.3 |
 | supply current (mA) |  | 0.235 | 0.2269 | -3.5 |
+| input device current (uA) |  | 25 | 25.76 | +3.1 |
+| driver current (uA) |  | 40 | 40.19 | +0.5 |
 
 ### A1 at ff, 1.2 V, 27 °C
 
@@ -551,6 +649,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 69.89 | 70.1 | +0.3 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 301.7 | 267.9 | -11.2 |
 | supply current (mA) |  | 0.235 | 0.2329 | -0.9 |
+| input device current (uA) |  | 25 | 26.19 | +4.7 |
+| driver current (uA) |  | 40 | 41.37 | +3.4 |
 
 ### A1 at ff, 1.2 V, 85 °C
 
@@ -562,6 +662,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 72.54 | 81.18 | +11.9 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 300 | 296.4 | -1.2 |
 | supply current (mA) |  | 0.235 | 0.236 | +0.4 |
+| input device current (uA) |  | 25 | 26.47 | +5.9 |
+| driver current (uA) |  | 40 | 42.46 | +6.1 |
 
 ### A1 at ff, 1.32 V, -40 °C
 
@@ -573,6 +675,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 67.92 | 59.2 | -12.8 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 290.6 | 235.2 | -19.1 |
 | supply current (mA) |  | 0.235 | 0.2339 | -0.5 |
+| input device current (uA) |  | 25 | 26.03 | +4.1 |
+| driver current (uA) |  | 40 | 41.43 | +3.6 |
 
 ### A1 at ff, 1.32 V, 27 °C
 
@@ -584,6 +688,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 69.89 | 67.4 | -3.6 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 301.7 | 270.8 | -10.2 |
 | supply current (mA) |  | 0.235 | 0.2397 | +2.0 |
+| input device current (uA) |  | 25 | 26.41 | +5.6 |
+| driver current (uA) |  | 40 | 42.44 | +6.1 |
 
 ### A1 at ff, 1.32 V, 85 °C
 
@@ -595,6 +701,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 72.54 | 76.35 | +5.2 |
 | output noise, 1 kHz to 1 GHz (uVrms) |  | 300 | 298.8 | -0.4 |
 | supply current (mA) |  | 0.235 | 0.2429 | +3.4 |
+| input device current (uA) |  | 25 | 26.67 | +6.7 |
+| driver current (uA) |  | 40 | 43.41 | +8.5 |
 
 ### A2 at tt, 1.08 V, -40 °C
 
@@ -606,6 +714,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 46.61 | 40.44 | -13.2 |
 | output noise, 1 kHz to 1 GHz (uVrms) | at most 146 uVrms | 172.3 | 201.3 | +16.8 |
 | supply current (mA) | at most 0.6 mA | 0.395 | 0.3624 | -8.3 |
+| input device current (uA) |  | 25 | 25.52 | +2.1 |
+| driver current (uA) |  | 120 | 112.4 | -6.4 |
 
 ### A2 at tt, 1.08 V, 27 °C
 
@@ -617,6 +727,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 41.8 | 42.14 | +0.8 |
 | output noise, 1 kHz to 1 GHz (uVrms) | at most 146 uVrms | 198.3 | 231.5 | +16.7 |
 | supply current (mA) | at most 0.6 mA | 0.395 | 0.3787 | -4.1 |
+| input device current (uA) |  | 25 | 26.01 | +4.0 |
+| driver current (uA) |  | 120 | 117.5 | -2.1 |
 
 ### A2 at tt, 1.08 V, 85 °C
 
@@ -628,6 +740,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 38.39 | 44.21 | +15.2 |
 | output noise, 1 kHz to 1 GHz (uVrms) | at most 146 uVrms | 219.3 | 254 | +15.8 |
 | supply current (mA) | at most 0.6 mA | 0.395 | 0.3882 | -1.7 |
+| input device current (uA) |  | 25 | 26.33 | +5.3 |
+| driver current (uA) |  | 120 | 121.7 | +1.4 |
 
 ### A2 at tt, 1.2 V, -40 °C
 
@@ -639,6 +753,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 46.61 | 40.13 | -13.9 |
 | output noise, 1 kHz to 1 GHz (uVrms) | at most 146 uVrms | 172.3 | 206.4 | +19.8 |
 | supply current (mA) | at most 0.6 mA | 0.395 | 0.3754 | -5.0 |
+| input device current (uA) |  | 25 | 25.79 | +3.2 |
+| driver current (uA) |  | 120 | 116.5 | -2.9 |
 
 ### A2 at tt, 1.2 V, 27 °C
 
@@ -650,6 +766,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 41.8 | 41.58 | -0.5 |
 | output noise, 1 kHz to 1 GHz (uVrms) | at most 146 uVrms | 198.3 | 236.1 | +19.0 |
 | supply current (mA) | at most 0.6 mA | 0.395 | 0.3904 | -1.2 |
+| input device current (uA) |  | 25 | 26.24 | +5.0 |
+| driver current (uA) |  | 120 | 121.1 | +0.9 |
 
 ### A2 at tt, 1.2 V, 85 °C
 
@@ -661,6 +779,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 38.39 | 43.19 | +12.5 |
 | output noise, 1 kHz to 1 GHz (uVrms) | at most 146 uVrms | 219.3 | 258.3 | +17.8 |
 | supply current (mA) | at most 0.6 mA | 0.395 | 0.3995 | +1.1 |
+| input device current (uA) |  | 25 | 26.54 | +6.2 |
+| driver current (uA) |  | 120 | 124.9 | +4.1 |
 
 ### A2 at tt, 1.32 V, -40 °C
 
@@ -672,6 +792,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 46.61 | 39.88 | -14.4 |
 | output noise, 1 kHz to 1 GHz (uVrms) | at most 146 uVrms | 172.3 | 211.1 | +22.5 |
 | supply current (mA) | at most 0.6 mA | 0.395 | 0.3878 | -1.8 |
+| input device current (uA) |  | 25 | 26.06 | +4.2 |
+| driver current (uA) |  | 120 | 120.6 | +0.5 |
 
 ### A2 at tt, 1.32 V, 27 °C
 
@@ -683,6 +805,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 41.8 | 41.2 | -1.5 |
 | output noise, 1 kHz to 1 GHz (uVrms) | at most 146 uVrms | 198.3 | 240.1 | +21.1 |
 | supply current (mA) | at most 0.6 mA | 0.395 | 0.4014 | +1.6 |
+| input device current (uA) |  | 25 | 26.46 | +5.8 |
+| driver current (uA) |  | 120 | 124.6 | +3.8 |
 
 ### A2 at tt, 1.32 V, 85 °C
 
@@ -694,6 +818,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 38.39 | 42.52 | +10.7 |
 | output noise, 1 kHz to 1 GHz (uVrms) | at most 146 uVrms | 219.3 | 262.2 | +19.6 |
 | supply current (mA) | at most 0.6 mA | 0.395 | 0.4101 | +3.8 |
+| input device current (uA) |  | 25 | 26.74 | +7.0 |
+| driver current (uA) |  | 120 | 128 | +6.7 |
 
 ### A2 at ss, 1.08 V, -40 °C
 
@@ -705,6 +831,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 46.42 | 40.33 | -13.1 |
 | output noise, 1 kHz to 1 GHz (uVrms) | at most 146 uVrms | 169.2 | 196.9 | +16.4 |
 | supply current (mA) | at most 0.6 mA | 0.395 | 0.3507 | -11.2 |
+| input device current (uA) |  | 25 | 25.57 | +2.3 |
+| driver current (uA) |  | 120 | 107.6 | -10.3 |
 
 ### A2 at ss, 1.08 V, 27 °C
 
@@ -716,6 +844,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 41.51 | 41.81 | +0.7 |
 | output noise, 1 kHz to 1 GHz (uVrms) | at most 146 uVrms | 193.5 | 229.3 | +18.5 |
 | supply current (mA) | at most 0.6 mA | 0.395 | 0.3703 | -6.2 |
+| input device current (uA) |  | 25 | 26.07 | +4.3 |
+| driver current (uA) |  | 120 | 114.3 | -4.8 |
 
 ### A2 at ss, 1.08 V, 85 °C
 
@@ -727,6 +857,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 38 | 43.4 | +14.2 |
 | output noise, 1 kHz to 1 GHz (uVrms) | at most 146 uVrms | 218.5 | 252.2 | +15.4 |
 | supply current (mA) | at most 0.6 mA | 0.395 | 0.3812 | -3.5 |
+| input device current (uA) |  | 25 | 26.41 | +5.6 |
+| driver current (uA) |  | 120 | 118.5 | -1.3 |
 
 ### A2 at ss, 1.2 V, -40 °C
 
@@ -738,6 +870,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 46.42 | 40.07 | -13.7 |
 | output noise, 1 kHz to 1 GHz (uVrms) | at most 146 uVrms | 169.2 | 202.5 | +19.7 |
 | supply current (mA) | at most 0.6 mA | 0.395 | 0.3647 | -7.7 |
+| input device current (uA) |  | 25 | 25.85 | +3.4 |
+| driver current (uA) |  | 120 | 111.9 | -6.8 |
 
 ### A2 at ss, 1.2 V, 27 °C
 
@@ -749,6 +883,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 41.51 | 41.37 | -0.3 |
 | output noise, 1 kHz to 1 GHz (uVrms) | at most 146 uVrms | 193.5 | 233.8 | +20.8 |
 | supply current (mA) | at most 0.6 mA | 0.395 | 0.3818 | -3.3 |
+| input device current (uA) |  | 25 | 26.29 | +5.2 |
+| driver current (uA) |  | 120 | 117.8 | -1.9 |
 
 ### A2 at ss, 1.2 V, 85 °C
 
@@ -760,6 +896,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 38 | 42.66 | +12.3 |
 | output noise, 1 kHz to 1 GHz (uVrms) | at most 146 uVrms | 218.5 | 256.6 | +17.4 |
 | supply current (mA) | at most 0.6 mA | 0.395 | 0.3921 | -0.7 |
+| input device current (uA) |  | 25 | 26.61 | +6.4 |
+| driver current (uA) |  | 120 | 121.7 | +1.4 |
 
 ### A2 at ss, 1.32 V, -40 °C
 
@@ -771,6 +909,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 46.42 | 39.85 | -14.2 |
 | output noise, 1 kHz to 1 GHz (uVrms) | at most 146 uVrms | 169.2 | 207.2 | +22.5 |
 | supply current (mA) | at most 0.6 mA | 0.395 | 0.3772 | -4.5 |
+| input device current (uA) |  | 25 | 26.09 | +4.4 |
+| driver current (uA) |  | 120 | 115.9 | -3.4 |
 
 ### A2 at ss, 1.32 V, 27 °C
 
@@ -782,6 +922,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 41.51 | 41.06 | -1.1 |
 | output noise, 1 kHz to 1 GHz (uVrms) | at most 146 uVrms | 193.5 | 237.7 | +22.8 |
 | supply current (mA) | at most 0.6 mA | 0.395 | 0.3926 | -0.6 |
+| input device current (uA) |  | 25 | 26.51 | +6.1 |
+| driver current (uA) |  | 120 | 121.4 | +1.2 |
 
 ### A2 at ss, 1.32 V, 85 °C
 
@@ -793,6 +935,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 38 | 42.17 | +11.0 |
 | output noise, 1 kHz to 1 GHz (uVrms) | at most 146 uVrms | 218.5 | 260.7 | +19.3 |
 | supply current (mA) | at most 0.6 mA | 0.395 | 0.4022 | +1.8 |
+| input device current (uA) |  | 25 | 26.81 | +7.2 |
+| driver current (uA) |  | 120 | 125.7 | +4.7 |
 
 ### A2 at ff, 1.08 V, -40 °C
 
@@ -804,6 +948,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 46.84 | 40.58 | -13.3 |
 | output noise, 1 kHz to 1 GHz (uVrms) | at most 146 uVrms | 170.9 | 204.1 | +19.4 |
 | supply current (mA) | at most 0.6 mA | 0.395 | 0.3727 | -5.6 |
+| input device current (uA) |  | 25 | 25.49 | +2.0 |
+| driver current (uA) |  | 120 | 115.3 | -3.9 |
 
 ### A2 at ff, 1.08 V, 27 °C
 
@@ -815,6 +961,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 42.13 | 42.69 | +1.3 |
 | output noise, 1 kHz to 1 GHz (uVrms) | at most 146 uVrms | 198.1 | 233.4 | +17.8 |
 | supply current (mA) | at most 0.6 mA | 0.395 | 0.3868 | -2.1 |
+| input device current (uA) |  | 25 | 25.95 | +3.8 |
+| driver current (uA) |  | 120 | 120.9 | +0.8 |
 
 ### A2 at ff, 1.08 V, 85 °C
 
@@ -826,6 +974,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 38.84 | 45.39 | +16.8 |
 | output noise, 1 kHz to 1 GHz (uVrms) | at most 146 uVrms | 217 | 256.6 | +18.3 |
 | supply current (mA) | at most 0.6 mA | 0.395 | 0.3958 | +0.2 |
+| input device current (uA) |  | 25 | 26.26 | +5.0 |
+| driver current (uA) |  | 120 | 125.6 | +4.6 |
 
 ### A2 at ff, 1.2 V, -40 °C
 
@@ -837,6 +987,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 46.84 | 40.21 | -14.1 |
 | output noise, 1 kHz to 1 GHz (uVrms) | at most 146 uVrms | 170.9 | 209.3 | +22.5 |
 | supply current (mA) | at most 0.6 mA | 0.395 | 0.3857 | -2.3 |
+| input device current (uA) |  | 25 | 25.76 | +3.0 |
+| driver current (uA) |  | 120 | 119.5 | -0.5 |
 
 ### A2 at ff, 1.2 V, 27 °C
 
@@ -848,6 +1000,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 42.13 | 41.92 | -0.5 |
 | output noise, 1 kHz to 1 GHz (uVrms) | at most 146 uVrms | 198.1 | 238.1 | +20.2 |
 | supply current (mA) | at most 0.6 mA | 0.395 | 0.3989 | +1.0 |
+| input device current (uA) |  | 25 | 26.19 | +4.7 |
+| driver current (uA) |  | 120 | 124.5 | +3.7 |
 
 ### A2 at ff, 1.2 V, 85 °C
 
@@ -859,6 +1013,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 38.84 | 43.98 | +13.2 |
 | output noise, 1 kHz to 1 GHz (uVrms) | at most 146 uVrms | 217 | 260.5 | +20.1 |
 | supply current (mA) | at most 0.6 mA | 0.395 | 0.4075 | +3.2 |
+| input device current (uA) |  | 25 | 26.47 | +5.9 |
+| driver current (uA) |  | 120 | 128.8 | +7.3 |
 
 ### A2 at ff, 1.32 V, -40 °C
 
@@ -870,6 +1026,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 46.84 | 39.94 | -14.7 |
 | output noise, 1 kHz to 1 GHz (uVrms) | at most 146 uVrms | 170.9 | 214 | +25.2 |
 | supply current (mA) | at most 0.6 mA | 0.395 | 0.3982 | +0.8 |
+| input device current (uA) |  | 25 | 26.03 | +4.1 |
+| driver current (uA) |  | 120 | 123.5 | +2.9 |
 
 ### A2 at ff, 1.32 V, 27 °C
 
@@ -881,6 +1039,8 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 42.13 | 41.41 | -1.7 |
 | output noise, 1 kHz to 1 GHz (uVrms) | at most 146 uVrms | 198.1 | 242.3 | +22.3 |
 | supply current (mA) | at most 0.6 mA | 0.395 | 0.4103 | +3.9 |
+| input device current (uA) |  | 25 | 26.41 | +5.6 |
+| driver current (uA) |  | 120 | 128 | +6.6 |
 
 ### A2 at ff, 1.32 V, 85 °C
 
@@ -892,3 +1052,5 @@ Generated from the output of `bin/narsize compare -jobs 5 -out build/compare_all
 | time constant (ns) |  | 38.84 | 43.05 | +10.8 |
 | output noise, 1 kHz to 1 GHz (uVrms) | at most 146 uVrms | 217 | 264.3 | +21.8 |
 | supply current (mA) | at most 0.6 mA | 0.395 | 0.4186 | +6.0 |
+| input device current (uA) |  | 25 | 26.68 | +6.7 |
+| driver current (uA) |  | 120 | 131.9 | +9.9 |

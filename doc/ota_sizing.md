@@ -15,7 +15,7 @@ The output noise is the reference's input-referred expression ("Dedicated front-
 
 ## Result
 
-The run at commit ddb2310 chose an RC time constant of 36.15 ns, amplifier shares at tt, 27 °C of 9.99 ns for A0's pole, 32.74 ns for A1 and 8.95 ns for A2, with 13.6 % of margin in the model at ss, 85 °C.
+The run at commit f9c7b94 (`make docs`) chose an RC time constant of 36.15 ns, amplifier shares at tt, 27 °C of 9.99 ns for A0's pole, 32.74 ns for A1 and 8.95 ns for A2, with 13.6 % of margin in the model at ss, 85 °C.
 
 | amplifier | gain | GBW target (MHz) | pair (µA a side) | Cc units | second stage (µA a side) | predicted supply (mA) |
 |---|---|---|---|---|---|---|
@@ -25,23 +25,26 @@ The run at commit ddb2310 chose an RC time constant of 36.15 ns, amplifier share
 
 With the predicted time constants the cascade holds the window at all nine corners and temperatures, and so at the 27 points, since the supply does not enter the model: peaks from 102.4 to 113.8 ns and residuals from 0.50 to 0.91 %. The shaper's own step bench on the extracted shaper, pending under frontend:spec:peaking_time and frontend:spec:residual, remains the test of it.
 
-A2 rebuilt from these sizes passes signoff's drc, lvs and pex, and its stretch rows at the 27 points (run at commit cdfbb8e, see the A2 note) meet every target but the noise.
+A2 rebuilt from these sizes passes signoff's drc, lvs and pex, and its stretch rows at the 27 points (run at commit f9c7b94, see the A2 note) meet every target but the noise.
 
 ## Predictions against ngspice
 
-`tests/ota_checks.test` holds the predictions at tt, 27 °C, 1.2 V against `narsize compare`'s benches on the generated schematics, with GBW, phase margin and noise to 30 % and the time constant to 5 %. The run at commit 0e708bb printed these figures.
+`tests/ota_checks.test` holds the predictions at tt, 27 °C, 1.2 V against `narsize compare`'s benches on the generated schematics. GBW, phase margin and noise must agree within 30 %, the time constant within 5 %, the supply current and the pair's and driver's currents within 10 %, and the open-loop gain within 3 dB. Each limit catches a factor of 2. The suite printed these figures in `.ci/run` on a clean clone of commit 7e2b567.
 
-| amplifier | GBW predicted / ngspice (MHz) | PM (°) | τ (ns) | noise (µVrms) |
-|---|---|---|---|---|
-| A0 | 28.79 / 26.20 | 82.3 / 85.8 | 10.97 / 11.88 | 229.4 / 170.6 |
-| A1 | 20.94 / 19.03 | 128.8 / 130.3 | 68.13 / 68.48 | 303.3 / 265.2 |
-| A2 | 38.39 / 39.57 | 94.4 / 102.3 | 41.80 / 41.58 | 198.3 / 236.1 |
+| amplifier | AOL predicted / ngspice (dB) | GBW (MHz) | PM (°) | τ (ns) | noise (µVrms) | IDD (mA) | ID1 (µA) | ID2 (µA) |
+|---|---|---|---|---|---|---|---|---|
+| A0 | 47.18 / 50.79 | 28.79 / 26.20 | 82.3 / 85.8 | 10.97 / 11.88 | 229.4 / 170.6 | 0.315 / 0.310 | 25 / 26.24 | 80 / 80.63 |
+| A1 | 44.57 / 50.34 | 20.94 / 19.03 | 128.8 / 130.3 | 68.13 / 68.48 | 303.3 / 265.2 | 0.235 / 0.229 | 25 / 26.24 | 40 / 40.29 |
+| A2 | 56.88 / 66.65 | 38.39 / 39.57 | 94.4 / 102.3 | 41.80 / 41.58 | 198.3 / 236.1 | 0.395 / 0.390 | 25 / 26.24 | 120 / 121.1 |
 
-Two cases miss and stay in the suite as listed misses: A0's noise is predicted 34 % high and its time constant 7.7 % low. A0's time constant is the 45° point of its amplifier's part of the response, a short pole that the compensation uses, and A0's noise gain changes from 1 at low frequencies to (Cin + Cf0)/Cf0 above the high-pass corner, which the model follows less well than the integrators'.
+Five cases miss and stay in the suite as listed misses.
 
-Over all 27 points (`doc/ota_compare.md`) the largest misses are at ff, 85 °C, 1.08 V, where GBW falls 19 to 30 % under the prediction and the time constants rise 17 to 38 % over it. The predictions take no account of the supply, and at 1.08 V the ff devices run with the least headroom. The noise misses stay within 31 %.
+- A0's noise is predicted 34 % high and its time constant 7.7 % low. A0's time constant is the 45° point of its amplifier's part of the response, a short pole that the compensation uses, and A0's noise gain changes from 1 at low frequencies to (Cin + Cf0)/Cf0 above the high-pass corner, which the model follows less well than the integrators'.
+- Every amplifier's open-loop gain is predicted 3.6 to 9.8 dB low. With the bench's own load the model is still about 6 dB low for all three. In one look at ngspice's operating point of each amplifier at that point, not kept as a test, the first stage's gain is 36.4 against the model's 27.7, and the cascodes carry 11 µA where the model takes 15 µA, so the first stage's output resistance and the fold-node division are where the model errs. A2's open-loop bench also leaves out the R2b + R1b path that the model counts.
 
-`tests/ota_noise.test` compares the noise model with ngspice's .noise of A2's schematic in its stage at tt, 27 °C, 1.2 V, device group by device group. The run at commit ddb2310 printed these figures.
+Over all 27 points (`doc/ota_compare.md`, run at commit f9c7b94) the largest misses are at 1.08 and 1.32 V, which the predictions leave out. At ff, 85 °C, 1.08 V GBW falls 19 to 30 % under the prediction and the time constants rise 17 to 38 % over it. The currents stay within 12 % everywhere, and the noise within 31 %.
+
+`tests/ota_noise.test` compares the noise model with ngspice's .noise of A2's schematic in its stage at tt, 27 °C, 1.2 V, device group by device group. The same run at commit 7e2b567 printed these figures.
 
 | group | narsize (µVrms) | ngspice (µVrms) |
 |---|---|---|
