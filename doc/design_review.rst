@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-We keep here the findings of "Design review of the narsize plan" and of the second review ("Cases from a second review of the plan"), each with the test, bench or run that covers it in this project, or with the pending row that still holds it. A finding is covered only where the named test or bench exists and runs in CI. Rows of ``signoff/pending`` are named by their key.
+We keep here the findings of "Design review of the narsize plan", sections "Serious" and "Minor", and of "Cases from a second review of the plan", each with the test, bench or run that covers it in this project, or with the pending row that still holds it. A finding is covered only where the named test or bench exists and runs in CI. Rows of ``signoff/pending`` are named by their key.
 
 First review, serious findings
 ------------------------------

@@ -68,4 +68,4 @@ The native device at 0.5 µm reaches only 8 to 10 in gm/gds at |VDS| = 0.6 V in 
 
 ## Time
 
-The whole table set, 27 decks, took 66.4 s with two ngspice runs at once (`bin/narsize lut -jobs 2 -out build/lut_bench` at commit 2434154, on an 8-core machine limited to two runs at once). This is a benchmark, not a test, and the plan's budget is 2 minutes on 2 cores.
+The whole table set, 27 decks, took 74.8 s with two ngspice runs at once (`bin/narsize lut -jobs 2 -out build/lut_bench` at commit 6682a7a, on an 8-core machine limited to two runs at once). The sweeps at the bin edges added about 10 % to the 66.4 s of the earlier lengths. This is a benchmark, not a test, and CI allows 60 minutes on 2 cores for everything.
