@@ -334,10 +334,12 @@ proc ::narsize::compare::kit {} {
 # JOBS at once, each started with the kit's start-up file INIT. Gives a dict from folder to its
 # figures, or to the error of its run.
 proc ::narsize::compare::run {decks jobs init} {
+    set channel [open $init r]
+    set lines [read $channel]
+    close $channel
     set folders {}
     foreach {folder text} $decks {
-        narsize::spice::write_deck $folder $text
-        file copy $init [file join $folder .spiceinit]
+        narsize::spice::write_deck $folder $text $lines
         lappend folders $folder
     }
     set results [dict create]

@@ -54,11 +54,20 @@ proc ::narsize::spice::check {folder} {
     return [dict get $texts run.log]
 }
 
-proc ::narsize::spice::write_deck {folder text} {
+# ngspice takes its OpenMP thread count from its own variable num_threads, 2 by default, and not
+# from OMP_NUM_THREADS. Two runs of two spinning threads on two cores took 15 times as long as one
+# thread each, so every run folder gets a start-up file that sets one thread, then the lines INIT.
+proc ::narsize::spice::write_deck {folder text {init ""}} {
     file delete -force $folder
     file mkdir $folder
     set channel [open [file join $folder deck.sp] w]
     puts $channel $text
+    close $channel
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1"
+    if {$init ne ""} {
+        puts $channel $init
+    }
     close $channel
 }
 

@@ -62,6 +62,21 @@ test spice-batch-clean {a clean deck gives its printed lines} -body {
     format %.3f $value
 } -result 0.500
 
+test spice-one-thread {a run folder's start-up file gives ngspice one thread} -body {
+    set log [narsize::spice::batch [file join [temporaryDirectory] spice_threads] [join [list "* threads" \
+        "v1 a 0 1" "r1 a 0 1k" ".control" "op" "echo threads \$num_threads" ".endc" ".end"] \n]]
+    regexp -line -inline {^threads .*$} $log
+} -result {{threads 1}}
+
+test spice-init-lines {lines given for the start-up file follow the thread count} -body {
+    set folder [file join [temporaryDirectory] spice_init]
+    narsize::spice::write_deck $folder "* empty" "set ngbehavior=hsa"
+    set channel [open [file join $folder .spiceinit] r]
+    set text [read $channel]
+    close $channel
+    set text
+} -result "set num_threads=1\nset ngbehavior=hsa\n"
+
 test spice-parallel-mixed {a parallel run gives each folder's log or its error} -body {
     set good [file join [temporaryDirectory] spice_good]
     set bad [file join [temporaryDirectory] spice_bad]
@@ -75,7 +90,7 @@ test spice-parallel-jobs {a count of runs at once that is no whole number is ref
     narsize::spice::parallel {} 0
 } -returnCodes error -result {ngspice runs at once must be a whole number of at least 1: 0}
 
-foreach name {spice_good spice_bad spice_batch} {
+foreach name {spice_good spice_bad spice_batch spice_threads spice_init} {
     file delete -force [file join [temporaryDirectory] $name]
 }
 cleanupTests
