@@ -303,10 +303,9 @@ proc ::narsize::compare::parse {log folder} {
         }
         dict set found $name $value
     }
-    foreach name $figures {
-        if {![dict exists $found $name]} {
-            error "compare: $folder/run.log prints no $name"
-        }
+    set missing [narsize::text::first_missing $figures $found]
+    if {$missing ne ""} {
+        error "compare: $folder/run.log prints no $missing"
     }
     return $found
 }

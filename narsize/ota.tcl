@@ -148,17 +148,15 @@ proc ::narsize::ota::read_targets {path} {
                 error "ota: $where: $name $key of $value $unit is outside $low to $high $unit"
             }
         }
-        foreach key [dict keys $ranges] {
-            if {![dict exists $values $key]} {
-                error "ota: $where: $name needs a number for $key"
-            }
+        set missing [narsize::text::first_missing [dict keys $ranges] $values]
+        if {$missing ne ""} {
+            error "ota: $where: $name needs a number for $missing"
         }
         dict set targets $name $values
     }
-    foreach name $amplifiers {
-        if {![dict exists $targets $name]} {
-            error "ota: no sizing targets for $name"
-        }
+    set missing [narsize::text::first_missing $amplifiers $targets]
+    if {$missing ne ""} {
+        error "ota: no sizing targets for $missing"
     }
     return $targets
 }
@@ -740,10 +738,9 @@ proc ::narsize::ota::read_filter {path} {
         }
         dict set counts $name $count
     }
-    foreach name $names {
-        if {![dict exists $counts $name]} {
-            error "ota: filter params have no $name"
-        }
+    set missing [narsize::text::first_missing $names $counts]
+    if {$missing ne ""} {
+        error "ota: filter params have no $missing"
     }
     return $counts
 }

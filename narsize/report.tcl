@@ -194,9 +194,7 @@ proc ::narsize::report::verdicts {path} {
     if {![file exists $path]} {
         error "no signoff report at $path"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [narsize::text::contents $path]
     # json2dict takes trailing text after the first value, and validate passes some truncated files.
     if {[catch {json::validate $text} valid] || !$valid || [catch {json::json2dict $text} report]} {
         error "$path: not JSON"

@@ -1,4 +1,5 @@
 package require Tcl 8.6
+package require narsize::text
 
 namespace eval ::narsize::spice {
     variable error_pattern {^\s*(error|fatal)\y|simulation\(s\) aborted}
@@ -37,9 +38,7 @@ proc ::narsize::spice::check {folder} {
         if {![file exists $path]} {
             error "ngspice run $folder has no $name"
         }
-        set channel [open $path r]
-        dict set texts $name [read $channel]
-        close $channel
+        dict set texts $name [narsize::text::contents $path]
     }
     set status [string trim [dict get $texts status]]
     if {$status ne "0"} {

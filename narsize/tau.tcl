@@ -11,9 +11,7 @@ proc ::narsize::tau::read_gbw {path} {
     if {![file exists $path]} {
         error "tau: no A2 report at $path"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [narsize::text::contents $path]
     set inside 0
     set values [dict create]
     foreach line [split $text \n] {

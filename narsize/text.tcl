@@ -35,4 +35,24 @@ proc ::narsize::text::run_label {value} {
     expr {[string trim $value] ne "" && ![regexp {['\n]} $value]}
 }
 
+# The whole text of the file at PATH.
+proc ::narsize::text::contents {path} {
+    set channel [open $path r]
+    try {
+        return [read $channel]
+    } finally {
+        close $channel
+    }
+}
+
+# The first of KEYS that DICTIONARY lacks, or nothing when it holds them all.
+proc ::narsize::text::first_missing {keys dictionary} {
+    foreach key $keys {
+        if {![dict exists $dictionary $key]} {
+            return $key
+        }
+    }
+    return ""
+}
+
 package provide narsize::text 0.1

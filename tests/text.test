@@ -39,4 +39,28 @@ test text-lines-missing {a missing file fails} -body {
     narsize::text::lines [file join [temporaryDirectory] nosuch.txt]
 } -returnCodes error -match glob -result {couldn't open *nosuch.txt*}
 
+# CONTENTS AND KEYS
+test text-contents {the whole text of a file} -setup {
+    set path [makeFile "a\nb" contents.txt]
+} -body {
+    narsize::text::contents $path
+} -cleanup {
+    removeFile contents.txt
+} -result "a\nb\n"
+
+test text-contents-missing {a missing file fails} -body {
+    narsize::text::contents [file join [temporaryDirectory] nosuch.txt]
+} -returnCodes error -match glob -result {couldn't open *nosuch.txt*}
+
+foreach {name keys dictionary expected} {
+    all {a b} {a 1 b 2} {}
+    first {a b} {b 2} a
+    last {a b} {a 1} b
+    both {a b} {} a
+} {
+    test text-first-missing-$name "the first key a dictionary lacks: $name" -body {
+        narsize::text::first_missing $keys $dictionary
+    } -result $expected
+}
+
 cleanupTests
