@@ -500,45 +500,6 @@ proc ::narsize::filter::write_map {rows folder label} {
     return [list $csv $png]
 }
 
-# BENCH
-# The filter of COUNTS in kit resistor segments and MIM units around ideal inverting amplifiers,
-# both sides, with 0.4 pF on each output. A test bench of the passives, not a signed-off block.
-proc ::narsize::filter::bench_netlist {counts} {
-    set lines [list "* filter of unit counts around ideal amplifiers, written by narsize::filter::bench_netlist"]
-    foreach side {p n} {
-        set chain [list \
-            cin in$side a0$side c \
-            cf0 o0$side a0$side c \
-            rf0 o0$side a0$side r \
-            r1a o0$side a1$side r \
-            r2a o1$side a1$side r \
-            c2a o1$side a1$side c \
-            r1b o1$side a2$side r \
-            r2b o2$side a2$side r \
-            c2b o2$side a2$side c]
-        foreach {name from to kind} $chain {
-            set count [dict get $counts $name]
-            if {$kind eq "c"} {
-                for {set unit 1} {$unit <= $count} {incr unit} {
-                    lappend lines "x${name}_${side}_$unit $from $to sky130_fd_pr__cap_mim_m3_1 W=5 L=5"
-                }
-            } else {
-                set node $from
-                for {set unit 1} {$unit <= $count} {incr unit} {
-                    set next [expr {$unit == $count ? $to : "${name}_${side}_$unit"}]
-                    lappend lines "x${name}_${side}_$unit $node $next 0 sky130_fd_pr__res_xhigh_po_0p69 L=0.5"
-                    set node $next
-                }
-            }
-        }
-        foreach stage {0 1 2} {
-            lappend lines "e$stage$side o$stage$side 0 0 a$stage$side 1e6"
-        }
-        lappend lines "cload$side o2$side 0 0.4p"
-    }
-    return [join $lines \n]
-}
-
 # REPORT
 # The optimum as markdown tables: the continuous and whole-unit designs, the parts, and the
 # whole-unit design's figures.

@@ -4,69 +4,75 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root narsize]
 package require narsize::filter
-package require narsize::resistor_model
-package require narsize::spice
+package require narsize::ota
+package require narsize::shaper
+package require narsize::bench
 
-# The default optimum in kit resistor segments and MIM units around ideal amplifiers, through the
-# resistor model, against narsize's own figures for its rounded design.
-set result [narsize::filter::optimise 19.8e-12 0.8]
-set rounded [dict get $result rounded]
-set netlist [narsize::filter::bench_netlist [dict get $result counts]]
+# The shaper's step and noise benches, run whole as signoff runs them, on the design's filter around
+# ideal amplifiers, against narsize's own figures for the same unit counts.
+set counts [narsize::ota::read_filter [file join $root design filter.params]]
+set predicted [narsize::filter::evaluate [narsize::filter::from_counts $counts]]
+set folder [makeDirectory filter_bench]
+set netlist [makeFile [narsize::shaper::ideal_netlist $counts] ideal_shaper.spice $folder]
 
-proc run_bench {temp} {
-    set body [narsize::resistor_model::add_companions $::netlist $temp]
-    set deck [join [list "* filter bench at $temp C" \
-        ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" ".temp $temp" \
-        "vinp inp 0 dc 0 ac 0.5 pwl(0 0 10n 0 11n 0.5)" "einn inn 0 inp 0 -1" $body \
-        ".control" "noise v(o2p, o2n) vinp dec 10 1k 1g" "let noise_uv = onoise_total * 1e6" \
-        {echo "noise_uv = $&noise_uv"} "tran 0.1n 700n" "let out = v(o2n) - v(o2p)" \
-        "meas tran peak max out" "meas tran peak_at max_at out" \
-        "let peaking_ns = (peak_at - 10.5e-9) * 1e9" {echo "peaking_ns = $&peaking_ns"} \
-        "meas tran late find out at=564.5n" "let residual_pct = 100 * late / peak" \
-        {echo "residual_pct = $&residual_pct"} ".endc" ".end"] \n]
-    set folder [file join [temporaryDirectory] filter_bench_$temp]
+# Runs benches/NAME.tcl with the environment that signoff gives a command bench at tt and TEMP.
+proc run_script {name temp} {
+    set run [file join $::folder $name-$temp]
+    file delete -force $run
+    file mkdir $run
+    set header [file join $run header.spice]
+    set channel [open $header w]
+    puts $channel [join [list "* tt temp=$temp vdd=1.2" \
+        ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" \
+        ".option rshunt=1e12 itl1=500" ".temp $temp" ".param vdd=1.2"] \n]
+    close $channel
+    set saved [array get ::env SIGNOFF_*]
     try {
-        set output [narsize::spice::batch $folder $deck]
+        array set ::env [list SIGNOFF_HEADER $header SIGNOFF_NETLIST $::netlist SIGNOFF_DIR $run \
+            SIGNOFF_TEMP $temp SIGNOFF_VDD 1.2]
+        return [exec tclsh [file join $::root benches $name.tcl]]
     } finally {
-        file delete -force $folder
-    }
-    set values [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(noise_uv|peaking_ns|residual_pct) = (\S+)$} [string trim $line] -> name value]} {
-            dict set values $name $value
+        foreach name [array names ::env SIGNOFF_*] {
+            unset ::env($name)
         }
+        array set ::env $saved
     }
-    foreach name {noise_uv peaking_ns residual_pct} {
-        if {![dict exists $values $name] || ![string is double -strict [dict get $values $name]]} {
-            error "filter bench at $temp C printed no $name"
-        }
-    }
-    return $values
 }
 
-set runs [dict create 27 [run_bench 27] 85 [run_bench 85]]
+set step [narsize::bench::figures [run_script step 27] {peak_v peaking_ns residual_pct}]
+set noise [dict create]
+foreach temp {27 85} {
+    dict set noise $temp [dict get [narsize::bench::figures [run_script noise $temp] noise_uv] noise_uv]
+}
+
+test filter-bench-peaking {the step bench's peaking time at 27 C is narsize's within 1 %} -body {
+    set simulated [dict get $step peaking_ns]
+    set expected [expr {[dict get $predicted peak_time] * 1e9}]
+    puts [format "step bench on ideal amplifiers, peaking time at 27 C: bench %.2f ns, narsize %.2f ns" $simulated $expected]
+    expr {abs($simulated / $expected - 1) <= 0.01 ? "ok" : "$simulated against $expected"}
+} -result ok
+
+test filter-bench-peak {the step bench's peak for a 1 V step at 27 C is narsize's within 1 %} -body {
+    set simulated [dict get $step peak_v]
+    set expected [dict get $predicted peak]
+    puts [format "step bench on ideal amplifiers, peak at 27 C: bench %.4f V, narsize %.4f V" $simulated $expected]
+    expr {abs($simulated / $expected - 1) <= 0.01 ? "ok" : "$simulated against $expected"}
+} -result ok
+
+test filter-bench-residual {the step bench's residual at 27 C is narsize's within 0.05 percentage point} -body {
+    set simulated [dict get $step residual_pct]
+    set expected [expr {[dict get $predicted residual] * 100}]
+    puts [format "step bench on ideal amplifiers, residual at 27 C: bench %.3f %%, narsize %.3f %%" $simulated $expected]
+    expr {abs($simulated - $expected) <= 0.05 ? "ok" : "$simulated against $expected"}
+} -result ok
 
 foreach temp {27 85} key {noise_27 noise_85} {
-    test filter-bench-noise-$temp "the bench's resistor noise at $temp C is narsize's within 5 %" -body {
-        set simulated [dict get $runs $temp noise_uv]
-        set predicted [expr {[dict get $rounded $key] * 1e6}]
-        puts [format "filter bench noise at %s C: bench %.1f uVrms, narsize %.1f uVrms" $temp $simulated $predicted]
-        expr {abs($simulated / $predicted - 1) <= 0.05 ? "ok" : "$simulated against $predicted"}
+    test filter-bench-noise-$temp "the noise bench's resistor noise at $temp C is narsize's within 5 %" -body {
+        set simulated [dict get $noise $temp]
+        set expected [expr {[dict get $predicted $key] * 1e6}]
+        puts [format "noise bench on ideal amplifiers at %s C: bench %.1f uVrms, narsize %.1f uVrms" $temp $simulated $expected]
+        expr {abs($simulated / $expected - 1) <= 0.05 ? "ok" : "$simulated against $expected"}
     } -result ok
 }
-
-test filter-bench-peaking {the bench's peaking time at 27 C is narsize's within 2 %} -body {
-    set simulated [dict get $runs 27 peaking_ns]
-    set predicted [expr {[dict get $rounded peak_time] * 1e9}]
-    puts [format "filter bench peaking time at 27 C: bench %.2f ns, narsize %.2f ns" $simulated $predicted]
-    expr {abs($simulated / $predicted - 1) <= 0.02 ? "ok" : "$simulated against $predicted"}
-} -result ok
-
-test filter-bench-residual {the bench's residual at 27 C is narsize's within 0.1 percentage point} -body {
-    set simulated [dict get $runs 27 residual_pct]
-    set predicted [expr {[dict get $rounded residual] * 100}]
-    puts [format "filter bench residual at 27 C: bench %.3f %%, narsize %.3f %%" $simulated $predicted]
-    expr {abs($simulated - $predicted) <= 0.1 ? "ok" : "$simulated against $predicted"}
-} -result ok
 
 cleanupTests

@@ -1,0 +1,155 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root narsize]
+package require narsize::bench
+package require narsize::shaper_bench
+
+set folder [makeDirectory bench]
+set header [makeFile [join [list "* tt temp=27 vdd=1.2" \
+    ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" \
+    ".option rshunt=1e12 itl1=500" ".temp 27" ".param vdd=1.2"] \n] header.spice $folder]
+
+# Runs benches/NAME.tcl on NETLIST as signoff would, and gives its exit status and its output.
+proc run_script {name netlist {overrides {}}} {
+    set run [file join $::folder run-$name]
+    file delete -force $run
+    file mkdir $run
+    set saved [array get ::env SIGNOFF_*]
+    try {
+        array set ::env [list SIGNOFF_HEADER $::header SIGNOFF_NETLIST $netlist SIGNOFF_DIR $run \
+            SIGNOFF_TEMP 27 SIGNOFF_VDD 1.2]
+        array set ::env $overrides
+        set status [catch {exec tclsh [file join $::root benches $name.tcl] 2>@1} output]
+        regsub {\nchild process exited abnormally$} $output "" output
+        return [list $status $output]
+    } finally {
+        foreach variable [array names ::env SIGNOFF_*] {
+            unset ::env($variable)
+        }
+        array set ::env $saved
+    }
+}
+
+# FIGURES
+test bench-figures {echo and meas lines give their values} -body {
+    narsize::bench::figures "peak_v = 0.95\ntop                 =  4.4e-01 at=  3.3e-07\nother = 2" {peak_v top}
+} -result {peak_v 0.95 top 0.44}
+
+test bench-figures-missing {a name that was not printed fails} -body {
+    narsize::bench::figures "peak_v = 0.95" {peak_v idd_ma}
+} -returnCodes error -result {the run printed no idd_ma}
+
+test bench-figures-twice {a name printed twice fails} -body {
+    narsize::bench::figures "idd_ma = 0.9\nidd_ma = 1.0" idd_ma
+} -returnCodes error -result {idd_ma is printed twice}
+
+test bench-figures-nan {nan is not a figure} -body {
+    narsize::bench::figures "idd_ma = nan" idd_ma
+} -returnCodes error -result {idd_ma is not a number: nan}
+
+test bench-figures-overflow {a value that overflows is not a figure} -body {
+    narsize::bench::figures "idd_ma = 1e400" idd_ma
+} -returnCodes error -result {idd_ma is not a number: 1e400}
+
+test bench-figures-garbled {a garbled value is not a figure} -body {
+    narsize::bench::figures "idd_ma = 0.9mA" idd_ma
+} -returnCodes error -result {idd_ma is not a number: 0.9mA}
+
+test bench-print {figures print as signoff reads them} -body {
+    narsize::bench::print {idd_ma 0.95 noise_uv 336.9412}
+} -output "idd_ma = 0.95\nnoise_uv = 336.941\n"
+
+# ENVIRONMENT
+# The shaper's schematic with A2's, as signoff puts them together
+set shaper [makeFile [join [list [narsize::text::contents [file join $root xschem ota_a2.spice]] \
+    [narsize::text::contents [file join $root xschem shaper.spice]]] \n] shaper.spice $folder]
+
+test bench-environment-missing {a command bench without SIGNOFF_TEMP fails} -body {
+    run_script supply $shaper {SIGNOFF_TEMP ""}
+} -result {1 {supply: SIGNOFF_TEMP is not set}}
+
+test bench-environment-garbled {a temperature that is not a number fails} -body {
+    run_script supply $shaper {SIGNOFF_TEMP hot}
+} -result {1 {supply: SIGNOFF_TEMP is not a number: hot}}
+
+test bench-environment-netlist {a netlist that does not exist fails} -body {
+    run_script supply [file join $folder none.spice]
+} -result [list 1 "supply: SIGNOFF_NETLIST names no file: [file join $folder none.spice]"]
+
+# GUARDS
+# A stand-in whose outputs sit OFFSET above the divider's vcm, to hold the common-mode guard.
+proc offset_netlist {name offset} {
+    makeFile [join [list ".subckt shaper inp inn outp outn ibias vdd vss" \
+        "Xtop vdd vcm vss sky130_fd_pr__res_xhigh_po_0p35 L=10" \
+        "Xbottom vcm vss vss sky130_fd_pr__res_xhigh_po_0p35 L=10" \
+        "Vshiftp outp vcm $offset" "Vshiftn outn vcm $offset" "Rreference ibias vss 60k" ".ends shaper"] \n] \
+        $name $::folder
+}
+
+test bench-guard-inside {outputs 99 mV off vcm are taken} -body {
+    lassign [run_script supply [offset_netlist offset_inside.spice 0.099]] status output
+    list $status [regexp {^idd_ma = \S+$} $output]
+} -result {0 1}
+
+test bench-guard-outside {outputs 101 mV off vcm void the run} -body {
+    run_script supply [offset_netlist offset_outside.spice 0.101]
+} -result {1 *output common mode 0.101 V from vcm*} -match glob
+
+test bench-guard-below {outputs 101 mV under vcm void the run} -body {
+    run_script noise [offset_netlist offset_below.spice -0.101]
+} -result {1 *output common mode -0.101 V from vcm*} -match glob
+
+test bench-error-line {an ngspice error voids the run} -body {
+    set netlist [makeFile [join [list ".subckt shaper inp inn outp outn ibias vdd vss" \
+        "Xtop vdd vcm vss sky130_fd_pr__res_xhigh_po_0p35 L=10" \
+        "Xbottom vcm vss vss sky130_fd_pr__res_xhigh_po_0p35 L=10" \
+        "Xbroken outp vcm nokit_resistor" ".ends shaper"] \n] broken.spice $folder]
+    run_script supply $netlist
+} -result {1 {supply: ngspice in *}} -match glob
+
+test bench-no-resistor {a netlist without a res_xhigh_po body fails, since the model would have nothing to add} -body {
+    set netlist [makeFile [join [list ".subckt shaper inp inn outp outn ibias vdd vss" \
+        "Rtop vdd vcm 70k" "Rbottom vcm vss 70k" ".ends shaper"] \n] plain.spice $folder]
+    run_script supply $netlist
+} -result {1 {supply: netlist: no res_xhigh_po instance}}
+
+# SUPPLY
+# The supply bench on the shaper against the sum of the currents that the operating point gives every
+# branch on vdd: the MOS devices with a drain or source there, the divider's top body and the reference.
+test bench-supply-branches {the supply bench on the shaper is the sum of its vdd branches within 2 %} -body {
+    set netlist $shaper
+    lassign [run_script supply $netlist] status output
+    if {$status} {
+        error $output
+    }
+    set supply [dict get [narsize::bench::figures $output idd_ma] idd_ma]
+    set cells [narsize::text::contents $netlist]
+    set probes {}
+    foreach leaf [narsize::shaper_bench::flatten $cells shaper xdut $narsize::shaper_bench::ports] {
+        lassign $leaf path model nets
+        if {[string match sky130_fd_pr__?fet_* $model] && ("vdd" eq [lindex $nets 0] || "vdd" eq [lindex $nets 2])} {
+            lappend probes "@m.$path.m$model\[id\]"
+        }
+    }
+    set control [list "save [join $probes]" "save i(e.xdut.edrift_xdivider_top)" "op"]
+    set index 0
+    foreach probe $probes {
+        lappend control "let branch[incr index] = abs($probe)" "echo \"branch$index = \$&branch$index\""
+    }
+    lappend control "let divider = abs(i(e.xdut.edrift_xdivider_top))" {echo "divider = $&divider"}
+    set deck [narsize::bench::deck "vdd branches" $header $cells [narsize::shaper_bench::supply_circuit] \
+        [join $control \n] 27]
+    set log [narsize::spice::batch [file join $folder branches] $deck]
+    set names [list divider]
+    for {set number 1} {$number <= $index} {incr number} {
+        lappend names branch$number
+    }
+    set total [expr {10e-6 + [tcl::mathfunc::double [::tcl::mathop::+ {*}[dict values [narsize::bench::figures $log $names]]]]}]
+    set summed [expr {$total * 1000}]
+    puts [format "shaper supply at tt, 27 C, 1.2 V: bench %.4f mA, %d vdd branches %.4f mA" $supply [llength $probes] $summed]
+    expr {[llength $probes] >= 20 && abs($supply / $summed - 1) <= 0.02 ? "ok" : "$supply against $summed from [llength $probes] branches"}
+} -result ok
+
+cleanupTests
