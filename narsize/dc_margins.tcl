@@ -1,6 +1,8 @@
 package require Tcl 8.6
 package require narsize::text
 package require narsize::spice
+package require narsize::bench
+package require narsize::amp_bench
 
 namespace eval ::narsize::dc_margins {
     variable quantities {vds vdsat}
@@ -67,30 +69,20 @@ proc ::narsize::dc_margins::probe {device quantity} {
 }
 
 # DECK
-# The nodesets start the sense node and the Miller zero nodes, which ngspice reaches only through
-# behavioural resistor bodies, and the first-stage outputs, near a driver's VGS, near their values.
-# Without them it can settle on false solutions.
-# A2 sits in its shaper stage: R1b = 14.25 k in, R2b = 25 k and C2b = 2 pF back, 0.4 pF on each output.
-proc ::narsize::dc_margins::deck {header netlist cell devices} {
+# A2 sits at rest in its shaper stage from the filter's COUNTS. The cells and the stage go through the
+# resistor model at TEMP, so the netlist is passed as text rather than included.
+proc ::narsize::dc_margins::deck {header cells devices counts temp} {
     variable quantities
-    set lines [list "* DC margins of $cell in its shaper feedback" \
-        ".include $header" ".include $netlist" \
-        "vdd vdd 0 {vdd}" "vcm vcm 0 {vdd/2}" "iref vdd ibias 10u" \
-        "xdut inp inn outp outn vcm ibias vdd 0 $cell" \
-        "r1p vcm inp 14.25k" "r1n vcm inn 14.25k" \
-        "r2p outn inp 25k" "r2n outp inn 25k" \
-        "c2p outn inp 2p" "c2n outp inn 2p" \
-        "cloadp outp 0 0.4p" "cloadn outn 0 0.4p" \
-        ".nodeset v(outp)=\{vdd/2\} v(outn)=\{vdd/2\} v(inp)=\{vdd/2\} v(inn)=\{vdd/2\} v(xdut.cms)=\{vdd/2\} v(xdut.zp)=\{vdd/2\} v(xdut.zn)=\{vdd/2\} v(xdut.o1p)=0.5 v(xdut.o1n)=0.5" \
-        ".control" "op"]
+    set control [list op]
     # Current, gm and gds go to the output for hand calculations and are not parsed.
     foreach device $devices {
         foreach quantity [concat $quantities {id gm gds}] {
-            lappend lines "print [probe $device $quantity]"
+            lappend control "print [probe $device $quantity]"
         }
     }
-    lappend lines "print v(outp) v(outn) v(vcm) v(vdd)" "print all" ".endc" ".end"
-    return [join $lines \n]
+    lappend control "print v(outp) v(outn) v(vcm) v(vdd)" "print all"
+    return [narsize::bench::deck "DC margins of ota_a2 in its shaper stage" $header $cells \
+        [narsize::amp_bench::rest_circuit $counts] [join $control \n] $temp]
 }
 
 # PARSE

@@ -7,7 +7,7 @@ package require narsize::text
 
 # Every suite that the run must find, each as NAME.test, so that a deleted suite or a new one fails.
 set suites {
-    bench compare dc_margins filter filter_bench layout lut lut_checks narsize ota ota_cell ota_checks
+    amp_bench bench compare dc_margins filter filter_bench layout lut lut_checks narsize ota ota_cell ota_checks
     ota_noise report resistor_model runner shaper spice tau text
 }
 

@@ -52,6 +52,17 @@ test dc-netlist-short-instance {a MOS instance with three nets fails} -body {
     narsize::dc_margins::mos_devices ".subckt ota_a2 a b\nX1 a b a sky130_fd_pr__nfet_01v8_lvt w=1 l=1\n.ends" ota_a2
 } -returnCodes error -match glob -result {netlist: a MOS instance needs four nets*}
 
+# DECK
+test dc-deck-stage {the deck holds the cells' text and the stage from the counts, both through the resistor model} -body {
+    set counts [dict create cin 1 cf0 1 c2a 1 c2b 2 rf0 1 r2a 1 r1a 1 r2b 3 r1b 2]
+    set deck [narsize::dc_margins::deck /header.spice [slurp netlist.spice] [devices] $counts 27]
+    list [regexp -all -line {^\.include.*$} $deck] \
+        [llength [regexp -all -inline -line {^Xr1b_p_\d+ .*$} $deck]] [llength [regexp -all -inline -line {^Xr2b_n_\d+ .*$} $deck]] \
+        [llength [regexp -all -inline -line {^Xc2b_p_\d+ .*$} $deck]] \
+        [regexp -line {^Rnoise_x4 } $deck] [regexp -line {^Rnoise_xr2b_p_3 } $deck] \
+        [regexp -line {^print @m\.xdut\.x0\.msky130_fd_pr__nfet_03v3_nvt\[vds\]$} $deck]
+} -result {1 2 3 2 1 1 1}
+
 # PARSE
 test dc-parse-good {margins are |VDS| - |VDSAT|, PMOS signs included} -body {
     set values [narsize::dc_margins::parse [slurp good.out] [devices]]
@@ -171,7 +182,7 @@ test dc-format-just-above-limit {a native VDS just over 0.1 V prints over 0.1 V}
 # Runs the bench with the environment VARIABLES and, where FAKE names a folder, a stand-in ngspice
 # from there ahead of the real one. Gives the exit status and the output.
 proc run_bench {variables {fake ""}} {
-    set command [list env -u SIGNOFF_HEADER -u SIGNOFF_NETLIST -u SIGNOFF_DIR]
+    set command [list env -u SIGNOFF_HEADER -u SIGNOFF_NETLIST -u SIGNOFF_DIR -u SIGNOFF_TEMP -u SIGNOFF_VDD]
     if {$fake ne ""} {
         lappend command PATH=$fake:$::env(PATH)
     }
@@ -212,7 +223,8 @@ proc bench_files {name} {
     set channel [open $header w]
     puts $channel "* header"
     close $channel
-    return [list SIGNOFF_HEADER $header SIGNOFF_NETLIST [file join $::cases netlist.spice] SIGNOFF_DIR $folder]
+    return [list SIGNOFF_HEADER $header SIGNOFF_NETLIST [file join $::cases netlist.spice] SIGNOFF_DIR $folder \
+        SIGNOFF_TEMP 27 SIGNOFF_VDD 1.2]
 }
 
 test dc-command-without-netlist {the bench fails and names the variable when signoff gave no netlist} -body {
@@ -223,7 +235,7 @@ test dc-command-missing-netlist-file {the bench fails and names the file when th
     set variables [bench_files missing]
     dict set variables SIGNOFF_NETLIST [file join [temporaryDirectory] nosuch.spice]
     run_bench $variables
-} -match glob -result {1 {dc_margins: couldn't open "*nosuch.spice": no such file or directory}}
+} -match glob -result {1 {dc_margins: SIGNOFF_NETLIST names no file: *nosuch.spice}}
 
 test dc-command-good {the bench prints the figures of a clean run} -body {
     run_bench [bench_files good] [fake_ngspice good good.out]

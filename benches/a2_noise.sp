@@ -1,40 +1,0 @@
-* A2 output noise in its shaper feedback, 1 kHz to 1 GHz, with noiseless feedback resistors
-vdd vdd 0 {vdd}
-vcm vcm 0 {vdd/2}
-vsignal drive vcm dc 0 ac 1
-iref vdd ibias 10u
-xdut inp inn outp outn vcm ibias vdd 0 ota_a2
-r1p drive inp 14.25k noisy=0
-r1n vcm inn 14.25k noisy=0
-r2p outn inp 25k noisy=0
-r2n outp inn 25k noisy=0
-c2p outn inp 2p
-c2n outp inn 2p
-cloadp outp 0 0.4p
-cloadn outn 0 0.4p
-* The sense node and the Miller zero nodes reach the rest only through behavioural resistor bodies,
-* and the first-stage outputs sit near a driver's VGS. Without these starts ngspice finds false solutions.
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2} v(xdut.cms)={vdd/2} v(xdut.zp)={vdd/2} v(xdut.zn)={vdd/2} v(xdut.o1p)=0.5 v(xdut.o1n)=0.5
-.control
-op
-* A solution with the outputs off the common mode is not the amplifier's, and voids the run.
-let output_common = (v(outp) + v(outn)) / 2 - v(vcm)
-if abs(output_common) gt 0.1
-  echo "Error: output common mode $&output_common V from vcm, not the amplifier's operating point"
-end
-let off_rails = (v(outp) lt -0.05) + (v(outp) gt v(vdd) + 0.05) + (v(outn) lt -0.05) + (v(outn) gt v(vdd) + 0.05)
-if off_rails gt 0
-  echo "Error: an output lies outside the supply, not the amplifier's operating point"
-end
-noise v(outp, outn) vsignal dec 20 1k 1g
-let output_noise_uv = onoise_total * 1e6
-echo "output_noise_uv = $&output_noise_uv"
-* The same integral stopped at 10 MHz and at 100 MHz shows where the noise lies.
-noise v(outp, outn) vsignal dec 20 1k 10meg
-let output_noise_10meg_uv = onoise_total * 1e6
-echo "output_noise_10meg_uv = $&output_noise_10meg_uv"
-noise v(outp, outn) vsignal dec 20 1k 100meg
-let output_noise_100meg_uv = onoise_total * 1e6
-echo "output_noise_100meg_uv = $&output_noise_100meg_uv"
-.endc
-.end
