@@ -55,3 +55,4 @@ docs:
 	tclsh bin/narsize filter -map doc -label $(COMMIT)
 	tclsh bin/narsize size -label $(COMMIT)
 	tclsh bin/narsize report -label $(COMMIT)
+	tclsh bin/narsize report -label $(COMMIT) -figures design/shaper.report -out doc/shaper_figures.md -block "the shaper"

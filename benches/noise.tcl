@@ -4,8 +4,8 @@ package require narsize::shaper_bench
 
 narsize::bench::main noise {
     set cells [narsize::text::contents [dict get $settings netlist]]
-    set deck [narsize::bench::deck "shaper output noise" [dict get $settings header] $cells \
-        [narsize::shaper_bench::noise_circuit] [narsize::shaper_bench::noise_control] [dict get $settings temp]]
-    set output [narsize::spice::batch [file join [dict get $settings folder] noise] $deck]
+    lassign [narsize::shaper_bench::solve $settings $cells [narsize::shaper_bench::noise_circuit] \
+        [narsize::shaper_bench::noise_analysis] noise] output method
     narsize::bench::print [narsize::bench::figures $output noise_uv]
+    puts "operating point by $method"
 }

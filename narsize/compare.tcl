@@ -54,7 +54,7 @@ namespace eval ::narsize::compare {
         a2 {input r1b resistor r2b capacitor c2b load {}} \
     ]
     variable output_load 0.4e-12
-    # A2's open-loop load is the one of its signoff bench, 0.4 pF plus a 2 pF integrator capacitor.
+    # A2's open-loop load in this comparison is fixed at 0.4 pF plus a 2 pF integrator capacitor.
     variable a2_open_load 2.4e-12
     variable reference_current 10e-6
 }

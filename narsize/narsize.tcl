@@ -38,6 +38,7 @@ proc ::narsize::report {args} {
         {figures.arg design/ota_a2.report "figures to tabulate, with title and unit"}
         {out.arg doc/ota_a2_figures.md "report to write"}
         {label.arg "" "commit of the signoff run, the current one when empty"}
+        {block.arg A2 "the block that the figures are of, for the title"}
     }
     set values [options report $options $args]
     set label [dict get $values label]
@@ -45,7 +46,7 @@ proc ::narsize::report {args} {
         set label [run_commit report "the report"]
     }
     set text [report::write [dict get $values config] [dict get $values limits] \
-        [dict get $values runs] [dict get $values figures] $label]
+        [dict get $values runs] [dict get $values figures] $label [dict get $values block]]
     set channel [open [dict get $values out] w]
     puts -nonewline $channel $text
     close $channel

@@ -1,6 +1,7 @@
 package require Tcl 8.6
 package require narsize::text
 package require narsize::bench
+package require narsize::resistor_model
 
 namespace eval ::narsize::shaper_bench {
     # The step's edge runs from 200 to 201 ns, and the row's times count from its middle.
@@ -72,39 +73,34 @@ proc ::narsize::shaper_bench::nodes {text cell dut ports own} {
 
 # Each subcircuit of TEXT as its ports and its X instances, each {name nets model}, all in lower case.
 proc ::narsize::shaper_bench::subcircuits {text} {
-    set definitions [dict create]
+    set ports [dict create]
+    set instances [dict create]
     set current ""
     foreach statement [narsize::resistor_model::statements [string tolower $text]] {
         set line [lindex $statement 2]
-        regsub {\s(;|\$\s).*$} $line "" line
-        regsub -all {\s*=\s*} $line = line
-        set words [regexp -all -inline {\S+} $line]
-        set head [lindex $words 0]
+        set head [lindex [regexp -all -inline {\S+} $line] 0]
         if {$head eq ".subckt"} {
+            regsub -all {\s*=\s*} $line = line
+            set words [regexp -all -inline {\S+} $line]
             set current [lindex $words 1]
-            dict set definitions $current [list [lsearch -all -inline -not -glob [lrange $words 2 end] *=*] {}]
-            continue
-        }
-        if {$head eq ".ends"} {
+            dict set ports $current [lsearch -all -inline -not -glob [lrange $words 2 end] *=*]
+            dict set instances $current {}
+        } elseif {$head eq ".ends"} {
             set current ""
-            continue
+        } elseif {$current ne "" && [string index $head 0] eq "x"} {
+            lassign [narsize::resistor_model::instance $line] name nets model
+            dict lappend instances $current [list $name $nets $model]
         }
-        if {$current eq "" || [string index $head 0] ne "x"} {
-            continue
-        }
-        set position [lsearch -glob $words *=*]
-        if {$position < 0} {
-            set position [llength $words]
-        }
-        set instance [list $head [lrange $words 1 $position-2] [lindex $words $position-1]]
-        dict set definitions $current [list [lindex [dict get $definitions $current] 0] \
-            [concat [lindex [dict get $definitions $current] 1] [list $instance]]]
+    }
+    set definitions [dict create]
+    dict for {cell formal} $ports {
+        dict set definitions $cell [list $formal [dict get $instances $cell]]
     }
     return $definitions
 }
 
 # CIRCUITS
-# The shaper with its load, fed from SUPPLY and REFERENCE, each a source's value.
+# The shaper with its load, fed from SUPPLY and CURRENT, each a source's value.
 proc ::narsize::shaper_bench::dut {{supply "{vdd}"} {current ""}} {
     variable load
     variable reference
@@ -116,8 +112,8 @@ proc ::narsize::shaper_bench::dut {{supply "{vdd}"} {current ""}} {
         "cloadp outp 0 $load" "cloadn outn 0 $load"] \n]
 }
 
-# A real differential step about the common mode, after the bench has run at rest.
-proc ::narsize::shaper_bench::step_circuit {} {
+# A real differential step about the common mode. The bench starts at rest from the power-up state.
+proc ::narsize::shaper_bench::step_circuit {state} {
     variable edge_start
     variable edge_width
     variable step_v
@@ -125,19 +121,184 @@ proc ::narsize::shaper_bench::step_circuit {} {
     set end [expr {$edge_start + $edge_width}]
     return [join [list [dut] \
         [format "vinp inp 0 pwl(0 {vdd/2} %g {vdd/2} %g {vdd/2+%g})" $edge_start $end $half] \
-        [format "vinn inn 0 pwl(0 {vdd/2} %g {vdd/2} %g {vdd/2-%g})" $edge_start $end $half]] \n]
+        [format "vinn inn 0 pwl(0 {vdd/2} %g {vdd/2} %g {vdd/2-%g})" $edge_start $end $half] \
+        [state_lines $state .ic]] \n]
 }
 
-proc ::narsize::shaper_bench::common_mode_guard {} {
-    return [join [list \
-        "let output_common = (v(outp) + v(outn)) / 2 - v(xdut.vcm)" \
-        "if abs(output_common) gt 0.1" \
-        {  echo "Error: output common mode $&output_common V from vcm, not the shaper's operating point"} \
-        "end"] \n]
+# POWER-UP
+# The resistor bodies let ngspice's operating point land on solutions with nodes tens of volts outside
+# the supply, and which one it finds changes from point to point. The shaper's own state is the one it
+# reaches after the start-up ramp, so every bench starts from that state or checks its operating point
+# against it.
+proc ::narsize::shaper_bench::settle_control {} {
+    variable ramp
+    variable settle
+    return [join [list [format "tran 10n %g uic" [expr {$ramp + $settle}]] "wrnodev state.ic"] \n]
+}
+
+# The node voltages that ngspice wrote at PATH, as a dict from node, in lower case, to volts.
+proc ::narsize::shaper_bench::read_state {path} {
+    if {![file isfile $path]} {
+        error "no power-up state at $path"
+    }
+    set state [dict create]
+    set number 0
+    foreach line [split [narsize::text::contents $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {![regexp {^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)$} $line -> node value] || ![narsize::text::finite $value]} {
+            error "$path:$number: not a node voltage: $line"
+        }
+        dict set state [string tolower $node] [expr {double($value)}]
+    }
+    if {![dict size $state]} {
+        error "$path holds no node voltage"
+    }
+    return $state
+}
+
+# STATE as KIND lines (.ic or .nodeset), less the nets that the benches drive.
+proc ::narsize::shaper_bench::state_lines {state kind {driven {vdd inp inn}}} {
+    set lines {}
+    dict for {node value} $state {
+        if {$node ni $driven} {
+            lappend lines [format "%s v(%s)=%.9g" $kind $node $value]
+        }
+    }
+    return [join $lines \n]
+}
+
+# A state whose outputs sit off vcm, or with one of NODES outside the supply, is not the shaper's. The
+# resistor model's own nodes may lie outside, since they carry the drift.
+proc ::narsize::shaper_bench::check_state {state nodes vdd} {
+    foreach node [concat {outp outn xdut.vcm} $nodes] {
+        if {![dict exists $state $node]} {
+            error "the power-up state has no $node"
+        }
+    }
+    set common [expr {([dict get $state outp] + [dict get $state outn]) / 2 - [dict get $state xdut.vcm]}]
+    if {abs($common) > 0.1} {
+        error [format "the power-up state has its output common mode %.4g V from vcm" $common]
+    }
+    foreach node $nodes {
+        set value [dict get $state $node]
+        if {$value < -0.05 || $value > $vdd + 0.05} {
+            error [format "the power-up state has %s at %.4g V, outside the supply" $node $value]
+        }
+    }
+}
+
+# Runs the start-up ramp in a folder of its own and gives its final state.
+proc ::narsize::shaper_bench::settle {settings cells} {
+    set folder [file join [dict get $settings folder] power_up]
+    set deck [narsize::bench::deck "shaper power-up" [dict get $settings header] $cells \
+        [startup_circuit 0] [settle_control] [dict get $settings temp]]
+    narsize::spice::batch $folder $deck
+    set state [read_state [file join $folder state.ic]]
+    check_state $state [shaper_nodes $cells] [dict get $settings vdd]
+    return $state
+}
+
+# OPERATING POINT
+# The ways to an operating point, tried in this order: source stepping alone, gmin stepping alone, and
+# Newton from the power-up state.
+proc ::narsize::shaper_bench::methods {state} {
+    return [list \
+        source_stepping "source stepping" ".option noopiter gminsteps=0" \
+        gmin_stepping "gmin stepping" ".option noopiter srcsteps=0" \
+        power_up "Newton from the power-up state" [state_lines $state .nodeset]]
+}
+
+# The operating point is printed before and after ANALYSIS, so that the one that the analysis solved
+# for itself can be held to the one that was checked.
+proc ::narsize::shaper_bench::operating_control {nodes analysis} {
+    set listed [join $nodes]
+    return [join [list "op" "print $listed" "let idd_ma = -i(vdd) * 1000" {echo "idd_ma = $&idd_ma"} \
+        $analysis "op" "print $listed"] \n]
+}
+
+# The node voltages that OUTPUT prints for NODES, once before and once after the analysis.
+proc ::narsize::shaper_bench::levels {output nodes} {
+    set before [dict create]
+    set after [dict create]
+    foreach line [split $output \n] {
+        if {![regexp {^\s*(\S+)\s+=\s+(\S+)\s*$} $line -> node value]} {
+            continue
+        }
+        set node [string tolower $node]
+        if {$node ni $nodes} {
+            continue
+        }
+        if {![narsize::text::finite $value]} {
+            error "$node is printed as $value"
+        }
+        if {![dict exists $before $node]} {
+            dict set before $node [expr {double($value)}]
+        } elseif {![dict exists $after $node]} {
+            dict set after $node [expr {double($value)}]
+        } else {
+            error "$node is printed more than twice"
+        }
+    }
+    set prints [list $before $after]
+    foreach print $prints label {before after} {
+        set missing [narsize::text::first_missing $nodes $print]
+        if {$missing ne ""} {
+            error "the operating point $label the analysis has no $missing"
+        }
+    }
+    return $prints
+}
+
+# Why the operating points BEFORE and AFTER are not the shaper's, or nothing when they are: every node
+# within 1 mV of the other print and within 5 mV of the power-up STATE, and the supply current positive.
+proc ::narsize::shaper_bench::judge_operating {before after state idd} {
+    if {$idd <= 0} {
+        return [format "the supply current is %.4g mA" $idd]
+    }
+    dict for {node value} $before {
+        set other [dict get $after $node]
+        if {abs($other - $value) > 1e-3} {
+            return [format "%s moved from %.4g V to %.4g V across the analysis" $node $value $other]
+        }
+        if {[dict exists $state $node] && abs([dict get $state $node] - $value) > 5e-3} {
+            return [format "%s is at %.4g V against %.4g V after power-up" $node $value [dict get $state $node]]
+        }
+    }
+    return ""
+}
+
+# Runs CIRCUIT with ANALYSIS in the first way that reaches the shaper's operating point, and gives
+# the run's log and the way in words. Each refused way is reported if none is left.
+proc ::narsize::shaper_bench::solve {settings cells circuit analysis name} {
+    set state [settle $settings $cells]
+    set nodes [shaper_nodes $cells]
+    set refused {}
+    foreach {method words options} [methods $state] {
+        set deck [narsize::bench::deck "shaper $name, operating point by $words" [dict get $settings header] \
+            $cells "$circuit\n$options" [operating_control $nodes $analysis] [dict get $settings temp]]
+        set folder [file join [dict get $settings folder] $name-$method]
+        if {[catch {narsize::spice::batch $folder $deck} output]} {
+            lappend refused "$method: $output"
+            continue
+        }
+        lassign [levels $output $nodes] before after
+        set idd [dict get [narsize::bench::figures $output idd_ma] idd_ma]
+        set reason [judge_operating $before $after $state $idd]
+        if {$reason eq ""} {
+            return [list $output $words]
+        }
+        lappend refused "$method: $reason"
+    }
+    error "no operating point of the shaper's: [join $refused {; }]"
 }
 
 # STEP
-proc ::narsize::shaper_bench::step_nodes {text} {
+# The nodes of the shaper in TEXT that the step's node figure reads and the operating point starts from
+proc ::narsize::shaper_bench::shaper_nodes {text} {
     variable ports
     variable own
     return [nodes $text shaper xdut $ports $own]
@@ -149,8 +310,7 @@ proc ::narsize::shaper_bench::step_control {nodes} {
     variable residual_after
     variable stop
     set middle [expr {$edge_start + $edge_width / 2}]
-    set lines [list "op" [common_mode_guard] \
-        [format "tran 0.1n %g 0 0.2n" $stop] \
+    set lines [list [format "tran 0.1n %g 0 0.2n uic" $stop] \
         "let out = v(outp) - v(outn)" \
         [format "meas tran base find out at=%g" $edge_start] \
         [format "meas tran top max out from=%g to=%g" $edge_start $stop] \
@@ -202,22 +362,14 @@ proc ::narsize::shaper_bench::noise_circuit {} {
     return [join [list [dut] "vinp inp 0 dc {vdd/2} ac 1" "vinn inn 0 dc {vdd/2}"] \n]
 }
 
-proc ::narsize::shaper_bench::noise_control {} {
-    return [join [list "op" [common_mode_guard] \
-        "noise v(outp, outn) vinp dec 20 1k 1g" \
-        "let noise_uv = onoise_total * 1e6" \
+proc ::narsize::shaper_bench::noise_analysis {} {
+    return [join [list "noise v(outp, outn) vinp dec 20 1k 1g" "let noise_uv = onoise_total * 1e6" \
         {echo "noise_uv = $&noise_uv"}] \n]
 }
 
 # SUPPLY
 proc ::narsize::shaper_bench::supply_circuit {} {
     return [join [list [dut] "vinp inp 0 {vdd/2}" "vinn inn 0 {vdd/2}"] \n]
-}
-
-proc ::narsize::shaper_bench::supply_control {} {
-    return [join [list "op" [common_mode_guard] \
-        "let idd_ma = -i(vdd) * 1000" \
-        {echo "idd_ma = $&idd_ma"}] \n]
 }
 
 # START-UP
@@ -234,31 +386,40 @@ proc ::narsize::shaper_bench::startup_circuit {asymmetric} {
         "vinn inn 0 0"] \n]
 }
 
+# Each stage's outputs against vcm at the end: a0 and a1 for the first two stages, output for the shaper's.
 proc ::narsize::shaper_bench::startup_control {} {
     variable ramp
     variable settle
     set end [expr {$ramp + $settle}]
-    return [join [list \
-        [format "tran 10n %g uic" $end] \
-        [format "meas tran outp_end find v(outp) at=%g" $end] \
-        [format "meas tran outn_end find v(outn) at=%g" $end] \
-        [format "meas tran vcm_end find v(xdut.vcm) at=%g" $end] \
-        "let output_error_mv = 1000 * max(abs(outp_end - vcm_end), abs(outn_end - vcm_end))" \
-        {echo "output_error_mv = $&output_error_mv"}] \n]
+    set lines [list [format "tran 10n %g uic" $end] [format "meas tran vcm_end find v(xdut.vcm) at=%g" $end]]
+    foreach {name positive negative} {a0 xdut.oa0p xdut.oa0n a1 xdut.oa1p xdut.oa1n output outp outn} {
+        lappend lines [format "meas tran %s_p_end find v(%s) at=%g" $name $positive $end] \
+            [format "meas tran %s_n_end find v(%s) at=%g" $name $negative $end] \
+            "let ${name}_error_mv = 1000 * max(abs(${name}_p_end - vcm_end), abs(${name}_n_end - vcm_end))" \
+            "echo \"${name}_error_mv = \$&${name}_error_mv\""
+    }
+    return [join $lines \n]
 }
 
-# Each case's distance from VCM and the worse of them as output_error_mv, from OUTPUTS, a dict of
-# case name to the case's log.
+# From OUTPUTS, a dict of case name to the case's log: the shaper's outputs in each case, and the worst
+# of every case for each stage. output_error_mv is the shaper's worst.
 proc ::narsize::shaper_bench::startup_figures {outputs} {
     if {![dict size $outputs]} {
         error "no start-up case was run"
     }
-    set figures [dict create]
+    set names {a0_error_mv a1_error_mv output_error_mv}
+    set cases [dict create]
+    set worst [dict create]
     dict for {case output} $outputs {
-        dict set figures ${case}_error_mv [dict get [narsize::bench::figures $output output_error_mv] output_error_mv]
+        set values [narsize::bench::figures $output $names]
+        dict set cases ${case}_error_mv [dict get $values output_error_mv]
+        foreach name $names {
+            if {![dict exists $worst $name] || [dict get $values $name] > [dict get $worst $name]} {
+                dict set worst $name [dict get $values $name]
+            }
+        }
     }
-    dict set figures output_error_mv [tcl::mathfunc::max {*}[dict values $figures]]
-    return $figures
+    return [dict merge $cases $worst]
 }
 
 package provide narsize::shaper_bench 0.1

@@ -90,8 +90,8 @@ proc offset_netlist {name offset} {
 
 test bench-guard-inside {outputs 99 mV off vcm are taken} -body {
     lassign [run_script supply [offset_netlist offset_inside.spice 0.099]] status output
-    list $status [regexp {^idd_ma = \S+$} $output]
-} -result {0 1}
+    list $status [regexp -line {^idd_ma = \S+$} $output] [regexp -line {^operating point by .+$} $output]
+} -result {0 1 1}
 
 test bench-guard-outside {outputs 101 mV off vcm void the run} -body {
     run_script supply [offset_netlist offset_outside.spice 0.101]
@@ -133,15 +133,15 @@ test bench-supply-branches {the supply bench on the shaper is the sum of its vdd
             lappend probes "@m.$path.m$model\[id\]"
         }
     }
-    set control [list "save [join $probes]" "save i(e.xdut.edrift_xdivider_top)" "op"]
+    set analysis [list "save all [join $probes] i(e.xdut.edrift_xdivider_top)" "op"]
     set index 0
     foreach probe $probes {
-        lappend control "let branch[incr index] = abs($probe)" "echo \"branch$index = \$&branch$index\""
+        lappend analysis "let branch[incr index] = abs($probe)" "echo \"branch$index = \$&branch$index\""
     }
-    lappend control "let divider = abs(i(e.xdut.edrift_xdivider_top))" {echo "divider = $&divider"}
-    set deck [narsize::bench::deck "vdd branches" $header $cells [narsize::shaper_bench::supply_circuit] \
-        [join $control \n] 27]
-    set log [narsize::spice::batch [file join $folder branches] $deck]
+    lappend analysis "let divider = abs(i(e.xdut.edrift_xdivider_top))" {echo "divider = $&divider"}
+    set settings [dict create folder [file join $folder branches] header $header temp 27 vdd 1.2]
+    lassign [narsize::shaper_bench::solve $settings $cells [narsize::shaper_bench::supply_circuit] \
+        [join $analysis \n] branches] log
     set names [list divider]
     for {set number 1} {$number <= $index} {incr number} {
         lappend names branch$number

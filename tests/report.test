@@ -258,6 +258,17 @@ test report-write {the report has a table a figure, each with signoff's verdict 
     removeDirectory clean
 } -result {2 1 1 1 1}
 
+test report-write-block {the title names the block given, and A2 by default} -setup {
+    set run [signoff_run block flipped]
+} -body {
+    set arguments [list [file join $cases config.toml] [file join $cases config.toml] [file join $run spec] \
+        [file join $cases figures.list] abc1234]
+    list [lindex [split [narsize::report::write {*}$arguments] \n] 0] \
+        [lindex [split [narsize::report::write {*}$arguments "the shaper"] \n] 0]
+} -cleanup {
+    removeDirectory block
+} -result {{# Figures of A2 at the PVT points} {# Figures of the shaper at the PVT points}}
+
 test report-write-flipped {the verdicts are signoff's, even where the figures would judge otherwise} -setup {
     set repository [repository clean]
     set run [signoff_run flipped flipped]

@@ -23,13 +23,13 @@ narsize is a Tcl 8.6 tool that sizes a continuous-time analog front end for its 
 `PDK_ROOT` must name the folder that holds the `sky130A` kit.
 
 ```
-make         # builds the device tables, the schematic and the layout, then runs signoff run signoff/frontend.toml
+make         # builds the device tables, the schematics and A2's layout, then runs signoff run signoff/frontend.toml
 make test    # builds the device tables, then runs the tcltest suites, closing with a line "N passed, N failed"
 ```
 
-`bin/narsize` has the subcommands `lut` (device tables), `filter` (filter optimum and noise map), `size` (amplifier sizes and predictions), `tau` (the sized cascade's time constants over temperature), `compare` (the amplifiers' benches beside the predictions) and `report` (A2's figures from a signoff run). `make` builds the tables and the sizes before the views. Each subcommand prints its options with `-help`. On bad input it prints one line and exits non-zero, and `NARSIZE_TRACE=1` shows the Tcl trace instead.
+`bin/narsize` has the subcommands `lut` (device tables), `filter` (filter optimum and noise map), `size` (amplifier sizes and predictions), `tau` (the sized cascade's time constants over temperature), `compare` (the amplifiers' benches beside the predictions) and `report` (A2's or the shaper's figures from a signoff run). `make` builds the tables and the sizes before the views. Each subcommand prints its options with `-help`. On bad input it prints one line and exits non-zero, and `NARSIZE_TRACE=1` shows the Tcl trace instead.
 
-The flow writes no note or plot. `make docs` writes the committed plots, the filter map, the prediction tables and A2's figures, each naming the commit it was made at, so it refuses a tree with uncommitted changes. A2's figures come from the last `signoff run`, which must be of the same commit.
+The flow writes no note or plot. `make docs` writes the committed plots, the filter map, the prediction tables and the figures of A2 and of the shaper, each naming the commit it was made at, so it refuses a tree with uncommitted changes. The figures come from the last `signoff run`, which must be of the same commit.
 
 A tcltest case that fails by its comparison and is listed as `narsize:miss:NAME` in `signoff/pending` is a known miss. It is counted as failed but does not fail `make test`. A listed case that fails by an error, a skipped case, a suite without cases and a suite missing from the list in `tests/all.tcl` all fail the run, and so does a set `TCLTEST_OPTIONS`.
 
@@ -41,7 +41,7 @@ A tcltest case that fails by its comparison and is listed as `narsize:miss:NAME`
 | `design/` | sizing targets, written by hand, and the params that `bin/narsize size` writes |
 | `xschem/` | the schematic generator and the generated schematics |
 | `layout/` | Magic Tcl generators and the guard-ring check |
-| `benches/` | bench decks and commands for signoff |
+| `benches/` | the benches that signoff runs, each a command that passes signoff's netlist through the resistor model |
 | `signoff/` | `frontend.toml`, the locked limits and the pending list |
 | `doc/` | design notes, the design review table and run reports |
 | `tests/` | tcltest suites and their inputs |
