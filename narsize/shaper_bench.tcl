@@ -112,8 +112,8 @@ proc ::narsize::shaper_bench::dut {{supply "{vdd}"} {current ""}} {
         "cloadp outp 0 $load" "cloadn outn 0 $load"] \n]
 }
 
-# A real differential step about the common mode. The bench starts at rest from the power-up state.
-proc ::narsize::shaper_bench::step_circuit {state} {
+# A real differential step about the common mode, after the bench has run at rest.
+proc ::narsize::shaper_bench::step_circuit {} {
     variable edge_start
     variable edge_width
     variable step_v
@@ -121,15 +121,15 @@ proc ::narsize::shaper_bench::step_circuit {state} {
     set end [expr {$edge_start + $edge_width}]
     return [join [list [dut] \
         [format "vinp inp 0 pwl(0 {vdd/2} %g {vdd/2} %g {vdd/2+%g})" $edge_start $end $half] \
-        [format "vinn inn 0 pwl(0 {vdd/2} %g {vdd/2} %g {vdd/2-%g})" $edge_start $end $half] \
-        [state_lines $state .ic]] \n]
+        [format "vinn inn 0 pwl(0 {vdd/2} %g {vdd/2} %g {vdd/2-%g})" $edge_start $end $half]] \n]
 }
 
 # POWER-UP
 # The resistor bodies let ngspice's operating point land on solutions with nodes tens of volts outside
 # the supply, and which one it finds changes from point to point. The shaper's own state is the one it
-# reaches after the start-up ramp, so every bench starts from that state or checks its operating point
-# against it.
+# reaches after the start-up ramp, so every bench holds its operating point to that state. Starting a
+# transient from the state itself with uic is no way round: ngspice writes no voltage for the devices'
+# inner body nodes, which then start at 0 V.
 proc ::narsize::shaper_bench::settle_control {} {
     variable ramp
     variable settle
@@ -160,12 +160,12 @@ proc ::narsize::shaper_bench::read_state {path} {
     return $state
 }
 
-# STATE as KIND lines (.ic or .nodeset), less the nets that the benches drive.
-proc ::narsize::shaper_bench::state_lines {state kind {driven {vdd inp inn}}} {
+# STATE as .nodeset lines, less the nets that the benches drive.
+proc ::narsize::shaper_bench::nodeset_lines {state {driven {vdd inp inn}}} {
     set lines {}
     dict for {node value} $state {
         if {$node ni $driven} {
-            lappend lines [format "%s v(%s)=%.9g" $kind $node $value]
+            lappend lines [format ".nodeset v(%s)=%.9g" $node $value]
         }
     }
     return [join $lines \n]
@@ -209,7 +209,7 @@ proc ::narsize::shaper_bench::methods {state} {
     return [list \
         source_stepping "source stepping" ".option noopiter gminsteps=0" \
         gmin_stepping "gmin stepping" ".option noopiter srcsteps=0" \
-        power_up "Newton from the power-up state" [state_lines $state .nodeset]]
+        power_up "Newton from the power-up state" [nodeset_lines $state]]
 }
 
 # The operating point is printed before and after ANALYSIS, so that the one that the analysis solved
@@ -310,7 +310,7 @@ proc ::narsize::shaper_bench::step_control {nodes} {
     variable residual_after
     variable stop
     set middle [expr {$edge_start + $edge_width / 2}]
-    set lines [list [format "tran 0.1n %g 0 0.2n uic" $stop] \
+    set lines [list [format "tran 0.1n %g 0 0.2n" $stop] \
         "let out = v(outp) - v(outn)" \
         [format "meas tran base find out at=%g" $edge_start] \
         [format "meas tran top max out from=%g to=%g" $edge_start $stop] \
