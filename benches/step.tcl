@@ -6,7 +6,7 @@ narsize::bench::main step {
     set cells [narsize::text::contents [dict get $settings netlist]]
     set nodes [narsize::shaper_bench::shaper_nodes $cells]
     lassign [narsize::shaper_bench::solve $settings $cells [narsize::shaper_bench::step_circuit] \
-        [narsize::shaper_bench::step_control $nodes] step] output method
+        [narsize::shaper_bench::step_control $nodes] step [list narsize::shaper_bench::step_rest $nodes]] - output method
     lassign [narsize::shaper_bench::step_figures $output $nodes [dict get $settings vdd]] figures tightest
     narsize::bench::print $figures
     puts "nearest a rail: [lindex $tightest 0], on the [lindex $tightest 1] side"

@@ -212,18 +212,14 @@ proc ::narsize::shaper_bench::methods {state} {
         power_up "Newton from the power-up state" [nodeset_lines $state]]
 }
 
-# The operating point is printed before and after ANALYSIS, so that the one that the analysis solved
-# for itself can be held to the one that was checked.
-proc ::narsize::shaper_bench::operating_control {nodes analysis} {
-    set listed [join $nodes]
-    return [join [list "op" "print $listed" "let idd_ma = -i(vdd) * 1000" {echo "idd_ma = $&idd_ma"} \
-        $analysis "op" "print $listed"] \n]
+# The operating point, its node voltages and the supply current, from a fresh circuit.
+proc ::narsize::shaper_bench::operating_control {nodes} {
+    return [join [list "op" "print [join $nodes]" "let idd_ma = -i(vdd) * 1000" {echo "idd_ma = $&idd_ma"}] \n]
 }
 
-# The node voltages that OUTPUT prints for NODES, once before and once after the analysis.
+# The node voltages that OUTPUT prints for NODES.
 proc ::narsize::shaper_bench::levels {output nodes} {
-    set before [dict create]
-    set after [dict create]
+    set levels [dict create]
     foreach line [split $output \n] {
         if {![regexp {^\s*(\S+)\s+=\s+(\S+)\s*$} $line -> node value]} {
             continue
@@ -235,35 +231,25 @@ proc ::narsize::shaper_bench::levels {output nodes} {
         if {![narsize::text::finite $value]} {
             error "$node is printed as $value"
         }
-        if {![dict exists $before $node]} {
-            dict set before $node [expr {double($value)}]
-        } elseif {![dict exists $after $node]} {
-            dict set after $node [expr {double($value)}]
-        } else {
-            error "$node is printed more than twice"
+        if {[dict exists $levels $node]} {
+            error "$node is printed twice"
         }
+        dict set levels $node [expr {double($value)}]
     }
-    set prints [list $before $after]
-    foreach print $prints label {before after} {
-        set missing [narsize::text::first_missing $nodes $print]
-        if {$missing ne ""} {
-            error "the operating point $label the analysis has no $missing"
-        }
+    set missing [narsize::text::first_missing $nodes $levels]
+    if {$missing ne ""} {
+        error "the operating point has no $missing"
     }
-    return $prints
+    return $levels
 }
 
-# Why the operating points BEFORE and AFTER are not the shaper's, or nothing when they are: every node
-# within 1 mV of the other print and within 5 mV of the power-up STATE, and the supply current positive.
-proc ::narsize::shaper_bench::judge_operating {before after state idd} {
+# Why the operating point LEVELS is not the shaper's, or nothing when it is: every node within 5 mV of
+# the power-up STATE, and the supply current positive.
+proc ::narsize::shaper_bench::judge_operating {levels state idd} {
     if {$idd <= 0} {
         return [format "the supply current is %.4g mA" $idd]
     }
-    dict for {node value} $before {
-        set other [dict get $after $node]
-        if {abs($other - $value) > 1e-3} {
-            return [format "%s moved from %.4g V to %.4g V across the analysis" $node $value $other]
-        }
+    dict for {node value} $levels {
         if {[dict exists $state $node] && abs([dict get $state $node] - $value) > 5e-3} {
             return [format "%s is at %.4g V against %.4g V after power-up" $node $value [dict get $state $node]]
         }
@@ -271,25 +257,40 @@ proc ::narsize::shaper_bench::judge_operating {before after state idd} {
     return ""
 }
 
-# Runs CIRCUIT with ANALYSIS in the first way that reaches the shaper's operating point, and gives
-# the run's log and the way in words. Each refused way is reported if none is left.
-proc ::narsize::shaper_bench::solve {settings cells circuit analysis name} {
+# Solves CIRCUIT's operating point in the first way that reaches the shaper's own, then runs ANALYSIS,
+# if any, in a fresh circuit of its own with the same options. A fresh noise or AC analysis solves its
+# operating point exactly as a fresh op does. A transient solves it another way, so CHECK, where given,
+# is called with the analysis's log and the power-up state and gives why the analysis is refused, or
+# nothing. Gives the operating point's log, the analysis's log and the way in words. Each refused way is
+# reported if none is left.
+proc ::narsize::shaper_bench::solve {settings cells circuit analysis name {check ""}} {
     set state [settle $settings $cells]
     set nodes [shaper_nodes $cells]
     set refused {}
     foreach {method words options} [methods $state] {
-        set deck [narsize::bench::deck "shaper $name, operating point by $words" [dict get $settings header] \
-            $cells "$circuit\n$options" [operating_control $nodes $analysis] [dict get $settings temp]]
+        set title "shaper $name, operating point by $words"
+        set deck [narsize::bench::deck $title [dict get $settings header] $cells "$circuit\n$options" \
+            [operating_control $nodes] [dict get $settings temp]]
         set folder [file join [dict get $settings folder] $name-$method]
         if {[catch {narsize::spice::batch $folder $deck} output]} {
             lappend refused "$method: $output"
             continue
         }
-        lassign [levels $output $nodes] before after
         set idd [dict get [narsize::bench::figures $output idd_ma] idd_ma]
-        set reason [judge_operating $before $after $state $idd]
+        set reason [judge_operating [levels $output $nodes] $state $idd]
+        if {$reason eq "" && $analysis ne ""} {
+            set deck [narsize::bench::deck $title [dict get $settings header] $cells "$circuit\n$options" \
+                $analysis [dict get $settings temp]]
+            if {[catch {narsize::spice::batch $folder-analysis $deck} result]} {
+                set reason $result
+            } elseif {$check ne ""} {
+                set reason [{*}$check $result $state]
+            }
+        } else {
+            set result ""
+        }
         if {$reason eq ""} {
-            return [list $output $words]
+            return [list $output $result $words]
         }
         lappend refused "$method: $reason"
     }
@@ -323,10 +324,30 @@ proc ::narsize::shaper_bench::step_control {nodes} {
     set index 0
     foreach node $nodes {
         incr index
+        lappend lines [format "meas tran node%d_rest find v(%s) at=%g" $index $node $edge_start]
         lappend lines [format "meas tran node%d_low min v(%s) from=%g to=%g" $index $node $edge_start $stop]
         lappend lines [format "meas tran node%d_high max v(%s) from=%g to=%g" $index $node $edge_start $stop]
     }
     return [join $lines \n]
+}
+
+# A transient solves its own operating point, which need not be the one that was checked, so each node
+# must still be within 5 mV of the power-up STATE when the edge comes.
+proc ::narsize::shaper_bench::step_rest {nodes output state} {
+    set names {}
+    for {set index 1} {$index <= [llength $nodes]} {incr index} {
+        lappend names node${index}_rest
+    }
+    set values [narsize::bench::figures $output $names]
+    set index 0
+    foreach node $nodes {
+        incr index
+        set value [dict get $values node${index}_rest]
+        if {[dict exists $state $node] && abs($value - [dict get $state $node]) > 5e-3} {
+            return [format "%s starts the step at %.4g V against %.4g V after power-up" $node $value [dict get $state $node]]
+        }
+    }
+    return ""
 }
 
 # The step's figures and the node that comes nearest a rail, as a dict: peak_v, peaking_ns,

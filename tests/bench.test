@@ -141,7 +141,7 @@ test bench-supply-branches {the supply bench on the shaper is the sum of its vdd
     lappend analysis "let divider = abs(i(e.xdut.edrift_xdivider_top))" {echo "divider = $&divider"}
     set settings [dict create folder [file join $folder branches] header $header temp 27 vdd 1.2]
     lassign [narsize::shaper_bench::solve $settings $cells [narsize::shaper_bench::supply_circuit] \
-        [join $analysis \n] branches] log
+        [join $analysis \n] branches] - log
     set names [list divider]
     for {set number 1} {$number <= $index} {incr number} {
         lappend names branch$number
