@@ -4,11 +4,8 @@ package require narsize::ota
 package require narsize::amp_bench
 
 narsize::bench::main a2_loop {
-    set cells [narsize::amp_bench::break_sense [narsize::text::contents [dict get $settings netlist]]]
     set counts [narsize::ota::read_filter [file join $root design filter.params]]
-    set deck [narsize::bench::deck "A2 differential and common-mode loop gains in its shaper stage" \
-        [dict get $settings header] $cells [narsize::amp_bench::loop_circuit $counts] \
-        [narsize::amp_bench::loop_control] [dict get $settings temp]]
-    set output [narsize::spice::batch [file join [dict get $settings folder] a2_loop] $deck]
-    narsize::bench::print [narsize::amp_bench::loop_figures $output]
+    narsize::amp_bench::run $settings a2_loop "A2 differential and common-mode loop gains in its shaper stage" \
+        [narsize::amp_bench::break_sense [narsize::text::contents [dict get $settings netlist]]] \
+        [narsize::amp_bench::loop_circuit $counts] [narsize::amp_bench::loop_control] narsize::amp_bench::loop_figures
 }

@@ -29,6 +29,14 @@ namespace eval ::narsize::amp_bench {
     variable swing_time 200e-6
 }
 
+# RUN
+# Runs one deck of CIRCUIT and CONTROL on CELLS as bench NAME and prints the figures that PARSE gives.
+proc ::narsize::amp_bench::run {settings name title cells circuit control parse} {
+    set deck [narsize::bench::deck $title [dict get $settings header] $cells $circuit $control [dict get $settings temp]]
+    set output [narsize::spice::batch [file join [dict get $settings folder] $name] $deck]
+    narsize::bench::print [{*}$parse $output]
+}
+
 # STAGE
 # A2 in its shaper stage: R1b from each side's drive to the summing node, which is A2's input pin
 # unless SUMMING names other nets, R2b and C2b from there to the opposite output, and the shaper's
@@ -166,16 +174,7 @@ proc ::narsize::amp_bench::loop_control {} {
     variable break_source
     variable sense_net
     return [join [concat [operating_point {yp yn}] [list \
-        "ac dec 40 10 1g" \
-        "let tv = -(v(yp) - v(yn)) / (v(xp) - v(xn))" \
-        "alter @vinjectp\[acmag\] = 0" "alter @vinjectn\[acmag\] = 0" \
-        "alter @iinjectp\[acmag\] = 0.5" "alter @iinjectn\[acmag\] = 0.5" \
-        "ac dec 40 10 1g" \
-        "let ix = -(i(vinjectp) - i(vinjectn))" \
-        "let ti = (1 - ix) / ix" \
-        "let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)" \
-        "let loop_db = db(loop)" \
-        "let loop_phase = 180 * cph(loop) / pi" \
+        "ac dec 40 10 1g"] [narsize::bench::middlebrook yp yn xp xn] [list \
         "meas ac loop_crossing_hz when loop_db=0" \
         "meas ac loop_phase_deg find loop_phase at=loop_crossing_hz" \
         "let pm_deg = 180 + loop_phase_deg" \

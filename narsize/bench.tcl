@@ -69,6 +69,23 @@ proc ::narsize::bench::print {figures} {
     }
 }
 
+# LOOP GAIN
+# Middlebrook's double injection, read after a first AC run with the voltage sources vinjectp and
+# vinjectn driven: Y is the amplifier side and X the feedback side. The lines drive the current sources
+# iinjectp and iinjectn instead, run AC again and leave the loop gain in loop, loop_db and loop_phase.
+proc ::narsize::bench::middlebrook {yp yn xp xn} {
+    return [list \
+        "let tv = -(v($yp) - v($yn)) / (v($xp) - v($xn))" \
+        "alter @vinjectp\[acmag\] = 0" "alter @vinjectn\[acmag\] = 0" \
+        "alter @iinjectp\[acmag\] = 0.5" "alter @iinjectn\[acmag\] = 0.5" \
+        "ac dec 40 10 1g" \
+        "let ix = -(i(vinjectp) - i(vinjectn))" \
+        "let ti = (1 - ix) / ix" \
+        "let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)" \
+        "let loop_db = db(loop)" \
+        "let loop_phase = 180 * cph(loop) / pi"]
+}
+
 # RUN
 # Runs SCRIPT with the environment as the variable settings in the caller, and turns any error into one
 # line on stderr and exit status 1, which voids the point.

@@ -2,6 +2,7 @@ package require Tcl 8.6
 package require narsize::text
 package require narsize::spice
 package require narsize::report
+package require narsize::bench
 
 namespace eval ::narsize::compare {
     variable amplifiers {a0 a1 a2}
@@ -267,15 +268,7 @@ proc ::narsize::compare::deck {amplifier process vdd temp subcircuit network lib
             "meas ac stage_corner when stage_relative=-3.0103 fall=1"
     }
     lappend lines "let tau_s = 1 / (2 * pi * stage_corner)" {echo "tau_s = $&tau_s"} \
-        "let tv = -(v(loop_yp) - v(loop_yn)) / (v(loop_xp) - v(loop_xn))" \
-        "alter @vinjectp\[acmag\] = 0" "alter @vinjectn\[acmag\] = 0" \
-        "alter @iinjectp\[acmag\] = 0.5" "alter @iinjectn\[acmag\] = 0.5" \
-        "ac dec 40 10 1g" \
-        "let ix = -(i(vinjectp) - i(vinjectn))" \
-        "let ti = (1 - ix) / ix" \
-        "let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)" \
-        "let loop_db = db(loop)" \
-        "let loop_phase = 180 * cph(loop) / pi" \
+        {*}[narsize::bench::middlebrook loop_yp loop_yn loop_xp loop_xn] \
         "meas ac loop_crossing when loop_db=0" \
         "meas ac loop_phase_deg find loop_phase at=loop_crossing" \
         "let pm_deg = 180 + loop_phase_deg" {echo "pm_deg = $&pm_deg"} \
