@@ -86,6 +86,301 @@ proc ::narsize::bench::middlebrook {yp yn xp xn} {
         "let loop_phase = 180 * cph(loop) / pi"]
 }
 
+# NETS
+# The leaf instances of CELL placed as DUT on the bench's nets PORTS, every level of subcircuit defined
+# in TEXT flattened, each as {path model nets} with the nets as ngspice names them.
+proc ::narsize::bench::flatten {text cell dut ports} {
+    set definitions [subcircuits $text]
+    if {![dict exists $definitions $cell]} {
+        error "netlist: no subcircuit $cell"
+    }
+    set leaves {}
+    walk $definitions $cell $dut $ports leaves
+    return $leaves
+}
+
+proc ::narsize::bench::walk {definitions cell path ports variable} {
+    upvar 1 $variable leaves
+    lassign [dict get $definitions $cell] formal instances
+    if {[llength $formal] != [llength $ports]} {
+        error "netlist: $path places $cell with [llength $ports] nets for its [llength $formal] ports"
+    }
+    set map [dict create 0 0]
+    foreach name $formal net $ports {
+        dict set map $name $net
+    }
+    foreach instance $instances {
+        lassign $instance name nets model
+        set actual [lmap net $nets {expr {[dict exists $map $net] ? [dict get $map $net] : "$path.$net"}}]
+        if {[dict exists $definitions $model]} {
+            walk $definitions $model $path.$name $actual leaves
+        } else {
+            lappend leaves [list $path.$name $model $actual]
+        }
+    }
+}
+
+# The nets of CELL's leaf instances that lie inside it, and OWN, the bench's nets that count as its own.
+proc ::narsize::bench::nodes {text cell dut ports own} {
+    set names [dict create]
+    foreach net $own {
+        dict set names $net 1
+    }
+    foreach leaf [flatten $text $cell $dut $ports] {
+        foreach net [lindex $leaf 2] {
+            if {[string match $dut.* $net]} {
+                dict set names $net 1
+            }
+        }
+    }
+    return [dict keys $names]
+}
+
+# Each subcircuit of TEXT as its ports and its X instances, each {name nets model}, all in lower case.
+proc ::narsize::bench::subcircuits {text} {
+    set ports [dict create]
+    set instances [dict create]
+    set current ""
+    foreach statement [narsize::resistor_model::statements [string tolower $text]] {
+        set line [lindex $statement 2]
+        set head [lindex [regexp -all -inline {\S+} $line] 0]
+        if {$head eq ".subckt"} {
+            regsub -all {\s*=\s*} $line = line
+            set words [regexp -all -inline {\S+} $line]
+            set current [lindex $words 1]
+            dict set ports $current [lsearch -all -inline -not -glob [lrange $words 2 end] *=*]
+            dict set instances $current {}
+        } elseif {$head eq ".ends"} {
+            set current ""
+        } elseif {$current ne "" && [string index $head 0] eq "x"} {
+            lassign [narsize::resistor_model::instance $line] name nets model
+            dict lappend instances $current [list $name $nets $model]
+        }
+    }
+    set definitions [dict create]
+    dict for {cell formal} $ports {
+        dict set definitions $cell [list $formal [dict get $instances $cell]]
+    }
+    return $definitions
+}
+
+# POWER-UP
+# The resistor bodies let ngspice's operating point land on solutions with nodes tens of volts outside
+# the supply, and which one it finds changes from point to point and from method to method. The cell's
+# own state is the one it reaches after its start-up ramp, so every bench holds its operating point to
+# that state. Starting a transient from the state itself with uic is no way round: ngspice writes no
+# voltage for the devices' inner body nodes, which then start at 0 V.
+#
+# A power-up is a dict: title, the deck's title; owner, the cell's name in the possessive; circuit, the
+# start-up circuit; duration, the transient's length; nodes, the cell's nodes that are checked; outputs,
+# the two outputs; reference, the net whose voltage their common mode must keep; driven, the nets that
+# the benches drive, which get no .nodeset.
+proc ::narsize::bench::settle_control {duration} {
+    return [join [list [format "tran 10n %g uic" $duration] "wrnodev state.ic"] \n]
+}
+
+# The node voltages that ngspice wrote at PATH, as a dict from node, in lower case, to volts.
+proc ::narsize::bench::read_state {path} {
+    if {![file isfile $path]} {
+        error "no power-up state at $path"
+    }
+    set state [dict create]
+    set number 0
+    foreach line [split [narsize::text::contents $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {![regexp {^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)$} $line -> node value] || ![narsize::text::finite $value]} {
+            error "$path:$number: not a node voltage: $line"
+        }
+        dict set state [string tolower $node] [expr {double($value)}]
+    }
+    if {![dict size $state]} {
+        error "$path holds no node voltage"
+    }
+    return $state
+}
+
+# STATE as .nodeset lines, less the nets DRIVEN.
+proc ::narsize::bench::nodeset_lines {state driven} {
+    set lines {}
+    dict for {node value} $state {
+        if {$node ni $driven} {
+            lappend lines [format ".nodeset v(%s)=%.9g" $node $value]
+        }
+    }
+    return [join $lines \n]
+}
+
+# A state whose OUTPUTS sit off REFERENCE, or with one of NODES outside the supply, is not the cell's.
+# The resistor model's own nodes may lie outside, since they carry the drift.
+proc ::narsize::bench::check_state {state nodes outputs reference vdd} {
+    lassign $outputs positive negative
+    foreach node [concat $outputs [list $reference] $nodes] {
+        if {![dict exists $state $node]} {
+            error "the power-up state has no $node"
+        }
+    }
+    set common [expr {([dict get $state $positive] + [dict get $state $negative]) / 2 - [dict get $state $reference]}]
+    if {abs($common) > 0.1} {
+        error [format "the power-up state has its output common mode %.4g V from vcm" $common]
+    }
+    foreach node $nodes {
+        set value [dict get $state $node]
+        if {$value < -0.05 || $value > $vdd + 0.05} {
+            error [format "the power-up state has %s at %.4g V, outside the supply" $node $value]
+        }
+    }
+}
+
+# Runs the start-up ramp of POWER_UP in a folder of its own and gives its final state.
+proc ::narsize::bench::settle {settings cells power_up} {
+    set folder [file join [dict get $settings folder] power_up]
+    set deck [deck [dict get $power_up title] [dict get $settings header] $cells [dict get $power_up circuit] \
+        [settle_control [dict get $power_up duration]] [dict get $settings temp]]
+    narsize::spice::batch $folder $deck
+    set state [read_state [file join $folder state.ic]]
+    check_state $state [dict get $power_up nodes] [dict get $power_up outputs] [dict get $power_up reference] \
+        [dict get $settings vdd]
+    return $state
+}
+
+# OPERATING POINT
+# The ways to an operating point, tried in this order: source stepping alone, gmin stepping alone, and
+# Newton from the power-up state.
+proc ::narsize::bench::methods {state driven} {
+    return [list \
+        source_stepping "source stepping" ".option noopiter gminsteps=0" \
+        gmin_stepping "gmin stepping" ".option noopiter srcsteps=0" \
+        power_up "Newton from the power-up state" [nodeset_lines $state $driven]]
+}
+
+# The operating point, its node voltages and the supply current, from a fresh circuit.
+proc ::narsize::bench::operating_control {nodes} {
+    return [join [list "op" "print [join $nodes]" "let idd_ma = -i(vdd) * 1000" {echo "idd_ma = $&idd_ma"}] \n]
+}
+
+# The node voltages that OUTPUT prints for NODES.
+proc ::narsize::bench::levels {output nodes} {
+    set levels [dict create]
+    foreach line [split $output \n] {
+        if {![regexp {^\s*(\S+)\s+=\s+(\S+)\s*$} $line -> node value]} {
+            continue
+        }
+        set node [string tolower $node]
+        if {$node ni $nodes} {
+            continue
+        }
+        if {![narsize::text::finite $value]} {
+            error "$node is printed as $value"
+        }
+        if {[dict exists $levels $node]} {
+            error "$node is printed twice"
+        }
+        dict set levels $node [expr {double($value)}]
+    }
+    set missing [narsize::text::first_missing $nodes $levels]
+    if {$missing ne ""} {
+        error "the operating point has no $missing"
+    }
+    return $levels
+}
+
+# Why the operating point LEVELS is not the cell's, or nothing when it is: every node within 5 mV of
+# the power-up STATE, and the supply current positive.
+proc ::narsize::bench::judge_operating {levels state idd} {
+    if {$idd <= 0} {
+        return [format "the supply current is %.4g mA" $idd]
+    }
+    dict for {node value} $levels {
+        if {[dict exists $state $node] && abs([dict get $state $node] - $value) > 5e-3} {
+            return [format "%s is at %.4g V against %.4g V after power-up" $node $value [dict get $state $node]]
+        }
+    }
+    return ""
+}
+
+# Solves CIRCUIT's operating point in the first way that reaches the state after POWER_UP, then runs
+# ANALYSIS, if any, in a fresh circuit of its own with the same options. A fresh noise or AC analysis
+# solves its operating point exactly as a fresh op does. A transient solves it another way, so CHECK,
+# where given, is called with the analysis's log and the power-up state and gives why the analysis is
+# refused, or nothing. FINISH, where given, is called with each deck and gives the deck that runs. NAME
+# names the run folders and TITLE the decks. Gives the operating point's log, the analysis's log and
+# the way in words. Each refused way is reported if none is left.
+proc ::narsize::bench::solve {settings cells power_up circuit analysis name title {check ""} {finish ""}} {
+    set state [settle $settings $cells $power_up]
+    set nodes [dict get $power_up nodes]
+    set refused {}
+    foreach {method words options} [methods $state [dict get $power_up driven]] {
+        set heading "$title, operating point by $words"
+        set text [deck $heading [dict get $settings header] $cells "$circuit\n$options" \
+            [operating_control $nodes] [dict get $settings temp]]
+        if {$finish ne ""} {
+            set text [{*}$finish $text]
+        }
+        set folder [file join [dict get $settings folder] $name-$method]
+        if {[catch {narsize::spice::batch $folder $text} output]} {
+            lappend refused "$method: $output"
+            continue
+        }
+        set idd [dict get [figures $output idd_ma] idd_ma]
+        set reason [judge_operating [levels $output $nodes] $state $idd]
+        if {$reason eq "" && $analysis ne ""} {
+            set text [deck $heading [dict get $settings header] $cells "$circuit\n$options" \
+                $analysis [dict get $settings temp]]
+            if {$finish ne ""} {
+                set text [{*}$finish $text]
+            }
+            if {[catch {narsize::spice::batch $folder-analysis $text} result]} {
+                set reason $result
+            } elseif {$check ne ""} {
+                set reason [{*}$check $result $state]
+            }
+        } else {
+            set result ""
+        }
+        if {$reason eq ""} {
+            return [list $output $result $words]
+        }
+        lappend refused "$method: $reason"
+    }
+    error "no operating point of [dict get $power_up owner]: [join $refused {; }]"
+}
+
+# TRANSIENT START
+# A transient solves its own operating point, which need not be the one that was checked, so each of
+# NODES is measured at TIME as PREFIX1_rest, PREFIX2_rest and so on.
+proc ::narsize::bench::rest_lines {nodes prefix time} {
+    set lines {}
+    set index 0
+    foreach node $nodes {
+        incr index
+        lappend lines [format "meas tran %s%d_rest find v(%s) at=%g" $prefix $index $node $time]
+    }
+    return $lines
+}
+
+# Why the transient of OUTPUT did not start within 5 mV of the power-up STATE, in the words of WHAT,
+# or nothing when it did.
+proc ::narsize::bench::judge_rest {nodes prefix output state what} {
+    set names {}
+    for {set index 1} {$index <= [llength $nodes]} {incr index} {
+        lappend names $prefix${index}_rest
+    }
+    set values [figures $output $names]
+    set index 0
+    foreach node $nodes {
+        incr index
+        set value [dict get $values $prefix${index}_rest]
+        if {[dict exists $state $node] && abs($value - [dict get $state $node]) > 5e-3} {
+            return [format "%s starts %s at %.4g V against %.4g V after power-up" $node $what $value [dict get $state $node]]
+        }
+    }
+    return ""
+}
+
 # RUN
 # Runs SCRIPT with the environment as the variable settings in the caller, and turns any error into one
 # line on stderr and exit status 1, which voids the point.

@@ -21,84 +21,6 @@ namespace eval ::narsize::shaper_bench {
     variable own {outp outn ibias}
 }
 
-# NETS
-# The leaf instances of CELL placed as DUT on the bench's nets PORTS, every level of subcircuit defined
-# in TEXT flattened, each as {path model nets} with the nets as ngspice names them.
-proc ::narsize::shaper_bench::flatten {text cell dut ports} {
-    set definitions [subcircuits $text]
-    if {![dict exists $definitions $cell]} {
-        error "netlist: no subcircuit $cell"
-    }
-    set leaves {}
-    walk $definitions $cell $dut $ports leaves
-    return $leaves
-}
-
-proc ::narsize::shaper_bench::walk {definitions cell path ports variable} {
-    upvar 1 $variable leaves
-    lassign [dict get $definitions $cell] formal instances
-    if {[llength $formal] != [llength $ports]} {
-        error "netlist: $path places $cell with [llength $ports] nets for its [llength $formal] ports"
-    }
-    set map [dict create 0 0]
-    foreach name $formal net $ports {
-        dict set map $name $net
-    }
-    foreach instance $instances {
-        lassign $instance name nets model
-        set actual [lmap net $nets {expr {[dict exists $map $net] ? [dict get $map $net] : "$path.$net"}}]
-        if {[dict exists $definitions $model]} {
-            walk $definitions $model $path.$name $actual leaves
-        } else {
-            lappend leaves [list $path.$name $model $actual]
-        }
-    }
-}
-
-# The nets of CELL's leaf instances that lie inside it, and OWN, the bench's nets that count as its own.
-proc ::narsize::shaper_bench::nodes {text cell dut ports own} {
-    set names [dict create]
-    foreach net $own {
-        dict set names $net 1
-    }
-    foreach leaf [flatten $text $cell $dut $ports] {
-        foreach net [lindex $leaf 2] {
-            if {[string match $dut.* $net]} {
-                dict set names $net 1
-            }
-        }
-    }
-    return [dict keys $names]
-}
-
-# Each subcircuit of TEXT as its ports and its X instances, each {name nets model}, all in lower case.
-proc ::narsize::shaper_bench::subcircuits {text} {
-    set ports [dict create]
-    set instances [dict create]
-    set current ""
-    foreach statement [narsize::resistor_model::statements [string tolower $text]] {
-        set line [lindex $statement 2]
-        set head [lindex [regexp -all -inline {\S+} $line] 0]
-        if {$head eq ".subckt"} {
-            regsub -all {\s*=\s*} $line = line
-            set words [regexp -all -inline {\S+} $line]
-            set current [lindex $words 1]
-            dict set ports $current [lsearch -all -inline -not -glob [lrange $words 2 end] *=*]
-            dict set instances $current {}
-        } elseif {$head eq ".ends"} {
-            set current ""
-        } elseif {$current ne "" && [string index $head 0] eq "x"} {
-            lassign [narsize::resistor_model::instance $line] name nets model
-            dict lappend instances $current [list $name $nets $model]
-        }
-    }
-    set definitions [dict create]
-    dict for {cell formal} $ports {
-        dict set definitions $cell [list $formal [dict get $instances $cell]]
-    }
-    return $definitions
-}
-
 # CIRCUITS
 # The shaper with its load, fed from SUPPLY and CURRENT, each a source's value.
 proc ::narsize::shaper_bench::dut {{supply "{vdd}"} {current ""}} {
@@ -125,176 +47,18 @@ proc ::narsize::shaper_bench::step_circuit {} {
 }
 
 # POWER-UP
-# The resistor bodies let ngspice's operating point land on solutions with nodes tens of volts outside
-# the supply, and which one it finds changes from point to point. The shaper's own state is the one it
-# reaches after the start-up ramp, so every bench holds its operating point to that state. Starting a
-# transient from the state itself with uic is no way round: ngspice writes no voltage for the devices'
-# inner body nodes, which then start at 0 V.
-proc ::narsize::shaper_bench::settle_control {} {
+# The shaper's start-up ramp, symmetric, and the nodes that its state is judged by.
+proc ::narsize::shaper_bench::power_up {cells} {
     variable ramp
     variable settle
-    return [join [list [format "tran 10n %g uic" [expr {$ramp + $settle}]] "wrnodev state.ic"] \n]
-}
-
-# The node voltages that ngspice wrote at PATH, as a dict from node, in lower case, to volts.
-proc ::narsize::shaper_bench::read_state {path} {
-    if {![file isfile $path]} {
-        error "no power-up state at $path"
-    }
-    set state [dict create]
-    set number 0
-    foreach line [split [narsize::text::contents $path] \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {![regexp {^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)$} $line -> node value] || ![narsize::text::finite $value]} {
-            error "$path:$number: not a node voltage: $line"
-        }
-        dict set state [string tolower $node] [expr {double($value)}]
-    }
-    if {![dict size $state]} {
-        error "$path holds no node voltage"
-    }
-    return $state
-}
-
-# STATE as .nodeset lines, less the nets that the benches drive.
-proc ::narsize::shaper_bench::nodeset_lines {state {driven {vdd inp inn}}} {
-    set lines {}
-    dict for {node value} $state {
-        if {$node ni $driven} {
-            lappend lines [format ".nodeset v(%s)=%.9g" $node $value]
-        }
-    }
-    return [join $lines \n]
-}
-
-# A state whose outputs sit off vcm, or with one of NODES outside the supply, is not the shaper's. The
-# resistor model's own nodes may lie outside, since they carry the drift.
-proc ::narsize::shaper_bench::check_state {state nodes vdd} {
-    foreach node [concat {outp outn xdut.vcm} $nodes] {
-        if {![dict exists $state $node]} {
-            error "the power-up state has no $node"
-        }
-    }
-    set common [expr {([dict get $state outp] + [dict get $state outn]) / 2 - [dict get $state xdut.vcm]}]
-    if {abs($common) > 0.1} {
-        error [format "the power-up state has its output common mode %.4g V from vcm" $common]
-    }
-    foreach node $nodes {
-        set value [dict get $state $node]
-        if {$value < -0.05 || $value > $vdd + 0.05} {
-            error [format "the power-up state has %s at %.4g V, outside the supply" $node $value]
-        }
-    }
-}
-
-# Runs the start-up ramp in a folder of its own and gives its final state.
-proc ::narsize::shaper_bench::settle {settings cells} {
-    set folder [file join [dict get $settings folder] power_up]
-    set deck [narsize::bench::deck "shaper power-up" [dict get $settings header] $cells \
-        [startup_circuit 0] [settle_control] [dict get $settings temp]]
-    narsize::spice::batch $folder $deck
-    set state [read_state [file join $folder state.ic]]
-    check_state $state [shaper_nodes $cells] [dict get $settings vdd]
-    return $state
+    return [dict create title "shaper power-up" owner "the shaper's" circuit [startup_circuit 0] \
+        duration [expr {$ramp + $settle}] nodes [shaper_nodes $cells] outputs {outp outn} reference xdut.vcm \
+        driven {vdd inp inn}]
 }
 
 # OPERATING POINT
-# The ways to an operating point, tried in this order: source stepping alone, gmin stepping alone, and
-# Newton from the power-up state.
-proc ::narsize::shaper_bench::methods {state} {
-    return [list \
-        source_stepping "source stepping" ".option noopiter gminsteps=0" \
-        gmin_stepping "gmin stepping" ".option noopiter srcsteps=0" \
-        power_up "Newton from the power-up state" [nodeset_lines $state]]
-}
-
-# The operating point, its node voltages and the supply current, from a fresh circuit.
-proc ::narsize::shaper_bench::operating_control {nodes} {
-    return [join [list "op" "print [join $nodes]" "let idd_ma = -i(vdd) * 1000" {echo "idd_ma = $&idd_ma"}] \n]
-}
-
-# The node voltages that OUTPUT prints for NODES.
-proc ::narsize::shaper_bench::levels {output nodes} {
-    set levels [dict create]
-    foreach line [split $output \n] {
-        if {![regexp {^\s*(\S+)\s+=\s+(\S+)\s*$} $line -> node value]} {
-            continue
-        }
-        set node [string tolower $node]
-        if {$node ni $nodes} {
-            continue
-        }
-        if {![narsize::text::finite $value]} {
-            error "$node is printed as $value"
-        }
-        if {[dict exists $levels $node]} {
-            error "$node is printed twice"
-        }
-        dict set levels $node [expr {double($value)}]
-    }
-    set missing [narsize::text::first_missing $nodes $levels]
-    if {$missing ne ""} {
-        error "the operating point has no $missing"
-    }
-    return $levels
-}
-
-# Why the operating point LEVELS is not the shaper's, or nothing when it is: every node within 5 mV of
-# the power-up STATE, and the supply current positive.
-proc ::narsize::shaper_bench::judge_operating {levels state idd} {
-    if {$idd <= 0} {
-        return [format "the supply current is %.4g mA" $idd]
-    }
-    dict for {node value} $levels {
-        if {[dict exists $state $node] && abs([dict get $state $node] - $value) > 5e-3} {
-            return [format "%s is at %.4g V against %.4g V after power-up" $node $value [dict get $state $node]]
-        }
-    }
-    return ""
-}
-
-# Solves CIRCUIT's operating point in the first way that reaches the shaper's own, then runs ANALYSIS,
-# if any, in a fresh circuit of its own with the same options. A fresh noise or AC analysis solves its
-# operating point exactly as a fresh op does. A transient solves it another way, so CHECK, where given,
-# is called with the analysis's log and the power-up state and gives why the analysis is refused, or
-# nothing. Gives the operating point's log, the analysis's log and the way in words. Each refused way is
-# reported if none is left.
 proc ::narsize::shaper_bench::solve {settings cells circuit analysis name {check ""}} {
-    set state [settle $settings $cells]
-    set nodes [shaper_nodes $cells]
-    set refused {}
-    foreach {method words options} [methods $state] {
-        set title "shaper $name, operating point by $words"
-        set deck [narsize::bench::deck $title [dict get $settings header] $cells "$circuit\n$options" \
-            [operating_control $nodes] [dict get $settings temp]]
-        set folder [file join [dict get $settings folder] $name-$method]
-        if {[catch {narsize::spice::batch $folder $deck} output]} {
-            lappend refused "$method: $output"
-            continue
-        }
-        set idd [dict get [narsize::bench::figures $output idd_ma] idd_ma]
-        set reason [judge_operating [levels $output $nodes] $state $idd]
-        if {$reason eq "" && $analysis ne ""} {
-            set deck [narsize::bench::deck $title [dict get $settings header] $cells "$circuit\n$options" \
-                $analysis [dict get $settings temp]]
-            if {[catch {narsize::spice::batch $folder-analysis $deck} result]} {
-                set reason $result
-            } elseif {$check ne ""} {
-                set reason [{*}$check $result $state]
-            }
-        } else {
-            set result ""
-        }
-        if {$reason eq ""} {
-            return [list $output $result $words]
-        }
-        lappend refused "$method: $reason"
-    }
-    error "no operating point of the shaper's: [join $refused {; }]"
+    return [narsize::bench::solve $settings $cells [power_up $cells] $circuit $analysis $name "shaper $name" $check]
 }
 
 # STEP
@@ -302,7 +66,7 @@ proc ::narsize::shaper_bench::solve {settings cells circuit analysis name {check
 proc ::narsize::shaper_bench::shaper_nodes {text} {
     variable ports
     variable own
-    return [nodes $text shaper xdut $ports $own]
+    return [narsize::bench::nodes $text shaper xdut $ports $own]
 }
 
 proc ::narsize::shaper_bench::step_control {nodes} {
@@ -334,20 +98,7 @@ proc ::narsize::shaper_bench::step_control {nodes} {
 # A transient solves its own operating point, which need not be the one that was checked, so each node
 # must still be within 5 mV of the power-up STATE when the edge comes.
 proc ::narsize::shaper_bench::step_rest {nodes output state} {
-    set names {}
-    for {set index 1} {$index <= [llength $nodes]} {incr index} {
-        lappend names node${index}_rest
-    }
-    set values [narsize::bench::figures $output $names]
-    set index 0
-    foreach node $nodes {
-        incr index
-        set value [dict get $values node${index}_rest]
-        if {[dict exists $state $node] && abs($value - [dict get $state $node]) > 5e-3} {
-            return [format "%s starts the step at %.4g V against %.4g V after power-up" $node $value [dict get $state $node]]
-        }
-    }
-    return ""
+    return [narsize::bench::judge_rest $nodes node $output $state "the step"]
 }
 
 # The step's figures and the node that comes nearest a rail, as a dict: peak_v, peaking_ns,

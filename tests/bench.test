@@ -61,6 +61,132 @@ test bench-print {figures print as signoff reads them} -body {
     narsize::bench::print {idd_ma 0.95 noise_uv 336.9412}
 } -output "idd_ma = 0.95\nnoise_uv = 336.941\n"
 
+# NETS
+set toy {
+.subckt inner a b vdd
+Xload a b vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=1
+Xtail b vdd 0 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=1
+.ends inner
+.subckt shaper inp inn outp outn ibias vdd vss
+Xfirst inp mid vdd inner
+Xsecond mid outp vdd inner
+Rplain outn vss 1k
+.ends shaper
+}
+
+test bench-flatten {leaf instances carry the bench's nets on ports and dotted names inside} -body {
+    narsize::bench::flatten $toy shaper xdut {inp inn outp outn ibias vdd 0}
+} -result {{xdut.xfirst.xload sky130_fd_pr__pfet_01v8_lvt {inp xdut.mid vdd vdd}} {xdut.xfirst.xtail sky130_fd_pr__nfet_01v8_lvt {xdut.mid vdd 0 0}} {xdut.xsecond.xload sky130_fd_pr__pfet_01v8_lvt {xdut.mid outp vdd vdd}} {xdut.xsecond.xtail sky130_fd_pr__nfet_01v8_lvt {outp vdd 0 0}}}
+
+test bench-nodes {the node list holds the inner nets and the bench's own nets, not the rails} -body {
+    lsort [narsize::bench::nodes $toy shaper xdut {inp inn outp outn ibias vdd 0} {outp outn}]
+} -result {outn outp xdut.mid}
+
+test bench-flatten-ports {a placement with the wrong number of nets fails} -body {
+    narsize::bench::flatten $toy shaper xdut {inp inn outp outn vdd 0}
+} -returnCodes error -result {netlist: xdut places shaper with 6 nets for its 7 ports}
+
+test bench-flatten-missing {a netlist without the cell fails} -body {
+    narsize::bench::flatten $toy disc xdut {inp inn outp outn ibias vdd 0}
+} -returnCodes error -result {netlist: no subcircuit disc}
+
+# POWER-UP
+test bench-state {node voltages are read in lower case, comments left out} -body {
+    narsize::bench::read_state [makeFile [join {
+        "* Intermediate Transient Solution" ".ic v(vdd) = 1.08" ".ic v(inp) = 0"
+        ".ic v(xdut.VCM) = 0.540077" ".ic v(xdut.xa0.o1p) = 4.4e-01" ""} \n] state.ic $folder]
+} -result {vdd 1.08 inp 0.0 xdut.vcm 0.540077 xdut.xa0.o1p 0.44}
+
+test bench-state-lines {a state becomes .nodeset lines without the driven nets} -body {
+    narsize::bench::nodeset_lines {vdd 1.08 inp 0.0 inn 0.0 xdut.vcm 0.540077 outp 0.5401} {vdd inp inn}
+} -result ".nodeset v(xdut.vcm)=0.540077\n.nodeset v(outp)=0.5401"
+
+test bench-state-garbled {a line that is no node voltage fails} -body {
+    narsize::bench::read_state [makeFile ".ic v(xdut.vcm) = 0.54\n.ic v(xdut.sa0p) 0.54" garbled.ic $folder]
+} -returnCodes error -match glob -result {*garbled.ic:2: not a node voltage: .ic v(xdut.sa0p) 0.54}
+
+test bench-state-nan {a voltage that is not a number fails} -body {
+    narsize::bench::read_state [makeFile ".ic v(xdut.vcm) = nan" nan.ic $folder]
+} -returnCodes error -match glob -result {*nan.ic:1: not a node voltage: .ic v(xdut.vcm) = nan}
+
+test bench-state-empty {a state without node voltages fails} -body {
+    narsize::bench::read_state [makeFile "* Intermediate Transient Solution\n" empty.ic $folder]
+} -returnCodes error -match glob -result {*empty.ic holds no node voltage}
+
+test bench-state-missing {a missing state fails} -body {
+    narsize::bench::read_state [file join $folder none.ic]
+} -returnCodes error -match glob -result {no power-up state at *none.ic}
+
+set rest {vdd 1.08 outp 0.54 outn 0.54 xdut.vcm 0.54 xdut.xa0.o1p 0.45 xdut.drift_xdivider_top 1.167}
+set nodes {outp outn xdut.vcm xdut.xa0.o1p}
+
+test bench-check-state {a state at the common mode with its nodes inside the supply passes, the model's drift node aside} -body {
+    narsize::bench::check_state $rest $nodes {outp outn} xdut.vcm 1.08
+} -result {}
+
+test bench-check-state-common {outputs whose common mode is 0.101 V over vcm fail} -body {
+    narsize::bench::check_state [dict merge $rest {outp 0.641 outn 0.641}] $nodes {outp outn} xdut.vcm 1.08
+} -returnCodes error -result {the power-up state has its output common mode 0.101 V from vcm}
+
+test bench-check-state-common-inside {outputs whose common mode is 0.099 V under vcm pass} -body {
+    narsize::bench::check_state [dict merge $rest {outp 0.441 outn 0.441}] $nodes {outp outn} xdut.vcm 1.08
+} -result {}
+
+test bench-check-state-rail {a node 51 mV under vss fails} -body {
+    narsize::bench::check_state [dict merge $rest {xdut.xa0.o1p -0.051}] $nodes {outp outn} xdut.vcm 1.08
+} -returnCodes error -result {the power-up state has xdut.xa0.o1p at -0.051 V, outside the supply}
+
+test bench-check-state-top {a node 51 mV over vdd fails} -body {
+    narsize::bench::check_state [dict merge $rest {xdut.xa0.o1p 1.131}] $nodes {outp outn} xdut.vcm 1.08
+} -returnCodes error -result {the power-up state has xdut.xa0.o1p at 1.131 V, outside the supply}
+
+test bench-check-state-missing {a state without vcm fails} -body {
+    narsize::bench::check_state [dict remove $rest xdut.vcm] $nodes {outp outn} xdut.vcm 1.08
+} -returnCodes error -result {the power-up state has no xdut.vcm}
+
+# OPERATING POINT
+test bench-levels {each node's voltage, names in lower case} -body {
+    narsize::bench::levels "OUTP = 5.4e-01\nxdut.vcm = 0.54\nnoise_uv = 300\nnode1_rest          =  5.4e-01 at=  2e-07" {outp xdut.vcm}
+} -result {outp 0.54 xdut.vcm 0.54}
+
+test bench-levels-missing {a node not printed fails} -body {
+    narsize::bench::levels "outp = 0.54" {outp xdut.vcm}
+} -returnCodes error -result {the operating point has no xdut.vcm}
+
+test bench-levels-twice {a node printed twice fails} -body {
+    narsize::bench::levels "outp = 0.54\noutp = 0.54" {outp}
+} -returnCodes error -result {outp is printed twice}
+
+test bench-levels-garbled {a node printed as nan fails} -body {
+    narsize::bench::levels "outp = nan" {outp}
+} -returnCodes error -result {outp is printed as nan}
+
+test bench-levels-empty {an empty run output fails} -body {
+    narsize::bench::levels "" {outp}
+} -returnCodes error -result {the operating point has no outp}
+
+set levels {outp 0.54 xdut.sa0p 0.54}
+
+test bench-judge {an operating point within 5 mV of the power-up state passes} -body {
+    narsize::bench::judge_operating $levels {outp 0.5449 xdut.sa0p 0.5351 inp 0} 0.9
+} -result {}
+
+test bench-judge-state {a node 5.1 mV under the power-up state is refused} -body {
+    narsize::bench::judge_operating $levels {outp 0.5451 xdut.sa0p 0.54} 0.9
+} -result {outp is at 0.54 V against 0.5451 V after power-up}
+
+test bench-judge-state-other {a node 5.1 mV over the power-up state is refused whichever node it is} -body {
+    narsize::bench::judge_operating $levels {outp 0.54 xdut.sa0p 0.5349} 0.9
+} -result {xdut.sa0p is at 0.54 V against 0.5349 V after power-up}
+
+test bench-judge-supply {a negative supply current is refused} -body {
+    narsize::bench::judge_operating $levels $levels -29.1
+} -result {the supply current is -29.1 mA}
+
+test bench-judge-supply-zero {no supply current is refused} -body {
+    narsize::bench::judge_operating $levels $levels 0
+} -result {the supply current is 0 mA}
+
 # ENVIRONMENT
 # The shaper's schematic with A2's, as signoff puts them together
 set shaper [makeFile [join [list [narsize::text::contents [file join $root xschem ota_a2.spice]] \
@@ -127,7 +253,7 @@ test bench-supply-branches {the supply bench on the shaper is the sum of its vdd
     set supply [dict get [narsize::bench::figures $output idd_ma] idd_ma]
     set cells [narsize::text::contents $netlist]
     set probes {}
-    foreach leaf [narsize::shaper_bench::flatten $cells shaper xdut $narsize::shaper_bench::ports] {
+    foreach leaf [narsize::bench::flatten $cells shaper xdut $narsize::shaper_bench::ports] {
         lassign $leaf path model nets
         if {[string match sky130_fd_pr__?fet_* $model] && ("vdd" eq [lindex $nets 0] || "vdd" eq [lindex $nets 2])} {
             lappend probes "@m.$path.m$model\[id\]"
