@@ -7,7 +7,9 @@ narsize::bench::main dc_margins {
     set cells [narsize::text::contents [dict get $settings netlist]]
     set devices [narsize::dc_margins::mos_devices $cells ota_a2]
     set counts [narsize::ota::read_filter [file join $root design filter.params]]
-    set deck [narsize::dc_margins::deck [dict get $settings header] $cells $devices $counts [dict get $settings temp]]
-    set output [narsize::spice::batch [file join [dict get $settings folder] dc_margins] $deck]
+    lassign [narsize::bench::solve $settings $cells [narsize::amp_bench::power_up $cells $counts] \
+        [narsize::amp_bench::rest_circuit $counts] [narsize::dc_margins::control $devices] dc_margins \
+        "DC margins of ota_a2 in its shaper stage"] - output method
     puts [narsize::dc_margins::format_figures [narsize::dc_margins::figures [narsize::dc_margins::parse $output $devices]]]
+    puts "operating point by $method"
 }

@@ -4,8 +4,10 @@ package require narsize::ota
 package require narsize::amp_bench
 
 narsize::bench::main a2_swing {
+    set cells [narsize::text::contents [dict get $settings netlist]]
     set counts [narsize::ota::read_filter [file join $root design filter.params]]
-    narsize::amp_bench::run $settings a2_swing "A2 closed-loop gain at 0.95 V differential output against its small-signal gain" \
-        [narsize::text::contents [dict get $settings netlist]] [narsize::amp_bench::swing_circuit $counts] \
-        [narsize::amp_bench::swing_control] narsize::amp_bench::swing_figures
+    set nodes [narsize::amp_bench::amp_nodes $cells]
+    narsize::amp_bench::run $settings $counts a2_swing "A2 closed-loop gain at 0.95 V differential output against its small-signal gain" \
+        $cells [narsize::amp_bench::swing_circuit $counts] [narsize::amp_bench::swing_control $nodes] \
+        narsize::amp_bench::swing_figures [list narsize::amp_bench::swing_rest $nodes]
 }

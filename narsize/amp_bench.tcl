@@ -8,6 +8,11 @@ package require narsize::bench
 namespace eval ::narsize::amp_bench {
     variable cell ota_a2
     variable load 0.4p
+    # The bench's nets on A2's ports, those of them that count as A2's own, and those that the benches
+    # drive from sources, which get no .nodeset
+    variable ports {inp inn outp outn vcm ibias vdd 0}
+    variable own {outp outn inp inn ibias}
+    variable driven {vdd vcm drive}
     variable reference 10u
     # An operating point with the outputs' mean this far from vcm, or an output this far outside
     # the supply, is not the amplifier's.
@@ -30,11 +35,33 @@ namespace eval ::narsize::amp_bench {
 }
 
 # RUN
-# Runs one deck of CIRCUIT and CONTROL on CELLS as bench NAME and prints the figures that PARSE gives.
-proc ::narsize::amp_bench::run {settings name title cells circuit control parse} {
-    set deck [narsize::bench::deck $title [dict get $settings header] $cells $circuit $control [dict get $settings temp]]
-    set output [narsize::spice::batch [file join [dict get $settings folder] $name] $deck]
+# Solves CIRCUIT's operating point on CELLS from A2's power-up in the stage of COUNTS, runs CONTROL as
+# bench NAME in a fresh circuit, and prints the figures that PARSE gives and the way to the operating
+# point. CHECK and FINISH go to narsize::bench::solve.
+proc ::narsize::amp_bench::run {settings counts name title cells circuit control parse {check ""} {finish ""}} {
+    lassign [narsize::bench::solve $settings $cells [power_up $cells $counts] $circuit $control $name $title \
+        $check $finish] - output method
     narsize::bench::print [{*}$parse $output]
+    puts "operating point by $method"
+}
+
+# POWER-UP
+# A2's start-up in its stage, symmetric, judged by A2's nodes and its outputs against vcm.
+proc ::narsize::amp_bench::power_up {cells counts} {
+    variable ramp
+    variable settle
+    variable driven
+    return [dict create title "A2 power-up in its shaper stage" owner "A2's" \
+        circuit [startup_circuit $counts 0] duration [expr {$ramp + $settle}] nodes [amp_nodes $cells] \
+        outputs {outp outn} reference vcm driven $driven]
+}
+
+# The nodes inside A2 in TEXT and the bench's nets on its inputs, outputs and bias.
+proc ::narsize::amp_bench::amp_nodes {text} {
+    variable cell
+    variable ports
+    variable own
+    return [narsize::bench::nodes $text $cell xdut $ports $own]
 }
 
 # STAGE
@@ -65,34 +92,23 @@ proc ::narsize::amp_bench::stage_resistors {lines} {
     return $names
 }
 
-proc ::narsize::amp_bench::dut {outputs {supply "{vdd}"} {common "{vdd/2}"} {current ""}} {
+proc ::narsize::amp_bench::dut {{supply "{vdd}"} {common "{vdd/2}"} {current ""}} {
     variable cell
     variable reference
+    variable ports
     if {$current eq ""} {
         set current $reference
     }
-    return [list "vdd vdd 0 $supply" "vcm vcm 0 $common" "iref vdd ibias $current" \
-        "xdut inp inn [join $outputs] vcm ibias vdd 0 $cell"]
-}
-
-# The sense node and the Miller zero nodes reach the rest only through behavioural resistor bodies,
-# and the first-stage outputs sit near a driver's VGS. Without these starts ngspice finds false solutions.
-proc ::narsize::amp_bench::nodeset {outputs} {
-    lassign $outputs output_p output_n
-    set starts {}
-    foreach node [list $output_p $output_n inp inn xdut.cms xdut.zp xdut.zn] {
-        lappend starts "v($node)=\{vdd/2\}"
-    }
-    lappend starts v(xdut.o1p)=0.5 v(xdut.o1n)=0.5
-    return ".nodeset [join $starts]"
+    return [list "vdd vdd 0 $supply" "vcm vcm 0 $common" "iref vdd ibias $current" "xdut [join $ports] $cell"]
 }
 
 # OPERATING POINT
-# The deck prints the operating point and the parser judges it.
-proc ::narsize::amp_bench::operating_point {outputs} {
-    lassign $outputs output_p output_n
+# The deck prints the operating point and the parser judges it. ngspice solves each analysis's own
+# operating point from the state that the last analysis left, which can be another solution, so every
+# analysis after it starts from a reset circuit, as the checked operating point did.
+proc ::narsize::amp_bench::operating_point {} {
     set lines [list op]
-    foreach {name node} [list op_outp $output_p op_outn $output_n op_vcm vcm op_vdd vdd] {
+    foreach {name node} {op_outp outp op_outn outn op_vcm vcm op_vdd vdd} {
         lappend lines "let $name = v($node)" "echo \"$name = \$&$name\""
     }
     return $lines
@@ -136,63 +152,100 @@ proc ::narsize::amp_bench::parse {output names {point 1}} {
 # output, so the ratio of output to input flattens near 0 dB above some tens of MHz and its crossing
 # no longer marks A2's unity-gain frequency.
 proc ::narsize::amp_bench::ac_circuit {counts} {
-    set outputs {outp outn}
-    return [join [concat [dut $outputs] [stage $counts {vcm vcm} $outputs {sump sumn}] [list \
+    return [join [concat [dut] [stage $counts {vcm vcm} {outp outn} {sump sumn}] [list \
         "lp sump inp 1g" "ln sumn inn 1g" "cgroundp sump vcm 1" "cgroundn sumn vcm 1" \
-        "cinp inp sourcep 1" "cinn inn sourcen 1" "vsignal sourcep sourcen dc 0 ac 1" "vreturn sourcen vcm dc 0" \
-        [nodeset $outputs]]] \n]
+        "cinp inp sourcep 1" "cinn inn sourcen 1" "vsignal sourcep sourcen dc 0 ac 1" "vreturn sourcen vcm dc 0"]] \n]
 }
 
 proc ::narsize::amp_bench::ac_control {} {
-    return [join [concat [operating_point {outp outn}] [list \
+    return [join [concat [operating_point] [list \
+        "reset" \
         "ac dec 40 10 1g" \
         "let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))" \
         "let gain_db = db(gain)" \
-        "meas ac aol_db find gain_db at=10" \
-        "meas ac gbw_hz when gain_db=0 fall=1" \
-        "let gbw_mhz = gbw_hz / 1e6" \
-        {echo "gbw_mhz = $&gbw_mhz"}]] \n]
+        "meas ac aol_db find gain_db at=10"] \
+        [crossing_lines gain gbw_hz [list "let gbw_mhz = gbw_hz / 1e6" {echo "gbw_mhz = $&gbw_mhz"}]]] \n]
 }
 
 proc ::narsize::amp_bench::ac_figures {output} {
-    return [parse $output {aol_db gbw_mhz}]
+    set figures [parse $output aol_db]
+    crossing $output gain "A2's open-loop gain"
+    return [dict merge $figures [narsize::bench::figures $output gbw_mhz]]
+}
+
+# CROSSINGS
+# A false operating point or a gain that never falls through 0 dB below 1 GHz has no crossing, and a
+# gain that peaks back over 0 dB has more than one. Only when the gain GAIN_db starts above 0 dB and
+# falls below it, the lines measure NAME where it first falls through 0 dB and the greatest gain past
+# that, and run THEN. crossing judges what they printed.
+proc ::narsize::amp_bench::crossing_lines {gain name then} {
+    return [concat [list \
+        "let ${gain}_start_db = ${gain}_db\[0\]" \
+        "let ${gain}_least_db = vecmin(${gain}_db)" \
+        "echo \"${gain}_start_db = \$&${gain}_start_db\"" \
+        "echo \"${gain}_least_db = \$&${gain}_least_db\"" \
+        "if ${gain}_start_db > 0 and ${gain}_least_db < 0" \
+        "meas ac $name when ${gain}_db=0 fall=1" \
+        "let ${gain}_past_hz = 1.01 * $name" \
+        "meas ac ${gain}_after_db max ${gain}_db from=${gain}_past_hz to=1e9"] \
+        $then [list "end"]]
+}
+
+# Fails unless OUTPUT shows one crossing of 0 dB by the gain GAIN_db, which WHAT names.
+proc ::narsize::amp_bench::crossing {output gain what} {
+    set values [narsize::bench::figures $output [list ${gain}_start_db ${gain}_least_db]]
+    set start [dict get $values ${gain}_start_db]
+    set least [dict get $values ${gain}_least_db]
+    if {$start <= 0} {
+        error [format "%s is %.4g dB at 10 Hz, so it has no crossing of 0 dB" $what $start]
+    }
+    if {$least >= 0} {
+        error [format "%s does not fall through 0 dB below 1 GHz: its least is %.4g dB" $what $least]
+    }
+    set after [dict get [narsize::bench::figures $output ${gain}_after_db] ${gain}_after_db]
+    if {$after > 0} {
+        error [format "%s rises back to %.4g dB past its first crossing of 0 dB" $what $after]
+    }
 }
 
 # LOOP
-# Middlebrook's double injection at the outputs: x is the feedback side, y the amplifier side.
+# Middlebrook's double injection at the outputs: x is the feedback side, and the amplifier side keeps
+# the outputs' names, so that the power-up state holds it.
 proc ::narsize::amp_bench::loop_circuit {counts} {
-    return [join [concat [dut {yp yn}] [list \
-        "vinjectp xp yp dc 0 ac 0.5" "vinjectn xn yn dc 0 ac 0.5 180" \
-        "iinjectp 0 yp dc 0 ac 0" "iinjectn 0 yn dc 0 ac 0 180"] \
-        [stage $counts {vcm vcm} {xp xn}] [list [nodeset {yp yn}]]] \n]
+    return [join [concat [dut] [list \
+        "vinjectp xp outp dc 0 ac 0.5" "vinjectn xn outn dc 0 ac 0.5 180" \
+        "iinjectp 0 outp dc 0 ac 0" "iinjectn 0 outn dc 0 ac 0 180"] \
+        [stage $counts {vcm vcm} {xp xn}]] \n]
 }
 
-# The sources are altered rather than the circuit reset, so each analysis starts from the solved
-# operating point. A fresh solution can overflow a res_xhigh_po body during gmin stepping.
+# After each reset the sources are altered again from the deck's values.
 proc ::narsize::amp_bench::loop_control {} {
     variable break_net
     variable break_source
     variable sense_net
-    return [join [concat [operating_point {yp yn}] [list \
-        "ac dec 40 10 1g"] [narsize::bench::middlebrook yp yn xp xn] [list \
-        "meas ac loop_crossing_hz when loop_db=0" \
-        "meas ac loop_phase_deg find loop_phase at=loop_crossing_hz" \
-        "let pm_deg = 180 + loop_phase_deg" \
-        {echo "pm_deg = $&pm_deg"} \
-        "alter @iinjectp\[acmag\] = 0" "alter @iinjectn\[acmag\] = 0" \
+    return [join [concat [operating_point] [list \
+        "reset" "ac dec 40 10 1g"] [narsize::bench::middlebrook outp outn xp xn 1] \
+        [crossing_lines loop loop_crossing_hz [list \
+            "meas ac loop_phase_deg find loop_phase at=loop_crossing_hz" \
+            "let pm_deg = 180 + loop_phase_deg" \
+            {echo "pm_deg = $&pm_deg"}]] [list \
+        "reset" "alter @vinjectp\[acmag\] = 0" "alter @vinjectn\[acmag\] = 0" \
         "alter @v.xdut.$break_source\[acmag\] = 1" \
         "ac dec 40 10 1g" \
         "let common = -v(xdut.$sense_net) / v(xdut.$break_net)" \
         "let common_db = db(common)" \
-        "let common_phase = 180 * cph(common) / pi" \
-        "meas ac cmfb_crossing_hz when common_db=0" \
-        "meas ac cmfb_phase_deg find common_phase at=cmfb_crossing_hz" \
-        "let cmfb_pm_deg = 180 + cmfb_phase_deg" \
-        {echo "cmfb_pm_deg = $&cmfb_pm_deg"}]] \n]
+        "let common_phase = 180 * cph(common) / pi"] \
+        [crossing_lines common cmfb_crossing_hz [list \
+            "meas ac cmfb_phase_deg find common_phase at=cmfb_crossing_hz" \
+            "let cmfb_pm_deg = 180 + cmfb_phase_deg" \
+            {echo "cmfb_pm_deg = $&cmfb_pm_deg"}]]] \n]
 }
 
 proc ::narsize::amp_bench::loop_figures {output} {
-    return [parse $output {pm_deg cmfb_pm_deg}]
+    parse $output {}
+    crossing $output loop "A2's differential loop gain"
+    crossing $output common "A2's common-mode loop gain"
+    return [narsize::bench::figures $output {pm_deg cmfb_pm_deg}]
 }
 
 # CMFB BREAK
@@ -272,20 +325,21 @@ proc ::narsize::amp_bench::break_sense {text} {
 
 # NOISE
 proc ::narsize::amp_bench::noise_circuit {counts} {
-    set outputs {outp outn}
-    return [join [concat [dut $outputs] [list "vsignal drive vcm dc 0 ac 1"] \
-        [stage $counts {drive vcm} $outputs] [list [nodeset $outputs]]] \n]
+    return [join [concat [dut] [list "vsignal drive vcm dc 0 ac 1"] [stage $counts {drive vcm} {outp outn}]] \n]
 }
 
 proc ::narsize::amp_bench::noise_control {} {
-    return [join [concat [operating_point {outp outn}] [list \
+    return [join [concat [operating_point] [list \
+        "reset" \
         "noise v(outp, outn) vsignal dec 20 1k 1g" \
         "let output_noise_uv = onoise_total * 1e6" \
         {echo "output_noise_uv = $&output_noise_uv"} \
         "* The same integral stopped at 10 MHz and at 100 MHz shows where the noise lies." \
+        "reset" \
         "noise v(outp, outn) vsignal dec 20 1k 10meg" \
         "let output_noise_10meg_uv = onoise_total * 1e6" \
         {echo "output_noise_10meg_uv = $&output_noise_10meg_uv"} \
+        "reset" \
         "noise v(outp, outn) vsignal dec 20 1k 100meg" \
         "let output_noise_100meg_uv = onoise_total * 1e6" \
         {echo "output_noise_100meg_uv = $&output_noise_100meg_uv"}]] \n]
@@ -294,7 +348,7 @@ proc ::narsize::amp_bench::noise_control {} {
 # The row is A2's own noise, so the stage's resistors must be noiseless. Their bodies are behavioural
 # and have none, and add_companions gives each a noise resistor Rnoise_<instance>, which is marked
 # noisy=0 here by the instance names of NAMES. A2's own bodies keep theirs.
-proc ::narsize::amp_bench::quiet {deck names} {
+proc ::narsize::amp_bench::quiet {names deck} {
     set lines [split $deck \n]
     foreach name $names {
         set companion [string tolower rnoise_$name]
@@ -325,31 +379,33 @@ proc ::narsize::amp_bench::noise_figures {output} {
 proc ::narsize::amp_bench::swing_circuit {counts} {
     variable ramp_end_v
     variable swing_time
-    set outputs {outp outn}
     set gain [expr {double([dict get $counts r2b]) / [dict get $counts r1b]}]
     set half [expr {$ramp_end_v / (2 * $gain)}]
-    return [join [concat [list ".param direction=1"] [dut $outputs] [list \
+    return [join [concat [list ".param direction=1"] [dut] [list \
         [format "vhalf drivep vcm dc 0 ac 1 pwl(0 0 %g {%.6g*direction})" $swing_time $half] \
         "emirror driven vcm drivep vcm -1"] \
-        [stage $counts {drivep driven} $outputs] [list \
-        "eoutput output 0 outp outn 1" "eoutput_half output_half 0 drivep vcm 1" [nodeset $outputs]]] \n]
+        [stage $counts {drivep driven} {outp outn}] [list \
+        "eoutput output 0 outp outn 1" "eoutput_half output_half 0 drivep vcm 1"]] \n]
 }
 
-proc ::narsize::amp_bench::swing_control {} {
+# Each ramp's start at NODES is measured for swing_rest.
+proc ::narsize::amp_bench::swing_control {nodes} {
     variable swing_v
     variable swing_time
-    return [join [concat [operating_point {outp outn}] [list \
+    return [join [concat [operating_point] [list \
         "* The small-signal gain at 1 Hz, where C2b is open. tf after op crashes ngspice 45 here." \
+        "reset" \
         "ac lin 1 1 1" \
         "let small = real(v(output))" \
         {echo "small_gain = $&small"} \
         "* A slow ramp rather than a DC sweep: from clipped outputs the sweep lands on wrong solutions." \
-        [format "tran 0.5u %g" $swing_time] \
+        "reset" \
+        [format "tran 0.5u %g" $swing_time]] [narsize::bench::rest_lines $nodes rise 0] [list \
         "meas tran high_time when v(output)=$swing_v" \
         "meas tran high_half find v(output_half) at=high_time" \
         "alterparam direction=-1" \
         "reset" \
-        [format "tran 0.5u %g" $swing_time] \
+        [format "tran 0.5u %g" $swing_time]] [narsize::bench::rest_lines $nodes fall 0] [list \
         "meas tran low_time when v(output)=-$swing_v" \
         "meas tran low_half find v(output_half) at=low_time" \
         "* Both gains are per volt of the half drive." \
@@ -363,15 +419,24 @@ proc ::narsize::amp_bench::swing_figures {output} {
     return [parse $output {gain_error_pct}]
 }
 
+# Each transient solves its own operating point, which need not be the one that was checked, so both
+# ramps must start within 5 mV of the power-up STATE at every one of NODES.
+proc ::narsize::amp_bench::swing_rest {nodes output state} {
+    set reason [narsize::bench::judge_rest $nodes rise $output $state "the rising ramp"]
+    if {$reason eq ""} {
+        set reason [narsize::bench::judge_rest $nodes fall $output $state "the falling ramp"]
+    }
+    return $reason
+}
+
 # SUPPLY
 # A2 at rest in its stage, both drives at vcm. The DC margins bench uses it too.
 proc ::narsize::amp_bench::rest_circuit {counts} {
-    set outputs {outp outn}
-    return [join [concat [dut $outputs] [stage $counts {vcm vcm} $outputs] [list [nodeset $outputs]]] \n]
+    return [join [concat [dut] [stage $counts {vcm vcm} {outp outn}]] \n]
 }
 
 proc ::narsize::amp_bench::supply_control {} {
-    return [join [concat [operating_point {outp outn}] [list \
+    return [join [concat [operating_point] [list \
         "let idd_ma = -i(vdd) * 1000" {echo "idd_ma = $&idd_ma"}]] \n]
 }
 
@@ -387,13 +452,12 @@ proc ::narsize::amp_bench::startup_circuit {counts asymmetric} {
     variable asymmetry_v
     variable release
     variable reference
-    set outputs {outp outn}
     set offset [expr {$asymmetric ? $asymmetry_v : 0}]
     return [join [concat \
-        [dut $outputs [format "pwl(0 0 %g {vdd})" $ramp] [format "pwl(0 0 %g {vdd/2})" $ramp] \
+        [dut [format "pwl(0 0 %g {vdd})" $ramp] [format "pwl(0 0 %g {vdd/2})" $ramp] \
             [format "pwl(0 0 %g %s)" $ramp $reference]] \
         [list [format "vdrive drive vcm pwl(0 %g %g %g %g 0)" $offset $ramp $offset [expr {$ramp + $release}]]] \
-        [stage $counts {drive vcm} $outputs]] \n]
+        [stage $counts {drive vcm} {outp outn}]] \n]
 }
 
 proc ::narsize::amp_bench::startup_control {} {

@@ -73,9 +73,11 @@ proc ::narsize::bench::print {figures} {
 # Middlebrook's double injection, read after a first AC run with the voltage sources vinjectp and
 # vinjectn driven: Y is the amplifier side and X the feedback side. The lines drive the current sources
 # iinjectp and iinjectn instead, run AC again and leave the loop gain in loop, loop_db and loop_phase.
-proc ::narsize::bench::middlebrook {yp yn xp xn} {
+# Where FRESH, the circuit is reset before the second run, so that it solves its operating point as a
+# fresh circuit does.
+proc ::narsize::bench::middlebrook {yp yn xp xn {fresh 0}} {
     return [list \
-        "let tv = -(v($yp) - v($yn)) / (v($xp) - v($xn))" \
+        "let tv = -(v($yp) - v($yn)) / (v($xp) - v($xn))" {*}[expr {$fresh ? "reset" : ""}] \
         "alter @vinjectp\[acmag\] = 0" "alter @vinjectn\[acmag\] = 0" \
         "alter @iinjectp\[acmag\] = 0.5" "alter @iinjectn\[acmag\] = 0.5" \
         "ac dec 40 10 1g" \

@@ -69,9 +69,8 @@ proc ::narsize::dc_margins::probe {device quantity} {
 }
 
 # DECK
-# A2 sits at rest in its shaper stage from the filter's COUNTS. The cells and the stage go through the
-# resistor model at TEMP, so the netlist is passed as text rather than included.
-proc ::narsize::dc_margins::deck {header cells devices counts temp} {
+# The probes of DEVICES and the outputs, at the operating point of A2 at rest in its shaper stage.
+proc ::narsize::dc_margins::control {devices} {
     variable quantities
     set control [list op]
     # Current, gm and gds go to the output for hand calculations and are not parsed.
@@ -81,8 +80,7 @@ proc ::narsize::dc_margins::deck {header cells devices counts temp} {
         }
     }
     lappend control "print v(outp) v(outn) v(vcm) v(vdd)" "print all"
-    return [narsize::bench::deck "DC margins of ota_a2 in its shaper stage" $header $cells \
-        [narsize::amp_bench::rest_circuit $counts] [join $control \n] $temp]
+    return [join $control \n]
 }
 
 # PARSE

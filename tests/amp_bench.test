@@ -92,7 +92,7 @@ proc quiet_deck {names} {
     set text [narsize::resistor_model::add_companions [join [concat \
         [list ".subckt ota_a2 outp cms vss" "Xsense_resistor_p_1 outp cms vss sky130_fd_pr__res_xhigh_po_0p35 L=34" ".ends ota_a2"] \
         $lines] \n] 27]
-    narsize::amp_bench::quiet $text $names
+    narsize::amp_bench::quiet $names $text
 }
 
 test amp-quiet-stage {the stage's companion noise resistors are marked noiseless and A2's own keeps its noise} -body {
@@ -168,12 +168,14 @@ test amp-break-name-taken {a netlist that already has the break's net fails} -bo
 } -returnCodes error -result {netlist: the name cms_break is already taken}
 
 # PARSE
-# Each parser with its good run and the figures that it gives.
+# Each parser with its good run and the figures that it gives. The runs are the benches' analysis logs
+# for A2's extracted layout in the design's stage at tt, 27 C, 1.2 V, each after the operating point by
+# source stepping was taken.
 set parsers {
-    ac {ac.out {aol_db 60.9706 gbw_mhz 52.1236}}
-    loop {loop.out {pm_deg 99.1889 cmfb_pm_deg 55.4985}}
-    noise {noise.out {output_noise_uv 253.184 output_noise_10meg_uv 88.3046 output_noise_100meg_uv 137.804}}
-    swing {swing.out {gain_error_pct 0.0996388}}
+    ac {ac.out {aol_db 60.97188 gbw_mhz 35.8897}}
+    loop {loop.out {pm_deg 99.184 cmfb_pm_deg 55.497}}
+    noise {noise.out {output_noise_uv 253.162 output_noise_10meg_uv 88.305 output_noise_100meg_uv 137.809}}
+    swing {swing.out {gain_error_pct 0.0995824}}
     supply {supply.out {idd_ma 0.390401}}
 }
 
@@ -279,6 +281,325 @@ test amp-startup-worse-symmetric {the symmetric case's larger error is the outpu
     narsize::amp_bench::startup_worst 12.5 0.7
 } -result {symmetric_error_mv 12.5 asymmetric_error_mv 0.7 output_error_mv 12.5}
 
+# POWER-UP
+set schematic [narsize::text::contents [file join $root xschem ota_a2.spice]]
+set inner {xdut.cmc xdut.cms xdut.ed xdut.er xdut.es xdut.etail xdut.fb xdut.fn xdut.fp xdut.o1n xdut.o1p xdut.pb
+    xdut.pc xdut.sr xdut.tail xdut.zn xdut.zp}
+
+test amp-nodes {A2's nodes are its inner nets and the bench's nets on its inputs, outputs and bias, not vcm or the rails} -body {
+    lsort [narsize::amp_bench::amp_nodes $schematic]
+} -result [lsort [concat {outp outn inp inn ibias} $inner]]
+
+test amp-nodes-break {with the CMFB loop cut, the sense devices' new gate is among A2's nodes} -body {
+    set nodes [narsize::amp_bench::amp_nodes [narsize::amp_bench::break_sense $schematic]]
+    list [llength $nodes] [expr {"xdut.cms_break" in $nodes}]
+} -result {23 1}
+
+test amp-nodes-no-cell {a netlist without ota_a2 has no node list} -body {
+    narsize::amp_bench::amp_nodes [string map {ota_a2 ota_a1} $schematic]
+} -returnCodes error -result {netlist: no subcircuit ota_a2}
+
+test amp-power-up-nets {A2's outputs keep their common mode against the bench's vcm, and the driven nets get no .nodeset} -body {
+    set power_up [narsize::amp_bench::power_up $schematic $counts]
+    list [dict get $power_up outputs] [dict get $power_up reference] [dict get $power_up driven] \
+        [expr {[dict get $power_up duration] == 40e-6}] [string match "*.nodeset*" [dict get $power_up circuit]]
+} -result {{outp outn} vcm {vdd vcm drive} 1 0}
+
+test amp-power-up-driven {the nets that the start-up drives from voltage sources are the driven nets} -body {
+    set driven {}
+    foreach line [split [narsize::amp_bench::startup_circuit $counts 0] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string match -nocase v* [lindex $words 0]]} {
+            lappend driven [lindex $words 1]
+        }
+    }
+    string equal [lsort $driven] [lsort $narsize::amp_bench::driven]
+} -result 1
+
+test amp-circuits-nets {every bench places A2 on the start-up's nets and sets no .nodeset of its own} -body {
+    set placement [lsearch -inline -glob [split [narsize::amp_bench::startup_circuit $counts 0] \n] xdut*]
+    set problems {}
+    foreach name {ac loop noise rest swing} {
+        set lines [split [narsize::amp_bench::${name}_circuit $counts] \n]
+        if {[lsearch -inline -glob $lines xdut*] ne $placement} {
+            lappend problems "$name places A2 otherwise"
+        }
+        if {[lsearch -glob $lines .nodeset*] >= 0} {
+            lappend problems "$name has a .nodeset"
+        }
+    }
+    list $placement $problems
+} -result {{xdut inp inn outp outn vcm ibias vdd 0 ota_a2} {}}
+
+# A recorded power-up state of A2's extracted layout at ss, -40 C, 1.32 V, where vcm is 0.66 V.
+set recorded [narsize::bench::read_state [file join $cases noise_ss_state.ic]]
+set nodes [narsize::amp_bench::amp_nodes $schematic]
+
+test amp-state {A2's recorded state passes with its outputs 4.9 mV under vcm} -body {
+    list [narsize::bench::check_state $recorded $nodes {outp outn} vcm 1.32] \
+        [format %.4f [expr {[dict get $recorded outp] - [dict get $recorded vcm]}]]
+} -result {{} -0.0049}
+
+foreach {name outp outn expected} {
+    high 0.761 0.761 {the power-up state has its output common mode 0.101 V from vcm}
+    low 0.559 0.559 {the power-up state has its output common mode -0.101 V from vcm}
+    split 1.32 0.2 {}
+    high-inside 0.759 0.759 {}
+    low-inside 0.561 0.561 {}
+} {
+    test amp-state-common-$name "A2's outputs at $outp and $outn V against vcm at 0.66 V" -body {
+        narsize::bench::check_state [dict merge $recorded [list outp $outp outn $outn]] $nodes {outp outn} vcm 1.32
+    } -returnCodes [expr {$expected eq "" ? "ok" : "error"}] -result $expected
+}
+
+test amp-state-rail {an A2 node 51 mV over vdd fails} -body {
+    narsize::bench::check_state [dict merge $recorded {xdut.pb 1.371}] $nodes {outp outn} vcm 1.32
+} -returnCodes error -result {the power-up state has xdut.pb at 1.371 V, outside the supply}
+
+test amp-state-rail-inside {an A2 node 49 mV under vss passes} -body {
+    narsize::bench::check_state [dict merge $recorded {xdut.pb -0.049}] $nodes {outp outn} vcm 1.32
+} -result {}
+
+test amp-state-no-vcm {a state without the bench's vcm fails} -body {
+    narsize::bench::check_state [dict remove $recorded vcm] $nodes {outp outn} vcm 1.32
+} -returnCodes error -result {the power-up state has no vcm}
+
+# FALLBACK
+# Stand-in runs: each run folder's tail names a recorded log, a state to write as state.ic, a text or
+# an error. The recorded loop_ss and noise_ss runs are those of the loop and noise benches on A2's
+# extracted layout at ss, -40 C, 1.32 V.
+set work [makeDirectory work]
+proc stand_in {folder text} {
+    set run [file tail $folder]
+    lappend ::ran $run
+    if {![dict exists $::runs $run]} {
+        error "stand-in: no run $run"
+    }
+    file delete -force $folder
+    file mkdir $folder
+    lassign [dict get $::runs $run] kind value
+    switch -- $kind {
+        state {
+            file copy [file join $::cases $value] [file join $folder state.ic]
+            return ""
+        }
+        log {
+            return [slurp $value]
+        }
+        text {
+            return $value
+        }
+        error {
+            error $value
+        }
+    }
+}
+
+proc solve_stand_in {name cells circuit control {check ""}} {
+    set ::ran {}
+    set settings [dict create folder [file join $::work stand_in] header /none.spice temp -40 vdd 1.32]
+    rename ::narsize::spice::batch ::narsize::spice::real_batch
+    proc ::narsize::spice::batch {folder text} {stand_in $folder $text}
+    try {
+        lassign [narsize::bench::solve $settings $cells [narsize::amp_bench::power_up $cells $::counts] $circuit \
+            $control $name "A2 $name" $check] - output method
+        return [list $method $output]
+    } finally {
+        rename ::narsize::spice::batch {}
+        rename ::narsize::spice::real_batch ::narsize::spice::batch
+    }
+}
+
+set broken [narsize::amp_bench::break_sense $schematic]
+set loop_runs {
+    power_up {state loop_ss_state.ic}
+    a2_loop-source_stepping {log loop_ss_source_stepping.out}
+    a2_loop-gmin_stepping {log loop_ss_gmin_stepping.out}
+    a2_loop-power_up {log loop_ss_power_up.out}
+    a2_loop-power_up-analysis {log loop_ss_analysis.out}
+}
+
+test amp-fallback-newton {at ss, -40 C, 1.32 V both steppings miss A2's state and Newton from the power-up state is taken} -body {
+    set runs $loop_runs
+    lassign [solve_stand_in a2_loop $broken [narsize::amp_bench::loop_circuit $counts] [narsize::amp_bench::loop_control]] \
+        method output
+    list $method $ran [narsize::amp_bench::loop_figures $output]
+} -result {{Newton from the power-up state} {power_up a2_loop-source_stepping a2_loop-gmin_stepping a2_loop-power_up a2_loop-power_up-analysis} {pm_deg 102.414 cmfb_pm_deg 53.6932}}
+
+test amp-fallback-gmin {source stepping refused, gmin stepping is taken and Newton is not tried} -body {
+    set runs {
+        power_up {state noise_ss_state.ic}
+        a2_noise-source_stepping {log noise_ss_source_stepping.out}
+        a2_noise-gmin_stepping {log noise_ss_gmin_stepping.out}
+        a2_noise-gmin_stepping-analysis {log noise_ss_analysis.out}
+    }
+    lassign [solve_stand_in a2_noise $schematic [narsize::amp_bench::noise_circuit $counts] [narsize::amp_bench::noise_control]] \
+        method output
+    list $method $ran [dict get [narsize::amp_bench::noise_figures $output] output_noise_uv]
+} -result {{gmin stepping} {power_up a2_noise-source_stepping a2_noise-gmin_stepping a2_noise-gmin_stepping-analysis} 236.892}
+
+test amp-fallback-none {when every way is refused, the bench fails with each reason} -body {
+    set runs [dict replace $loop_runs a2_loop-power_up {error "ngspice in a2_loop-power_up: run.log: Error: no convergence"}]
+    solve_stand_in a2_loop $broken [narsize::amp_bench::loop_circuit $counts] [narsize::amp_bench::loop_control]
+} -returnCodes error -result {no operating point of A2's: source_stepping: outp is at -1.031 V against 0.6551 V after power-up; gmin_stepping: outp is at 0.6632 V against 0.6551 V after power-up; power_up: ngspice in a2_loop-power_up: run.log: Error: no convergence}
+
+test amp-fallback-analysis {an analysis that fails refuses its way, and the next way is tried} -body {
+    set runs [dict replace $loop_runs a2_loop-source_stepping {log loop_ss_power_up.out} \
+        a2_loop-source_stepping-analysis {error "ngspice in a2_loop-source_stepping-analysis: run.err: Error: singular matrix"}]
+    lassign [solve_stand_in a2_loop $broken [narsize::amp_bench::loop_circuit $counts] [narsize::amp_bench::loop_control]] method
+    list $method [lrange $ran 1 3]
+} -result {{Newton from the power-up state} {a2_loop-source_stepping a2_loop-source_stepping-analysis a2_loop-gmin_stepping}}
+
+# Newton's recorded operating point with xdut.o1p moved to VALUE, where the power-up state has 0.600497 V
+proc moved_o1p {value} {
+    string map [list "xdut.o1p = 6.004966e-01" "xdut.o1p = $value"] [slurp loop_ss_power_up.out]
+}
+
+test amp-fallback-node-off {a node 5.1 mV off the power-up state refuses the way} -body {
+    set runs [dict replace $loop_runs a2_loop-power_up [list text [moved_o1p 0.6055966]]]
+    solve_stand_in a2_loop $broken [narsize::amp_bench::loop_circuit $counts] [narsize::amp_bench::loop_control]
+} -returnCodes error -match glob -result {*; power_up: xdut.o1p is at 0.6056 V against 0.6005 V after power-up}
+
+test amp-fallback-node-inside {a node 4.9 mV off the power-up state is taken} -body {
+    set runs [dict replace $loop_runs a2_loop-power_up [list text [moved_o1p 0.6053966]]]
+    lindex [solve_stand_in a2_loop $broken [narsize::amp_bench::loop_circuit $counts] [narsize::amp_bench::loop_control]] 0
+} -result {Newton from the power-up state}
+
+test amp-fallback-no-state {a power-up run that wrote no state fails the bench} -body {
+    set runs [dict replace $loop_runs power_up {text ""}]
+    solve_stand_in a2_loop $broken [narsize::amp_bench::loop_circuit $counts] [narsize::amp_bench::loop_control]
+} -returnCodes error -match glob -result {no power-up state at *power_up/state.ic}
+
+test amp-fallback-garbled {an operating point with a node printed as nan fails the bench} -body {
+    set runs [dict replace $loop_runs a2_loop-source_stepping \
+        [list text [string map {"xdut.cms = -1.03142e+00" "xdut.cms = nan"} [slurp loop_ss_source_stepping.out]]]]
+    solve_stand_in a2_loop $broken [narsize::amp_bench::loop_circuit $counts] [narsize::amp_bench::loop_control]
+} -returnCodes error -result {xdut.cms is printed as nan}
+
+test amp-fallback-missing-node {an operating point without one of A2's nodes fails the bench} -body {
+    set runs [dict replace $loop_runs a2_loop-source_stepping \
+        [list text [string map {"xdut.zp = 7.171234e-02" ""} [slurp loop_ss_source_stepping.out]]]]
+    solve_stand_in a2_loop $broken [narsize::amp_bench::loop_circuit $counts] [narsize::amp_bench::loop_control]
+} -returnCodes error -result {the operating point has no xdut.zp}
+
+# SWING START
+# The swing's recorded run at tt, 27 C, 1.2 V and its power-up state; its nodes in the order of that run.
+set swing_nodes {outp outn inp inn ibias xdut.pb xdut.es xdut.fn xdut.pc xdut.o1n xdut.fp xdut.tail xdut.cmc xdut.o1p
+    xdut.zn xdut.fb xdut.er xdut.cms xdut.zp xdut.etail xdut.sr xdut.ed}
+set swing_state [narsize::bench::read_state [file join $cases swing_state.ic]]
+
+test amp-swing-rest {both recorded ramps start within 5 mV of the power-up state} -body {
+    narsize::amp_bench::swing_rest $swing_nodes [slurp swing.out] $swing_state
+} -result {}
+
+test amp-swing-rest-lines {each ramp measures every node at its start} -body {
+    set lines [split [narsize::amp_bench::swing_control $swing_nodes] \n]
+    list [llength [lsearch -all -regexp $lines {^meas tran rise\d+_rest find v\(\S+\) at=0$}]] \
+        [llength [lsearch -all -regexp $lines {^meas tran fall\d+_rest find v\(\S+\) at=0$}]] \
+        [lsearch -inline $lines "meas tran fall14_rest *"]
+} -result {22 22 {meas tran fall14_rest find v(xdut.o1p) at=0}}
+
+test amp-swing-rest-rise {a rising ramp that starts 5.1 mV off is refused} -body {
+    set value [expr {[dict get $swing_state xdut.o1p] + 0.0051}]
+    narsize::amp_bench::swing_rest $swing_nodes [regsub -line {^rise14_rest .*$} [slurp swing.out] "rise14_rest = $value"] $swing_state
+} -result {xdut.o1p starts the rising ramp at 0.5386 V against 0.5335 V after power-up}
+
+test amp-swing-rest-fall {a falling ramp that starts 5.1 mV off is refused} -body {
+    set value [expr {[dict get $swing_state outn] - 0.0051}]
+    narsize::amp_bench::swing_rest $swing_nodes [regsub -line {^fall2_rest .*$} [slurp swing.out] "fall2_rest = $value"] $swing_state
+} -result {outn starts the falling ramp at 0.5956 V against 0.6007 V after power-up}
+
+test amp-swing-rest-inside {a ramp that starts 4.9 mV off is taken} -body {
+    set value [expr {[dict get $swing_state outn] - 0.0049}]
+    narsize::amp_bench::swing_rest $swing_nodes [regsub -line {^fall2_rest .*$} [slurp swing.out] "fall2_rest = $value"] $swing_state
+} -result {}
+
+test amp-swing-rest-missing {a run without the falling ramp's start fails} -body {
+    narsize::amp_bench::swing_rest $swing_nodes [regsub -all -line {^fall\d+_rest .*$} [slurp swing.out] ""] $swing_state
+} -returnCodes error -result {the run printed no fall1_rest}
+
+test amp-swing-rest-garbled {a ramp start that is not a number fails} -body {
+    narsize::amp_bench::swing_rest $swing_nodes [regsub -line {^rise3_rest .*$} [slurp swing.out] "rise3_rest = 0.6.1"] $swing_state
+} -returnCodes error -result {rise3_rest is not a number: 0.6.1}
+
+# CROSSINGS
+# The crossing lines on a gain in dB made up of the frequency, run by ngspice.
+proc crossing_run {name expression} {
+    set control [concat [list "ac dec 40 10 1g" "let f = real(frequency)" "let gain_db = $expression"] \
+        [narsize::amp_bench::crossing_lines gain gbw_hz {}]]
+    set deck [join [list "* crossing $name" "vsource a 0 dc 0 ac 1" "rload a 0 1k" ".control" {*}$control ".endc" ".end"] \n]
+    narsize::spice::batch [file join $::work crossing_$name] $deck
+}
+
+test amp-crossing-one {a gain of 60 dB with a pole at 1 kHz crosses 0 dB within 0.5 % of 1 MHz} -body {
+    set output [crossing_run one "60 - 10 * log10(1 + (f / 1e3)^2)"]
+    narsize::amp_bench::crossing $output gain "the gain"
+    set crossing [dict get [narsize::bench::figures $output gbw_hz] gbw_hz]
+    expr {abs($crossing / 1e6 - 1) < 0.005 ? "ok" : $crossing}
+} -result ok
+
+test amp-crossing-none {a gain that is still 40 dB at 1 GHz has no crossing} -body {
+    narsize::amp_bench::crossing [crossing_run none "60 - 10 * log10(1 + (f / 1e8)^2)"] gain "the gain"
+} -returnCodes error -result {the gain does not fall through 0 dB below 1 GHz: its least is 39.96 dB}
+
+test amp-crossing-false {a gain under 0 dB from the start, as at a false operating point, has no crossing} -body {
+    narsize::amp_bench::crossing [crossing_run false "-174 + 0 * f"] gain "the gain"
+} -returnCodes error -result {the gain is -174 dB at 10 Hz, so it has no crossing of 0 dB}
+
+test amp-crossing-peak {a gain that peaks back to 40 dB at 100 MHz has more than one crossing} -body {
+    narsize::amp_bench::crossing [crossing_run peak "60 - 10 * log10(1 + (f / 1e3)^2) + 80 * exp(-(log10(f) - 8)^2 / 0.005)"] \
+        gain "the gain"
+} -returnCodes error -match glob -result {the gain rises back to 4*dB past its first crossing of 0 dB}
+
+proc crossing_log {start least after} {
+    return "gain_start_db = $start\ngain_least_db = $least\ngain_after_db = $after"
+}
+
+foreach {name start least after expected} {
+    start-past 0 -40 -0.4 {the gain is 0 dB at 10 Hz, so it has no crossing of 0 dB}
+    start-inside 0.01 -40 -0.4 {}
+    least-past 60 0 -0.4 {the gain does not fall through 0 dB below 1 GHz: its least is 0 dB}
+    least-inside 60 -0.01 -0.4 {}
+    after-past 60 -40 0.01 {the gain rises back to 0.01 dB past its first crossing of 0 dB}
+    after-inside 60 -40 0 {}
+} {
+    test amp-crossing-$name "a gain $start dB at 10 Hz, $least dB at least and $after dB past its crossing" -body {
+        narsize::amp_bench::crossing [crossing_log $start $least $after] gain "the gain"
+    } -returnCodes [expr {$expected eq "" ? "ok" : "error"}] -result $expected
+}
+
+test amp-crossing-missing {a run without the gain's least fails} -body {
+    narsize::amp_bench::crossing "gain_start_db = 60\ngain_after_db = -0.4" gain "the gain"
+} -returnCodes error -result {the run printed no gain_least_db}
+
+test amp-crossing-garbled {a garbled start of the gain fails} -body {
+    narsize::amp_bench::crossing [crossing_log 6O -40 -0.4] gain "the gain"
+} -returnCodes error -result {gain_start_db is not a number: 6O}
+
+# A recorded run whose gain never fell through 0 dB, so ngspice skipped the crossing's lines.
+proc uncrossed {file gain least} {
+    set text [regsub -line "^${gain}_least_db = .*\$" [slurp $file] "${gain}_least_db = $least"]
+    foreach name [list ${gain}_after_db gbw_hz gbw_mhz loop_crossing_hz loop_phase_deg pm_deg] {
+        if {$gain eq "common" && $name in {loop_crossing_hz loop_phase_deg pm_deg}} {
+            continue
+        }
+        regsub -line "^$name\\s*=.*\$" $text "" text
+    }
+    return $text
+}
+
+test amp-parse-ac-uncrossed {an AC run whose gain stays over 0 dB fails, naming the gain} -body {
+    narsize::amp_bench::ac_figures [uncrossed ac.out gain 2.5]
+} -returnCodes error -result {A2's open-loop gain does not fall through 0 dB below 1 GHz: its least is 2.5 dB}
+
+test amp-parse-loop-uncrossed {a loop run whose differential loop gain stays over 0 dB fails, naming that loop} -body {
+    narsize::amp_bench::loop_figures [uncrossed loop.out loop 1.5]
+} -returnCodes error -result {A2's differential loop gain does not fall through 0 dB below 1 GHz: its least is 1.5 dB}
+
+test amp-parse-loop-common-uncrossed {a loop run whose common-mode loop gain stays over 0 dB fails, naming that loop} -body {
+    narsize::amp_bench::loop_figures [regsub -line {^common_least_db = .*$} [slurp loop.out] "common_least_db = 0.5"]
+} -returnCodes error -result {A2's common-mode loop gain does not fall through 0 dB below 1 GHz: its least is 0.5 dB}
+
 # SIMULATION
 # The bench's open-loop gain of A2's schematic at tt, 27 C, 1.2 V against a second measurement: the
 # stage closed and driven through R1b, the differential output over the differential voltage at A2's
@@ -287,12 +608,15 @@ set header [makeFile [join [list ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combin
     ".temp 27" ".param vdd=1.2" ".option rshunt=1e12 itl1=500"] \n] header_tt.spice]
 set design [narsize::ota::read_filter [file join $root design filter.params]]
 
+# Each run solves its operating point as the benches do, from A2's power-up.
 proc simulate {name circuit control} {
     set cells [narsize::text::contents [file join $::root xschem ota_a2.spice]]
-    set deck [narsize::bench::deck "A2 $name" $::header $cells $circuit $control 27]
     set folder [file join [temporaryDirectory] $name]
+    set settings [dict create folder $folder header $::header temp 27 vdd 1.2]
     try {
-        return [narsize::spice::batch $folder $deck]
+        lassign [narsize::bench::solve $settings $cells [narsize::amp_bench::power_up $cells $::design] \
+            $circuit $control $name "A2 $name"] - output
+        return $output
     } finally {
         file delete -force $folder
     }
@@ -301,10 +625,7 @@ proc simulate {name circuit control} {
 test amp-ac-second-measurement {the bench's aol_db lies within 3 dB of the closed stage's ratio at 10 Hz} -body {
     set aol [dict get [narsize::amp_bench::ac_figures [simulate ac \
         [narsize::amp_bench::ac_circuit $design] [narsize::amp_bench::ac_control]]] aol_db]
-    set outputs {outp outn}
-    set circuit [join [concat [narsize::amp_bench::dut $outputs] [list "vsignal drive vcm dc 0 ac 1"] \
-        [narsize::amp_bench::stage $design {drive vcm} $outputs] [list [narsize::amp_bench::nodeset $outputs]]] \n]
-    set output [simulate closed $circuit [join {"op" "ac lin 1 10 10"
+    set output [simulate closed [narsize::amp_bench::noise_circuit $design] [join {"op" "ac lin 1 10 10"
         "let closed_db = db((v(outp) - v(outn)) / (v(inp) - v(inn)))" {echo "closed_db = $&closed_db"}} \n]]
     set closed [dict get [narsize::bench::figures $output closed_db] closed_db]
     if {abs($aol - $closed) > 3} {

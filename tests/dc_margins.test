@@ -55,7 +55,8 @@ test dc-netlist-short-instance {a MOS instance with three nets fails} -body {
 # DECK
 test dc-deck-stage {the deck holds the cells' text and the stage from the counts, both through the resistor model} -body {
     set counts [dict create cin 1 cf0 1 c2a 1 c2b 2 rf0 1 r2a 1 r1a 1 r2b 3 r1b 2]
-    set deck [narsize::dc_margins::deck /header.spice [slurp netlist.spice] [devices] $counts 27]
+    set deck [narsize::bench::deck "DC margins" /header.spice [slurp netlist.spice] \
+        [narsize::amp_bench::rest_circuit $counts] [narsize::dc_margins::control [devices]] 27]
     list [regexp -all -line {^\.include.*$} $deck] \
         [llength [regexp -all -inline -line {^Xr1b_p_\d+ .*$} $deck]] [llength [regexp -all -inline -line {^Xr2b_n_\d+ .*$} $deck]] \
         [llength [regexp -all -inline -line {^Xc2b_p_\d+ .*$} $deck]] \
@@ -201,7 +202,8 @@ proc run_bench {variables {fake ""}} {
     return [list $status [string trimright $output \n]]
 }
 
-# A folder with an ngspice that prints the case STDOUT, and STDERR on its error stream, and exits 0.
+# A folder with an ngspice that prints the case STDOUT for every deck, and STDERR on its error stream,
+# and exits 0.
 proc fake_ngspice {name stdout {stderr ""}} {
     set folder [makeDirectory fake_$name]
     set script [list "#!/bin/sh" "cat '[file join $::cases $stdout]'"]
@@ -217,6 +219,24 @@ proc fake_ngspice {name stdout {stderr ""}} {
     return $folder
 }
 
+# A folder with an ngspice that runs the bench's stages from cases: the power-up writes the case STATE
+# as its state, the operating point prints the case of its way, SOURCE, GMIN or NEWTON, and the
+# analysis, which alone prints all, prints good.out.
+proc staged_ngspice {name state source gmin newton} {
+    set folder [makeDirectory staged_$name]
+    set path [file join $folder ngspice]
+    set channel [open $path w]
+    puts $channel [join [list "#!/bin/sh" \
+        "if grep -q '^wrnodev' deck.sp; then cp '[file join $::cases $state]' state.ic; exit 0; fi" \
+        "if grep -q '^print all' deck.sp; then cat '[file join $::cases good.out]'; exit 0; fi" \
+        "if grep -q 'gminsteps=0' deck.sp; then cat '[file join $::cases $source]'" \
+        "elif grep -q 'srcsteps=0' deck.sp; then cat '[file join $::cases $gmin]'" \
+        "else cat '[file join $::cases $newton]'; fi"] \n]
+    close $channel
+    file attributes $path -permissions 0755
+    return $folder
+}
+
 proc bench_files {name} {
     set folder [makeDirectory bench_$name]
     set header [file join $folder header.spice]
@@ -224,7 +244,7 @@ proc bench_files {name} {
     puts $channel "* header"
     close $channel
     return [list SIGNOFF_HEADER $header SIGNOFF_NETLIST [file join $::cases netlist.spice] SIGNOFF_DIR $folder \
-        SIGNOFF_TEMP 27 SIGNOFF_VDD 1.2]
+        SIGNOFF_TEMP 27 SIGNOFF_VDD 1.08]
 }
 
 test dc-command-without-netlist {the bench fails and names the variable when signoff gave no netlist} -body {
@@ -237,14 +257,37 @@ test dc-command-missing-netlist-file {the bench fails and names the file when th
     run_bench $variables
 } -match glob -result {1 {dc_margins: SIGNOFF_NETLIST names no file: *nosuch.spice}}
 
-test dc-command-good {the bench prints the figures of a clean run} -body {
-    run_bench [bench_files good] [fake_ngspice good good.out]
+test dc-command-good {the bench prints the figures of a clean run and the way to its operating point} -body {
+    run_bench [bench_files good] [staged_ngspice good state.ic op_rest.out op_off.out op_off.out]
 } -result {0 {margin_fp_inp_tail = 0.142
 margin_fp_pb_vdd = 0.242
 margin_outp_o1p_vss = 0.491
 margin_min_v = 0.142
 native_vds_fp_inp_tail = 0.187
-native_vds_min_v = 0.187}}
+native_vds_min_v = 0.187
+operating point by source stepping}}
+
+test dc-command-fallback {source stepping at a false solution is refused and the margins come from gmin stepping's} -body {
+    set variables [bench_files fallback]
+    lassign [run_bench $variables [staged_ngspice fallback state.ic op_off.out op_rest.out op_off.out]] status output
+    set folder [dict get $variables SIGNOFF_DIR]
+    list $status [lindex [split $output \n] end] [file isdirectory [file join $folder dc_margins-gmin_stepping-analysis]] \
+        [file isdirectory [file join $folder dc_margins-source_stepping-analysis]] [file isdirectory [file join $folder dc_margins-power_up]]
+} -result {0 {operating point by gmin stepping} 1 0 0}
+
+test dc-command-newton {both steppings refused, the margins come from Newton from the power-up state} -body {
+    lindex [split [lindex [run_bench [bench_files newton] [staged_ngspice newton state.ic op_off.out op_off.out op_rest.out]] 1] \n] end
+} -result {operating point by Newton from the power-up state}
+
+test dc-command-no-way {a bench whose every way lands off the power-up state fails with each reason} -body {
+    run_bench [bench_files no_way] [staged_ngspice no_way state.ic op_off.out op_off.out op_off.out]
+} -result {1 {dc_margins: no operating point of A2's: source_stepping: outp is at -1.03 V against 0.54 V after power-up; gmin_stepping: outp is at -1.03 V against 0.54 V after power-up; power_up: outp is at -1.03 V against 0.54 V after power-up}}
+
+test dc-command-state-off {a power-up state with its outputs 0.101 V over vcm fails the bench} -body {
+    set state [makeFile [string map {"v(outp) = 0.54" "v(outp) = 0.641" "v(outn) = 0.54" "v(outn) = 0.641"} [slurp state.ic]] \
+        state_off.ic [makeDirectory cases_off]]
+    run_bench [bench_files state_off] [staged_ngspice state_off $state op_rest.out op_rest.out op_rest.out]
+} -result {1 {dc_margins: the power-up state has its output common mode 0.101 V from vcm}}
 
 test dc-command-error-on-stderr {an ngspice error line on stderr fails the bench though ngspice exits 0} -body {
     run_bench [bench_files stderr] [fake_ngspice stderr good.out "Error: no such device or model name m.xdut.x9"]
