@@ -26,6 +26,9 @@ namespace eval ::narsize::amp_bench {
     # Start-up: the supply and the reference ramp for 10 us, and the outputs are read 30 us later.
     variable ramp 10e-6
     variable settle 30e-6
+    # The power-up that operating points are held to is shorter: 8 us after a 2 us ramp.
+    variable state_ramp 2e-6
+    variable state_settle 8e-6
     variable asymmetry_v 0.05
     variable release 1e-6
     # Swing: the ramp ends at 1.05 V differential output, past the 0.95 V that is judged.
@@ -48,11 +51,11 @@ proc ::narsize::amp_bench::run {settings counts name title cells circuit control
 # POWER-UP
 # A2's start-up in its stage, symmetric, judged by A2's nodes and its outputs against vcm.
 proc ::narsize::amp_bench::power_up {cells counts} {
-    variable ramp
-    variable settle
+    variable state_ramp
+    variable state_settle
     variable driven
     return [dict create title "A2 power-up in its shaper stage" owner "A2's" \
-        circuit [startup_circuit $counts 0] duration [expr {$ramp + $settle}] nodes [amp_nodes $cells] \
+        circuit [startup_circuit $counts 0 $state_ramp] duration [expr {$state_ramp + $state_settle}] nodes [amp_nodes $cells] \
         outputs {outp outn} reference vcm driven $driven]
 }
 
@@ -74,8 +77,8 @@ proc ::narsize::amp_bench::stage {counts drives outputs {summing {inp inn}}} {
     lassign $drives drive_p drive_n
     lassign $outputs output_p output_n
     lassign $summing summing_p summing_n
-    set lines [narsize::shaper::stage_network $counts a2 p [list $drive_p $summing_p $output_n]]
-    lappend lines {*}[narsize::shaper::stage_network $counts a2 n [list $drive_n $summing_n $output_p]]
+    set lines [narsize::shaper::stage_network $counts a2 p [list $drive_p $summing_p $output_n] 0]
+    lappend lines {*}[narsize::shaper::stage_network $counts a2 n [list $drive_n $summing_n $output_p] 0]
     lappend lines "cloadp $output_p 0 $load" "cloadn $output_n 0 $load"
     return $lines
 }
@@ -445,18 +448,22 @@ proc ::narsize::amp_bench::supply_figures {output} {
 }
 
 # START-UP
-# The supply, vcm and the reference ramp from zero with every node discharged. In the asymmetric case
-# the p side's drive is held 50 mV above vcm until the ramp ends, then let go with a 1 us edge.
-proc ::narsize::amp_bench::startup_circuit {counts asymmetric} {
+# The supply, vcm and the reference ramp from zero over LENGTH, the start-up's ramp unless given, with
+# every node discharged. In the asymmetric case the p side's drive is held 50 mV above vcm until the
+# ramp ends, then let go with a 1 us edge.
+proc ::narsize::amp_bench::startup_circuit {counts asymmetric {length ""}} {
     variable ramp
     variable asymmetry_v
     variable release
     variable reference
+    if {$length eq ""} {
+        set length $ramp
+    }
     set offset [expr {$asymmetric ? $asymmetry_v : 0}]
     return [join [concat \
-        [dut [format "pwl(0 0 %g {vdd})" $ramp] [format "pwl(0 0 %g {vdd/2})" $ramp] \
-            [format "pwl(0 0 %g %s)" $ramp $reference]] \
-        [list [format "vdrive drive vcm pwl(0 %g %g %g %g 0)" $offset $ramp $offset [expr {$ramp + $release}]]] \
+        [dut [format "pwl(0 0 %g {vdd})" $length] [format "pwl(0 0 %g {vdd/2})" $length] \
+            [format "pwl(0 0 %g %s)" $length $reference]] \
+        [list [format "vdrive drive vcm pwl(0 %g %g %g %g 0)" $offset $length $offset [expr {$length + $release}]]] \
         [stage $counts {drive vcm} {outp outn}]] \n]
 }
 

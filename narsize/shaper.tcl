@@ -49,15 +49,15 @@ proc ::narsize::shaper::kind {name} {
 
 # Each stage is an inverting amplifier on either side: the side's summing node drives the amplifier's
 # inp or inn, and its output comes from the opposite output pin. NETS gives each side's input, summing
-# node and output as {input summing output}.
-proc ::narsize::shaper::stage_network {counts stage side nets} {
+# node and output as {input summing output}. The resistors' bodies sit on SUBSTRATE.
+proc ::narsize::shaper::stage_network {counts stage side nets {substrate vss}} {
     variable stages
     lassign $nets input summing output
     set parts [dict get $stages $stage]
     set name [dict get $parts input]
-    set lines [units ${name}_$side [kind $name] [dict get $counts $name] $summing $input vss]
+    set lines [units ${name}_$side [kind $name] [dict get $counts $name] $summing $input $substrate]
     foreach name [dict get $parts feedback] {
-        lappend lines {*}[units ${name}_$side [kind $name] [dict get $counts $name] $summing $output vss]
+        lappend lines {*}[units ${name}_$side [kind $name] [dict get $counts $name] $summing $output $substrate]
     }
     return $lines
 }

@@ -4,11 +4,12 @@ package require narsize::bench
 package require narsize::resistor_model
 
 namespace eval ::narsize::shaper_bench {
-    # The step's edge runs from 200 to 201 ns, and the row's times count from its middle.
-    variable edge_start 200e-9
+    # The step's edge runs from 20 to 21 ns, and the row's times count from its middle. The bench starts
+    # at its operating point, so it needs no longer rest before the edge.
+    variable edge_start 20e-9
     variable edge_width 1e-9
     variable residual_after 554e-9
-    variable stop 1000e-9
+    variable stop 640e-9
     variable step_v 1.0
     variable load 0.4p
     variable reference 10u
@@ -16,6 +17,10 @@ namespace eval ::narsize::shaper_bench {
     variable ramp 10e-6
     variable settle 30e-6
     variable asymmetry_v 0.05
+    # The power-up that operating points are held to is shorter. The shaper's nodes reach the same
+    # printed digits 8 us after a 2 us ramp as 30 us after a 10 us one.
+    variable state_ramp 2e-6
+    variable state_settle 8e-6
     # The bench's nets on the shaper's ports, and those of them that the step's node figure reads
     variable ports {inp inn outp outn ibias vdd 0}
     variable own {outp outn ibias}
@@ -49,10 +54,10 @@ proc ::narsize::shaper_bench::step_circuit {} {
 # POWER-UP
 # The shaper's start-up ramp, symmetric, and the nodes that its state is judged by.
 proc ::narsize::shaper_bench::power_up {cells} {
-    variable ramp
-    variable settle
-    return [dict create title "shaper power-up" owner "the shaper's" circuit [startup_circuit 0] \
-        duration [expr {$ramp + $settle}] nodes [shaper_nodes $cells] outputs {outp outn} reference xdut.vcm \
+    variable state_ramp
+    variable state_settle
+    return [dict create title "shaper power-up" owner "the shaper's" circuit [startup_circuit 0 $state_ramp] \
+        duration [expr {$state_ramp + $state_settle}] nodes [shaper_nodes $cells] outputs {outp outn} reference xdut.vcm \
         driven {vdd inp inn}]
 }
 
@@ -145,16 +150,20 @@ proc ::narsize::shaper_bench::supply_circuit {} {
 }
 
 # START-UP
-# The supply and the reference ramp from zero with every node discharged. In the asymmetric case inp
-# is held 50 mV above inn until the ramp ends, then let go with a 1 us edge.
-proc ::narsize::shaper_bench::startup_circuit {asymmetric} {
+# The supply and the reference ramp from zero over LENGTH, the start-up's ramp unless given, with every
+# node discharged. In the asymmetric case inp is held 50 mV above inn until the ramp ends, then let go
+# with a 1 us edge.
+proc ::narsize::shaper_bench::startup_circuit {asymmetric {length ""}} {
     variable ramp
     variable asymmetry_v
     variable reference
+    if {$length eq ""} {
+        set length $ramp
+    }
     set offset [expr {$asymmetric ? $asymmetry_v : 0}]
     return [join [list \
-        [dut [format "pwl(0 0 %g {vdd})" $ramp] [format "pwl(0 0 %g %s)" $ramp $reference]] \
-        [format "vinp inp 0 pwl(0 %g %g %g %g 0)" $offset $ramp $offset [expr {$ramp + 1e-6}]] \
+        [dut [format "pwl(0 0 %g {vdd})" $length] [format "pwl(0 0 %g %s)" $length $reference]] \
+        [format "vinp inp 0 pwl(0 %g %g %g %g 0)" $offset $length $offset [expr {$length + 1e-6}]] \
         "vinn inn 0 0"] \n]
 }
 

@@ -45,7 +45,7 @@ test amp-stage-units {the filter's counts give that many segments and units on e
     lmap name {r1b_p r2b_p c2b_p r1b_n r2b_n c2b_n} {llength [units $lines $name]}
 } -result {2 3 2 2 3 2}
 
-test amp-stage-kit-cells {every segment is a 0.69 x 0.5 um res_xhigh_po on vss, every unit a 5 x 5 um MIM} -body {
+test amp-stage-kit-cells {every segment is a 0.69 x 0.5 um res_xhigh_po on the bench's ground, every unit a 5 x 5 um MIM} -body {
     set kinds {}
     foreach instance [instances [narsize::amp_bench::stage $counts {drive vcm} {outp outn}]] {
         lassign $instance name nets model parameters
@@ -56,7 +56,7 @@ test amp-stage-kit-cells {every segment is a 0.69 x 0.5 um res_xhigh_po on vss, 
         }
     }
     lsort -unique $kinds
-} -result {{sky130_fd_pr__cap_mim_m3_1 2 5 5} {sky130_fd_pr__res_xhigh_po_0p69 vss 0.5}}
+} -result {{sky130_fd_pr__cap_mim_m3_1 2 5 5} {sky130_fd_pr__res_xhigh_po_0p69 0 0.5}}
 
 test amp-stage-nets {R1b runs from the drive to A2's input pin, R2b and C2b from there to the opposite output} -body {
     set lines [narsize::amp_bench::stage $counts {drive vcm} {outp outn}]
@@ -302,8 +302,9 @@ test amp-nodes-no-cell {a netlist without ota_a2 has no node list} -body {
 test amp-power-up-nets {A2's outputs keep their common mode against the bench's vcm, and the driven nets get no .nodeset} -body {
     set power_up [narsize::amp_bench::power_up $schematic $counts]
     list [dict get $power_up outputs] [dict get $power_up reference] [dict get $power_up driven] \
-        [expr {[dict get $power_up duration] == 40e-6}] [string match "*.nodeset*" [dict get $power_up circuit]]
-} -result {{outp outn} vcm {vdd vcm drive} 1 0}
+        [expr {abs([dict get $power_up duration] - 10e-6) < 1e-12}] [string match "*pwl(0 0 2e-06 {vdd})*" [dict get $power_up circuit]] \
+        [string match "*.nodeset*" [dict get $power_up circuit]]
+} -result {{outp outn} vcm {vdd vcm drive} 1 1 0}
 
 test amp-power-up-driven {the nets that the start-up drives from voltage sources are the driven nets} -body {
     set driven {}

@@ -27,6 +27,10 @@ test shaper-stage-network {the last stage takes R1b from its input and R2b and C
     set lines [narsize::shaper::stage_network {r1b 2 r2b 1 c2b 1} a2 p {oa1p sa2p outn}]
 } -result {{Xr1b_p_1 sa2p r1b_p_1 vss sky130_fd_pr__res_xhigh_po_0p69 L=0.5} {Xr1b_p_2 r1b_p_1 oa1p vss sky130_fd_pr__res_xhigh_po_0p69 L=0.5} {Xc2b_p_1 sa2p outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5} {Xr2b_p_1 sa2p outn vss sky130_fd_pr__res_xhigh_po_0p69 L=0.5}}
 
+test shaper-stage-network-substrate {a bench's stage puts its resistor bodies on the substrate it names} -body {
+    narsize::shaper::stage_network {r1b 1 r2b 1 c2b 1} a2 n {vcm inn outp} 0
+} -result {{Xr1b_n_1 inn vcm 0 sky130_fd_pr__res_xhigh_po_0p69 L=0.5} {Xc2b_n_1 inn outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5} {Xr2b_n_1 inn outp 0 sky130_fd_pr__res_xhigh_po_0p69 L=0.5}}
+
 test shaper-stage-network-missing {a count missing from the params fails} -body {
     narsize::shaper::stage_network {r1b 2 r2b 1} a2 p {oa1p sa2p outn}
 } -returnCodes error -match glob -result {*c2b*}
