@@ -203,21 +203,36 @@ proc ::narsize::report::verdicts {path} {
         error "$path: no spec check with items and notes"
     }
     set judged {}
+    set schematic {}
     foreach item $items {
         if {[catch {dict get $item name} name] || [catch {dict get $item status} status]} {
             error "$path: a spec item without a name and status: $item"
         }
-        lappend judged $name [expr {$status eq "fail" ? "miss" : $status}]
+        set verdict [expr {$status eq "fail" ? "miss" : $status}]
+        # A cell without a layout fails its row's item, and signoff holds the schematic to ROW/schematic.
+        if {[regexp {^(\w+)/schematic$} $name -> row]} {
+            lappend schematic $row "$verdict on the schematic"
+        } else {
+            lappend judged $name $verdict
+        }
     }
     foreach note $notes {
         if {[regexp {^stretch row (\w+), ([^:]+)} $note -> name status]} {
-            lappend judged $name [expr {$status eq "met" ? "pass" : $status eq "missed" ? "miss" : $status}]
+            set words [dict create met pass missed miss "met on the schematic" "pass on the schematic" \
+                "missed on the schematic" "miss on the schematic"]
+            lappend judged $name [expr {[dict exists $words $status] ? [dict get $words $status] : $status}]
         }
     }
     set verdicts [dict create]
     foreach {name verdict} $judged {
         if {[dict exists $verdicts $name]} {
             error "$path: row $name is judged twice"
+        }
+        dict set verdicts $name $verdict
+    }
+    foreach {name verdict} $schematic {
+        if {[dict exists $verdicts $name] && [dict get $verdicts $name] ni {miss}} {
+            error "$path: row $name has a schematic item beside a verdict of [dict get $verdicts $name]"
         }
         dict set verdicts $name $verdict
     }
@@ -230,7 +245,7 @@ proc ::narsize::report::verdict {verdicts row} {
         error "signoff's report judges no row $name"
     }
     set verdict [dict get $verdicts $name]
-    if {$verdict ni {pass miss}} {
+    if {$verdict ni {pass miss "pass on the schematic" "miss on the schematic"}} {
         error "signoff's report gives row $name as $verdict, neither a pass nor a miss"
     }
     return $verdict

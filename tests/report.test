@@ -172,6 +172,20 @@ test report-verdicts-signoff {signoff's own report.json, unmodified, gives the A
     lmap name {ota_a2_gain ota_a2_gbw ota_a2_noise peaking_time corners} {dict get $verdicts $name}
 } -result {pass pass miss miss pass}
 
+test report-verdicts-schematic {a row held on the schematic takes its ROW/schematic item, and a stretch row its note} -body {
+    set verdicts [narsize::report::verdicts [file join $cases verdicts schematic.json]]
+    lmap name {supply_case margin_case native_case} {narsize::report::verdict $verdicts [row $name]}
+} -result {{pass on the schematic} {miss on the schematic} {pass on the schematic}}
+
+test report-verdicts-schematic-signoff {signoff's own report.json of the shaper gives its rows on the schematic} -body {
+    set verdicts [narsize::report::verdicts [file join $root tests fixtures report shaper.json]]
+    lmap name {peaking_time supply_current shaper_startup shaper_headroom ota_a2_gain} {dict get $verdicts $name}
+} -result {{miss on the schematic} {pass on the schematic} {pass on the schematic} {miss on the schematic} miss}
+
+test report-verdicts-schematic-beside-pass {a schematic item beside a passing row's item fails} -body {
+    narsize::report::verdicts [file join $cases verdicts schematicpass.json]
+} -returnCodes error -match glob -result {*schematicpass.json: row supply_case has a schematic item beside a verdict of pass}
+
 test report-verdicts-missing {a missing report.json fails} -body {
     narsize::report::verdicts [file join $cases nosuch.json]
 } -returnCodes error -match glob -result {no signoff report at *nosuch.json}
