@@ -30,7 +30,7 @@ The cell is 148.6 × 122.2 µm inside a closed p-tap guard ring tied to `vss`. N
 
 ## Operating point after extraction
 
-The bench `a2_dc` (`benches/a2_dc.tcl`) runs an operating point of the extracted netlist with A2 in a shaper feedback, 0.4 pF on each output and the 10 µA reference from `vdd`. It prints VDS − VDSAT of every device and the VDS of every native device, named by the two channel nets with the gate between them. Shorted dummies are left out. The bench still places A2 in the hand-sized stage's network (gain 1.755, R2b = 25 kΩ, C2b = 2 pF), not in the sized filter's. The figures below come from `signoff run signoff/frontend.toml` at commit f9c7b94, from the runs `ss` (ss, −40 °C, 1.08 V) and `ff_temp_85_vdd_1.32` (ff, 85 °C, 1.32 V).
+The bench `a2_dc` (`benches/a2_dc.tcl`) runs an operating point of the extracted netlist with A2 in a shaper feedback, 0.4 pF on each output and the 10 µA reference from `vdd`. It prints VDS − VDSAT of every device and the VDS of every native device, named by the two channel nets with the gate between them. Shorted dummies are left out. The figures below come from `signoff run signoff/frontend.toml` at commit f9c7b94, when the bench still placed A2 in the hand-sized stage's network (gain 1.755, R2b = 25 kΩ, C2b = 2 pF), from the runs `ss` (ss, −40 °C, 1.08 V) and `ff_temp_85_vdd_1.32` (ff, 85 °C, 1.32 V).
 
 | device | channel, gate | VDS − VDSAT at ss, −40 °C, 1.08 V (V) | VDS − VDSAT at ff, 85 °C, 1.32 V (V) |
 |---|---|---|---|
@@ -74,29 +74,33 @@ The bench `a2_startup` ramps `vdd`, `vcm` and the reference current from zero ov
 
 ## Figures at the 27 points
 
-Seven benches run A2's extracted netlist in its shaper feedback at tt, ss and ff, each at 1.08, 1.2 and 1.32 V and at −40, 27 and 85 °C. The swing bench runs only at its two points, ss, −40 °C and ff, 85 °C at 1.08 V. Their targets are stretch rows of `signoff/frontend.toml` with `cell = "ota_a2"`, which signoff prints and which gate nothing. `doc/ota_a2_figures.md` holds one table a figure with the 27 points as rows and the worst point marked, written by `bin/narsize report` from the run folders and the verdicts of `signoff run signoff/frontend.toml`. It shows narsize's A2, from the run at commit f9c7b94. The worst points of the hand-sized A2, from the run at commit c17aab8, are below, with narsize's beside them.
+Seven benches run A2's extracted netlist in its own stage of the shaper at tt, ss and ff, each at 1.08, 1.2 and 1.32 V and at −40, 27 and 85 °C. The swing bench runs only at its two points, ss, −40 °C and ff, 85 °C at 1.08 V. The stage is the one that narsize designs, R1b, R2b and C2b as the filter's unit arrays from `design/filter.params`, with 0.4 pF on each output, and every bench passes its netlist through the resistor model, so A2's nulling and sensing resistors carry their noise and drift. Their targets are stretch rows of `signoff/frontend.toml` with `cell = "ota_a2"`, which signoff prints and which gate nothing. "Figures of A2 at the PVT points" holds one table a figure with the 27 points as rows and the worst point marked, written by `bin/narsize report` from the run folders and the verdicts of `signoff run signoff/frontend.toml` at commit ebb8cae.
 
-| figure | bench | target | hand-sized, worst | at | narsize's, worst | at |
+The worst points of that run are below, beside those of the run at commit f9c7b94, whose benches put A2 in an ideal stage of 14.25 kΩ, 25 kΩ and 2 pF with noiseless resistors.
+
+| figure | bench | target | ideal stage, worst | at | the filter's stage, worst | at |
 |---|---|---|---|---|---|---|
-| open-loop gain | `a2_ac` | at least 60 dB | 61.5 dB | ff, 1.08 V, 85 °C | 61.9 dB | ff, 1.08 V, 85 °C |
-| GBW, 2.4 pF on each output | `a2_ac` | 36 to 44 MHz at tt, 1.2 V, 27 °C | 40.1 MHz | tt, 1.2 V, 27 °C | 37.2 MHz | tt, 1.2 V, 27 °C |
-| phase margin in the shaper feedback | `a2_loop` | at least 60° | 87.6° | ss, 1.08 V, −40 °C | 98.1° | ss, 1.32 V, 85 °C |
-| CMFB phase margin | `a2_loop` | at least 45° | 46.0° | ss, 1.32 V, −40 °C | 55.5° | ss, 1.32 V, −40 °C |
-| gain loss at 0.95 V differential output | `a2_swing` | at most 2 % | 0.75 % | ff, 1.08 V, 85 °C | 0.54 % | ff, 1.08 V, 85 °C |
-| supply current, reference included | `a2_supply` | at most 0.6 mA | 0.330 mA | ff, 1.32 V, 85 °C | 0.420 mA | ff, 1.32 V, 85 °C |
-| output noise, 1 kHz to 1 GHz | `a2_noise` | at most 146 µVrms | 240.8 µVrms, a miss at all 27 points | ff, 1.32 V, 85 °C | 249.9 µVrms, a miss at all 27 points | ff, 1.32 V, 85 °C |
-| smallest VDS − VDSAT | `a2_dc` | at least 0 V | 4 mV | ss, 1.08 V, −40 °C | 4 mV | ss, 1.08 V, −40 °C |
-| smallest native VDS | `a2_dc` | at least 0.1 V at ss, 1.08 V, −40 °C | 0.186 V | ss, 1.08 V, −40 °C | 0.184 V | ss, 1.08 V, −40 °C |
-| output distance from VCM after power-up | `a2_startup` | at most 25 mV | 14.9 mV | ff, 1.08 V, 85 °C | 8.6 mV | ss, 1.08 V, −40 °C |
+| open-loop gain | `a2_ac` | at least 60 dB | 61.9 dB | ff, 1.08 V, 85 °C | 55.4 dB, a miss at 12 points | ff, 1.08 V, 85 °C |
+| GBW | `a2_ac` | 36 to 44 MHz at tt, 1.2 V, 27 °C | 37.2 MHz | tt, 1.2 V, 27 °C | 35.9 MHz, a miss | tt, 1.2 V, 27 °C |
+| phase margin in the shaper stage | `a2_loop` | at least 60° | 98.1° | ss, 1.32 V, 85 °C | 97.2° | ss, 1.32 V, 85 °C |
+| CMFB phase margin | `a2_loop` | at least 45° | 55.5° | ss, 1.32 V, −40 °C | 53.3° | ss, 1.2 V, 27 °C |
+| gain loss at 0.95 V differential output | `a2_swing` | at most 2 % | 0.54 % | ff, 1.08 V, 85 °C | 0.59 % | ff, 1.08 V, 85 °C |
+| supply current, reference included | `a2_supply` | at most 0.6 mA | 0.420 mA | ff, 1.32 V, 85 °C | 0.421 mA | ff, 1.32 V, 85 °C |
+| output noise, 1 kHz to 1 GHz | `a2_noise` | at most 146 µVrms | 249.9 µVrms, a miss at all 27 points | ff, 1.32 V, 85 °C | 272.4 µVrms, a miss at all 27 points | ff, 1.32 V, 85 °C |
+| smallest VDS − VDSAT | `a2_dc` | at least 0 V | 4 mV | ss, 1.08 V, −40 °C | 19 mV | ss, 1.08 V, −40 °C |
+| smallest native VDS | `a2_dc` | at least 0.1 V at ss, 1.08 V, −40 °C | 0.184 V | ss, 1.08 V, −40 °C | 0.196 V | ss, 1.08 V, −40 °C |
+| output distance from VCM after power-up | `a2_startup` | at most 25 mV | 8.6 mV | ss, 1.08 V, −40 °C | 8.2 mV | ss, 1.08 V, −40 °C |
 
-The input-referred noise at 10 kHz and 1 MHz has no target and is tabulated only.
+The gain falls because R2b's 15.7 kΩ now loads the output, where the inductors of the earlier bench left it open. The noise rises because the two 1.24 kΩ nulling resistors now carry their body noise. The `a2_noise` deck of commit 4dfc9aa, run once at tt, 27 °C, 1.2 V with the two resistors' noise sources removed and not committed, read 219 µVrms against 253 µVrms with them.
 
-The loops are measured as follows.
+The benches work as follows.
 
-- `a2_loop` breaks the differential loop at the outputs with Middlebrook's voltage and current injection and combines the two runs. The CMFB senses the output pins inside the cell, where no injection can reach, so its loop gain is read as v(cms) / (v(vcm) − v(cms)) with `vcm` driven.
-- `a2_ac` closes the loop through 1 GH inductors, so that the outputs sit at the common mode at DC, and drives the inputs through 1 F capacitors.
-- `a2_swing` ramps the differential input slowly in a transient, because a DC sweep from clipped outputs landed on false solutions under the kit's ngspice compatibility mode.
-- Every bench checks its operating point and voids the run when the output common mode is more than 0.1 V from `vcm` or an output lies outside the supply. Before we added nodesets, a 1 TΩ shunt on every node and 500 Newton iterations before gmin stepping (`[spice]` in `signoff/frontend.toml`), ngspice reported success on such false points.
+- `a2_ac` opens the loop at DC with 1 GH inductors between each summing node and A2's input pin and holds the summing nodes at AC ground with 1 F, so that R2b, C2b and 0.4 pF load each output as in the closed stage. The open-loop gain is read at 10 Hz and the GBW where it falls through 0 dB. Driving the closed stage through R1b gives the same gain at 10 Hz, but there C2b carries the input into the output, and the ratio flattens near 0 dB above some tens of MHz.
+- `a2_loop` breaks the differential loop at the outputs with Middlebrook's voltage and current injection. The CMFB loop is cut at the gate of the error amplifier's sense side, with a series source inside A2, so that `vcm`, which also sets the cascode replica, stays still. A double injection at the same point, in a deck run once at commit 4dfc9aa and not committed, read 52.99° against this bench's 55.50° at tt, 27 °C, 1.2 V.
+- `a2_swing` ramps the differential input slowly in a transient, because a DC sweep from clipped outputs landed on false solutions.
+- `a2_startup` runs a symmetric case and one where the p side's drive is held 50 mV above vcm until the ramp ends.
+- `a2_noise` keeps the stage's own R1b and R2b noiseless, since their noise is the filter's, and lets A2's inner bodies carry theirs.
+- Every bench holds its operating point to the state that A2 reaches after a 2 µs supply ramp and 8 µs of settling. It solves the operating point by source stepping, by gmin stepping or by Newton from that state, and takes the first that lies within 5 mV of it at every node, as the shaper's benches do. The shaper's note, "Shaper", section "Benches", gives the reason.
 
 ## Checks by hand
 

@@ -1,0 +1,101 @@
+# Shaper
+
+The shaper is the CR-RC² filter of the plan's "Signal chain" around A0, A1 and A2, with one bias cell and the VCM divider. `xschem/generate.tcl` types it out from `design/filter.params` and the three amplifiers' params into `xschem/shaper.spice`, so it always holds the filter and the sizes that narsize last wrote. This note describes the circuit and its benches and gives the figures that signoff measured on the schematic at the 27 points. The shaper has no layout yet, so signoff holds only the schematic to the specification's rows (items ROW/schematic).
+
+## Circuit
+
+Each stage is an inverting amplifier on either side of the differential signal. The side's summing node drives the amplifier's `inp` or `inn` pin, and the side's output is taken from the opposite output pin, so that the feedback is negative. Three inversions would make the chain inverting, so the last stage's side p output is the shaper's `outn`, and `outp − outn` follows `inp − inn`.
+
+| stage | amplifier | input | feedback | gain |
+|---|---|---|---|---|
+| CR high-pass | A0 | Cin, 43 units (2.28 pF) | Cf0, 54 units (2.86 pF), beside Rf0, 8 segments (12.6 kΩ) | 0.796 |
+| first integrator | A1 | R1a, 4 segments (6.29 kΩ) | C2a, 31 units (1.64 pF), beside R2a, 14 segments (22.0 kΩ) | 3.50 |
+| second integrator | A2 | R1b, 8 segments (12.6 kΩ) | C2b, 43 units (2.28 pF), beside R2b, 10 segments (15.7 kΩ) | 1.25 |
+
+A unit is a 5 × 5 µm cap_mim_m3_1 and a segment a 0.69 × 0.5 µm res_xhigh_po body, each an instance of its own. The values are at tt and 27 °C. Every capacitor has its top plate on the summing node, so that the bottom plate's parasitic loads a driven node. The three RC products are 36.0, 36.2 and 35.8 ns, and the amplifiers' share of each time constant adds to them ("Amplifier sizing" gives the shares).
+
+The bias cell takes the 10 µA reference at `ibias` into an NMOS diode, copies it once into a PMOS diode and from there into each amplifier's `ibias` pin through a 20/1 µm PMOS source. Each amplifier keeps its own bias diode and its own native replica beside its input pair, where the replica tracks the pair's threshold. The cell builds no shared replica, because that would change A2's ports and its signed-off layout. VCM comes from two 0.35 × 10 µm res_xhigh_po bodies between the rails, about 73 kΩ each, which take 8 µA at 1.2 V. The reference, the cell's 40 µA and the divider all count in the supply row.
+
+| port | use |
+|---|---|
+| `inp`, `inn` | differential input, capacitively coupled by Cin |
+| `outp`, `outn` | differential output, at VCM at rest |
+| `ibias` | 10 µA reference current, sunk by the bias cell's diode |
+| `vdd`, `vss` | supply, 1.2 V nominal |
+
+## Benches
+
+Every shaper bench is a signoff command bench that passes `$SIGNOFF_NETLIST` through the resistor model, so every res_xhigh_po body, the amplifiers' nulling and sensing resistors and the divider included, carries its thermal noise and its card's drift at the point's temperature. The bench feeds the shaper from an ideal supply and an ideal 10 µA reference, and loads each output with 0.4 pF.
+
+| bench | stimulus | figures |
+|---|---|---|
+| `step` | a 1 V differential step about VDD/2 with 1 ns edges, 20 ns after the bench starts at its operating point | `peak_v`, `peaking_ns` from the edge's middle to the differential peak, `residual_pct` 554 ns after the edge's middle, `headroom_mv`, the least distance of any shaper node from the nearer rail after the edge, with the node named |
+| `noise` | none, inputs at VDD/2 | `noise_uv`, differential output noise from 1 kHz to 1 GHz |
+| `supply` | none, inputs at VDD/2 | `idd_ma`, the current from vdd, reference included |
+| `shaper_startup` | VDD and the reference ramp from zero in 10 µs with every node discharged, once symmetric and once with `inp` held 50 mV above `inn` until the ramp ends | the distance from VCM of each stage's outputs 30 µs after the ramp, `output_error_mv` for the shaper's and `a0_error_mv`, `a1_error_mv` for the first two stages |
+
+The kit's res_xhigh_po body is a resistance that depends on its own voltage, and it turns negative a few volts across a short segment. ngspice's operating point therefore finds, from point to point and method to method, solutions with nodes tens of volts outside the supply or with the outputs at a rail. We hold every operating point to the state that the shaper reaches after the start-up ramp.
+
+- Each of the step, noise and supply benches first ramps the supply and the reference from zero in 2 µs, lets the shaper settle for 8 µs and writes the node voltages. In runs outside the benches on the schematic of commit 69cdf4d, at tt, 27 °C, 1.2 V, ss, −40 °C, 1.08 and 1.32 V and ff, 85 °C, 1.32 V, this state agreed at every shaper node to the printed digits with the one after the start-up bench's 10 µs ramp and 30 µs. The state must have its output common mode within 0.1 V of VCM and every shaper node inside the supply by 50 mV.
+- The bench then solves the operating point by source stepping, by gmin stepping, or by Newton from the power-up state, in that order, and takes the first whose every node lies within 5 mV of the power-up state with a positive supply current. The bench prints which way it took, and if none is left the point fails. In the run below, 208 of the 219 operating points of the shaper's and A2's benches came by source stepping, 6 by gmin stepping and 5 by Newton from the power-up state.
+- A fresh noise analysis solves its operating point as a fresh `op` does, so each analysis runs in a fresh circuit with the options of the way that was taken. A transient solves its own operating point another way, so the step bench also holds every node at the edge to the power-up state within 5 mV. In the run at commit b651dea, at ss, −40 °C, 1.32 V, the transient's own solution missed it after a checked `op` in the same circuit, and the bench read an 8 µV peak.
+- A transient started from the power-up state with `uic` is no way round, since ngspice writes no voltage for the devices' inner body nodes and starts them at 0 V. The step bench of commit f26328c did that, and its peak came out 3.4 % high at tt, 27 °C, 1.2 V and 26 % low at ss, −40 °C, 1.32 V.
+
+## Figures at the 27 points
+
+The figures below come from `signoff run signoff/frontend.toml` at commit ebb8cae, on the shaper's schematic with the kit's models at nominal passives. "Figures of the shaper at the PVT points" gives every point.
+
+| row | limit | least | greatest | points outside | worst point |
+|---|---|---|---|---|---|
+| peak for a real 1 V step (V) | 0.9 to 1.1 | 0.369 | 0.507 | 27 | ss, −40 °C, 1.08 V |
+| peaking time (ns) | 90 to 125 | 120.8 | 156.4 | 24 | ss, −40 °C, 1.08 V |
+| residual (%) | at most 1 | 0.40 | 1.37 | 5 | ss, −40 °C, 1.08 V |
+| output noise, 1 kHz to 1 GHz (µVrms) | at most 350 | 328.0 | 434.4 | 21 | ff, 85 °C, 1.32 V |
+| supply current, reference included (mA) | at most 2.0 | 0.753 | 1.119 | 0 | ff, 85 °C, 1.32 V |
+| output noise, stretch row (µVrms) | at most 244 | 328.0 | 434.4 | 27 | ff, 85 °C, 1.32 V |
+| start-up, each output's distance from VCM (mV) | at most 25 | 0.08 | 1.73 | 0 | ff, 27 °C, 1.32 V |
+| least distance of a node from a rail during the step (mV) | at least 50 | 29.1 | 29.1 | 1 | ss, −40 °C, 1.08 V |
+
+The start-up row holds A0's and A1's outputs too, each within 1.73 mV of VCM at every point, and the asymmetric case ends where the symmetric one does. Only the supply row and the start-up rows are met. The shaper peaks late and low everywhere, and the noise row fails at 21 of the 27 points.
+
+### Beside the review's assembly
+
+The review assembled the chain from the same params at tt, 1.2 V, with an ideal reference and VCM from its bench. Our benches feed the shaper's own bias cell and divider, and carry the body noise and drift of every resistor. The two agree on the diagnosis.
+
+| figure at tt, 1.2 V | review, −40 °C | ours, −40 °C | review, 27 °C | ours, 27 °C | review, 85 °C | ours, 85 °C |
+|---|---|---|---|---|---|---|
+| peak for a real 1 V step (V) | 0.471 | 0.444 | 0.439 | 0.443 | 0.392 | 0.415 |
+| its peaking time (ns) | 140 | 143.8 | 133.6 | 132.8 | 130.5 | 126.6 |
+| peak for a small step scaled to 1 V (V) | 0.771 | not measured | 0.700 | not measured | 0.619 | not measured |
+| noise, 1 kHz to 1 GHz (µVrms) | | 345.9 | 360 | 391.0 | 398, 426 with the amplifiers' bodies | 425.7 |
+| supply (mA) | | 0.880 | 0.95 | 0.959 | | 1.012 |
+
+Our noise at 85 °C is the review's figure with the amplifiers' resistor bodies, which our benches always include. At 27 °C we read 391 µVrms against the review's 360, which had the amplifiers' bodies noiseless. The step bench runs only the real 1 V step, so the small-step peak has no figure here.
+
+### What the figures say
+
+- A0 cannot follow the step that Cin puts on its summing node. At 13 of the 27 points A0's summing node is the node that comes nearest a rail during the step (180 mV from vss at tt, 27 °C, 1.2 V), and at 11 more it is A0's Miller zero node. The real step peaks at 0.44 V at tt, 27 °C, 1.2 V, where the filter around ideal amplifiers peaks at 0.94 V.
+- The peaking time falls with temperature and with supply, from 156.4 ns at ss, −40 °C, 1.08 V to 120.8 ns at ff, 85 °C, 1.32 V. The filter alone peaks at 72 ns, so the amplifiers' share of the time constants and A0's slewing together delay the peak past the window at 24 points.
+- The residual exceeds 1 % only at −40 °C and 1.08 or 1.2 V, where the time constants are longest.
+- The noise rises with temperature, from 328 µVrms at ss, −40 °C to 434 µVrms at ff, 85 °C. The filter's resistors alone give 216 and 236 µVrms at 27 and 85 °C, so the amplifiers and their resistor bodies add about 355 µVrms at tt, 85 °C, 1.2 V against the 253 µVrms that the budget leaves them.
+- At ss, −40 °C, 1.08 V the node nearest a rail during the step is A0's cascode bias `xa0.pc`, 29 mV over vss. It sits at 110 mV at rest, so the cascode bias of A0 has little room at the slow, cold corner even before the step.
+
+This issue measures and does not resize. The chain sizing closes these rows, and until then each row's schematic item is listed in `signoff/pending` with its worst figure.
+
+## Checks of the benches
+
+Each figure that signoff reads from these benches is compared once with narsize's own model or with a second measurement.
+
+| check | bench | compared with | agreement |
+|---|---|---|---|
+| peaking time at tt, 27 °C | step, on the filter around ideal amplifiers | narsize's filter figures for the same counts | 71.80 against 72.01 ns, within 1 % |
+| peak for a 1 V step | the same | the same | 0.9436 against 0.9430 V, within 1 % |
+| residual | the same | the same | 0.009 against 0.009 %, within 0.05 point |
+| noise at 27 and 85 °C | noise, the filter's passives alone | narsize's resistor-noise sum | 216.0 against 216.1 and 236.0 against 236.1 µVrms, within 5 % |
+| supply at tt, 27 °C, 1.2 V | supply, the shaper | the sum of the 31 vdd branches of its operating point, the reference and the divider's top body | 0.9592 against 0.9593 mA, within 2 % |
+
+The tests are in `tests/filter_bench.test` and `tests/bench.test`. The residual comparison is weak, since the ideal-amplifier filter has almost no residual at 554 ns.
+
+## A2 in its stage
+
+A2's layout is unchanged, and the same signoff run passes its drc, lvs and pex. Its benches now take their stage from `design/filter.params` through the resistor model, so the figures in "Figures of A2 at the PVT points" moved. The open-loop gain is measured with R2b's load and falls to 61.0 dB at tt, 27 °C, 1.2 V, and A2's own noise counts its nulling resistors' bodies.
