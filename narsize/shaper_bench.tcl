@@ -11,6 +11,7 @@ namespace eval ::narsize::shaper_bench {
     variable residual_after 554e-9
     variable stop 640e-9
     variable step_v 1.0
+    variable small_step_v 0.01
     variable load 0.4p
     variable reference 10u
     # Start-up: the supply and the reference ramp for 10 us, and the outputs are read 30 us later.
@@ -24,6 +25,9 @@ namespace eval ::narsize::shaper_bench {
     # The bench's nets on the shaper's ports, and those of them that the step's node figure reads
     variable ports {inp inn outp outn ibias vdd 0}
     variable own {outp outn ibias}
+    # The groups of the output noise, and how far their sum of squares may lie from the total's square
+    variable groups {filter a0 a1 a2 bodies bias}
+    variable noise_tolerance 0.01
 }
 
 # CIRCUITS
@@ -39,12 +43,23 @@ proc ::narsize::shaper_bench::dut {{supply "{vdd}"} {current ""}} {
         "cloadp outp 0 $load" "cloadn outn 0 $load"] \n]
 }
 
-# A real differential step about the common mode, after the bench has run at rest.
-proc ::narsize::shaper_bench::step_circuit {} {
+# The step's SIZE in volts, the bench's own where it is empty
+proc ::narsize::shaper_bench::step_size {size} {
+    variable step_v
+    if {$size eq ""} {
+        return $step_v
+    }
+    if {![narsize::text::finite $size] || $size <= 0} {
+        error "the step's size is not a positive number: $size"
+    }
+    return [expr {double($size)}]
+}
+
+# A real differential step of SIZE about the common mode, after the bench has run at rest.
+proc ::narsize::shaper_bench::step_circuit {{size ""}} {
     variable edge_start
     variable edge_width
-    variable step_v
-    set half [expr {$step_v / 2}]
+    set half [expr {[step_size $size] / 2}]
     set end [expr {$edge_start + $edge_width}]
     return [join [list [dut] \
         [format "vinp inp 0 pwl(0 {vdd/2} %g {vdd/2} %g {vdd/2+%g})" $edge_start $end $half] \
@@ -74,13 +89,21 @@ proc ::narsize::shaper_bench::shaper_nodes {text} {
     return [narsize::bench::nodes $text shaper xdut $ports $own]
 }
 
-proc ::narsize::shaper_bench::step_control {nodes} {
+# ngspice's tolerances are relative to the node voltages, which stay near the common mode whatever the
+# step, so a step smaller than the bench's gets a reltol tighter than the default 1e-3 in proportion.
+proc ::narsize::shaper_bench::step_control {nodes {size ""}} {
     variable edge_start
     variable edge_width
     variable residual_after
     variable stop
+    variable step_v
+    set size [step_size $size]
     set middle [expr {$edge_start + $edge_width / 2}]
-    set lines [list [format "tran 0.1n %g 0 0.2n" $stop] \
+    set lines {}
+    if {$size < $step_v} {
+        lappend lines [format "option reltol=%.3g" [expr {1e-3 * $size / $step_v}]]
+    }
+    lappend lines [format "tran 0.1n %g 0 0.2n" $stop] \
         "let out = v(outp) - v(outn)" \
         [format "meas tran base find out at=%g" $edge_start] \
         [format "meas tran top max out from=%g to=%g" $edge_start $stop] \
@@ -89,7 +112,7 @@ proc ::narsize::shaper_bench::step_control {nodes} {
         "let peak_v = top - base" \
         [format "let peaking_ns = (top_at - %g) * 1e9" $middle] \
         "let residual_pct = 100 * (late - base) / peak_v" \
-        {echo "peak_v = $&peak_v"} {echo "peaking_ns = $&peaking_ns"} {echo "residual_pct = $&residual_pct"}]
+        {echo "peak_v = $&peak_v"} {echo "peaking_ns = $&peaking_ns"} {echo "residual_pct = $&residual_pct"}
     set index 0
     foreach node $nodes {
         incr index
@@ -134,14 +157,186 @@ proc ::narsize::shaper_bench::step_figures {output nodes vdd} {
     return [list $figures $tightest]
 }
 
+# Each of NODES by name, as a dict of its rest before the edge and its low and high after it.
+proc ::narsize::shaper_bench::step_nodes {output nodes} {
+    set names {}
+    for {set index 1} {$index <= [llength $nodes]} {incr index} {
+        lappend names node${index}_rest node${index}_low node${index}_high
+    }
+    set values [narsize::bench::figures $output $names]
+    set levels [dict create]
+    set index 0
+    foreach node $nodes {
+        incr index
+        dict set levels $node [dict create low [dict get $values node${index}_low] \
+            high [dict get $values node${index}_high] rest [dict get $values node${index}_rest]]
+    }
+    return $levels
+}
+
+# The step's figures from its log OUTPUT: those of step_figures, less the tightest node, and nodes,
+# each node's levels as step_nodes gives them.
+proc ::narsize::shaper_bench::step_result {output nodes vdd} {
+    set figures [lindex [step_figures $output $nodes $vdd] 0]
+    dict set figures nodes [step_nodes $output $nodes]
+    return $figures
+}
+
+# A step of SIZE, the bench's 1 V where empty, on CELLS at the point of SETTINGS, as step_result
+# gives it. NAME names the run folders.
+proc ::narsize::shaper_bench::step_response {settings cells {size ""} {name step}} {
+    set size [step_size $size]
+    set nodes [shaper_nodes $cells]
+    lassign [solve $settings $cells [step_circuit $size] [step_control $nodes $size] $name \
+        [list ::narsize::shaper_bench::step_rest $nodes]] - output
+    return [step_result $output $nodes [dict get $settings vdd]]
+}
+
 # NOISE
 proc ::narsize::shaper_bench::noise_circuit {} {
     return [join [list [dut] "vinp inp 0 dc {vdd/2} ac 1" "vinn inn 0 dc {vdd/2}"] \n]
 }
 
-proc ::narsize::shaper_bench::noise_analysis {} {
-    return [join [list "noise v(outp, outn) vinp dec 20 1k 1g" "let noise_uv = onoise_total * 1e6" \
-        {echo "noise_uv = $&noise_uv"}] \n]
+# With CONTRIBUTIONS, a summary at every point makes ngspice keep each noise source's integral in the
+# plot noise2, and the lines print them all.
+proc ::narsize::shaper_bench::noise_analysis {{contributions 0}} {
+    set command "noise v(outp, outn) vinp dec 20 1k 1g"
+    if {$contributions} {
+        set lines [list "$command 1" "print all"]
+    } else {
+        set lines [list $command]
+    }
+    return [join [list {*}$lines "let noise_uv = onoise_total * 1e6" {echo "noise_uv = $&noise_uv"}] \n]
+}
+
+# NOISE BY GROUP
+# The integrated output noise of each source that OUTPUT prints, in Vrms by ngspice's name for it.
+# ngspice 45 names a resistor's onoise_total_NAME and its parts onoise_total_NAME_thermal and
+# onoise_total_NAME_1overf, and a BSIM4 device's onoise_total.NAME and its parts onoise_total.NAME.id and so on.
+proc ::narsize::shaper_bench::noise_sources {output} {
+    set sources [dict create]
+    foreach line [split $output \n] {
+        set line [string trim $line]
+        if {![regexp {^onoise_total[._]} $line]} {
+            continue
+        }
+        if {![regexp {^onoise_total[._](\S+)\s*=\s*(\S+)$} $line -> name value]} {
+            error "an unparsed noise line: $line"
+        }
+        if {![narsize::text::finite $value] || $value < 0} {
+            error "the noise of $name is printed as $value"
+        }
+        if {[dict exists $sources $name]} {
+            error "the noise of $name is printed twice"
+        }
+        dict set sources $name [expr {double($value)}]
+    }
+    if {![dict size $sources]} {
+        error "the run gives no noise by source"
+    }
+    return $sources
+}
+
+# The devices' own totals among SOURCES, less their parts. A part is named by its device and one word more.
+proc ::narsize::shaper_bench::noise_devices {sources} {
+    set devices [dict create]
+    dict for {name value} $sources {
+        if {[regexp {^(.+)[._][a-z0-9]+$} $name -> device] && [dict exists $sources $device]} {
+            continue
+        }
+        dict set devices $name $value
+    }
+    return $devices
+}
+
+# The path in LEAVES, a dict from leaf instance to model, that holds the noise device NAME: its kind's
+# letter, then its path, such as m.xdut.xa0.xtail.msky130_fd_pr__nfet_01v8_lvt. The resistor model's
+# companion rnoise_X stands for the body X.
+proc ::narsize::shaper_bench::noise_leaf {name leaves} {
+    set parts [lrange [split $name .] 1 end]
+    if {[regexp {^rnoise_(.+)$} [lindex $parts end] -> body]} {
+        lset parts end $body
+    }
+    for {set count [llength $parts]} {$count > 0} {incr count -1} {
+        set path [join [lrange $parts 0 $count-1] .]
+        if {[dict exists $leaves $path]} {
+            return $path
+        }
+    }
+    return ""
+}
+
+# The group of the leaf PATH of MODEL, in the shaper placed as xdut, or nothing.
+proc ::narsize::shaper_bench::noise_group {path model} {
+    set resistor [string match sky130_fd_pr__res_xhigh_po_* $model]
+    set transistor [string match sky130_fd_pr__?fet_* $model]
+    if {[regexp {^xdut\.xbias\.[^.]+$} $path]} {
+        return [expr {$transistor ? "bias" : ""}]
+    }
+    if {[regexp {^xdut\.xdivider_[^.]+$} $path]} {
+        return [expr {$resistor ? "bias" : ""}]
+    }
+    if {[regexp {^xdut\.x(a[0-2])\.[^.]+$} $path -> amplifier]} {
+        return [expr {$transistor ? $amplifier : ($resistor ? "bodies" : "")}]
+    }
+    if {[regexp {^xdut\.[^.]+$} $path]} {
+        return [expr {$resistor ? "filter" : ""}]
+    }
+    return ""
+}
+
+# The integrated output noise in uVrms of each group and the total, from the log OUTPUT of
+# noise_analysis 1 on CELLS. Every device's noise must fall in a group, and the groups' sum of squares
+# must be the total's square within noise_tolerance.
+proc ::narsize::shaper_bench::noise_groups {output cells} {
+    variable ports
+    variable groups
+    variable noise_tolerance
+    set leaves [dict create]
+    foreach leaf [narsize::bench::flatten $cells shaper xdut $ports] {
+        dict set leaves [lindex $leaf 0] [lindex $leaf 1]
+    }
+    set squares [dict create]
+    foreach group $groups {
+        dict set squares $group 0.0
+    }
+    dict for {name value} [noise_devices [noise_sources $output]] {
+        set leaf [noise_leaf $name $leaves]
+        set group [expr {$leaf eq "" ? "" : [noise_group $leaf [dict get $leaves $leaf]]}]
+        if {$group eq ""} {
+            error "the noise of $name falls in no group"
+        }
+        dict set squares $group [expr {[dict get $squares $group] + $value * $value}]
+    }
+    set total [dict get [narsize::bench::figures $output noise_uv] noise_uv]
+    set figures [dict create]
+    set sum 0.0
+    dict for {group square} $squares {
+        dict set figures $group [expr {sqrt($square) * 1e6}]
+        set sum [expr {$sum + $square * 1e12}]
+    }
+    if {$total <= 0 || abs($sum / ($total * $total) - 1) > $noise_tolerance} {
+        error [format "the groups' sum of squares is %.6g uV^2 against the total's %.6g uV^2" $sum [expr {$total * $total}]]
+    }
+    dict set figures total $total
+    return $figures
+}
+
+# The shaper's noise bench on CELLS at the point of SETTINGS, by group as noise_groups gives it. NAME
+# names the run folders.
+proc ::narsize::shaper_bench::noise_by_group {settings cells {name noise_by_group}} {
+    lassign [solve $settings $cells [noise_circuit] [noise_analysis 1] $name] - output
+    return [noise_groups $output $cells]
+}
+
+# REFERENCES
+# The figures that the chain's model is held to, at the point of SETTINGS: step, the bench's 1 V step;
+# small_step, the step of small_step_v as it ran, for the caller to scale; small_step_v; and noise.
+proc ::narsize::shaper_bench::reference_figures {settings cells} {
+    variable small_step_v
+    return [dict create step [step_response $settings $cells "" step] \
+        small_step [step_response $settings $cells $small_step_v small_step] small_step_v $small_step_v \
+        noise [noise_by_group $settings $cells]]
 }
 
 # SUPPLY
