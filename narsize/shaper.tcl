@@ -13,6 +13,8 @@ namespace eval ::narsize::shaper {
     variable resistor_length 0.5
     # Each half of the VCM divider is one 0.35 x 10 um body, about 73 kOhm, so the divider takes 8 uA at 1.2 V.
     variable divider_length 10
+    # The bias cell's widths at one length, in um
+    variable bias {length 1 reference_width 4 sink_width 4 diode_width 20 source_width 20}
     variable stages {
         a0 {input cin feedback {cf0 rf0}}
         a1 {input r1a feedback {c2a r2a}}
@@ -84,12 +86,14 @@ proc ::narsize::shaper::chain {} {
 proc ::narsize::shaper::bias_cell {outputs} {
     variable nmos
     variable pmos
+    variable bias
+    dict with bias {}
     set lines [list ".subckt shaper_bias ibias [join $outputs] vdd vss" \
-        "Xreference_diode ibias ibias vss vss $nmos W=4 L=1 nf=1" \
-        "Xreference_sink pb ibias vss vss $nmos W=4 L=1 nf=1" \
-        "Xsource_diode pb pb vdd vdd $pmos W=20 L=1 nf=4"]
+        [format "Xreference_diode ibias ibias vss vss %s W=%g L=%g nf=1" $nmos $reference_width $length] \
+        [format "Xreference_sink pb ibias vss vss %s W=%g L=%g nf=1" $nmos $sink_width $length] \
+        [format "Xsource_diode pb pb vdd vdd %s W=%g L=%g nf=4" $pmos $diode_width $length]]
     foreach output $outputs {
-        lappend lines "Xsource_$output $output pb vdd vdd $pmos W=20 L=1 nf=4"
+        lappend lines [format "Xsource_%s %s pb vdd vdd %s W=%g L=%g nf=4" $output $output $pmos $source_width $length]
     }
     lappend lines ".ends shaper_bias"
     return [join $lines \n]

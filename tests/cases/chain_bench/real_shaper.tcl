@@ -122,12 +122,12 @@ proc ::real_shaper::header {corner temp vdd} {
 }
 
 # SETTINGS
-# What signoff gives the shaper's command benches at tt, TEMP and VDD, the header written into FOLDER.
-proc ::real_shaper::settings {folder {temp 27} {vdd 1.2}} {
+# What signoff gives the shaper's command benches at CORNER, TEMP and VDD, the header written into FOLDER.
+proc ::real_shaper::settings {folder {temp 27} {vdd 1.2} {corner tt}} {
     file mkdir $folder
     set path [file join $folder header.spice]
     set channel [open $path w]
-    puts -nonewline $channel [header tt $temp $vdd]
+    puts -nonewline $channel [header $corner $temp $vdd]
     close $channel
     return [dict create header [file normalize $path] netlist "" folder [file normalize $folder] \
         temp [expr {double($temp)}] vdd [expr {double($vdd)}]]
