@@ -28,9 +28,10 @@ namespace eval ::narsize::chain {
     # Noise band and points a decade.
     variable band {1e3 1e9}
     variable decade_points 30
-    # Drain and source junctions are not in the device tables. We take 1 fF a um of width at each
-    # drain on a node, the rule that narsize::ota uses for the output.
-    variable junction 1e-15
+    # Drain junctions are not in the device tables. These are ngspice's capbd per um of width at
+    # 0.6 V, tt, 27 C, with the drain areas that the kit gives a device of W, L and nf alone.
+    variable junction_n 0.114e-15
+    variable junction_p 0.174e-15
     # The cap_mim_m3_1 per um2 and per um of edge, from a 5 um unit of 53.0 fF and a 10 um one of 206 fF.
     variable mim_area 2.0e-15
     variable mim_edge 0.15e-15
@@ -130,7 +131,8 @@ proc ::narsize::chain::filter_values {counts temp} {
 # One amplifier's branch currents, node voltages and small-signal values from the device tables, with
 # IBIAS at its ibias pin. The node voltages are found by a few passes of fixed-point iteration.
 proc ::narsize::chain::operating_point {params process vdd temp ibias} {
-    variable junction
+    variable junction_n
+    variable junction_p
     set n nfet_01v8_lvt
     set p pfet_01v8_lvt
     set native nfet_03v3_nvt
@@ -223,9 +225,9 @@ proc ::narsize::chain::operating_point {params process vdd temp ibias} {
         gm_fold $gm_fold gds_fold $gds_fold gm_sink $gm_sink gds_sink $gds_sink \
         gm2 $gm2 gds2 $gds2 cgg2 $cgg2 gm_load $gm_load gds_load $gds_load share $share \
         first_conductance [expr {$gds_sink + $gds_cascode * ($gds1 + $gds_fold) / $gm_cascode}] \
-        first_capacitance [expr {$cgg2 + $junction * ([dict get $w cascode] + [dict get $w sink])}] \
+        first_capacitance [expr {$cgg2 + $junction_p * [dict get $w cascode] + $junction_n * [dict get $w sink]}] \
         output_conductance [expr {1.0 / $sense_resistance}] \
-        output_capacitance [expr {$junction * ([dict get $w driver] + [dict get $w load]) + $sense_capacitance}] \
+        output_capacitance [expr {$junction_n * [dict get $w driver] + $junction_p * [dict get $w load] + $sense_capacitance}] \
         sense_resistance $sense_resistance zero_resistance $zero_resistance miller $miller \
         gbw [expr {$share * $gm1 / (2 * acos(-1) * $miller)}] \
         widths $w lengths $l]
@@ -378,6 +380,7 @@ proc ::narsize::chain::network {design order points process temp {devices 1}} {
         set first [list \
             pair nfet_03v3_nvt [dict get $lengths input_pair] [dict get $widths input_pair] $gm1 $i_pair [expr {$share ** 2}] \
             fold pfet_01v8_lvt [dict get $lengths fold_source] [dict get $widths fold_source] $gm_fold $i_fold [expr {$share ** 2}] \
+            cascode pfet_01v8_lvt [dict get $lengths cascode] [dict get $widths cascode] $gm_cascode $i_cascode [expr {(1 - $share) ** 2}] \
             sink nfet_01v8_lvt [dict get $lengths sink] [dict get $widths sink] $gm_sink $i_cascode 1.0]
         foreach {name type length width gm current scale} $first {
             lassign [{*}$flicker $type $process $temp $length $width $gm $current] gamma pink
@@ -885,7 +888,10 @@ proc ::narsize::chain::noise {network points} {
     dict for {group value} $groups {
         dict set groups $group [expr {sqrt($value) * 1e6}]
     }
-    return [dict create total [expr {sqrt($total) * 1e6}] groups $groups]
+    dict for {key value} $totals {
+        dict set totals $key [expr {sqrt($value) * 1e6}]
+    }
+    return [dict create total [expr {sqrt($total) * 1e6}] groups $groups sources $totals]
 }
 
 # PREDICTION
