@@ -58,6 +58,22 @@ namespace eval ::narsize::compare {
     # A2's open-loop load in this comparison is fixed at 0.4 pF plus a 2 pF integrator capacitor.
     variable a2_open_load 2.4e-12
     variable reference_current 10e-6
+    # Bench, title, unit and tolerance of each figure of the chain model against the shaper's benches,
+    # in percent of ngspice's figure or, for the residual, in percentage points.
+    variable chain_figures [dict create \
+        peaking_ns {step "peaking time" ns percent 5} \
+        peak_v {step "peak output for a 1 V step" V percent 3} \
+        residual_pct {step residual % points 0.2} \
+        noise_uv {noise "output noise" uVrms percent 15} \
+        idd_ma {supply "supply current" mA percent 10} \
+    ]
+    variable contributions {filter a0 a1 a2 bodies bias}
+    # The swings are compared where the gate drops are largest and the supply least.
+    variable swing_point {ss 1.08 -40}
+    variable swing_percent 10
+    # Each output stage's current at rest, the largest in the real step, and what a linear response
+    # to that step would need.
+    variable drives [dict create rest "at rest" large "real step" linear "linear step"]
 }
 
 # DECKS
@@ -547,6 +563,519 @@ proc ::narsize::compare::sweep {folder jobs amplifiers points subcircuits networ
         lappend tables [table $amplifier $point $rows]
     }
     return [dict create tables $tables failures $failures figures $measured]
+}
+
+# CHAIN
+# The 27 points in the configuration's corner order, then by supply, then by temperature.
+proc ::narsize::compare::chain_points {corners} {
+    variable supplies
+    variable temps
+    set points {}
+    set processes {}
+    foreach corner $corners {
+        set process [dict get $corner process]
+        if {$process in $processes} {
+            continue
+        }
+        lappend processes $process
+        foreach vdd $supplies {
+            foreach temp $temps {
+                lappend points [list $process $vdd $temp]
+            }
+        }
+    }
+    return $points
+}
+
+proc ::narsize::compare::where {point {degrees C}} {
+    lassign $point process vdd temp
+    return "$process, $vdd V, $temp $degrees"
+}
+
+# The shaper benches' figures at the 27 points from the spec folder RUNS of a signoff run, as a dict
+# from point to a dict of figure and value.
+proc ::narsize::compare::bench_figures {runs corners} {
+    variable chain_figures
+    set benches [dict create]
+    dict for {figure entry} $chain_figures {
+        dict lappend benches [lindex $entry 0] $figure
+    }
+    set found [dict create]
+    dict for {bench names} $benches {
+        set folder [file join $runs $bench]
+        if {![file isdirectory $folder]} {
+            error "compare: no bench folder $folder"
+        }
+        # report::values names the run of a missing figure but not the file of a garbled or doubled
+        # one, so each log is read here first.
+        foreach run [lsort [glob -nocomplain -directory $folder -type d *]] {
+            set log [file join $run command.log]
+            if {![file exists $log]} {
+                error "compare: $run has no command.log"
+            }
+            if {[catch {narsize::report::figures [narsize::text::contents $log]} printed]} {
+                error "compare: $log: $printed"
+            }
+            set missing [narsize::text::first_missing $names $printed]
+            if {$missing ne ""} {
+                error "compare: $log prints no $missing"
+            }
+        }
+        foreach figure $names {
+            if {[catch {narsize::report::values $runs $bench $figure $corners} values]} {
+                error "compare: $values"
+            }
+            foreach point [chain_points $corners] {
+                if {![dict exists $values $point]} {
+                    error "compare: $folder has no run at [where $point]"
+                }
+                dict set found $point $figure [dict get $values $point]
+            }
+        }
+    }
+    return $found
+}
+
+# The analysis folder of the step run at POINT, of the way to the operating point that the run's
+# command.log names.
+proc ::narsize::compare::step_folder {runs corners point} {
+    set folder [file join $runs step]
+    set found ""
+    foreach run [lsort [glob -nocomplain -directory $folder -type d *]] {
+        if {[catch {narsize::report::point [file tail $run] $corners} at]} {
+            error "compare: $at"
+        }
+        if {$at eq $point} {
+            set found $run
+            break
+        }
+    }
+    if {$found eq ""} {
+        error "compare: $folder has no run at [where $point]"
+    }
+    set log [file join $found command.log]
+    if {![file exists $log]} {
+        error "compare: $found has no command.log"
+    }
+    if {![regexp -line {^operating point by (.*\S)\s*$} [narsize::text::contents $log] -> words]} {
+        error "compare: $log does not say how the operating point was solved"
+    }
+    set method ""
+    foreach {name text -} [narsize::bench::methods {} {}] {
+        if {$text eq $words} {
+            set method $name
+        }
+    }
+    if {$method eq ""} {
+        error "compare: $log names no way to an operating point that the benches take: $words"
+    }
+    set analysis [file join $found step-$method-analysis]
+    if {![file isdirectory $analysis]} {
+        error "compare: the step run at [where $point] has no folder [file tail $analysis]"
+    }
+    return $analysis
+}
+
+# The excursions of the nodes that the step's analysis run in FOLDER measures, as a dict from node
+# to {rest low high}. A node inside the shaper is named as the shaper's netlist names it, a bench
+# net on one of its ports by that port.
+proc ::narsize::compare::step_swings {folder} {
+    if {[catch {narsize::spice::check $folder} log]} {
+        error "compare: $log"
+    }
+    set path [file join $folder deck.sp]
+    if {![file exists $path]} {
+        error "compare: the step run $folder has no deck.sp"
+    }
+    set deck [narsize::text::contents $path]
+    if {![regexp -line -nocase {^\s*xdut\s+(.*\S)\s*$} $deck -> words]} {
+        error "compare: $path has no instance xdut"
+    }
+    set nets [lrange $words 0 end-1]
+    set cell [lindex $words end]
+    if {![regexp -line -nocase "^\\s*\\.subckt\\s+$cell\\s+(.*\\S)\\s*\$" $deck -> ports]} {
+        error "compare: $path has no subcircuit $cell"
+    }
+    set ports [lsearch -all -inline -not -glob $ports *=*]
+    if {[llength $ports] != [llength $nets]} {
+        error "compare: $path connects [llength $nets] nets to the [llength $ports] ports of $cell"
+    }
+    set port_of [dict create]
+    foreach net $nets port $ports {
+        dict set port_of [string tolower $net] [string tolower $port]
+    }
+    set names [dict create]
+    foreach {- index node} [regexp -all -inline -line -nocase {^\s*meas\s+tran\s+node(\d+)_low\s+min\s+v\(([^)]+)\)} $deck] {
+        set node [string tolower $node]
+        if {[string match xdut.* $node]} {
+            set node [string range $node 5 end]
+        } elseif {[dict exists $port_of $node]} {
+            set node [dict get $port_of $node]
+        }
+        if {[dict exists $names $index]} {
+            error "compare: $path measures node$index twice"
+        }
+        dict set names $index $node
+    }
+    if {![dict size $names]} {
+        error "compare: $path measures no node"
+    }
+    set values [dict create]
+    foreach line [split $log \n] {
+        if {![regexp {^\s*node\d+_(rest|low|high)\y} $line]} {
+            continue
+        }
+        if {![regexp {^\s*node(\d+)_(rest|low|high)\s*=\s*(\S+)(?:\s+at=\s*(\S+))?\s*$} $line -> index kind value time]
+                || ![narsize::text::finite $value] || ($time ne "" && ![narsize::text::finite $time])} {
+            error "compare: $folder/run.log: cannot read the line: [string trim $line]"
+        }
+        if {![dict exists $names $index]} {
+            error "compare: $folder/run.log: node$index has no name in deck.sp"
+        }
+        if {[dict exists $values $index $kind]} {
+            error "compare: $folder/run.log prints node${index}_$kind twice"
+        }
+        dict set values $index $kind $value
+    }
+    set swings [dict create]
+    dict for {index node} $names {
+        foreach kind {rest low high} {
+            if {![dict exists $values $index $kind]} {
+                error "compare: $folder/run.log prints no node${index}_$kind, of $node"
+            }
+        }
+        set low [dict get $values $index low]
+        set high [dict get $values $index high]
+        if {$low > $high} {
+            error "compare: $folder/run.log gives $node a low of $low over its high of $high"
+        }
+        if {[dict exists $swings $node]} {
+            error "compare: $path names $node twice"
+        }
+        dict set swings $node [list [dict get $values $index rest] $low $high]
+    }
+    return $swings
+}
+
+# The chain model's predictions at POINT from PREDICTOR, a command prefix called with the process,
+# the supply and the temperature, checked to hold every figure, contribution, swing and drive as numbers.
+proc ::narsize::compare::chain_predictions {predictor point} {
+    variable chain_figures
+    variable contributions
+    variable amplifiers
+    variable drives
+    lassign $point process vdd temp
+    set at [where $point]
+    set predicted [{*}$predictor $process $vdd $temp]
+    if {[catch {dict size $predicted}]} {
+        error "compare: the chain's predictions at $at are not a dict"
+    }
+    set figures [list {*}[dict keys $chain_figures] peak_small_v]
+    foreach key [list {*}$figures contributions swings drive] {
+        if {![dict exists $predicted $key]} {
+            error "compare: the chain predicts no $key at $at"
+        }
+    }
+    foreach figure $figures {
+        set value [dict get $predicted $figure]
+        if {![narsize::text::finite $value]} {
+            error "compare: the chain's $figure at $at is not a number: $value"
+        }
+    }
+    set terms [dict get $predicted contributions]
+    if {[catch {dict size $terms}]} {
+        error "compare: the chain's noise contributions at $at are not a dict"
+    }
+    foreach term $contributions {
+        if {![dict exists $terms $term]} {
+            error "compare: the chain gives no noise contribution of $term at $at"
+        }
+        set value [dict get $terms $term]
+        if {![narsize::text::finite $value]} {
+            error "compare: the chain's noise contribution of $term at $at is not a number: $value"
+        }
+    }
+    set swings [dict get $predicted swings]
+    if {[catch {dict size $swings}]} {
+        error "compare: the chain's swings at $at are not a dict"
+    }
+    dict for {node ends} $swings {
+        if {[llength $ends] != 2 || ![narsize::text::finite [lindex $ends 0]] || ![narsize::text::finite [lindex $ends 1]]
+                || [lindex $ends 0] > [lindex $ends 1]} {
+            error "compare: the chain's swing of $node at $at is not a low and a high: $ends"
+        }
+    }
+    set drive [dict get $predicted drive]
+    if {[catch {dict size $drive}]} {
+        error "compare: the chain's drive at $at is not a dict"
+    }
+    foreach amplifier $amplifiers {
+        if {![dict exists $drive $amplifier] || [catch {dict size [dict get $drive $amplifier]}]} {
+            error "compare: the chain gives no drive of $amplifier at $at"
+        }
+        foreach kind [dict keys $drives] {
+            if {![dict exists $drive $amplifier $kind]} {
+                error "compare: the chain gives no $kind drive of $amplifier at $at"
+            }
+            set value [dict get $drive $amplifier $kind]
+            if {![narsize::text::finite $value]} {
+                error "compare: the chain's $kind drive of $amplifier at $at is not a number: $value"
+            }
+        }
+    }
+    return $predicted
+}
+
+# The binding rows of the specification on each figure of the chain, by figure.
+proc ::narsize::compare::chain_rows {tables} {
+    variable chain_figures
+    set found [dict create]
+    dict for {figure entry} $chain_figures {
+        set name [lindex $entry 0].$figure
+        set rows {}
+        foreach row [narsize::report::tables_of $tables spec] {
+            if {![dict exists $row figure] || [dict get $row figure] ne $name
+                    || ([dict exists $row stretch] && [string is true -strict [dict get $row stretch]])} {
+                continue
+            }
+            foreach key {min max} {
+                if {[dict exists $row $key] && ![narsize::text::finite [dict get $row $key]]} {
+                    error "compare: the $key of row [dict get $row name] is not a number: [dict get $row $key]"
+                }
+            }
+            if {![dict exists $row min] && ![dict exists $row max]} {
+                error "compare: row [dict get $row name] has no min and no max"
+            }
+            lappend rows $row
+        }
+        if {![llength $rows]} {
+            error "compare: the specification has no binding row on $name"
+        }
+        dict set found $figure $rows
+    }
+    return $found
+}
+
+# The specification's text at POINT and whether VALUE misses it, from the ROWS that hold there.
+proc ::narsize::compare::chain_target {rows point corners value} {
+    set texts {}
+    set missed 0
+    foreach row $rows {
+        if {![narsize::report::applies $row $point $corners]} {
+            continue
+        }
+        set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
+        lappend texts [string trim [bounds_text [dict filter $row key min max] $unit]]
+        if {([dict exists $row min] && $value < [dict get $row min]) || ([dict exists $row max] && $value > [dict get $row max])} {
+            set missed 1
+        }
+    }
+    return [list [join $texts {, }] $missed]
+}
+
+# How far the chain's PREDICTED figure lies from ngspice's MEASURED one, signed, in the unit of the
+# figure's tolerance, and whether that is past the tolerance.
+proc ::narsize::compare::chain_apart {figure predicted measured} {
+    variable chain_figures
+    lassign [lrange [dict get $chain_figures $figure] 3 4] kind limit
+    if {$kind eq "points"} {
+        set apart [expr {double($predicted) - $measured}]
+    } elseif {$measured == 0} {
+        error "compare: ngspice's $figure is zero, against which no share can be taken"
+    } else {
+        set apart [expr {($predicted / double($measured) - 1) * 100}]
+    }
+    return [list $apart [expr {abs($apart) > $limit}]]
+}
+
+# The key of the largest value of DISTANCES, a dict in table order. Ties keep the first.
+proc ::narsize::compare::farthest {distances} {
+    set found ""
+    set most ""
+    dict for {key distance} $distances {
+        if {$most eq "" || $distance > $most} {
+            set most $distance
+            set found $key
+        }
+    }
+    return $found
+}
+
+# One figure's table at POINTS, from PREDICTED and MEASURED, each a dict from point to a dict of
+# figures, and the figure's binding ROWS.
+proc ::narsize::compare::figure_table {figure points predicted measured rows corners} {
+    variable chain_figures
+    lassign [dict get $chain_figures $figure] - title unit kind limit
+    set words [expr {$kind eq "points" ? "points" : "%"}]
+    set lines [list "### [string totitle $title 0 0] ($unit)" "" \
+        "| process | VDD (V) | T (°C) | specification | narsize | ngspice | apart ($words) |" "|---|---|---|---|---|---|---|"]
+    set distances [dict create]
+    set aparts [dict create]
+    set past 0
+    set misses 0
+    foreach point $points {
+        lassign $point process vdd temp
+        set narsize [dict get $predicted $point $figure]
+        set ngspice [dict get $measured $point $figure]
+        lassign [chain_apart $figure $narsize $ngspice] apart beyond
+        lassign [chain_target $rows $point $corners $ngspice] target missed
+        dict set distances $point [expr {abs($apart)}]
+        dict set aparts $point $apart
+        incr past $beyond
+        incr misses $missed
+        set shown [format [expr {$kind eq "points" ? "%+.2f" : "%+.1f"}] $apart]
+        lappend lines [format "| %s | %s | %s | %s | %.4g | %.4g%s | %s%s |" $process $vdd $temp $target \
+            $narsize $ngspice [expr {$missed ? " miss" : ""}] $shown [expr {$beyond ? " past" : ""}]]
+    }
+    set worst [farthest $distances]
+    set tolerance [expr {$kind eq "points" ? "$limit points" : "$limit %"}]
+    set distance [format [expr {$kind eq "points" ? "%+.2f points" : "%+.1f %%"}] [dict get $aparts $worst]]
+    lappend lines "" "narsize lies past its tolerance of $tolerance at $past of [llength $points] points, farthest at\
+        [where $worst °C] with $distance. The bench misses the specification at $misses of [llength $points] points."
+    return [join $lines \n]
+}
+
+# The chain's output noise by contribution at POINTS, from PREDICTED, a dict from point to predictions.
+proc ::narsize::compare::contribution_table {points predicted} {
+    variable contributions
+    set heads [lmap term $contributions {expr {[string match a? $term] ? [string toupper $term] : $term}}]
+    set lines [list "### Output noise by contribution (uVrms)" "" \
+        "| process | VDD (V) | T (°C) | [join $heads { | }] | total |" \
+        "|[string repeat ---| [expr {[llength $contributions] + 4}]]"]
+    foreach point $points {
+        lassign $point process vdd temp
+        set terms [dict get $predicted $point contributions]
+        set cells [lmap term $contributions {format %.4g [dict get $terms $term]}]
+        lappend lines [format "| %s | %s | %s | %s | %.4g |" $process $vdd $temp [join $cells { | }] \
+            [dict get $predicted $point noise_uv]]
+    }
+    lappend lines "" "The bodies are the resistor bodies inside the amplifiers. The total is the chain's own figure."
+    return [join $lines \n]
+}
+
+# The chain's small-step peak at POINTS beside its real step's, from PREDICTED, a dict from point
+# to predictions. The benches run no small step at the 27 points.
+proc ::narsize::compare::small_table {points predicted} {
+    set lines [list "### The model's peak output for a small step scaled to 1 V (V)" "" \
+        "| process | VDD (V) | T (°C) | small step | real 1 V step |" "|---|---|---|---|---|"]
+    foreach point $points {
+        lassign $point process vdd temp
+        lappend lines [format "| %s | %s | %s | %.4g | %.4g |" $process $vdd $temp \
+            [dict get $predicted $point peak_small_v] [dict get $predicted $point peak_v]]
+    }
+    lappend lines "" "The benches run no small step at these points, so the small step's peak has no ngspice figure here."
+    return [join $lines \n]
+}
+
+# Each output stage's DRIVE at POINT, a dict from amplifier to its currents in A.
+proc ::narsize::compare::drive_table {drive point} {
+    variable amplifiers
+    variable drives
+    lassign $point process vdd temp
+    set lines [list "### Output stage current at $process, $vdd V, $temp °C (uA)" "" \
+        "| amplifier | [join [dict values $drives] { | }] |" "|[string repeat ---| [expr {[dict size $drives] + 1}]]"]
+    foreach amplifier $amplifiers {
+        set cells [lmap kind [dict keys $drives] {format %.4g [expr {[dict get $drive $amplifier $kind] * 1e6}]}]
+        lappend lines "| [string toupper $amplifier] | [join $cells { | }] |"
+    }
+    lappend lines "" "The real step's current is the largest that the stage gives in the real 1 V step, and the linear\
+        step's what a linear response to that step would need."
+    return [join $lines \n]
+}
+
+# The chain's node swings PREDICTED, a dict from node to {low high}, beside the bench's MEASURED ones,
+# a dict from node to {rest low high}, at POINT. Each end may lie a tenth of the bench's swing from
+# the bench's.
+proc ::narsize::compare::swing_table {predicted measured point folder} {
+    variable swing_percent
+    lassign $point process vdd temp
+    set lines [list "### Node swings at $process, $vdd V, $temp °C (V)" "" \
+        "| node | ngspice low | ngspice high | narsize low | narsize high | apart (% of swing) | within $swing_percent % |" \
+        "|---|---|---|---|---|---|---|"]
+    set distances [dict create]
+    set held 0
+    dict for {node ends} $predicted {
+        if {![dict exists $measured $node]} {
+            error "compare: the step run $folder measures no node $node, which the chain predicts"
+        }
+        lassign [dict get $measured $node] - low high
+        lassign $ends narsize_low narsize_high
+        set swing [expr {double($high) - $low}]
+        set off [expr {max(abs($narsize_low - $low), abs($narsize_high - $high))}]
+        if {$swing > 0} {
+            set distance [expr {$off / $swing * 100}]
+            set within [expr {$distance <= $swing_percent}]
+            set shown [format %.1f $distance]
+        } else {
+            set within [expr {$off == 0}]
+            set distance [expr {$within ? 0 : Inf}]
+            set shown "no swing"
+        }
+        dict set distances $node $distance
+        incr held $within
+        lappend lines [format "| %s | %.4g | %.4g | %.4g | %.4g | %s | %s |" $node $low $high \
+            $narsize_low $narsize_high $shown [expr {$within ? "yes" : "no"}]]
+    }
+    set count [dict size $predicted]
+    if {!$count} {
+        lappend lines "" "The chain predicts no node swing."
+        return [join $lines \n]
+    }
+    set worst [farthest $distances]
+    set distance [dict get $distances $worst]
+    set how [expr {$distance == Inf ? "which does not swing on the bench" : [format "%.1f %% of its swing apart" $distance]}]
+    lappend lines "" "$held of $count nodes lie within $swing_percent % of the bench's swing at both ends. The farthest is $worst, $how."
+    return [join $lines \n]
+}
+
+# The chain's predictions from PREDICTOR beside the benches in the spec folder RUNS at the 27 points,
+# with the corners and rows of the configuration files PATHS.
+proc ::narsize::compare::chain_report {runs paths predictor} {
+    variable chain_figures
+    variable swing_point
+    set tables [narsize::report::read_tables $paths]
+    set corners [narsize::report::tables_of $tables corner]
+    set rows [chain_rows $tables]
+    set points [chain_points $corners]
+    if {$swing_point ni $points} {
+        error "compare: the configuration has no point [where $swing_point] for the swings"
+    }
+    set measured [bench_figures $runs $corners]
+    set folder [step_folder $runs $corners $swing_point]
+    set swings [step_swings $folder]
+    # The bench's files are all read before the predictions, which take seconds a point.
+    set predicted [dict create]
+    foreach point $points {
+        dict set predicted $point [chain_predictions $predictor $point]
+    }
+    set parts [list "## The chain model beside the shaper's benches" "" \
+        "The benches' figures are from $runs. A miss beside ngspice's figure marks it outside the specification,\
+        and past beside the distance marks narsize outside its tolerance of ngspice's figure." ""]
+    foreach figure [dict keys $chain_figures] {
+        lappend parts [figure_table $figure $points $predicted $measured [dict get $rows $figure] $corners] ""
+    }
+    lappend parts [small_table $points $predicted] "" [contribution_table $points $predicted] "" \
+        [swing_table [dict get $predicted $swing_point swings] $swings $swing_point $folder] "" \
+        [drive_table [dict get $predicted $swing_point drive] $swing_point]
+    return [join $parts \n]
+}
+
+# The chain model's predictor with the params in DESIGN and the device tables in LUT, or an error
+# when the model cannot be loaded.
+proc ::narsize::compare::chain {design lut} {
+    if {![file isdirectory $lut]} {
+        error "compare: no folder of device tables $lut"
+    }
+    if {[catch {package require narsize::chain} message]} {
+        error "compare: no predictions: the chain model narsize::chain cannot be loaded: $message"
+    }
+    foreach command {read_design predict_point} {
+        if {[info commands ::narsize::chain::$command] eq ""} {
+            error "compare: no predictions: the chain model narsize::chain has no command $command"
+        }
+    }
+    namespace eval ::narsize::ota [list variable folder $lut]
+    return [list ::narsize::chain::predict_point [narsize::chain::read_design $design]]
 }
 
 package provide narsize::compare 0.1

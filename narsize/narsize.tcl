@@ -8,7 +8,7 @@ namespace eval ::narsize {
         lut "build the gm/ID tables of the three device types from ngspice sweeps" \
         filter "print the filter's optimum and write its noise map" \
         tau "print the sized cascade's peak and residual at the 27 points with the resistor drift" \
-        compare "run the amplifiers' ngspice decks and print them beside the sizer's predictions" \
+        compare "run the amplifiers' ngspice decks and print them beside the sizer's predictions, or with -block shaper the shaper's benches beside the chain model's" \
         size "size A0, A1 and A2 and write their params and predictions" \
     ]
 }
@@ -246,15 +246,35 @@ proc ::narsize::compare {args} {
     package require narsize::filter
     package require narsize::ota_cell
     set options {
+        {block.arg amplifiers "amplifiers, or shaper for the chain model beside the shaper's benches"}
         {out.arg build/compare "folder of the run folders"}
         {jobs.arg 2 "ngspice runs at once"}
         {amplifiers.arg "a0 a1 a2" "amplifiers"}
         {corners.arg "tt ss ff" "processes"}
         {points.arg "" "supply and temperature pairs as VDD,T, all nine when empty"}
+        {runs.arg build/signoff/frontend/spec "signoff's spec run folder, for the shaper"}
+        {design.arg design "folder of the params, for the shaper"}
+        {lut.arg build/lut "folder of the device tables, for the shaper"}
         {config.arg signoff/frontend.toml "signoff configuration, for the targets"}
         {limits.arg signoff/frontend.limits.toml "the specification's limits, for the corners"}
     }
     set values [options compare $options $args]
+    set block [dict get $values block]
+    set others [dict create amplifiers {runs design lut} shaper {out jobs amplifiers corners points}]
+    if {![dict exists $others $block]} {
+        return -code error -errorcode {NARSIZE USAGE} "compare: unknown block $block: must be amplifiers or shaper"
+    }
+    foreach entry $options {
+        set key [regsub {\.arg$} [lindex $entry 0] {}]
+        if {$key in [dict get $others $block] && [dict get $values $key] ne [lindex $entry 1]} {
+            return -code error -errorcode {NARSIZE USAGE} "compare: -$key does not apply to -block $block"
+        }
+    }
+    if {$block eq "shaper"} {
+        set predictor [compare::chain [dict get $values design] [dict get $values lut]]
+        puts [compare::chain_report [dict get $values runs] [list [dict get $values config] [dict get $values limits]] $predictor]
+        return
+    }
     set jobs [dict get $values jobs]
     if {![string is integer -strict $jobs] || $jobs < 1} {
         return -code error -errorcode {NARSIZE USAGE} "compare: -jobs needs a whole number of at least 1: $jobs"
