@@ -56,3 +56,4 @@ docs:
 	tclsh bin/narsize size -label $(COMMIT)
 	tclsh bin/narsize report -label $(COMMIT)
 	tclsh bin/narsize report -label $(COMMIT) -figures design/shaper.report -out doc/shaper_figures.md -block "the shaper"
+	tclsh bin/narsize compare -block shaper -report doc/chain_figures.md -label $(COMMIT)

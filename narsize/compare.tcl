@@ -5,6 +5,8 @@ package require narsize::report
 package require narsize::bench
 
 namespace eval ::narsize::compare {
+    # Points of the RC-CR-RC table: the check point and the slowest.
+    variable order_points {{tt 1.2 27} {ss 1.08 -40}}
     variable amplifiers {a0 a1 a2}
     variable processes {tt ss ff}
     variable supplies {1.08 1.2 1.32}
@@ -1058,6 +1060,27 @@ proc ::narsize::compare::chain_report {runs paths predictor} {
         [swing_table [dict get $predicted $swing_point swings] $swings $swing_point $folder] "" \
         [drive_table [dict get $predicted $swing_point drive] $swing_point]
     return [join $parts \n]
+}
+
+# ORDER
+# The model's figures of the same function in the order RC-CR-RC at POINTS, which no bench measures.
+proc ::narsize::compare::order_table {predictor points} {
+    set lines [list "### The same function in the order RC-CR-RC, narsize only" "" \
+        "| process | VDD (V) | T (°C) | peak time (ns) | peak (V) | small-step peak (V) | residual (%) | noise (uVrms) |" \
+        "|---|---|---|---|---|---|---|---|"]
+    foreach point $points {
+        lassign $point process vdd temp
+        set figures [{*}$predictor $process $vdd $temp rc-cr-rc]
+        set values {}
+        foreach key {peaking_ns peak_v peak_small_v residual_pct noise_uv} {
+            if {![dict exists $figures $key] || ![narsize::text::finite [dict get $figures $key]]} {
+                error "compare: the RC-CR-RC prediction at [where $point] has no number for $key"
+            }
+            lappend values [dict get $figures $key]
+        }
+        lappend lines [format "| %s | %s | %s | %.1f | %.3f | %.3f | %.2f | %.1f |" $process $vdd $temp {*}$values]
+    }
+    return [join $lines \n]
 }
 
 # The chain model's predictor with the params in DESIGN and the device tables in LUT, or an error

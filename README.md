@@ -16,7 +16,7 @@ narsize is a Tcl 8.6 tool that sizes a continuous-time analog front end for its 
 | gnuplot | plots of the device tables |
 | `signoff` | the project's sign-off |
 
-`signoff run signoff/frontend.toml` is the project's sign-off. A design is signed off only when its last line reads `SIGNOFF PASS`. What is not met yet is listed in `signoff/pending`, which CI prints.
+`signoff run signoff/frontend.toml` is the project's sign-off. A design is signed off only when its last line reads `SIGNOFF PASS`. What is not met yet is listed in `signoff/pending`, which CI prints. After the run CI also prints the chain model beside the shaper's benches with `bin/narsize compare -block shaper`.
 
 ## Set-up
 
@@ -29,7 +29,7 @@ make test    # builds the device tables, then runs the tcltest suites, closing w
 
 `bin/narsize` has the subcommands `lut` (device tables), `filter` (filter optimum and noise map), `size` (amplifier sizes and predictions), `tau` (the sized cascade's time constants over temperature), `compare` (the amplifiers' benches beside the predictions, or the shaper's benches beside the chain model's) and `report` (A2's or the shaper's figures from a signoff run). `make` builds the tables and the sizes before the views. Each subcommand prints its options with `-help`. On bad input it prints one line and exits non-zero, and `NARSIZE_TRACE=1` shows the Tcl trace instead.
 
-The flow writes no note or plot. `make docs` writes the committed plots, the filter map, the prediction tables and the figures of A2 and of the shaper, each naming the commit it was made at, so it refuses a tree with uncommitted changes. The figures come from the last `signoff run`, which must be of the same commit.
+The flow writes no note or plot. `make docs` writes the committed plots, the filter map, the prediction tables, the figures of A2 and of the shaper and the chain model beside the shaper's benches, each naming the commit it was made at, so it refuses a tree with uncommitted changes. The figures come from the last `signoff run`, which must be of the same commit.
 
 A tcltest case that fails by its comparison and is listed as `narsize:miss:NAME` in `signoff/pending` is a known miss. It is counted as failed but does not fail `make test`. A listed case that fails by an error, a skipped case, a suite without cases and a suite missing from the list in `tests/all.tcl` all fail the run, and so does a set `TCLTEST_OPTIONS`.
 
