@@ -12,8 +12,7 @@ namespace eval ::narsize::chain {
     variable supplies {1.08 1.2 1.32}
     variable temps {-40 27 85}
     variable amplifiers {a0 a1 a2}
-    # The reference's order, CR first, and the same function with a lossy integrator first.
-    variable orders [dict create cr-rc-rc {a0 a1 a2} rc-cr-rc {a1 a0 a2}]
+    variable orders $narsize::shaper::orders
     variable boltzmann 1.380649e-23
     variable load 0.4e-12
     # The benches' reference current at the shaper's ibias pin.
@@ -44,10 +43,14 @@ namespace eval ::narsize::chain {
 }
 
 # DESIGN
-# The params that the shaper is built from: the filter in unit counts and each amplifier's sizes.
+# The params that the shaper is built from: the filter in unit counts, the stages' order, the
+# output capacitor and each amplifier's sizes.
 proc ::narsize::chain::read_design {folder} {
     variable amplifiers
     set design [dict create filter [narsize::ota::read_filter [file join $folder filter.params]]]
+    dict for {key value} [narsize::shaper::read_assembly [file join $folder shaper.params]] {
+        dict set design $key $value
+    }
     foreach amplifier $amplifiers {
         set path [file join $folder ota_$amplifier.params]
         if {![file isfile $path]} {
@@ -394,7 +397,8 @@ proc ::narsize::chain::network {design order points process temp {devices 1}} {
         lappend sources [list bodies $output "" [expr {$kt4 / $sense_resistance}] 0.0 ${stage}_sense]
     }
     set i [dict get $index $previous]
-    lset capacitance $i $i [expr {[lindex $capacitance $i $i] + $load}]
+    set output_capacitor [expr {[dict get $design output_capacitor] * [mim $narsize::shaper::capacitor_side]}]
+    lset capacitance $i $i [expr {[lindex $capacitance $i $i] + $load + $output_capacitor}]
     return [dict create nodes $nodes index $index conductance $conductance capacitance $capacitance \
         input_conductance $input_conductance input_capacitance $input_capacitance \
         transconductors $transconductors sources $sources output $i]
@@ -898,11 +902,15 @@ proc ::narsize::chain::noise {network points} {
 # The chain's figures at one point in ORDER: peak time, peak and residual of a real 1 V step, the peak
 # of a small step scaled to 1 V, the noise by group, the supply current, each node's lowest and
 # highest voltage during the real step by the schematic's node names, and each output stage's current.
-proc ::narsize::chain::predict_point {design process vdd temp {order cr-rc-rc}} {
+proc ::narsize::chain::predict_point {design process vdd temp {order ""}} {
     variable orders
+    variable pair_span
     variable reference
     variable small_step
     variable large_step
+    if {$order eq ""} {
+        set order [dict get $design order]
+    }
     if {![dict exists $orders $order]} {
         error "chain: unknown order $order: must be one of [join [dict keys $orders] {, }]"
     }
@@ -928,7 +936,7 @@ proc ::narsize::chain::predict_point {design process vdd temp {order cr-rc-rc}} 
     # the amplifiers' n halves. The other side mirrors each about its rest voltage.
     set swings [dict create]
     set nets [dict create]
-    foreach {stage sides} [narsize::shaper::chain] {
+    foreach {stage sides} [narsize::shaper::chain $order] {
         lassign $sides positive negative
         dict set nets $stage [list [lindex $positive 1] [lindex $negative 1] [lindex $positive 2] [lindex $negative 2]]
     }
@@ -946,6 +954,15 @@ proc ::narsize::chain::predict_point {design process vdd temp {order cr-rc-rc}} 
         dict set swings $own [list [expr {$rest + $low}] [expr {$rest + $high}]]
         dict set swings $mirrored [list [expr {$rest - $high}] [expr {$rest - $low}]]
     }
+    # The share of each pair's full steering at its summing node's largest excursion in the real step.
+    set steer [dict create]
+    foreach node [dict get $network nodes] low [dict get $large low] high [dict get $large high] {
+        if {[regexp {^s(a[0-9])$} $node -> stage]} {
+            set first [dict get $tables $stage first]
+            set excursion [expr {min(max(abs($low), abs($high)), $pair_span)}]
+            dict set steer $stage [expr {[lindex [odd $first [dict get $tables $stage spacing] $excursion] 0] / [lindex $first end]}]
+        }
+    }
     set drive [dict create]
     set gbw [dict create]
     foreach stage $stages {
@@ -961,7 +978,7 @@ proc ::narsize::chain::predict_point {design process vdd temp {order cr-rc-rc}} 
         peaking_small_ns [expr {[dict get $small_figures time] * 1e9}] \
         residual_small_pct [expr {[dict get $small_figures residual] * 100}] \
         noise_uv [dict get $noise total] contributions [dict get $noise groups] \
-        idd_ma [expr {$supply * 1e3}] swings $swings drive $drive gbw_hz $gbw]
+        idd_ma [expr {$supply * 1e3}] swings $swings drive $drive gbw_hz $gbw steer $steer]
 }
 
 package provide narsize::chain 0.1

@@ -455,20 +455,14 @@ proc ::narsize::ota::round_up {value step} {
     expr {$step * ceil($value / $step - 1e-9)}
 }
 
-# Sizes one amplifier for GBW at tt, 27 C from its targets and its stage. Widths in um, currents in A.
-proc ::narsize::ota::size {name targets gbw stage} {
+# The first stage's sizes for a pair current in A and a native length in um.
+proc ::narsize::ota::first_stage {pair_current length} {
     variable pair_density
     variable cascode_density
     variable cascode_share
-    variable miller_unit
-    variable pole_ratio
-    set target [dict get $targets $name]
-    set length [dict get $target pair_length]
     if {$length < 0.5 || $length > 0.9} {
-        error "ota: $name: a native length of $length um is outside the modelled 0.5 to 0.9 um (design review m3)"
+        error "ota: a native length of $length um is outside the modelled 0.5 to 0.9 um (design review m3)"
     }
-    set pair_current [expr {[dict get $target pair_current] * 1e-6}]
-    set ceiling [expr {[dict get $target output_ceiling] * 1e-6}]
     # The pair in fingers of 10 um, an even number a side for the common-centroid layout.
     set pair_width [round_up [expr {$pair_current / $pair_density}] 20]
     set cascode_current [expr {$cascode_share * $pair_current}]
@@ -476,25 +470,57 @@ proc ::narsize::ota::size {name targets gbw stage} {
     # The PMOS sources mirror 10 uA in 20 um, so their width sets their current.
     set fold_width [round_up [expr {20 * ($pair_current + $cascode_current) / 10e-6}] 5]
     set sink_width [round_up [expr {12 * $cascode_current / 15e-6}] 1]
-    set sizes [dict create pair_current $pair_current pair_length $length pair_width $pair_width \
+    return [dict create pair_current $pair_current pair_length $length pair_width $pair_width \
         cascode_width $cascode_width fold_width $fold_width sink_width $sink_width \
         output_current 20e-6 driver_width 20 load_width 40 miller_units 1 zero_resistance 1000.0]
+}
+
+# The output stage of SIZES for an output current in A, the load mirroring 10 uA in 20 um.
+proc ::narsize::ota::output_stage {sizes current} {
+    dict set sizes output_current $current
+    dict set sizes driver_width [round_up [expr {$current / 1e-6}] 10]
+    dict set sizes load_width [round_up [expr {20 * $current / 10e-6}] 5]
+    return $sizes
+}
+
+# The second pole of SIZES in STAGE at tt, 27 C, with the Miller capacitance and gm2.
+proc ::narsize::ota::second_pole {sizes stage} {
+    variable miller_unit
+    set small [small_signal $sizes tt 27]
+    set cc [expr {[dict get $sizes miller_units] * $miller_unit}]
+    lassign [nodes $sizes $small $stage] c1 c2
+    set gm2 [dict get $small gm2]
+    return [dict create p2 [expr {$gm2 * $cc / (2 * acos(-1) * ($c1 * $c2 + $cc * ($c1 + $c2)))}] \
+        gm2 $gm2 cc $cc c2 $c2 gbw [expr {[dict get $small share] * [dict get $small gm1] / (2 * acos(-1) * $cc)}]]
+}
+
+# The nulling resistor of SIZES, which puts the zero on the second pole as long as the body is long enough.
+proc ::narsize::ota::null_zero {sizes stage} {
+    set pole [second_pole $sizes $stage]
+    dict with pole {}
+    set length_rz [zero_length [expr {(1 + $c2 / $cc) / $gm2}]]
+    dict set sizes zero_length $length_rz
+    dict set sizes zero_resistance [expr {2000 * ($length_rz - 0.0592) / 1.354 + 136.0}]
+    return $sizes
+}
+
+# Sizes one amplifier for GBW at tt, 27 C from its targets and its stage. Widths in um, currents in A.
+proc ::narsize::ota::size {name targets gbw stage} {
+    variable miller_unit
+    variable pole_ratio
+    set target [dict get $targets $name]
+    set ceiling [expr {[dict get $target output_ceiling] * 1e-6}]
+    if {[catch {first_stage [expr {[dict get $target pair_current] * 1e-6}] [dict get $target pair_length]} sizes]} {
+        error "ota: $name: [string range $sizes 5 end]"
+    }
     set small [small_signal $sizes tt 27]
     set cc [expr {[dict get $small share] * [dict get $small gm1] / (2 * acos(-1) * $gbw)}]
-    set units [expr {max(1, int(round($cc / $miller_unit)))}]
-    dict set sizes miller_units $units
-    set cc [expr {$units * $miller_unit}]
+    dict set sizes miller_units [expr {max(1, int(round($cc / $miller_unit)))}]
     # The least output current, in steps of 10 uA, that puts the second pole at pole_ratio GBW.
     set found 0
     for {set current 20e-6} {$current <= $ceiling + 1e-12} {set current [expr {$current + 10e-6}]} {
-        dict set sizes output_current $current
-        dict set sizes driver_width [round_up [expr {$current / 1e-6}] 10]
-        dict set sizes load_width [round_up [expr {20 * $current / 10e-6}] 5]
-        set small [small_signal $sizes tt 27]
-        lassign [nodes $sizes $small $stage] c1 c2
-        set gm2 [dict get $small gm2]
-        set p2 [expr {$gm2 * $cc / (2 * acos(-1) * ($c1 * $c2 + $cc * ($c1 + $c2)))}]
-        if {$p2 >= $pole_ratio * $gbw} {
+        set sizes [output_stage $sizes $current]
+        if {[dict get [second_pole $sizes $stage] p2] >= $pole_ratio * $gbw} {
             set found 1
             break
         }
@@ -503,11 +529,7 @@ proc ::narsize::ota::size {name targets gbw stage} {
         error [format "ota: %s: a GBW of %.3g MHz needs more than the %g uA output current ceiling" \
             $name [expr {$gbw / 1e6}] [expr {$ceiling * 1e6}]]
     }
-    # The nulling resistor puts the zero on the second pole, as long as the body is long enough.
-    set length_rz [zero_length [expr {(1 + $c2 / $cc) / $gm2}]]
-    dict set sizes zero_length $length_rz
-    dict set sizes zero_resistance [expr {2000 * ($length_rz - 0.0592) / 1.354 + 136.0}]
-    return $sizes
+    return [null_zero $sizes $stage]
 }
 
 # The length of a res_xhigh_po_1p41 body for RESISTANCE, in steps of 0.05 um and never under the
@@ -583,7 +605,7 @@ proc ::narsize::ota::compensate {share2} {
 
 # PARAMS
 # The groups of an amplifier's params file, in the order of the hand-sized A2's.
-proc ::narsize::ota::params_text {name sizes} {
+proc ::narsize::ota::params_groups {sizes} {
     dict with sizes {}
     set tail_width [expr {0.8 * $pair_current / 1e-6}]
     set groups [list \
@@ -612,9 +634,13 @@ proc ::narsize::ota::params_text {name sizes} {
         error_fold_source   [list width 30 length 1 fingers 6] \
         error_cascode       [list width 20 length 0.5 fingers 4] \
         error_diode         [list width 4 length 2 fingers 1]]
-    set lines [list "# [string toupper $name] sizes, generated by bin/narsize size (narsize/ota.tcl) from design/narsize.targets." \
+    return $groups
+}
+
+proc ::narsize::ota::params_text {name sizes {source design/narsize.targets}} {
+    set lines [list "# [string toupper $name] sizes, generated by bin/narsize size (narsize/ota.tcl) from $source." \
         "# Widths and lengths in um. A group gives each device of the group; units repeats it."]
-    foreach {group values} $groups {
+    foreach {group values} [params_groups $sizes] {
         lappend lines [format "%-19s {%s}" $group $values]
     }
     return [join $lines \n]
@@ -677,8 +703,8 @@ proc ::narsize::ota::cascade_window {designs values} {
     return $rows
 }
 
-proc ::narsize::ota::filter_params_text {counts} {
-    set lines [list "# Filter in unit counts, generated by bin/narsize size (narsize/ota.tcl and narsize/filter.tcl)." \
+proc ::narsize::ota::filter_params_text {counts {origin "(narsize/ota.tcl and narsize/filter.tcl)"}} {
+    set lines [list "# Filter in unit counts, generated by bin/narsize size $origin." \
         "# Capacitors in 5 x 5 um cap_mim_m3_1 units, resistors in 0.69 x 0.5 um res_xhigh_po_0p69 segments."]
     dict for {name count} $counts {
         lappend lines [format "%-6s %d" $name $count]

@@ -20,6 +20,44 @@ namespace eval ::narsize::shaper {
         a1 {input r1a feedback {c2a r2a}}
         a2 {input r1b feedback {c2b r2b}}
     }
+    # The reference's order, CR first, and the same function with a lossy integrator first.
+    variable orders {cr-rc-rc {a0 a1 a2} rc-cr-rc {a1 a0 a2}}
+}
+
+# ASSEMBLY
+# The stages' order and the units of MIM from each output to vss, from the shaper's params file.
+proc ::narsize::shaper::read_assembly {path} {
+    variable orders
+    if {![file isfile $path]} {
+        error "shaper: no assembly params at $path"
+    }
+    set assembly [dict create]
+    foreach entry [narsize::text::lines $path] {
+        lassign $entry number line
+        set where "$path:$number"
+        if {![regexp {^(\S+)\s+(\S+)$} $line -> name value]} {
+            error "shaper: $where: garbled assembly line: $line"
+        }
+        if {$name ni {order output_capacitor}} {
+            error "shaper: $where: unknown key $name: must be order or output_capacitor"
+        }
+        if {[dict exists $assembly $name]} {
+            error "shaper: $where: a second $name"
+        }
+        if {$name eq "order" && ![dict exists $orders $value]} {
+            error "shaper: $where: unknown order $value: must be one of [join [dict keys $orders] {, }]"
+        }
+        if {$name eq "output_capacitor" && ![regexp {^(0|[1-9][0-9]*)$} $value]} {
+            error "shaper: $where: the output capacitor is not a whole number of units: $value"
+        }
+        dict set assembly $name $value
+    }
+    foreach name {order output_capacitor} {
+        if {![dict exists $assembly $name]} {
+            error "shaper: the assembly params have no $name"
+        }
+    }
+    return $assembly
 }
 
 # UNIT ARRAYS
@@ -64,11 +102,14 @@ proc ::narsize::shaper::stage_network {counts stage side nets {substrate vss}} {
     return $lines
 }
 
-# Each stage with its two sides' nets, {input summing output} for side p and side n. The last
-# stage's side p output is the shaper's outn, so that outp - outn follows inp - inn.
-proc ::narsize::shaper::chain {} {
-    variable stages
-    set names [dict keys $stages]
+# Each stage of ORDER with its two sides' nets, {input summing output} for side p and side n. The
+# last stage's side p output is the shaper's outn, so that outp - outn follows inp - inn.
+proc ::narsize::shaper::chain {order} {
+    variable orders
+    if {![dict exists $orders $order]} {
+        error "shaper: unknown order $order: must be one of [join [dict keys $orders] {, }]"
+    }
+    set names [dict get $orders $order]
     set inputs {inp inn}
     set chain {}
     foreach stage $names {
@@ -100,7 +141,7 @@ proc ::narsize::shaper::bias_cell {outputs} {
 }
 
 # SHAPER
-proc ::narsize::shaper::netlist {counts} {
+proc ::narsize::shaper::netlist {counts assembly} {
     variable ports
     variable stages
     variable divider
@@ -110,7 +151,10 @@ proc ::narsize::shaper::netlist {counts} {
     lappend lines "Xbias ibias [join $bias_outputs] vdd vss shaper_bias"
     lappend lines "Xdivider_top vdd vcm vss $divider L=$divider_length"
     lappend lines "Xdivider_bottom vcm vss vss $divider L=$divider_length"
-    foreach {stage sides} [chain] {
+    foreach output {outp outn} {
+        lappend lines {*}[units output_capacitor_$output capacitor [dict get $assembly output_capacitor] $output vss vss]
+    }
+    foreach {stage sides} [chain [dict get $assembly order]] {
         foreach side {p n} nets $sides {
             lappend lines {*}[stage_network $counts $stage $side $nets]
         }
@@ -126,10 +170,13 @@ proc ::narsize::shaper::netlist {counts} {
 # The same filter around ideal amplifiers of gain 1e6, for tests that hold the benches to narsize's
 # filter figures. It is a stand-in, never the product: the amplifiers are controlled sources, and
 # vcm and the reference's load are ideal.
-proc ::narsize::shaper::ideal_netlist {counts} {
+proc ::narsize::shaper::ideal_netlist {counts assembly} {
     variable ports
     set lines [list ".subckt shaper [join $ports]" "Vcommon vcm vss 0" "Rreference ibias vss 60k"]
-    foreach {stage sides} [chain] {
+    foreach output {outp outn} {
+        lappend lines {*}[units output_capacitor_$output capacitor [dict get $assembly output_capacitor] $output vss vss]
+    }
+    foreach {stage sides} [chain [dict get $assembly order]] {
         foreach side {p n} nets $sides {
             lappend lines {*}[stage_network $counts $stage $side $nets]
             lassign $nets input summing output

@@ -13,7 +13,7 @@ package require narsize::bench
 set counts [narsize::ota::read_filter [file join $root design filter.params]]
 set predicted [narsize::filter::evaluate [narsize::filter::from_counts $counts]]
 set folder [makeDirectory filter_bench]
-set netlist [makeFile [narsize::shaper::ideal_netlist $counts] ideal_shaper.spice $folder]
+set netlist [makeFile [narsize::shaper::ideal_netlist $counts [narsize::shaper::read_assembly [file join $root design shaper.params]]] ideal_shaper.spice $folder]
 
 # Runs benches/NAME.tcl with the environment that signoff gives a command bench at tt and TEMP.
 proc run_script {name temp} {

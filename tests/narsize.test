@@ -26,7 +26,7 @@ test narsize-help-lists-subcommands {help prints the subcommand list} -body {
 
 test narsize-unknown-subcommand {an unknown subcommand is an error naming it} -body {
     narsize::main frobnicate
-} -returnCodes error -result {unknown subcommand "frobnicate": must be help, report, lut, filter, tau, compare, size}
+} -returnCodes error -result {unknown subcommand "frobnicate": must be help, report, lut, filter, tau, compare, size, search}
 
 test narsize-no-subcommand {no subcommand is an error} -body {
     narsize::main
@@ -42,7 +42,7 @@ test narsize-command-help {bin/narsize help exits 0} -body {
 
 test narsize-command-unknown {bin/narsize exits 2 for an unknown subcommand} -body {
     run_command frobnicate
-} -result {2 {narsize: unknown subcommand "frobnicate": must be help, report, lut, filter, tau, compare, size}}
+} -result {2 {narsize: unknown subcommand "frobnicate": must be help, report, lut, filter, tau, compare, size, search}}
 
 # Runs bin/narsize and gives its exit status, its standard output and its standard error.
 proc run_apart {args} {
@@ -86,7 +86,7 @@ set design [makeDirectory design]
 
 # Sizing into the temporary folder, so that a case that passes by mistake writes nothing of design/.
 proc size_refusal {targets args} {
-    refusal size -targets $targets -lut [file join $::root build lut] -design $::design -report "" {*}$args
+    refusal size -search "" -targets $targets -lut [file join $::root build lut] -design $::design -report "" {*}$args
 }
 
 # A copy of the good targets with one value of A1 changed, in the temporary folder.
@@ -298,7 +298,7 @@ test narsize-trace {NARSIZE_TRACE=1 prints the whole trace of an error} -body {
     set saved [array get ::env NARSIZE_TRACE]
     set ::env(NARSIZE_TRACE) 1
     try {
-        lassign [run_apart size -targets [file join $cases nosuch.targets] -design $design -report ""] status output error
+        lassign [run_apart size -search "" -targets [file join $cases nosuch.targets] -design $design -report ""] status output error
     } finally {
         unset ::env(NARSIZE_TRACE)
         array set ::env $saved
@@ -379,7 +379,7 @@ proc wrote {output} {
 # left out here.
 test narsize-size-wrote {size names each file it writes, in the temporary folder} -body {
     set folder [makeDirectory sized]
-    lassign [run_apart size -targets [file join $root design narsize.targets] -lut [file join $root build lut] \
+    lassign [run_apart size -search "" -targets [file join $root design narsize.targets] -lut [file join $root build lut] \
         -design $folder -report ""] status output error
     list $status $error {*}[wrote $output]
 } -result {0 {} {ota_a0.params ota_a1.params ota_a2.params filter.params} {}}
@@ -397,7 +397,7 @@ test narsize-lut-partial-default {a partial selection into the folder that make 
 test narsize-size-label {size with -label names that run in its report without asking git} -body {
     set folder [makeDirectory labelled]
     set report [file join $folder predictions.md]
-    lassign [run_apart size -targets [file join $root design narsize.targets] -lut [file join $root build lut] \
+    lassign [run_apart size -search "" -targets [file join $root design narsize.targets] -lut [file join $root build lut] \
         -design $folder -report $report -label run-1234abc] status output error
     set channel [open $report r]
     set text [read $channel]

@@ -9,6 +9,8 @@ package require narsize::shaper
 package require narsize::shaper_bench
 
 set counts [narsize::ota::read_filter [file join $root design filter.params]]
+set assembly [narsize::shaper::read_assembly [file join $root design shaper.params]]
+set reference {order cr-rc-rc output_capacitor 0}
 
 # GENERATOR
 test shaper-units-capacitor {a capacitor of three units is three 5 um units in parallel, top plate first} -body {
@@ -36,10 +38,56 @@ test shaper-stage-network-missing {a count missing from the params fails} -body 
 } -returnCodes error -match glob -result {*c2b*}
 
 test shaper-chain {each stage feeds the next, and the last stage's side p output is outn} -body {
-    narsize::shaper::chain
+    narsize::shaper::chain cr-rc-rc
 } -result {a0 {{inp sa0p oa0p} {inn sa0n oa0n}} a1 {{oa0p sa1p oa1p} {oa0n sa1n oa1n}} a2 {{oa1p sa2p outn} {oa1n sa2n outp}}}
 
-set netlist [narsize::shaper::netlist $counts]
+test shaper-chain-integrator-first {in the order RC-CR-RC the first integrator takes the input and feeds the CR stage} -body {
+    narsize::shaper::chain rc-cr-rc
+} -result {a1 {{inp sa1p oa1p} {inn sa1n oa1n}} a0 {{oa1p sa0p oa0p} {oa1n sa0n oa0n}} a2 {{oa0p sa2p outn} {oa0n sa2n outp}}}
+
+test shaper-chain-unknown {an unknown order is refused} -body {
+    narsize::shaper::chain rc-rc-cr
+} -returnCodes error -result {shaper: unknown order rc-rc-cr: must be one of cr-rc-rc, rc-cr-rc}
+
+test shaper-netlist-output-capacitor {each output gets the output capacitor's units to vss, top plate on the output} -body {
+    lsearch -all -inline -regexp [split [narsize::shaper::netlist $counts {order cr-rc-rc output_capacitor 2}] \n] {^Xoutput_capacitor}
+} -result {{Xoutput_capacitor_outp_1 outp vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5} {Xoutput_capacitor_outp_2 outp vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5} {Xoutput_capacitor_outn_1 outn vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5} {Xoutput_capacitor_outn_2 outn vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5}}
+
+test shaper-netlist-integrator-first {in the order RC-CR-RC A1 takes the input through R1a and A0 drives R1b} -body {
+    set lines [split [narsize::shaper::netlist $counts {order rc-cr-rc output_capacitor 0}] \n]
+    list [lsearch -all -inline -regexp $lines {^Xa\d }] [lsearch -inline -regexp $lines {^Xr1a_p_1 }] \
+        [lsearch -inline -regexp $lines {^Xcin_p_1 }]
+} -result {{{Xa1 sa1p sa1n oa1n oa1p vcm ibias_a1 vdd vss ota_a1} {Xa0 sa0p sa0n oa0n oa0p vcm ibias_a0 vdd vss ota_a0} {Xa2 sa2p sa2n outp outn vcm ibias_a2 vdd vss ota_a2}} {Xr1a_p_1 sa1p r1a_p_1 vss sky130_fd_pr__res_xhigh_po_0p69 L=0.5} {Xcin_p_1 sa0p oa1p sky130_fd_pr__cap_mim_m3_1 W=5 L=5}}
+
+# ASSEMBLY
+proc assembly_file {name text} {
+    makeFile $text $name.params
+}
+
+test shaper-assembly {the committed assembly gives the order and the output capacitor} -body {
+    lsort [dict keys $assembly]
+} -result {order output_capacitor}
+
+foreach {name text message} {
+    missing_order "output_capacitor 3" {shaper: the assembly params have no order}
+    missing_capacitor "order rc-cr-rc" {shaper: the assembly params have no output_capacitor}
+    unknown_order "order rc-rc-cr\noutput_capacitor 3" {*unknown order rc-rc-cr: must be one of cr-rc-rc, rc-cr-rc}
+    fraction "order rc-cr-rc\noutput_capacitor 2.5" {*the output capacitor is not a whole number of units: 2.5}
+    negative "order rc-cr-rc\noutput_capacitor -1" {*the output capacitor is not a whole number of units: -1}
+    twice "order rc-cr-rc\norder cr-rc-rc\noutput_capacitor 3" {*a second order}
+    unknown_key "order rc-cr-rc\noutput_capacitor 3\ngain 2" {*unknown key gain: must be order or output_capacitor}
+    garbled "order rc-cr-rc extra\noutput_capacitor 3" {*garbled assembly line: order rc-cr-rc extra}
+} {
+    test shaper-assembly-$name "assembly params that are $name fail" -body {
+        narsize::shaper::read_assembly [assembly_file $name [subst -nocommands -novariables $text]]
+    } -returnCodes error -match glob -result $message
+}
+
+test shaper-assembly-no-file {a missing assembly file fails} -body {
+    narsize::shaper::read_assembly [file join [temporaryDirectory] nosuch.params]
+} -returnCodes error -match glob -result {shaper: no assembly params at *nosuch.params}
+
+set netlist [narsize::shaper::netlist $counts $reference]
 
 test shaper-netlist-ports {the shaper has the ports of A2 that apply, and no vcm port} -body {
     lsearch -inline -regexp [split $netlist \n] {^\.subckt shaper }
@@ -76,17 +124,17 @@ test shaper-netlist-divider {vcm comes from two equal res_xhigh_po bodies betwee
 } -result {{Xdivider_top vdd vcm vss sky130_fd_pr__res_xhigh_po_0p35 L=10} {Xdivider_bottom vcm vss vss sky130_fd_pr__res_xhigh_po_0p35 L=10}}
 
 test shaper-netlist-ideal {the ideal stand-in has the shaper's ports and a controlled source for each side of each stage} -body {
-    set lines [split [narsize::shaper::ideal_netlist $counts] \n]
+    set lines [split [narsize::shaper::ideal_netlist $counts $reference] \n]
     list [lindex $lines 0] [lsearch -all -inline -regexp $lines {^E}]
 } -result {{.subckt shaper inp inn outp outn ibias vdd vss} {{Ea0p oa0p vcm vcm sa0p 1e6} {Ea0n oa0n vcm vcm sa0n 1e6} {Ea1p oa1p vcm vcm sa1p 1e6} {Ea1n oa1n vcm vcm sa1n 1e6} {Ea2p outn vcm vcm sa2p 1e6} {Ea2n outp vcm vcm sa2n 1e6}}}
 
 # The committed schematic is the generator's output for the committed params.
 test shaper-schematic-generated {xschem/shaper.spice is what the generator writes from the committed params} -body {
-    set expected [list "* Shaper, generated by xschem/generate.tcl from design/filter.params and the amplifiers' params"]
+    set expected [list "* Shaper, generated by xschem/generate.tcl from design/filter.params, design/shaper.params and the amplifiers' params"]
     foreach name {ota_a0 ota_a1} {
         lappend expected [narsize::ota_cell::netlist [narsize::ota_cell::read_params [file join $root design $name.params]] $name] ""
     }
-    lappend expected $netlist
+    lappend expected [narsize::shaper::netlist $counts $assembly]
     string equal [join $expected \n] [string trimright [narsize::text::contents [file join $root xschem shaper.spice]] \n]
 } -result 1
 

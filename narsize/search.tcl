@@ -1,0 +1,526 @@
+package require Tcl 8.6
+package require math::optimize
+package require narsize::text
+package require narsize::filter
+package require narsize::ota
+package require narsize::shaper
+package require narsize::chain
+
+namespace eval ::narsize::search {
+    variable amplifiers {a0 a1 a2}
+    # The points that the search holds: the slow and fast ends of the 27 points, where the peak
+    # time, the peak, the residual, the noise, the supply and the swing have their extremes.
+    variable points {{tt 1.2 27} {ss 1.08 -40} {ss 1.32 -40} {ff 1.08 85} {ff 1.32 85} {ss 1.32 85}}
+    # The design's own margins, inside the specification's rows.
+    variable limits {
+        peaking_ns {95 120} peak_v {0.93 1.07} residual_pct 0.8 idd_ma 1.95
+        saturation_v 0.05 headroom_v 0.05 drive_ratio 1.5 steer 0.9 pole_ratio 2.5
+    }
+    # Each variable's range. Capacitors and the output capacitor count 5 x 5 um MIM units.
+    variable ranges {
+        tau {25e-9 50e-9} capacitor {20 120} gain {0.5 4.0}
+        pair_current {10e-6 80e-6} output_current {40e-6 400e-6} miller_units {2 20}
+        output_capacitor {0 60}
+    }
+    # Noise in uVrms that one unit of summed, normalised excess costs.
+    variable penalty 1000.0
+    variable folder [file dirname [file normalize [info script]]]
+    variable workers {}
+    variable cache [dict create]
+    variable evaluations 0
+}
+
+# VARIABLES
+# The search's unbounded variables: tau, each stage's feedback capacitor and gain, each amplifier's
+# pair current, output current and Miller units, and the output capacitor.
+proc ::narsize::search::names {} {
+    variable amplifiers
+    set names tau
+    foreach stage $amplifiers {
+        lappend names $stage.capacitor $stage.gain
+    }
+    foreach amplifier $amplifiers {
+        lappend names $amplifier.pair_current $amplifier.output_current $amplifier.miller_units
+    }
+    lappend names output_capacitor
+    return $names
+}
+
+proc ::narsize::search::range {name} {
+    variable ranges
+    return [dict get $ranges [lindex [split $name .] end]]
+}
+
+# A choice in whole units from the unbounded point X, each variable mapped onto its range by a sine.
+proc ::narsize::search::choice {x order} {
+    variable amplifiers
+    set values [dict create]
+    foreach name [names] value $x {
+        lassign [range $name] low high
+        dict set values $name [expr {$low + ($high - $low) * (1 + sin($value)) / 2}]
+    }
+    set choice [dict create order $order tau [dict get $values tau] \
+        output_capacitor [expr {int(round([dict get $values output_capacitor]))}]]
+    foreach stage $amplifiers {
+        dict set choice stages $stage [dict create capacitor [expr {int(round([dict get $values $stage.capacitor]))}] \
+            gain [dict get $values $stage.gain]]
+    }
+    foreach amplifier $amplifiers {
+        dict set choice amplifiers $amplifier [dict create \
+            pair_current [expr {5e-6 * round([dict get $values $amplifier.pair_current] / 5e-6)}] \
+            output_current [expr {10e-6 * round([dict get $values $amplifier.output_current] / 10e-6)}] \
+            miller_units [expr {int(round([dict get $values $amplifier.miller_units]))}]]
+    }
+    return $choice
+}
+
+# The unbounded point whose choice is CHOICE's, for a search that starts from a sizing.
+proc ::narsize::search::point {choice} {
+    variable amplifiers
+    set values [dict create tau [dict get $choice tau] output_capacitor [dict get $choice output_capacitor]]
+    foreach stage $amplifiers {
+        dict for {key value} [dict get $choice stages $stage] {
+            dict set values $stage.$key $value
+        }
+    }
+    foreach amplifier $amplifiers {
+        dict for {key value} [dict get $choice amplifiers $amplifier] {
+            dict set values $amplifier.$key $value
+        }
+    }
+    set x {}
+    foreach name [names] {
+        lassign [range $name] low high
+        set share [expr {2 * ([dict get $values $name] - $low) / double($high - $low) - 1}]
+        lappend x [expr {asin(min(1.0, max(-1.0, $share)))}]
+    }
+    return $x
+}
+
+# SIZING
+# The filter's unit counts of CHOICE. Each stage's RC product is tau, the feedback resistor in whole
+# segments against the feedback capacitor's units, and the input element sets the gain.
+proc ::narsize::search::counts {choice} {
+    set unit_rc [expr {$narsize::filter::capacitor_unit * $narsize::filter::resistor_unit}]
+    set counts [dict create]
+    dict for {stage values} [dict get $choice stages] {
+        set capacitor [dict get $values capacitor]
+        set gain [dict get $values gain]
+        set resistor [expr {max(1, int(round([dict get $choice tau] / ($unit_rc * $capacitor))))}]
+        set parts [dict get $narsize::shaper::stages $stage]
+        lassign [dict get $parts feedback] feedback_c feedback_r
+        if {[string index $feedback_c 0] ne "c"} {
+            lassign [list $feedback_c $feedback_r] feedback_r feedback_c
+        }
+        set input [dict get $parts input]
+        dict set counts $feedback_c $capacitor
+        dict set counts $feedback_r $resistor
+        if {[string index $input 0] eq "c"} {
+            dict set counts $input [expr {max(1, int(round($gain * $capacitor)))}]
+        } else {
+            dict set counts $input [expr {max(1, int(round($resistor / $gain)))}]
+        }
+    }
+    return $counts
+}
+
+# Each amplifier's stage as narsize::ota takes it, its load being the next stage's input element,
+# or for the last stage the bench's load and the output capacitor.
+proc ::narsize::search::stages {counts order output_capacitor} {
+    set values [narsize::filter::from_counts $counts]
+    set names [dict get $narsize::shaper::orders $order]
+    set stages [dict create]
+    foreach name $names next [concat [lrange $names 1 end] {{}}] {
+        set stage [narsize::ota::stage $name $values]
+        if {$next eq ""} {
+            dict set stage load_r 0.0
+            dict set stage load_c [expr {$narsize::chain::load + $output_capacitor * [narsize::chain::mim $narsize::shaper::capacitor_side]}]
+        } else {
+            set input [dict get $narsize::shaper::stages $next input]
+            if {[string index $input 0] eq "c"} {
+                dict set stage load_r 0.0
+                dict set stage load_c [dict get $values $input]
+            } else {
+                dict set stage load_r [dict get $values $input]
+                dict set stage load_c 0.0
+            }
+        }
+        dict set stages $name $stage
+    }
+    return $stages
+}
+
+# The whole sizing of CHOICE: the filter's counts, each amplifier's sizes and stage, and the
+# chain's design as narsize::chain reads it from the params files.
+proc ::narsize::search::sizing {choice} {
+    variable amplifiers
+    set counts [counts $choice]
+    set order [dict get $choice order]
+    set stages [stages $counts $order [dict get $choice output_capacitor]]
+    set design [dict create filter $counts order $order output_capacitor [dict get $choice output_capacitor] \
+        bias $narsize::shaper::bias]
+    set sizes [dict create]
+    foreach amplifier $amplifiers {
+        set values [dict get $choice amplifiers $amplifier]
+        set size [narsize::ota::first_stage [dict get $values pair_current] 0.5]
+        set size [narsize::ota::output_stage $size [dict get $values output_current]]
+        dict set size miller_units [dict get $values miller_units]
+        set size [narsize::ota::null_zero $size [dict get $stages $amplifier]]
+        dict set sizes $amplifier $size
+        dict set design $amplifier [narsize::ota::params_groups $size]
+    }
+    return [dict create counts $counts stages $stages sizes $sizes design $design]
+}
+
+# WORKERS
+# One tclsh a worker, each keeping its device tables between requests.
+proc ::narsize::search::start {count} {
+    variable workers
+    variable folder
+    set script [file join $folder chain_worker.tcl]
+    stop
+    for {set k 0} {$k < $count} {incr k} {
+        set channel [open |[list [info nameofexecutable] $script $narsize::ota::folder 2>@1] r+]
+        fconfigure $channel -buffering line
+        lappend workers $channel
+    }
+}
+
+proc ::narsize::search::stop {} {
+    variable workers
+    foreach channel $workers {
+        catch {close $channel}
+    }
+    set workers {}
+}
+
+# The chain's predictions of DESIGN at each of POINTS, as a dict by point, the points shared out
+# among the workers.
+proc ::narsize::search::predict {design points} {
+    variable workers
+    if {![llength $workers]} {
+        error "search: no workers started"
+    }
+    set predictions [dict create]
+    set remaining $points
+    while {[llength $remaining]} {
+        set batch [lrange $remaining 0 [llength $workers]-1]
+        set remaining [lrange $remaining [llength $workers] end]
+        foreach point $batch channel $workers {
+            if {$point ne ""} {
+                puts $channel [list $design {*}$point]
+            }
+        }
+        foreach point $batch channel $workers {
+            if {$point eq ""} {
+                continue
+            }
+            if {[gets $channel line] < 0} {
+                error "search: a worker ended without an answer for [join $point {, }]"
+            }
+            if {[catch {lassign $line status result}] || $status ni {ok error}} {
+                error "search: a worker's answer is garbled: [string range $line 0 200]"
+            }
+            if {$status eq "error"} {
+                error "search: the chain fails at [join $point {, }]: $result"
+            }
+            dict set predictions $point $result
+        }
+    }
+    return $predictions
+}
+
+# CHECKS
+# Every check of SIZING's PREDICTIONS, as a list of dicts with the check, where it is, the value,
+# the limit and the excess past the limit as a share of it, zero when the check holds.
+proc ::narsize::search::checks {sizing predictions} {
+    variable limits
+    variable amplifiers
+    set checks {}
+    set add {{name where value limit excess} {
+        upvar 1 checks checks
+        lappend checks [dict create name $name where $where value $value limit $limit excess [expr {max(0.0, $excess)}]]
+    }}
+    dict with limits {}
+    # The second-pole rule holds at tt, 27 C, so no loop needs its phase margin checked apart.
+    foreach amplifier $amplifiers {
+        set pole [narsize::ota::second_pole [dict get $sizing sizes $amplifier] [dict get $sizing stages $amplifier]]
+        set ratio [expr {[dict get $pole p2] / [dict get $pole gbw]}]
+        apply $add pole_ratio $amplifier $ratio $pole_ratio [expr {($pole_ratio - $ratio) / $pole_ratio}]
+    }
+    set order [dict get $sizing design order]
+    set stages [dict get $narsize::shaper::orders $order]
+    set last [lindex $stages end]
+    dict for {point figures} $predictions {
+        lassign $point process vdd temp
+        set where [join $point /]
+        lassign $peaking_ns early late
+        set value [dict get $figures peaking_ns]
+        apply $add peaking_ns $where $value $peaking_ns [expr {max(($early - $value) / $early, ($value - $late) / $late)}]
+        lassign $peak_v low high
+        set value [dict get $figures peak_v]
+        apply $add peak_v $where $value $peak_v [expr {max(($low - $value) / $low, ($value - $high) / $high)}]
+        set value [dict get $figures residual_pct]
+        apply $add residual_pct $where $value $residual_pct [expr {($value - $residual_pct) / $residual_pct}]
+        set value [dict get $figures idd_ma]
+        apply $add idd_ma $where $value $idd_ma [expr {($value - $idd_ma) / $idd_ma}]
+        # Every node keeps its distance from the rails, and the stages before the last keep their
+        # output devices saturated. The last stage's outputs must reach within 75 mV of a rail at
+        # 1.08 V for the peak row, so they are held to the rails alone.
+        dict for {node ends} [dict get $figures swings] {
+            lassign $ends low high
+            set distance [expr {min($low, $vdd - $high)}]
+            apply $add headroom_v $where/$node $distance $headroom_v [expr {($headroom_v - $distance) / $headroom_v}]
+        }
+        foreach stage $stages {
+            if {$stage eq $last} {
+                continue
+            }
+            set params [dict get $sizing design $stage]
+            set drive [dict get $figures drive $stage]
+            set current [dict get $drive rest]
+            set vcm [expr {$vdd / 2.0}]
+            set driver [narsize::chain::device nfet_01v8_lvt $process $temp vdsat [dict get $params driver length] $vcm 0 \
+                id_w [expr {$current / [dict get $params driver width]}]]
+            set load [narsize::chain::device pfet_01v8_lvt $process $temp vdsat [dict get $params load length] $vcm 0 \
+                id_w [expr {$current / [dict get $params load width]}]]
+            foreach node [list o${stage}p o${stage}n] {
+                lassign [dict get $figures swings $node] low high
+                set margin [expr {min($low - abs($driver), $vdd - $high - abs($load))}]
+                apply $add saturation_v $where/$node $margin $saturation_v [expr {($saturation_v - $margin) / $saturation_v}]
+            }
+        }
+        foreach stage $stages {
+            set drive [dict get $figures drive $stage]
+            set ratio [expr {[dict get $drive rest] / max([dict get $drive large], 1e-12)}]
+            apply $add drive_ratio $where/$stage $ratio $drive_ratio [expr {($drive_ratio - $ratio) / $drive_ratio}]
+        }
+        set value [dict get $figures steer a0]
+        apply $add steer $where/a0 $value $steer [expr {($value - $steer) / $steer}]
+    }
+    return $checks
+}
+
+# The highest noise of PREDICTIONS and its point.
+proc ::narsize::search::worst_noise {predictions} {
+    set worst ""
+    dict for {point figures} $predictions {
+        set noise [dict get $figures noise_uv]
+        if {$worst eq "" || $noise > [lindex $worst 0]} {
+            set worst [list $noise $point]
+        }
+    }
+    if {$worst eq ""} {
+        error "search: no predictions"
+    }
+    return $worst
+}
+
+# COST
+# The worst point's noise plus the penalty on the summed excess of every check. A choice is
+# evaluated once, as the search's rounding maps many points onto it.
+proc ::narsize::search::evaluate {choice} {
+    variable cache
+    variable points
+    variable penalty
+    variable evaluations
+    if {[dict exists $cache $choice]} {
+        return [dict get $cache $choice]
+    }
+    set sizing [sizing $choice]
+    set predictions [predict [dict get $sizing design] $points]
+    set checks [checks $sizing $predictions]
+    set excess 0.0
+    foreach check $checks {
+        set excess [expr {$excess + [dict get $check excess]}]
+    }
+    set noise [lindex [worst_noise $predictions] 0]
+    set result [dict create cost [expr {$noise + $penalty * $excess}] noise $noise excess $excess \
+        sizing $sizing predictions $predictions checks $checks]
+    dict set cache $choice $result
+    incr evaluations
+    return $result
+}
+
+proc ::narsize::search::cost {order args} {
+    return [dict get [evaluate [choice $args $order]] cost]
+}
+
+# SEARCH
+# Nelder-Mead from START, an unbounded point, for at most ITERATIONS iterations in each of two
+# passes, the second from the first one's end so that the simplex opens up again.
+proc ::narsize::search::run {order start iterations} {
+    set x $start
+    foreach pass {1 2} {
+        set result [math::optimize::nelderMead [list ::narsize::search::cost $order] $x \
+            -maxiter $iterations -ftol 1e-4 -scale [lrepeat [llength $x] 0.3]]
+        set x [dict get $result x]
+    }
+    set choice [choice $x $order]
+    return [dict merge [evaluate $choice] [dict create choice $choice]]
+}
+
+# The checks that fail, worst first by excess.
+proc ::narsize::search::failures {checks} {
+    set failed [lmap check $checks {expr {[dict get $check excess] > 0 ? $check : [continue]}}]
+    return [lsort -decreasing -command {apply {{a b} {
+        expr {[dict get $a excess] < [dict get $b excess] ? -1 : [dict get $a excess] > [dict get $b excess] ? 1 : 0}
+    }}} $failed]
+}
+
+# REPORT
+proc ::narsize::search::all_points {} {
+    set points {}
+    foreach process $narsize::chain::processes {
+        foreach vdd $narsize::chain::supplies {
+            foreach temp $narsize::chain::temps {
+                lappend points [list $process $vdd $temp]
+            }
+        }
+    }
+    return $points
+}
+
+# The least and greatest of each check over PREDICTIONS, with its limit and the number of points
+# or nodes past it, as table rows.
+proc ::narsize::search::margin_rows {checks} {
+    set spans [dict create]
+    foreach check $checks {
+        set name [dict get $check name]
+        set value [dict get $check value]
+        if {![dict exists $spans $name]} {
+            dict set spans $name [list $value $value 0 0 [dict get $check limit]]
+        }
+        lassign [dict get $spans $name] least greatest count failed limit
+        dict set spans $name [list [expr {min($least, $value)}] [expr {max($greatest, $value)}] \
+            [incr count] [expr {$failed + ([dict get $check excess] > 0)}] $limit]
+    }
+    set rows {}
+    dict for {name span} $spans {
+        lassign $span least greatest count failed limit
+        if {[llength $limit] == 2} {
+            set bound [join $limit " to "]
+        } elseif {$name in {residual_pct idd_ma steer}} {
+            set bound "at most $limit"
+        } else {
+            set bound "at least $limit"
+        }
+        lappend rows [format "| %s | %s | %.4g | %.4g | %d of %d |" $name $bound $least $greatest $failed $count]
+    }
+    return $rows
+}
+
+# The report of RESULT, the search's end, with PREDICTIONS at the 27 points.
+proc ::narsize::search::report {result predictions commit start iterations} {
+    variable points
+    variable evaluations
+    set choice [dict get $result choice]
+    set checks [checks [dict get $result sizing] $predictions]
+    set failed [failures $checks]
+    lassign [worst_noise $predictions] noise point
+    set lines [list "# Chain sizing" "" \
+        "Generated by `bin/narsize search` at commit $commit, from `$start`, with $iterations Nelder-Mead iterations in each of two passes and $evaluations chain evaluations at [llength $points] points. The figures are the chain model's at the 27 points." "" \
+        "```" [choice_text $choice] "```" "" \
+        "| check | limit | least | greatest | past the limit |" "|---|---|---|---|---|"]
+    lappend lines {*}[margin_rows $checks] ""
+    lappend lines "| point | peak time (ns) | peak (V) | residual (%) | noise (uVrms) | supply (mA) |" "|---|---|---|---|---|---|"
+    dict for {key figures} $predictions {
+        lappend lines [format "| %s | %.1f | %.3f | %.2f | %.1f | %.3f |" [join $key ", "] [dict get $figures peaking_ns] \
+            [dict get $figures peak_v] [dict get $figures residual_pct] [dict get $figures noise_uv] [dict get $figures idd_ma]]
+    }
+    lappend lines "" "Noise by contribution at [join $point {, }] (uVrms):" "" "| group | noise |" "|---|---|"
+    dict for {group value} [dict get $predictions $point contributions] {
+        lappend lines [format "| %s | %.1f |" $group $value]
+    }
+    lappend lines "" [format "The worst noise is %.1f uVrms at %s. %d of %d checks fail at the 27 points." \
+        $noise [join $point {, }] [llength $failed] [llength $checks]]
+    return [join $lines \n]
+}
+
+# FILE
+# The search's result as the file that narsize size reads.
+proc ::narsize::search::choice_text {choice} {
+    variable amplifiers
+    set lines [list "# Chain sizing, generated by bin/narsize search (narsize/search.tcl)." \
+        "# Tau in ns, capacitors in 5 x 5 um cap_mim_m3_1 units, currents in uA."]
+    lappend lines [format "%-17s %s" order [dict get $choice order]]
+    lappend lines [format "%-17s %.3f" tau [expr {[dict get $choice tau] * 1e9}]]
+    lappend lines [format "%-17s %d" output_capacitor [dict get $choice output_capacitor]]
+    foreach stage $amplifiers {
+        set values [dict get $choice stages $stage]
+        lappend lines [format "%-17s {capacitor %d gain %.4f}" stage_$stage [dict get $values capacitor] [dict get $values gain]]
+    }
+    foreach amplifier $amplifiers {
+        set values [dict get $choice amplifiers $amplifier]
+        lappend lines [format "%-17s {pair_current %g output_current %g miller_units %d}" $amplifier \
+            [expr {round([dict get $values pair_current] * 1e6)}] [expr {round([dict get $values output_current] * 1e6)}] \
+            [dict get $values miller_units]]
+    }
+    return [join $lines \n]
+}
+
+proc ::narsize::search::read_choice {path} {
+    variable amplifiers
+    if {![file isfile $path]} {
+        error "search: no chain sizing at $path"
+    }
+    set entries [dict create]
+    foreach entry [narsize::text::lines $path] {
+        lassign $entry number line
+        set where "$path:$number"
+        if {[catch {llength $line} count] || $count != 2} {
+            error "search: $where: garbled sizing line: $line"
+        }
+        lassign $line name value
+        if {[dict exists $entries $name]} {
+            error "search: $where: a second line for $name"
+        }
+        dict set entries $name [list $where $value]
+    }
+    set need [concat order tau output_capacitor [lmap stage $amplifiers {string cat stage_ $stage}] $amplifiers]
+    foreach name $need {
+        if {![dict exists $entries $name]} {
+            error "search: $path has no $name"
+        }
+    }
+    foreach name [dict keys $entries] {
+        if {$name ni $need} {
+            error "search: [lindex [dict get $entries $name] 0]: unknown line $name: must be one of [join $need {, }]"
+        }
+    }
+    set number {{entries name key low high} {
+        lassign [dict get $entries $name] where value
+        if {$key ne ""} {
+            if {[catch {dict get $value $key} value]} {
+                error "search: $where: $name has no $key"
+            }
+        }
+        if {![narsize::text::finite $value] || $value < $low || $value > $high} {
+            error "search: $where: [string trim "$name $key"] is not a number from $low to $high: $value"
+        }
+        return $value
+    }}
+    lassign [dict get $entries order] where order
+    if {![dict exists $narsize::shaper::orders $order]} {
+        error "search: $where: unknown order $order: must be one of [join [dict keys $narsize::shaper::orders] {, }]"
+    }
+    set choice [dict create order $order]
+    foreach {name low high scale} {tau 25 50 1e-9 output_capacitor 0 60 1} {
+        set value [apply $number $entries $name "" $low $high]
+        dict set choice $name [expr {$scale == 1 ? int($value) : $value * $scale}]
+    }
+    foreach stage $amplifiers {
+        dict set choice stages $stage [dict create \
+            capacitor [expr {int([apply $number $entries stage_$stage capacitor 20 120])}] \
+            gain [apply $number $entries stage_$stage gain 0.5 4.0]]
+    }
+    foreach amplifier $amplifiers {
+        dict set choice amplifiers $amplifier [dict create \
+            pair_current [expr {[apply $number $entries $amplifier pair_current 10 80] * 1e-6}] \
+            output_current [expr {[apply $number $entries $amplifier output_current 40 400] * 1e-6}] \
+            miller_units [expr {int([apply $number $entries $amplifier miller_units 2 20])}]]
+    }
+    return $choice
+}
+
+package provide narsize::search 0.1
