@@ -1063,18 +1063,19 @@ proc ::narsize::compare::chain_report {runs paths predictor} {
 }
 
 # ORDER
-# The model's figures of the same function in the order RC-CR-RC at POINTS, which no bench measures.
-proc ::narsize::compare::order_table {predictor points} {
-    set lines [list "### The same function in the order RC-CR-RC, narsize only" "" \
+# The model's figures of the same function in the other ORDER at POINTS, which no bench measures.
+proc ::narsize::compare::order_table {predictor points order} {
+    set name [string toupper $order]
+    set lines [list "### The same function in the order $name, narsize only" "" \
         "| process | VDD (V) | T (°C) | peak time (ns) | peak (V) | small-step peak (V) | residual (%) | noise (uVrms) |" \
         "|---|---|---|---|---|---|---|---|"]
     foreach point $points {
         lassign $point process vdd temp
-        set figures [{*}$predictor $process $vdd $temp rc-cr-rc]
+        set figures [{*}$predictor $process $vdd $temp $order]
         set values {}
         foreach key {peaking_ns peak_v peak_small_v residual_pct noise_uv} {
             if {![dict exists $figures $key] || ![narsize::text::finite [dict get $figures $key]]} {
-                error "compare: the RC-CR-RC prediction at [where $point] has no number for $key"
+                error "compare: the $name prediction at [where $point] has no number for $key"
             }
             lappend values [dict get $figures $key]
         }

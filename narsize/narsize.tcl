@@ -349,6 +349,10 @@ proc ::narsize::search {args} {
         close $channel
         puts "wrote $report"
     }
+    set refusal [search::verdict [search::checks [dict get $result sizing] $all]]
+    if {$refusal ne ""} {
+        return -code error -errorcode {NARSIZE INFEASIBLE} $refusal
+    }
 }
 
 proc ::narsize::compare {args} {
@@ -390,7 +394,10 @@ proc ::narsize::compare {args} {
         }
         set predictor [compare::chain [dict get $values design] [dict get $values lut]]
         set text [compare::chain_report [dict get $values runs] [list [dict get $values config] [dict get $values limits]] $predictor]
-        append text \n\n [compare::order_table $predictor $compare::order_points]
+        package require narsize::shaper
+        set order [dict get [lindex $predictor end] order]
+        set other [lindex [lmap name [dict keys $shaper::orders] {expr {$name eq $order ? [continue] : $name}}] 0]
+        append text \n\n [compare::order_table $predictor $compare::order_points $other]
         if {$path eq ""} {
             puts $text
             return

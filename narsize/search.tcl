@@ -368,6 +368,18 @@ proc ::narsize::search::failures {checks} {
     }}} $failed]
 }
 
+# The refusal of a sizing whose CHECKS fail, naming the check that blocks it most, or nothing.
+proc ::narsize::search::verdict {checks} {
+    set failed [failures $checks]
+    if {![llength $failed]} {
+        return ""
+    }
+    set worst [lindex $failed 0]
+    set value [dict get $worst value]
+    return [format "search: no sizing found that meets every check: %d of %d fail, the farthest %s at %s with %.4g against %s" \
+        [llength $failed] [llength $checks] [dict get $worst name] [dict get $worst where] $value [join [dict get $worst limit] " to "]]
+}
+
 # REPORT
 proc ::narsize::search::all_points {} {
     set points {}
@@ -478,14 +490,14 @@ proc ::narsize::search::read_choice {path} {
         dict set entries $name [list $where $value]
     }
     set need [concat order tau output_capacitor [lmap stage $amplifiers {string cat stage_ $stage}] $amplifiers]
-    foreach name $need {
-        if {![dict exists $entries $name]} {
-            error "search: $path has no $name"
-        }
-    }
     foreach name [dict keys $entries] {
         if {$name ni $need} {
             error "search: [lindex [dict get $entries $name] 0]: unknown line $name: must be one of [join $need {, }]"
+        }
+    }
+    foreach name $need {
+        if {![dict exists $entries $name]} {
+            error "search: $path has no $name"
         }
     }
     set number {{entries name key low high} {

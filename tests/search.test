@@ -1,0 +1,363 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root narsize]
+package require narsize
+package require narsize::search
+set narsize::ota::folder [file join $root build lut]
+set start [narsize::search::read_choice [file join $root design chain_start.search]]
+set sizing [narsize::search::sizing $start]
+
+# VARIABLES
+test search-choice-round-trip {a sizing's unbounded point gives the same sizing back} -body {
+    set again [narsize::search::choice [narsize::search::point $start] rc-cr-rc]
+    list [lmap stage {a0 a1 a2} {list [dict get $again stages $stage capacitor] [format %.6g [dict get $again stages $stage gain]]}] \
+        [dict get $again output_capacitor] [format %.3f [expr {[dict get $again tau] * 1e9}]] \
+        [lmap amplifier {a0 a1 a2} {format %.0f [expr {[dict get $again amplifiers $amplifier output_current] * 1e6}]}]
+} -result {{{40 2.5} {40 0.8} {40 1.8}} 20 36.000 {120 150 250}}
+
+test search-choice-ends {the sine maps every point inside the variables' ranges} -body {
+    set low [narsize::search::choice [lrepeat 17 -1.5707963267948966] rc-cr-rc]
+    set high [narsize::search::choice [lrepeat 17 1.5707963267948966] rc-cr-rc]
+    list [dict get $low stages a0] [dict get $high amplifiers a2] [dict get $low output_capacitor] [dict get $high output_capacitor]
+} -result {{capacitor 20 gain 0.5} {pair_current 8e-5 output_current 0.0004 miller_units 20} 0 60}
+
+# SIZING
+test search-counts {each stage's RC product is tau in whole segments, and the input element sets the gain} -body {
+    dict get $sizing counts
+} -result {cf0 40 rf0 11 cin 100 c2a 40 r2a 11 r1a 14 c2b 40 r2b 11 r1b 6}
+
+test search-stages-loads {in the order RC-CR-RC A1 drives Cin, A0 drives R1b and A2 the bench's load and the output capacitor} -body {
+    set stages [dict get $sizing stages]
+    list [format %.4g [dict get $stages a1 load_c]] [dict get $stages a1 load_r] [format %.6g [dict get $stages a0 load_r]] \
+        [format %.4g [dict get $stages a2 load_c]]
+} -result {5.3e-12 0.0 9434.7 1.46e-12}
+
+test search-stages-reference {in the reference's order A0 drives R1a and A1 drives R1b} -body {
+    set stages [narsize::search::stages [dict get $sizing counts] cr-rc-rc 0]
+    list [format %.6g [dict get $stages a0 load_r]] [format %.6g [dict get $stages a1 load_r]] [format %.4g [dict get $stages a2 load_c]]
+} -result {22014.3 9434.7 4e-13}
+
+test search-sizing-params {each amplifier's params carry the chosen pair, output current and Miller units} -body {
+    set params [dict get $sizing design a2]
+    list [dict get $params tail width] [dict get $params load width] [dict get $params miller_capacitor units] \
+        [dict get $sizing design order] [dict get $sizing design output_capacitor]
+} -result {24 500 4 rc-cr-rc 20}
+
+# CHECKS
+# Figures at one point that pass every check of the point, for the order RC-CR-RC at 1.2 V.
+proc passing {} {
+    set swings [dict create]
+    foreach node {sa1p sa1n xa1.o1n xa1.o1p oa1p oa1n sa0p sa0n xa0.o1n xa0.o1p oa0p oa0n sa2p sa2n xa2.o1n xa2.o1p outn outp} {
+        dict set swings $node {0.45 0.75}
+    }
+    dict create peaking_ns 110.0 peak_v 1.0 residual_pct 0.5 idd_ma 1.5 noise_uv 300.0 swings $swings \
+        drive {a1 {rest 1e-4 large 5e-5} a0 {rest 1e-4 large 5e-5} a2 {rest 1e-4 large 5e-5}} steer {a1 0.3 a0 0.5 a2 0.2} \
+        contributions {filter 200.0 a0 100.0}
+}
+
+proc failed_at {figures {names ""}} {
+    set checks [narsize::search::checks $::sizing [dict create {tt 1.2 27} $figures]]
+    lsort [lmap check [narsize::search::failures $checks] {
+        set name [dict get $check name]
+        expr {$name eq "pole_ratio" ? [continue] : "$name [dict get $check where]"}
+    }]
+}
+
+test search-checks-pass {figures inside every limit fail no check of the point} -body {
+    failed_at [passing]
+} -result {}
+
+foreach {name key value expected} {
+    late peaking_ns 120.01 {{peaking_ns tt/1.2/27}}
+    early peaking_ns 94.99 {{peaking_ns tt/1.2/27}}
+    low_peak peak_v 0.9299 {{peak_v tt/1.2/27}}
+    high_peak peak_v 1.0701 {{peak_v tt/1.2/27}}
+    residual residual_pct 0.8001 {{residual_pct tt/1.2/27}}
+    supply idd_ma 1.951 {{idd_ma tt/1.2/27}}
+} {
+    test search-checks-$name "a $key of $value is just past its limit" -body {
+        set figures [passing]
+        dict set figures $key $value
+        failed_at $figures
+    } -result $expected
+}
+
+foreach {name key value} {
+    in_time peaking_ns 119.99
+    in_time_early peaking_ns 95.01
+    peak_in peak_v 0.9301
+    residual_in residual_pct 0.7999
+    supply_in idd_ma 1.949
+} {
+    test search-checks-$name "a $key of $value is just inside its limit" -body {
+        set figures [passing]
+        dict set figures $key $value
+        failed_at $figures
+    } -result {}
+}
+
+test search-checks-one-microamp {a design 1 uA over the current bound fails the supply check} -body {
+    set figures [passing]
+    dict set figures idd_ma 1.951
+    set check [lsearch -inline -index 1 [narsize::search::checks $sizing [dict create {tt 1.2 27} $figures]] idd_ma]
+    list [dict get $check value] [format %.6f [dict get $check excess]]
+} -result {1.951 0.000513}
+
+test search-checks-headroom {a node 49.9 mV from vss is just past the rails check} -body {
+    set figures [passing]
+    dict set figures swings sa2p {0.0499 0.75}
+    failed_at $figures
+} -result {{headroom_v tt/1.2/27/sa2p}}
+
+test search-checks-headroom-high {a node 49.9 mV under vdd is just past the rails check, 50.1 mV is not} -body {
+    set figures [passing]
+    dict set figures swings outp {0.45 1.1501}
+    set first [failed_at $figures]
+    dict set figures swings outp {0.45 1.1499}
+    list $first [failed_at $figures]
+} -result {{{headroom_v tt/1.2/27/outp}} {}}
+
+# The saturation check's margin is the node's distance from a rail less the output device's VDSAT,
+# read back from a passing run and moved just past 50 mV.
+proc saturation_margin {figures node} {
+    set checks [narsize::search::checks $::sizing [dict create {tt 1.2 27} $figures]]
+    foreach check $checks {
+        if {[dict get $check name] eq "saturation_v" && [dict get $check where] eq "tt/1.2/27/$node"} {
+            return [dict get $check value]
+        }
+    }
+    error "no saturation check of $node"
+}
+
+test search-checks-saturation-low {an intermediate output 0.1 mV inside its driver's VDSAT and 50 mV fails} -body {
+    set figures [passing]
+    dict set figures swings oa1p {0.45 0.46}
+    set margin [saturation_margin $figures oa1p]
+    dict set figures swings oa1p [list [expr {0.45 - $margin + 0.0499}] 0.46]
+    set past [failed_at $figures]
+    dict set figures swings oa1p [list [expr {0.45 - $margin + 0.0501}] 0.46]
+    list $past [failed_at $figures]
+} -result {{{saturation_v tt/1.2/27/oa1p}} {}}
+
+test search-checks-saturation-last {the last stage's outputs are held to the rails alone} -body {
+    set figures [passing]
+    dict set figures swings outn {0.06 1.14}
+    failed_at $figures
+} -result {}
+
+test search-checks-drive {an output stage whose rest current is 1.499 times its step's drive fails} -body {
+    set figures [passing]
+    dict set figures drive a0 {rest 1.499e-4 large 1e-4}
+    set past [failed_at $figures]
+    dict set figures drive a0 {rest 1.501e-4 large 1e-4}
+    list $past [failed_at $figures]
+} -result {{{drive_ratio tt/1.2/27/a0}} {}}
+
+test search-checks-steer {A0's pair steered to 90.1 % fails, 89.9 % passes} -body {
+    set figures [passing]
+    dict set figures steer a0 0.901
+    set past [failed_at $figures]
+    dict set figures steer a0 0.899
+    list $past [failed_at $figures]
+} -result {{{steer tt/1.2/27/a0}} {}}
+
+test search-checks-pole {a second pole just under the rule fails, just over passes} -body {
+    set checks [narsize::search::checks $sizing [dict create {tt 1.2 27} [passing]]]
+    set ratio [dict get [lsearch -inline -index 3 $checks a2] value]
+    set saved $narsize::search::limits
+    try {
+        dict set narsize::search::limits pole_ratio [expr {$ratio * 1.0001}]
+        set past [lmap check [narsize::search::failures [narsize::search::checks $sizing [dict create {tt 1.2 27} [passing]]]] {
+            expr {[dict get $check where] eq "a2" ? [dict get $check name] : [continue]}
+        }]
+        dict set narsize::search::limits pole_ratio [expr {$ratio * 0.9999}]
+        set inside [lmap check [narsize::search::failures [narsize::search::checks $sizing [dict create {tt 1.2 27} [passing]]]] {
+            expr {[dict get $check where] eq "a2" ? [dict get $check name] : [continue]}
+        }]
+    } finally {
+        set narsize::search::limits $saved
+    }
+    list $past $inside
+} -result {pole_ratio {}}
+
+test search-checks-missing {figures without a swing fail} -body {
+    set figures [passing]
+    dict unset figures swings
+    narsize::search::checks $sizing [dict create {tt 1.2 27} $figures]
+} -returnCodes error -match glob -result {*swings*}
+
+# WORST
+test search-worst-noise {the worst noise is picked in both orders} -body {
+    set a [passing]
+    set b [passing]
+    dict set b noise_uv 340.0
+    list [narsize::search::worst_noise [dict create {tt 1.2 27} $a {ff 1.32 85} $b]] \
+        [narsize::search::worst_noise [dict create {ff 1.32 85} $b {tt 1.2 27} $a]]
+} -result {{340.0 {ff 1.32 85}} {340.0 {ff 1.32 85}}}
+
+test search-worst-noise-none {no predictions fail} -body {
+    narsize::search::worst_noise {}
+} -returnCodes error -result {search: no predictions}
+
+test search-failures-order {failures come worst first in both orders} -body {
+    set small [dict create name a where x value 1 limit 2 excess 0.1]
+    set large [dict create name b where y value 1 limit 2 excess 0.4]
+    set none [dict create name c where z value 1 limit 2 excess 0.0]
+    list [lmap check [narsize::search::failures [list $small $large $none]] {dict get $check name}] \
+        [lmap check [narsize::search::failures [list $none $large $small]] {dict get $check name}]
+} -result {{b a} {b a}}
+
+test search-verdict {a failing sizing is refused with the check that blocks it most} -body {
+    set figures [passing]
+    dict set figures idd_ma 2.5
+    dict set figures peak_v 0.95
+    dict set figures residual_pct 0.9
+    set checks [lmap check [narsize::search::checks $sizing [dict create {tt 1.2 27} $figures]] {
+        expr {[dict get $check name] eq "pole_ratio" ? [continue] : $check}
+    }]
+    narsize::search::verdict $checks
+} -match glob -result {search: no sizing found that meets every check: 2 of * fail, the farthest idd_ma at tt/1.2/27 with 2.5 against 1.95}
+
+test search-verdict-none {a sizing that meets every check is not refused} -body {
+    narsize::search::verdict [list [dict create name a where x value 1 limit 2 excess 0.0]]
+} -result {}
+
+# SIZING FILE
+proc sizing_file {name edits} {
+    set lines [split [narsize::search::choice_text $::start] \n]
+    foreach {pattern replacement} $edits {
+        set index [lsearch -regexp $lines $pattern]
+        if {$replacement eq ""} {
+            set lines [lreplace $lines $index $index]
+        } else {
+            lset lines $index $replacement
+        }
+    }
+    makeFile [join $lines \n] $name.search
+}
+
+test search-file-round-trip {the written sizing reads back as the same choice} -body {
+    set again [narsize::search::read_choice [sizing_file round_trip {}]]
+    expr {[narsize::search::counts $again] eq [dict get $sizing counts] && [dict get $again amplifiers] eq [dict get $start amplifiers]}
+} -result 1
+
+foreach {name edits message} {
+    no_tau {^tau {}} {*has no tau}
+    no_a1 {^a1 {}} {*has no a1}
+    garbled {^tau {tau 36 ns}} {*garbled sizing line: tau 36 ns}
+    twice {^a1 {a0 {pair_current 30 output_current 150 miller_units 6}}} {*a second line for a0}
+    unknown_order {^order {order rc-rc-cr}} {*unknown order rc-rc-cr*}
+    short_tau {^tau {tau 24.9}} {*tau is not a number from 25 to 50: 24.9}
+    garbled_current {^a2 {a2 {pair_current 3O output_current 250 miller_units 4}}} {*a2 pair_current is not a number from 10 to 80: 3O}
+    high_current {^a2 {a2 {pair_current 30 output_current 401 miller_units 4}}} {*a2 output_current is not a number from 40 to 400: 401}
+    no_gain {^stage_a0 {stage_a0 {capacitor 40}}} {*stage_a0 has no gain}
+    extra {^order {order rc-cr-rc} ^tau {width 3}} {*unknown line width*}
+} {
+    test search-file-$name "a sizing file that is $name fails" -body {
+        narsize::search::read_choice [sizing_file $name $edits]
+    } -returnCodes error -match glob -result $message
+}
+
+test search-file-missing {a missing sizing file fails} -body {
+    narsize::search::read_choice [file join [temporaryDirectory] nosuch.search]
+} -returnCodes error -match glob -result {search: no chain sizing at *nosuch.search}
+
+# WORKERS
+# Workers that answer as SCRIPT does, in place of the chain's.
+proc with_workers {script body} {
+    set folder [makeDirectory workers]
+    makeFile $script chain_worker.tcl $folder
+    set saved $narsize::search::folder
+    set narsize::search::folder $folder
+    try {
+        narsize::search::start 2
+        uplevel 1 $body
+    } finally {
+        narsize::search::stop
+        set narsize::search::folder $saved
+        removeDirectory workers
+    }
+}
+
+test search-predict-shared {each point's answer comes back under its point when the workers share them} -body {
+    with_workers {while {[gets stdin line] >= 0} {puts [list ok [list point [lrange $line 1 end]]]; flush stdout}} {
+        narsize::search::predict design {{tt 1.2 27} {ss 1.08 -40} {ff 1.32 85}}
+    }
+} -result {{tt 1.2 27} {point {tt 1.2 27}} {ss 1.08 -40} {point {ss 1.08 -40}} {ff 1.32 85} {point {ff 1.32 85}}}
+
+test search-predict-error {a point where the chain fails is an error naming it} -body {
+    with_workers {while {[gets stdin line] >= 0} {puts [list error "singular network"]; flush stdout}} {
+        narsize::search::predict design {{ss 1.08 -40}}
+    }
+} -returnCodes error -result {search: the chain fails at ss, 1.08, -40: singular network}
+
+test search-predict-garbled {a garbled answer is an error} -body {
+    with_workers {while {[gets stdin line] >= 0} {puts "done \{"; flush stdout}} {
+        narsize::search::predict design {{ss 1.08 -40}}
+    }
+} -returnCodes error -result "search: a worker's answer is garbled: done \{"
+
+test search-predict-ended {a worker that ends without an answer is an error} -body {
+    with_workers {gets stdin line; exit 0} {
+        narsize::search::predict design {{ss 1.08 -40}}
+    }
+} -returnCodes error -result {search: a worker ended without an answer for ss, 1.08, -40}
+
+test search-predict-none {predictions without workers fail} -body {
+    narsize::search::predict design {{ss 1.08 -40}}
+} -returnCodes error -result {search: no workers started}
+
+# SEARCH
+# The optimiser on a stand-in chain whose noise falls with the filter's capacitance and whose
+# supply rises with the amplifiers' currents, so that the cost has an interior optimum.
+proc stand_in {design points} {
+    set capacitance 0
+    foreach name {cf0 c2a c2b} {
+        incr capacitance [dict get $design filter $name]
+    }
+    set current 0.0
+    foreach amplifier {a0 a1 a2} {
+        set current [expr {$current + [dict get $design $amplifier load width] * 0.5e-3}]
+    }
+    set figures [passing]
+    dict set figures noise_uv [expr {3000.0 / sqrt($capacitance)}]
+    dict set figures idd_ma [expr {0.2 + $current + 0.004 * $capacitance}]
+    set predictions [dict create]
+    foreach point $points {
+        dict set predictions $point $figures
+    }
+    return $predictions
+}
+
+test search-run-stand-in {the search lowers the cost from its start on the stand-in chain and stays inside its supply} -body {
+    rename ::narsize::search::predict ::narsize::search::predict_chain
+    proc ::narsize::search::predict {design points} {stand_in $design $points}
+    set narsize::search::cache [dict create]
+    try {
+        set first [narsize::search::evaluate $start]
+        set result [narsize::search::run rc-cr-rc [narsize::search::point $start] 40]
+    } finally {
+        rename ::narsize::search::predict {}
+        rename ::narsize::search::predict_chain ::narsize::search::predict
+    }
+    set supply [dict get [lindex [dict values [dict get $result predictions]] 0] idd_ma]
+    list [expr {[dict get $result cost] < [dict get $first cost]}] [expr {$supply <= 1.95}] \
+        [expr {[dict get $result noise] < [dict get $first noise]}]
+} -result {1 1 1}
+
+# COMMAND
+test search-command-order {an unknown order is a usage error} -body {
+    narsize::main search -order rc-rc-cr
+} -returnCodes error -result {search: unknown order rc-rc-cr: must be one of cr-rc-rc, rc-cr-rc}
+
+test search-command-iterations {a number of iterations that is not a whole number is a usage error} -body {
+    narsize::main search -iterations 1.5
+} -returnCodes error -result {search: -iterations needs a whole number of at least 1}
+
+test search-command-jobs {no workers is a usage error} -body {
+    narsize::main search -jobs 0
+} -returnCodes error -result {search: -jobs needs a whole number of at least 1}
+
+cleanupTests
