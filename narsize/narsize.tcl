@@ -331,6 +331,7 @@ proc ::narsize::search {args} {
     set choice [search::read_choice $start]
     dict set choice order $order
     search::start $jobs
+    set search::log stdout
     try {
         set result [search::run $order [search::point $choice] $iterations]
         set all [search::predict [dict get $result sizing design] [search::all_points]]

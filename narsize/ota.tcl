@@ -612,7 +612,7 @@ proc ::narsize::ota::params_groups {sizes} {
         bias_diode          [list width 4 length 1 fingers 1] \
         pmos_bias_sink      [list width 4 length 1 fingers 1] \
         pmos_bias_diode     [list width 20 length 1 fingers 4] \
-        replica             [list width 8 length 0.5 fingers 1] \
+        replica             [list width 8 length $pair_length fingers 1] \
         replica_sink        [list width 6 length 1 fingers 1] \
         replica_source      [list width 40 length 1 fingers 8] \
         shift_resistor      [list length 2.5 units 1] \

@@ -18,10 +18,10 @@ test search-choice-round-trip {a sizing's unbounded point gives the same sizing 
 } -result {{{40 2.5} {40 0.8} {40 1.8}} 20 36.000 {120 150 250}}
 
 test search-choice-ends {the sine maps every point inside the variables' ranges} -body {
-    set low [narsize::search::choice [lrepeat 17 -1.5707963267948966] rc-cr-rc]
-    set high [narsize::search::choice [lrepeat 17 1.5707963267948966] rc-cr-rc]
+    set low [narsize::search::choice [lrepeat 20 -1.5707963267948966] rc-cr-rc]
+    set high [narsize::search::choice [lrepeat 20 1.5707963267948966] rc-cr-rc]
     list [dict get $low stages a0] [dict get $high amplifiers a2] [dict get $low output_capacitor] [dict get $high output_capacitor]
-} -result {{capacitor 20 gain 0.5} {pair_current 8e-5 output_current 0.0004 miller_units 20} 0 60}
+} -result {{capacitor 20 gain 0.5} {pair_current 8e-5 pair_length 0.9 output_current 0.0004 miller_units 20} 0 60}
 
 # SIZING
 test search-counts {each stage's RC product is tau in whole segments, and the input element sets the gain} -body {
@@ -42,8 +42,9 @@ test search-stages-reference {in the reference's order A0 drives R1a and A1 driv
 test search-sizing-params {each amplifier's params carry the chosen pair, output current and Miller units} -body {
     set params [dict get $sizing design a2]
     list [dict get $params tail width] [dict get $params load width] [dict get $params miller_capacitor units] \
+        [dict get $params input_pair length] [dict get $params replica length] \
         [dict get $sizing design order] [dict get $sizing design output_capacitor]
-} -result {24 500 4 rc-cr-rc 20}
+} -result {24 500 4 0.7 0.7 rc-cr-rc 20}
 
 # CHECKS
 # Figures at one point that pass every check of the point, for the order RC-CR-RC at 1.2 V.
@@ -247,11 +248,12 @@ foreach {name edits message} {
     no_tau {^tau {}} {*has no tau}
     no_a1 {^a1 {}} {*has no a1}
     garbled {^tau {tau 36 ns}} {*garbled sizing line: tau 36 ns}
-    twice {^a1 {a0 {pair_current 30 output_current 150 miller_units 6}}} {*a second line for a0}
+    twice {^a1 {a0 {pair_current 30 pair_length 0.7 output_current 150 miller_units 6}}} {*a second line for a0}
     unknown_order {^order {order rc-rc-cr}} {*unknown order rc-rc-cr*}
     short_tau {^tau {tau 24.9}} {*tau is not a number from 25 to 50: 24.9}
-    garbled_current {^a2 {a2 {pair_current 3O output_current 250 miller_units 4}}} {*a2 pair_current is not a number from 10 to 80: 3O}
-    high_current {^a2 {a2 {pair_current 30 output_current 401 miller_units 4}}} {*a2 output_current is not a number from 40 to 400: 401}
+    garbled_current {^a2 {a2 {pair_current 3O pair_length 0.7 output_current 250 miller_units 4}}} {*a2 pair_current is not a number from 10 to 80: 3O}
+    high_current {^a2 {a2 {pair_current 30 pair_length 0.7 output_current 401 miller_units 4}}} {*a2 output_current is not a number from 40 to 400: 401}
+    long_native {^a2 {a2 {pair_current 30 pair_length 0.95 output_current 250 miller_units 4}}} {*a2 pair_length is not a number from 0.5 to 0.9: 0.95}
     no_gain {^stage_a0 {stage_a0 {capacitor 40}}} {*stage_a0 has no gain}
     extra {^order {order rc-cr-rc} ^tau {width 3}} {*unknown line width*}
 } {
@@ -331,7 +333,7 @@ proc stand_in {design points} {
     return $predictions
 }
 
-test search-run-stand-in {the search lowers the cost from its start on the stand-in chain and stays inside its supply} -body {
+test search-run-stand-in {the search lowers the cost and the excess from its start on the stand-in chain and stays inside its supply} -body {
     rename ::narsize::search::predict ::narsize::search::predict_chain
     proc ::narsize::search::predict {design points} {stand_in $design $points}
     set narsize::search::cache [dict create]
@@ -344,7 +346,7 @@ test search-run-stand-in {the search lowers the cost from its start on the stand
     }
     set supply [dict get [lindex [dict values [dict get $result predictions]] 0] idd_ma]
     list [expr {[dict get $result cost] < [dict get $first cost]}] [expr {$supply <= 1.95}] \
-        [expr {[dict get $result noise] < [dict get $first noise]}]
+        [expr {[dict get $result excess] <= [dict get $first excess]}]
 } -result {1 1 1}
 
 # COMMAND
