@@ -32,7 +32,7 @@ size: $(SIZED)
 
 # The flow writes no note. The prediction tables name their commit and come from make docs.
 $(SIZED) &: $(LUT) design/narsize.targets narsize/ota.tcl narsize/filter.tcl
-	tclsh bin/narsize size -report ""
+	tclsh bin/narsize size -search "" -report ""
 
 # The LUT checks among the suites read the tables.
 test: lut
@@ -53,7 +53,7 @@ docs:
 	git diff --quiet HEAD
 	tclsh bin/narsize lut -plots doc -label $(COMMIT)
 	tclsh bin/narsize filter -map doc -label $(COMMIT)
-	tclsh bin/narsize size -label $(COMMIT)
+	tclsh bin/narsize size -search "" -label $(COMMIT)
 	tclsh bin/narsize report -label $(COMMIT)
 	tclsh bin/narsize report -label $(COMMIT) -figures design/shaper.report -out doc/shaper_figures.md -block "the shaper"
 	tclsh bin/narsize compare -block shaper -report doc/chain_figures.md -label $(COMMIT)

@@ -86,6 +86,12 @@ test chain-design-missing-filter {a design without filter params fails} -body {
     narsize::chain::read_design $folder
 } -returnCodes error -match glob -result {*no filter params*}
 
+test chain-design-missing-assembly {a design without the shaper's assembly params fails} -body {
+    set folder [design_copy no_assembly]
+    file delete [file join $folder shaper.params]
+    narsize::chain::read_design $folder
+} -returnCodes error -match glob -result {*no assembly params*}
+
 test chain-design-missing-amplifier {a design without A1's params fails} -body {
     set folder [design_copy no_a1]
     file delete [file join $folder ota_a1.params]
@@ -179,6 +185,31 @@ test chain-ideal-noise {ideal amplifiers give the filter's resistor noise of the
     set filter [dict get $noise groups filter]
     expr {abs($filter / $expected - 1) <= 0.02 ? "ok" : "$filter against $expected uVrms"}
 } -result ok
+
+test chain-output-capacitor {the output capacitor's units add to the last output's capacitance alone} -body {
+    set with $design
+    dict set with output_capacitor 10
+    dict set with order cr-rc-rc
+    set without $with
+    dict set without output_capacitor 0
+    lassign [ideal_network $with {a0 a1 a2}] first
+    lassign [ideal_network $without {a0 a1 a2}] second
+    set i [dict get $first output]
+    set changed {}
+    foreach row_a [dict get $first capacitance] row_b [dict get $second capacitance] r [lsearch -all [dict get $first nodes] *] {
+        foreach a $row_a b $row_b c [lsearch -all $row_a *] {
+            if {$a != $b} {
+                lappend changed [list $r $c [format %.4g [expr {$a - $b}]]]
+            }
+        }
+    }
+    list [expr {$i == [llength [dict get $first nodes]] - 1}] $changed
+} -result [list 1 [list [list 11 11 5.3e-13]]]
+
+test chain-steer-range {each pair's share of its full steering lies between 0 and 1 in the real step} -body {
+    set steer [dict get [narsize::chain::predict_point $design ss 1.08 -40] steer]
+    list [lsort [dict keys $steer]] [lmap {stage value} $steer {expr {$value >= 0 && $value <= 1}}]
+} -result {{a0 a1 a2} {1 1 1}}
 
 # BENCHES
 # The chain against the shaper's own benches on the real schematic at tt, 27 C, 1.2 V, and its
