@@ -503,10 +503,9 @@ proc ::narsize::search::read_choice {path} {
             error "search: [lindex [dict get $entries $name] 0]: unknown line $name: must be one of [join $need {, }]"
         }
     }
-    foreach name $need {
-        if {![dict exists $entries $name]} {
-            error "search: $path has no $name"
-        }
+    set missing [narsize::text::first_missing $need $entries]
+    if {$missing ne ""} {
+        error "search: $path has no $missing"
     }
     set number {{entries name key low high} {
         lassign [dict get $entries $name] where value

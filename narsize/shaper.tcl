@@ -52,10 +52,9 @@ proc ::narsize::shaper::read_assembly {path} {
         }
         dict set assembly $name $value
     }
-    foreach name {order output_capacitor} {
-        if {![dict exists $assembly $name]} {
-            error "shaper: the assembly params have no $name"
-        }
+    set missing [narsize::text::first_missing {order output_capacitor} $assembly]
+    if {$missing ne ""} {
+        error "shaper: the assembly params have no $missing"
     }
     return $assembly
 }
