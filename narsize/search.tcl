@@ -14,7 +14,7 @@ namespace eval ::narsize::search {
     # The design's own margins, inside the specification's rows.
     variable limits {
         peaking_ns {95 120} peak_v {0.93 1.07} residual_pct 0.8 idd_ma 1.95
-        saturation_v 0.05 headroom_v 0.05 drive_ratio 1.5 steer 0.9 pole_ratio 2.5
+        saturation_v 0.05 headroom_v 0.05 drive_ratio 1.5 steer 0.9 pm_deg 60
     }
     # Each variable's range. Capacitors and the output capacitor count 5 x 5 um MIM units.
     variable ranges {
@@ -245,11 +245,20 @@ proc ::narsize::search::checks {sizing predictions} {
         lappend checks [dict create name $name where $where value $value limit $limit excess [expr {max(0.0, $excess)}]]
     }}
     dict with limits {}
-    # The second-pole rule holds at tt, 27 C, so no loop needs its phase margin checked apart.
+    # The search leaves the second-pole rule free, so every loop's phase margin is checked at each
+    # process and temperature of the points, from narsize::ota's model of the amplifier in its stage.
+    set places [dict create]
+    foreach point [dict keys $predictions] {
+        lassign $point process vdd temp
+        dict set places [list $process $temp] {}
+    }
     foreach amplifier $amplifiers {
-        set pole [narsize::ota::second_pole [dict get $sizing sizes $amplifier] [dict get $sizing stages $amplifier]]
-        set ratio [expr {[dict get $pole p2] / [dict get $pole gbw]}]
-        apply $add pole_ratio $amplifier $ratio $pole_ratio [expr {($pole_ratio - $ratio) / $pole_ratio}]
+        foreach place [dict keys $places] {
+            lassign $place process temp
+            set margin [dict get [narsize::ota::predict_point $amplifier [dict get $sizing sizes $amplifier] \
+                [dict get $sizing stages $amplifier] $process $temp] pm_deg]
+            apply $add pm_deg $process/$temp/$amplifier $margin $pm_deg [expr {($pm_deg - $margin) / $pm_deg}]
+        }
     }
     set order [dict get $sizing design order]
     set stages [dict get $narsize::shaper::orders $order]

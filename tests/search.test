@@ -62,7 +62,7 @@ proc failed_at {figures {names ""}} {
     set checks [narsize::search::checks $::sizing [dict create {tt 1.2 27} $figures]]
     lsort [lmap check [narsize::search::failures $checks] {
         set name [dict get $check name]
-        expr {$name eq "pole_ratio" ? [continue] : "$name [dict get $check where]"}
+        expr {$name eq "pm_deg" ? [continue] : "$name [dict get $check where]"}
     }]
 }
 
@@ -164,24 +164,28 @@ test search-checks-steer {A0's pair steered to 90.1 % fails, 89.9 % passes} -bod
     list $past [failed_at $figures]
 } -result {{{steer tt/1.2/27/a0}} {}}
 
-test search-checks-pole {a second pole just under the rule fails, just over passes} -body {
+test search-checks-phase-margin {a phase margin just under the limit fails, just over passes} -body {
     set checks [narsize::search::checks $sizing [dict create {tt 1.2 27} [passing]]]
-    set ratio [dict get [lsearch -inline -index 3 $checks a2] value]
+    set margin [dict get [lsearch -inline -index 3 $checks tt/27/a2] value]
     set saved $narsize::search::limits
+    set found {}
     try {
-        dict set narsize::search::limits pole_ratio [expr {$ratio * 1.0001}]
-        set past [lmap check [narsize::search::failures [narsize::search::checks $sizing [dict create {tt 1.2 27} [passing]]]] {
-            expr {[dict get $check where] eq "a2" ? [dict get $check name] : [continue]}
-        }]
-        dict set narsize::search::limits pole_ratio [expr {$ratio * 0.9999}]
-        set inside [lmap check [narsize::search::failures [narsize::search::checks $sizing [dict create {tt 1.2 27} [passing]]]] {
-            expr {[dict get $check where] eq "a2" ? [dict get $check name] : [continue]}
-        }]
+        foreach limit [list [expr {$margin * 1.0001}] [expr {$margin * 0.9999}]] {
+            dict set narsize::search::limits pm_deg $limit
+            lappend found [lmap check [narsize::search::failures [narsize::search::checks $sizing [dict create {tt 1.2 27} [passing]]]] {
+                expr {[dict get $check where] eq "tt/27/a2" ? [dict get $check name] : [continue]}
+            }]
+        }
     } finally {
         set narsize::search::limits $saved
     }
-    list $past $inside
-} -result {pole_ratio {}}
+    set found
+} -result {pm_deg {}}
+
+test search-checks-phase-margin-places {each amplifier's phase margin is checked once at each process and temperature of the points} -body {
+    set checks [narsize::search::checks $sizing [dict create {tt 1.2 27} [passing] {tt 1.32 27} [passing] {ss 1.08 -40} [passing]]]
+    lsort [lmap check $checks {expr {[dict get $check name] eq "pm_deg" ? [dict get $check where] : [continue]}}]
+} -result {ss/-40/a0 ss/-40/a1 ss/-40/a2 tt/27/a0 tt/27/a1 tt/27/a2}
 
 test search-checks-missing {figures without a swing fail} -body {
     set figures [passing]
@@ -216,7 +220,7 @@ test search-verdict {a failing sizing is refused with the check that blocks it m
     dict set figures peak_v 0.95
     dict set figures residual_pct 0.9
     set checks [lmap check [narsize::search::checks $sizing [dict create {tt 1.2 27} $figures]] {
-        expr {[dict get $check name] eq "pole_ratio" ? [continue] : $check}
+        expr {[dict get $check name] eq "pm_deg" ? [continue] : $check}
     }]
     narsize::search::verdict $checks
 } -match glob -result {search: no sizing found that meets every check: 2 of * fail, the farthest idd_ma at tt/1.2/27 with 2.5 against 1.95}
