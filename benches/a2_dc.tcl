@@ -6,7 +6,7 @@ package require narsize::dc_margins
 narsize::bench::main dc_margins {
     set cells [narsize::text::contents [dict get $settings netlist]]
     set devices [narsize::dc_margins::mos_devices $cells ota_a2]
-    set counts [narsize::ota::read_filter [file join $root design filter.params]]
+    set counts [narsize::amp_bench::design_counts $root]
     lassign [narsize::bench::solve $settings $cells [narsize::amp_bench::power_up $cells $counts] \
         [narsize::amp_bench::rest_circuit $counts] [narsize::dc_margins::control $devices] dc_margins \
         "DC margins of ota_a2 in its shaper stage"] - output method

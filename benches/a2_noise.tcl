@@ -4,7 +4,7 @@ package require narsize::ota
 package require narsize::amp_bench
 
 narsize::bench::main a2_noise {
-    set counts [narsize::ota::read_filter [file join $root design filter.params]]
+    set counts [narsize::amp_bench::design_counts $root]
     set circuit [narsize::amp_bench::noise_circuit $counts]
     narsize::amp_bench::run $settings $counts a2_noise "A2 output noise in its shaper stage, the stage's resistors noiseless" \
         [narsize::text::contents [dict get $settings netlist]] $circuit [narsize::amp_bench::noise_control] \

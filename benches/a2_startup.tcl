@@ -5,7 +5,7 @@ package require narsize::amp_bench
 
 narsize::bench::main a2_startup {
     set cells [narsize::text::contents [dict get $settings netlist]]
-    set counts [narsize::ota::read_filter [file join $root design filter.params]]
+    set counts [narsize::amp_bench::design_counts $root]
     set errors {}
     foreach case {symmetric asymmetric} {
         set deck [narsize::bench::deck "A2 power-up in its shaper stage, $case" [dict get $settings header] $cells \

@@ -5,7 +5,7 @@ package require narsize::amp_bench
 
 narsize::bench::main a2_swing {
     set cells [narsize::text::contents [dict get $settings netlist]]
-    set counts [narsize::ota::read_filter [file join $root design filter.params]]
+    set counts [narsize::amp_bench::design_counts $root]
     set nodes [narsize::amp_bench::amp_nodes $cells]
     narsize::amp_bench::run $settings $counts a2_swing "A2 closed-loop gain at 0.95 V differential output against its small-signal gain" \
         $cells [narsize::amp_bench::swing_circuit $counts] [narsize::amp_bench::swing_control $nodes] \

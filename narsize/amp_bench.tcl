@@ -3,6 +3,7 @@ package require narsize::text
 package require narsize::spice
 package require narsize::resistor_model
 package require narsize::shaper
+package require narsize::ota
 package require narsize::bench
 
 namespace eval ::narsize::amp_bench {
@@ -68,17 +69,30 @@ proc ::narsize::amp_bench::amp_nodes {text} {
 }
 
 # STAGE
+# The filter's counts and the shaper's output capacitor from the design folder under ROOT.
+proc ::narsize::amp_bench::design_counts {root} {
+    set counts [narsize::ota::read_filter [file join $root design filter.params]]
+    dict set counts output_capacitor [dict get [narsize::shaper::read_assembly [file join $root design shaper.params]] output_capacitor]
+    return $counts
+}
+
 # A2 in its shaper stage: R1b from each side's drive to the summing node, which is A2's input pin
-# unless SUMMING names other nets, R2b and C2b from there to the opposite output, and the shaper's
-# load on each output. DRIVES, OUTPUTS and SUMMING are the bench's nets, {p n} each, with the p side
-# feeding back from the n output.
+# unless SUMMING names other nets, R2b and C2b from there to the opposite output, and on each output
+# the shaper's output capacitor and the bench's load. DRIVES, OUTPUTS and SUMMING are the bench's
+# nets, {p n} each, with the p side feeding back from the n output.
 proc ::narsize::amp_bench::stage {counts drives outputs {summing {inp inn}}} {
     variable load
     lassign $drives drive_p drive_n
     lassign $outputs output_p output_n
     lassign $summing summing_p summing_n
+    if {![dict exists $counts output_capacitor]} {
+        error "amp_bench: the stage has no output capacitor count"
+    }
     set lines [narsize::shaper::stage_network $counts a2 p [list $drive_p $summing_p $output_n] 0]
     lappend lines {*}[narsize::shaper::stage_network $counts a2 n [list $drive_n $summing_n $output_p] 0]
+    foreach side {p n} output [list $output_p $output_n] {
+        lappend lines {*}[narsize::shaper::units output_capacitor_$side capacitor [dict get $counts output_capacitor] $output 0 0]
+    }
     lappend lines "cloadp $output_p 0 $load" "cloadn $output_n 0 $load"
     return $lines
 }

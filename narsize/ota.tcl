@@ -262,9 +262,10 @@ proc ::narsize::ota::nodes {sizes small stage} {
     return [list $c1 $c2]
 }
 
-proc ::narsize::ota::predict_point {name sizes stage process temp} {
+# The loop of one amplifier in its stage: open-loop gain, GBW, second pole, zero, crossing and
+# phase margin, with the small-signal values and the response they come from.
+proc ::narsize::ota::loop {sizes stage process temp} {
     variable miller_unit
-    variable boltzmann
     set small [small_signal $sizes $process $temp]
     set cc [expr {[dict get $sizes miller_units] * $miller_unit}]
     set pi2 [expr {2 * acos(-1)}]
@@ -320,6 +321,12 @@ proc ::narsize::ota::predict_point {name sizes stage process temp} {
     lassign [beta $stage $crossing] br bi
     set phase [expr {atan2($ar * $bi + $ai * $br, $ar * $br - $ai * $bi) * 180 / acos(-1)}]
     set pm [expr {180 + $phase}]
+    return [dict create small $small aol $aol gbw $gbw p2 $p2 z $z c2 $c2 cc $cc crossing $crossing pm $pm response $response]
+}
+
+proc ::narsize::ota::predict_point {name sizes stage process temp} {
+    set loop [loop $sizes $stage $process $temp]
+    dict with loop {}
     set tau [stage_tau $stage $temp $aol $gbw $p2 $z $response]
     set noise [output_noise $sizes $small $stage $process $temp $aol $gbw $p2 $z $c2 $cc $response]
     return [dict create aol_db [expr {20 * log10($aol)}] gbw_hz $gbw pm_deg $pm tau_s $tau \

@@ -255,8 +255,8 @@ proc ::narsize::search::checks {sizing predictions} {
     foreach amplifier $amplifiers {
         foreach place [dict keys $places] {
             lassign $place process temp
-            set margin [dict get [narsize::ota::predict_point $amplifier [dict get $sizing sizes $amplifier] \
-                [dict get $sizing stages $amplifier] $process $temp] pm_deg]
+            set margin [dict get [narsize::ota::loop [dict get $sizing sizes $amplifier] \
+                [dict get $sizing stages $amplifier] $process $temp] pm]
             apply $add pm_deg $process/$temp/$amplifier $margin $pm_deg [expr {($pm_deg - $margin) / $pm_deg}]
         }
     }

@@ -8,6 +8,7 @@ package require narsize::ota
 package require narsize::amp_bench
 
 set counts [narsize::ota::read_filter [file join $cases filter.params]]
+dict set counts output_capacitor 0
 
 proc slurp {name} {
     narsize::text::contents [file join $::cases $name]
@@ -44,6 +45,18 @@ test amp-stage-units {the filter's counts give that many segments and units on e
     set lines [narsize::amp_bench::stage $counts {drive vcm} {outp outn}]
     lmap name {r1b_p r2b_p c2b_p r1b_n r2b_n c2b_n} {llength [units $lines $name]}
 } -result {2 3 2 2 3 2}
+
+test amp-stage-output-capacitor {the shaper's output capacitor sits on each output in 5 x 5 um units to the bench's ground} -body {
+    set with $counts
+    dict set with output_capacitor 2
+    lsearch -all -inline -glob [narsize::amp_bench::stage $with {drive vcm} {outp outn}] Xoutput_capacitor*
+} -result {{Xoutput_capacitor_p_1 outp 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5} {Xoutput_capacitor_p_2 outp 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5} {Xoutput_capacitor_n_1 outn 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5} {Xoutput_capacitor_n_2 outn 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5}}
+
+test amp-stage-no-output-capacitor {counts without the output capacitor fail} -body {
+    set without $counts
+    dict unset without output_capacitor
+    narsize::amp_bench::stage $without {drive vcm} {outp outn}
+} -returnCodes error -result {amp_bench: the stage has no output capacitor count}
 
 test amp-stage-kit-cells {every segment is a 0.69 x 0.5 um res_xhigh_po on the bench's ground, every unit a 5 x 5 um MIM} -body {
     set kinds {}
@@ -607,7 +620,7 @@ test amp-parse-loop-common-uncrossed {a loop run whose common-mode loop gain sta
 # input pins at 10 Hz.
 set header [makeFile [join [list ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" \
     ".temp 27" ".param vdd=1.2" ".option rshunt=1e12 itl1=500"] \n] header_tt.spice]
-set design [narsize::ota::read_filter [file join $root design filter.params]]
+set design [narsize::amp_bench::design_counts $root]
 
 # Each run solves its operating point as the benches do, from A2's power-up.
 proc simulate {name circuit control} {

@@ -54,7 +54,7 @@ test dc-netlist-short-instance {a MOS instance with three nets fails} -body {
 
 # DECK
 test dc-deck-stage {the deck holds the cells' text and the stage from the counts, both through the resistor model} -body {
-    set counts [dict create cin 1 cf0 1 c2a 1 c2b 2 rf0 1 r2a 1 r1a 1 r2b 3 r1b 2]
+    set counts [dict create cin 1 cf0 1 c2a 1 c2b 2 rf0 1 r2a 1 r1a 1 r2b 3 r1b 2 output_capacitor 0]
     set deck [narsize::bench::deck "DC margins" /header.spice [slurp netlist.spice] \
         [narsize::amp_bench::rest_circuit $counts] [narsize::dc_margins::control [devices]] 27]
     list [regexp -all -line {^\.include.*$} $deck] \
