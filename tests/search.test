@@ -6,7 +6,7 @@ lappend auto_path [file join $root narsize]
 package require narsize
 package require narsize::search
 set narsize::ota::folder [file join $root build lut]
-set start [narsize::search::read_choice [file join $root design chain_start.search]]
+set start [narsize::search::read_choice [file join $root tests cases search start.search]]
 set sizing [narsize::search::sizing $start]
 
 # VARIABLES
