@@ -308,7 +308,7 @@ proc ::narsize::search {args} {
         [list jobs.arg [llength $search::points] "chain workers, one a point"] \
         {lut.arg build/lut "folder of the device tables"} \
         {out.arg design/chain.search "file for the sizing found"} \
-        {report.arg doc/chain_sizing.md "the sizing's checks at the 27 points, none when empty"} \
+        {report.arg doc/chain_search.md "the sizing's checks at the 27 points, none when empty"} \
         {label.arg "" "commit named in the report, the current one when empty"} \
     ]
     set values [options search $options $args]
