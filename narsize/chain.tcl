@@ -960,7 +960,7 @@ proc ::narsize::chain::predict_point {design process vdd temp {order ""}} {
         if {[regexp {^s(a[0-9])$} $node -> stage]} {
             set first [dict get $tables $stage first]
             set excursion [expr {min(max(abs($low), abs($high)), $pair_span)}]
-            dict set steer $stage [expr {[lindex [odd $first [dict get $tables $stage spacing] $excursion] 0] / [lindex $first end]}]
+            dict set steer $stage [expr {min(1.0, [lindex [odd $first [dict get $tables $stage spacing] $excursion] 0] / [lindex $first end])}]
         }
     }
     set drive [dict create]

@@ -206,6 +206,7 @@ test chain-output-capacitor {the output capacitor's units add to the last output
     list [expr {$i == [llength [dict get $first nodes]] - 1}] $changed
 } -result [list 1 [list [list 11 11 5.3e-13]]]
 
+# A pair that the step steers fully must come out at 1, not at a rounding above it.
 test chain-steer-range {each pair's share of its full steering lies between 0 and 1 in the real step} -body {
     set steer [dict get [narsize::chain::predict_point $design ss 1.08 -40] steer]
     list [lsort [dict keys $steer]] [lmap {stage value} $steer {expr {$value >= 0 && $value <= 1}}]
