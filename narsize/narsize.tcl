@@ -305,6 +305,7 @@ proc ::narsize::search {args} {
         {order.arg rc-cr-rc "the stages' order, cr-rc-rc or rc-cr-rc"} \
         {start.arg design/chain.search "the sizing the search starts from"} \
         {iterations.arg 150 "Nelder-Mead iterations in each of the two passes"} \
+        [list penalty.arg $search::penalty "noise in uVrms that one unit of summed, normalised excess costs"] \
         [list jobs.arg [llength $search::points] "chain workers, one a point"] \
         {lut.arg build/lut "folder of the device tables"} \
         {out.arg design/chain.search "file for the sizing found"} \
@@ -323,6 +324,10 @@ proc ::narsize::search {args} {
             return -code error -errorcode {NARSIZE USAGE} "search: -$key needs a whole number of at least 1"
         }
     }
+    if {![text::finite $penalty] || $penalty <= 0} {
+        return -code error -errorcode {NARSIZE USAGE} "search: -penalty needs a positive number"
+    }
+    set search::penalty $penalty
     set commit $label
     if {$report ne "" && $commit eq ""} {
         set commit [run_commit search "the sizing report"]
@@ -342,7 +347,7 @@ proc ::narsize::search {args} {
     puts $channel [search::choice_text [dict get $result choice]]
     close $channel
     puts "wrote $out"
-    set text [search::report $result $all $commit $start $iterations]
+    set text [search::report $result $all $commit $start $iterations $penalty]
     puts [lindex [split $text \n] end]
     if {$report ne ""} {
         set channel [open $report w]

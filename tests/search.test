@@ -366,4 +366,8 @@ test search-command-jobs {no workers is a usage error} -body {
     narsize::main search -jobs 0
 } -returnCodes error -result {search: -jobs needs a whole number of at least 1}
 
+test search-command-penalty {a penalty that is not a positive number is a usage error} -body {
+    narsize::main search -penalty -5
+} -returnCodes error -result {search: -penalty needs a positive number}
+
 cleanupTests
