@@ -611,6 +611,25 @@ proc ::narsize::ota::compensate {share2} {
 }
 
 # PARAMS
+# The number of fingers nearest WIDTH / TARGET that splits a whole WIDTH into whole microns. The kit's
+# Magic generator drew fingers of 5.2 and 6.4 um as 5 and 6 um, which LVS then refused.
+proc ::narsize::ota::fingers {width target} {
+    if {$width != round($width) || $width < 1} {
+        error "ota: a width of $width um is not a whole number of microns"
+    }
+    set width [expr {int(round($width))}]
+    set best ""
+    for {set count 1} {$count <= $width} {incr count} {
+        if {$width % $count == 0} {
+            set distance [expr {abs($count - double($width) / $target)}]
+            if {$best eq "" || $distance < [lindex $best 0]} {
+                set best [list $distance $count]
+            }
+        }
+    }
+    return [lindex $best 1]
+}
+
 # The groups of an amplifier's params file, in the order of the hand-sized A2's.
 proc ::narsize::ota::params_groups {sizes} {
     dict with sizes {}
@@ -625,11 +644,11 @@ proc ::narsize::ota::params_groups {sizes} {
         shift_resistor      [list length 2.5 units 1] \
         cascode_bias_diode  [list width 60 length 0.5 fingers 12] \
         cascode_bias_sink   [list width 4 length 1 fingers 1] \
-        tail                [list width [format %g $tail_width] length 1 fingers [expr {max(1, int(round($tail_width / 5)))}]] \
+        tail                [list width [format %g $tail_width] length 1 fingers [fingers $tail_width 5]] \
         input_pair          [list width [format %g $pair_width] length $pair_length fingers [expr {int(round($pair_width / 10))}]] \
         fold_source         [list width [format %g $fold_width] length 1 fingers [expr {int(round($fold_width / 5))}]] \
         cascode             [list width [format %g $cascode_width] length 0.5 fingers [expr {int(round($cascode_width / 5))}]] \
-        sink                [list width [format %g $sink_width] length 2 fingers [expr {max(1, int(round($sink_width / 6)))}]] \
+        sink                [list width [format %g $sink_width] length 2 fingers [fingers $sink_width 6]] \
         driver              [list width [format %g $driver_width] length 0.35 fingers [expr {int(round($driver_width / 10))}]] \
         load                [list width [format %g $load_width] length 1 fingers [expr {int(round($load_width / 5))}]] \
         miller_capacitor    [list side 10 units $miller_units] \

@@ -166,4 +166,12 @@ test ota-params-round-trip {an amplifier's params give back the sizes it was wri
     set same
 } -result {1 1 1 1 1 1 1 1 1 1}
 
+test ota-fingers {a width splits into the whole-micron fingers nearest the target width, in both directions} -body {
+    list [narsize::ota::fingers 20 5] [narsize::ota::fingers 52 5] [narsize::ota::fingers 32 6] [narsize::ota::fingers 7 6]
+} -result {4 13 4 1}
+
+test ota-fingers-fraction {a width that is not whole microns fails} -body {
+    narsize::ota::fingers 5.2 5
+} -returnCodes error -result {ota: a width of 5.2 um is not a whole number of microns}
+
 cleanupTests
