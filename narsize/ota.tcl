@@ -614,7 +614,7 @@ proc ::narsize::ota::compensate {share2} {
 # The number of fingers nearest WIDTH / TARGET that splits a whole WIDTH into whole microns. The kit's
 # Magic generator drew fingers of 5.2 and 6.4 um as 5 and 6 um, which LVS then refused.
 proc ::narsize::ota::fingers {width target} {
-    if {$width != round($width) || $width < 1} {
+    if {abs($width - round($width)) > 1e-6 || $width < 1} {
         error "ota: a width of $width um is not a whole number of microns"
     }
     set width [expr {int(round($width))}]

@@ -16,10 +16,11 @@ namespace eval ::narsize::search {
         peaking_ns {95 120} peak_v {0.93 1.07} residual_pct 0.8 idd_ma 1.95
         saturation_v 0.05 headroom_v 0.05 drive_ratio 1.5 steer 0.9 pm_deg 60
     }
-    # Each variable's range. Capacitors and the output capacitor count 5 x 5 um MIM units.
+    # Each variable's range. Capacitors and the output capacitor count 5 x 5 um MIM units. The kit bins
+    # the native device up to 101 um of total width, so the pair, 0.65 uA/um in 20 um steps, stops at 65 uA.
     variable ranges {
         tau {25e-9 50e-9} capacitor {20 120} gain {0.5 4.0}
-        pair_current {10e-6 80e-6} pair_length {0.5 0.9} output_current {40e-6 400e-6} miller_units {2 20}
+        pair_current {10e-6 65e-6} pair_length {0.5 0.9} output_current {40e-6 400e-6} miller_units {2 20}
         output_capacitor {0 60}
     }
     # Noise in uVrms that one unit of summed, normalised excess costs.
@@ -69,9 +70,9 @@ proc ::narsize::search::choice {x order} {
     }
     foreach amplifier $amplifiers {
         dict set choice amplifiers $amplifier [dict create \
-            pair_current [expr {5e-6 * round([dict get $values $amplifier.pair_current] / 5e-6)}] \
+            pair_current [expr {double([format %de-6 [expr {5 * int(round([dict get $values $amplifier.pair_current] / 5e-6))}]])}] \
             pair_length [expr {double([format %.2f [expr {0.05 * round([dict get $values $amplifier.pair_length] / 0.05)}]])}] \
-            output_current [expr {10e-6 * round([dict get $values $amplifier.output_current] / 10e-6)}] \
+            output_current [expr {double([format %de-6 [expr {10 * int(round([dict get $values $amplifier.output_current] / 10e-6))}]])}] \
             miller_units [expr {int(round([dict get $values $amplifier.miller_units]))}]]
     }
     return $choice
@@ -544,7 +545,7 @@ proc ::narsize::search::read_choice {path} {
     }
     foreach amplifier $amplifiers {
         dict set choice amplifiers $amplifier [dict create \
-            pair_current [expr {[apply $number $entries $amplifier pair_current 10 80] * 1e-6}] \
+            pair_current [expr {[apply $number $entries $amplifier pair_current 10 65] * 1e-6}] \
             pair_length [expr {double([apply $number $entries $amplifier pair_length 0.5 0.9])}] \
             output_current [expr {[apply $number $entries $amplifier output_current 40 400] * 1e-6}] \
             miller_units [expr {int([apply $number $entries $amplifier miller_units 2 20])}]]

@@ -21,7 +21,7 @@ test search-choice-ends {the sine maps every point inside the variables' ranges}
     set low [narsize::search::choice [lrepeat 20 -1.5707963267948966] rc-cr-rc]
     set high [narsize::search::choice [lrepeat 20 1.5707963267948966] rc-cr-rc]
     list [dict get $low stages a0] [dict get $high amplifiers a2] [dict get $low output_capacitor] [dict get $high output_capacitor]
-} -result {{capacitor 20 gain 0.5} {pair_current 8e-5 pair_length 0.9 output_current 0.0004 miller_units 20} 0 60}
+} -result {{capacitor 20 gain 0.5} {pair_current 6.5e-5 pair_length 0.9 output_current 0.0004 miller_units 20} 0 60}
 
 # SIZING
 test search-counts {each stage's RC product is tau in whole segments, and the input element sets the gain} -body {
@@ -255,8 +255,9 @@ foreach {name edits message} {
     twice {^a1 {a0 {pair_current 30 pair_length 0.7 output_current 150 miller_units 6}}} {*a second line for a0}
     unknown_order {^order {order rc-rc-cr}} {*unknown order rc-rc-cr*}
     short_tau {^tau {tau 24.9}} {*tau is not a number from 25 to 50: 24.9}
-    garbled_current {^a2 {a2 {pair_current 3O pair_length 0.7 output_current 250 miller_units 4}}} {*a2 pair_current is not a number from 10 to 80: 3O}
+    garbled_current {^a2 {a2 {pair_current 3O pair_length 0.7 output_current 250 miller_units 4}}} {*a2 pair_current is not a number from 10 to 65: 3O}
     high_current {^a2 {a2 {pair_current 30 pair_length 0.7 output_current 401 miller_units 4}}} {*a2 output_current is not a number from 40 to 400: 401}
+    wide_pair {^a2 {a2 {pair_current 70 pair_length 0.7 output_current 250 miller_units 4}}} {*a2 pair_current is not a number from 10 to 65: 70}
     long_native {^a2 {a2 {pair_current 30 pair_length 0.95 output_current 250 miller_units 4}}} {*a2 pair_length is not a number from 0.5 to 0.9: 0.95}
     no_gain {^stage_a0 {stage_a0 {capacitor 40}}} {*stage_a0 has no gain}
     extra {^order {order rc-cr-rc} ^tau {width 3}} {*unknown line width*}
