@@ -346,8 +346,9 @@ proc ::narsize::shaper_bench::supply_circuit {} {
 
 # START-UP
 # The supply and the reference ramp from zero over LENGTH, the start-up's ramp unless given, with every
-# node discharged. In the asymmetric case inp is held 50 mV above inn until the ramp ends, then let go
-# with a 1 us edge.
+# node discharged. The inputs follow VDD/2, as a source at the shaper's common mode would, since in the
+# order RC-CR-RC they set the first stage's operating point. In the asymmetric case inp is held 50 mV
+# above inn until the ramp ends, then let go with a 1 us edge.
 proc ::narsize::shaper_bench::startup_circuit {asymmetric {length ""}} {
     variable ramp
     variable asymmetry_v
@@ -358,8 +359,8 @@ proc ::narsize::shaper_bench::startup_circuit {asymmetric {length ""}} {
     set offset [expr {$asymmetric ? $asymmetry_v : 0}]
     return [join [list \
         [dut [format "pwl(0 0 %g {vdd})" $length] [format "pwl(0 0 %g %s)" $length $reference]] \
-        [format "vinp inp 0 pwl(0 %g %g %g %g 0)" $offset $length $offset [expr {$length + 1e-6}]] \
-        "vinn inn 0 0"] \n]
+        [format "vinp inp 0 pwl(0 %g %g {vdd/2+%g} %g {vdd/2})" $offset $length $offset [expr {$length + 1e-6}]] \
+        [format "vinn inn 0 pwl(0 0 %g {vdd/2})" $length]] \n]
 }
 
 # Each stage's outputs against vcm at the end: a0 and a1 for the first two stages, output for the shaper's.
