@@ -3,7 +3,7 @@ export OMP_NUM_THREADS = 1
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # Make reads prerequisites as it meets them, so these lists come before every rule that names them.
 LUT = build/lut/nfet_01v8_lvt.csv build/lut/pfet_01v8_lvt.csv build/lut/nfet_03v3_nvt.csv
-SIZED = design/ota_a0.params design/ota_a1.params design/ota_a2.params design/filter.params
+SIZED = design/ota_a0.params design/ota_a1.params design/ota_a2.params design/filter.params design/shaper.params
 
 .PHONY: all lut size schematic layout check-layout signoff test docs
 
@@ -31,8 +31,10 @@ check-layout: build/layout/ota_a2.gds
 size: $(SIZED)
 
 # The flow writes no note. The prediction tables name their commit and come from make docs.
-$(SIZED) &: $(LUT) design/narsize.targets narsize/ota.tcl narsize/filter.tcl
-	tclsh bin/narsize size -search "" -report ""
+# The flow sizes from the search's start. Each of the search's three runs, the last in design/chain.search,
+# ended over the 2.0 mA supply row at ff, 85 C, 1.32 V (see "Chain sizing").
+$(SIZED) &: $(LUT) design/chain_start.search narsize/search.tcl narsize/ota.tcl narsize/filter.tcl
+	tclsh bin/narsize size -search design/chain_start.search -report ""
 
 # The LUT checks among the suites read the tables.
 test: lut
@@ -53,7 +55,7 @@ docs:
 	git diff --quiet HEAD
 	tclsh bin/narsize lut -plots doc -label $(COMMIT)
 	tclsh bin/narsize filter -map doc -label $(COMMIT)
-	tclsh bin/narsize size -search "" -label $(COMMIT)
+	tclsh bin/narsize size -search design/chain_start.search -label $(COMMIT)
 	tclsh bin/narsize report -label $(COMMIT)
 	tclsh bin/narsize report -label $(COMMIT) -figures design/shaper.report -out doc/shaper_figures.md -block "the shaper"
 	tclsh bin/narsize compare -block shaper -report doc/chain_figures.md -label $(COMMIT)
