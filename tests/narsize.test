@@ -382,7 +382,7 @@ test narsize-size-wrote {size names each file it writes, in the temporary folder
     lassign [run_apart size -search "" -targets [file join $root design narsize.targets] -lut [file join $root build lut] \
         -design $folder -report ""] status output error
     list $status $error {*}[wrote $output]
-} -result {0 {} {ota_a0.params ota_a1.params ota_a2.params filter.params} {}}
+} -result {0 {} {ota_a0.params ota_a1.params ota_a2.params filter.params shaper.params} {}}
 
 test narsize-lut-wrote {lut names each table it writes, one deck into the temporary folder} -body {
     set folder [makeDirectory tables]
