@@ -32,7 +32,7 @@ size: $(SIZED)
 
 # The flow writes no note. The prediction tables name their commit and come from make docs.
 # The flow keeps the first sizing. The benches find no operating point of the chain search's design at
-# seven of the 27 points (see "Chain sizing").
+# seven of the 27 points (see "Chain sizing and its signoff run").
 $(SIZED) &: $(LUT) design/narsize.targets narsize/ota.tcl narsize/filter.tcl
 	tclsh bin/narsize size -search "" -report ""
 

@@ -84,16 +84,16 @@ Review of the chain sizing
      - covered by
    * - C1
      - The revised starting point of the chain, with the shares scaled by A2's measured GBW spread, misses the peak and the peaking time at some of the 27 points.
-     - ``narsize::chain`` predicts the chain's peak time, peak, residual, noise and supply at the 27 points with each amplifier's GBW and second pole in its stage and the supply in every device's drain voltage. ``tests/chain.test`` holds it to the shaper's step, noise and supply benches at tt, 27 °C, 1.2 V (cases ``chain-bench-*``), and ``bin/narsize compare -block shaper`` prints it beside the benches at the 27 points in CI. The chain search that moves the starting point is not built yet.
+     - ``narsize::chain`` predicts the chain's peak time, peak, residual, noise and supply at the 27 points with each amplifier's GBW and second pole in its stage and the supply in every device's drain voltage. ``tests/chain.test`` holds it to the shaper's step, noise and supply benches at tt, 27 °C, 1.2 V (cases ``chain-bench-*``), and ``bin/narsize compare -block shaper`` prints it beside the benches at the 27 points in CI. ``bin/narsize search`` moves the starting point with the chain model at six extreme points (``tests/search.test``), and its three runs and the start's signoff run at commit 5451291 are in "Chain sizing and its signoff run". The start misses the peak time at 4 and the noise at 9 of the points the benches measured, and the benches found no operating point at 7, so the flow keeps the first sizing.
    * - C2
      - A1's output would have to swing past what 1.08 V allows.
-     - The step bench prints each node's largest excursion, and the stretch row ``shaper_headroom`` holds the nearest to 50 mV inside the rails at ss, −40 °C, 1.08 V. On the schematic it is A0's cascode bias at 29.1 mV, so the row misses. The chain predicts every summing node, first-stage output and output at that point, and ``chain-bench-swings`` holds it to the step bench within 10 % of each node's swing. It misses, as the half circuit carries no common mode, and is listed as ``narsize:miss:chain-bench-swings``. The swing constraint in the searches is not built yet.
+     - The step bench prints each node's largest excursion, and the stretch row ``shaper_headroom`` holds the nearest to 50 mV inside the rails at ss, −40 °C, 1.08 V. On the schematic it is A0's cascode bias at 29.1 mV, so the row misses. The chain predicts every summing node, first-stage output and output at that point, and ``chain-bench-swings`` holds it to the step bench within 10 % of each node's swing. It misses, as the half circuit carries no common mode, and is listed as ``narsize:miss:chain-bench-swings``. The chain search holds every node 50 mV inside the rails and each output device before the last stage at VDS − VDSAT of 50 mV or more at all 27 points (cases ``search-checks-headroom*`` and ``search-checks-saturation-*``).
    * - C3
      - A0 cannot follow the step that Cin puts on its summing node.
-     - The step bench applies a real 1 V step with 1 ns edges at every point, the slowest included, and reads 0.369 to 0.507 V (pending under ``frontend:spec:peak_output/schematic``). The chain carries A0's pair over its whole range from the device tables, the fold's limit and the output stage's drive, and ``chain-bench-peak`` holds its real-step peak to the step bench's within 3 % at tt, 27 °C, 1.2 V. A0's large-signal budget is not built yet.
+     - The step bench applies a real 1 V step with 1 ns edges at every point, the slowest included, and reads 0.369 to 0.507 V (pending under ``frontend:spec:peak_output/schematic``). The chain carries A0's pair over its whole range from the device tables, the fold's limit and the output stage's drive, and ``chain-bench-peak`` holds its real-step peak to the step bench's within 3 % at tt, 27 °C, 1.2 V. The chain search takes the order RC-CR-RC, where no amplifier sees the edge, and holds A0's pair under 90 % of full steering and each output stage at 1.5 times its step's drive (cases ``search-checks-steer`` and ``search-checks-drive``). In the start's signoff run at commit 5451291 the real 1 V step peaked at 0.971 to 1.058 V at the 22 points measured.
    * - C4
      - Second-pole and drive current leave nothing under 2.0 mA for noise.
-     - The ``supply`` bench measures the shaper at the 27 points, and the chain's supply current, bias cell and divider included, is held to it within 10 % by ``chain-bench-supply``. The chain search that allocates the current is not built yet.
+     - The ``supply`` bench measures the shaper at the 27 points, and the chain's supply current, bias cell and divider included, is held to it within 10 % by ``chain-bench-supply``. The chain search holds the supply at 1.95 mA or less at its points and checks each loop's phase margin from narsize's amplifier model in place of the second-pole rule (cases ``search-checks-supply``, ``search-checks-one-microamp`` and ``search-checks-phase-margin*``). Each of its three runs ended over 2.0 mA at ff, 85 °C, 1.32 V ("Chain sizing and its signoff run").
    * - C5
      - A0's offset reaches the output through G1 · G2, and a .dc sweep cannot pass Cin.
      - Not built yet. Pending row ``narsize:mc200``.
