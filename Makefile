@@ -31,10 +31,10 @@ check-layout: build/layout/ota_a2.gds
 size: $(SIZED)
 
 # The flow writes no note. The prediction tables name their commit and come from make docs.
-# The flow keeps the first sizing. The benches find no operating point of the chain search's design at
-# seven of the 27 points (see "Chain sizing and its signoff run").
+# The flow builds the first sizing, size's default. The benches find no operating point of the chain
+# search's design at seven of the 27 points (see "Chain sizing and its signoff run").
 $(SIZED) &: $(LUT) design/narsize.targets narsize/ota.tcl narsize/filter.tcl
-	tclsh bin/narsize size -search "" -report ""
+	tclsh bin/narsize size -report ""
 
 # The LUT checks among the suites read the tables.
 test: lut
@@ -55,7 +55,7 @@ docs:
 	git diff --quiet HEAD
 	tclsh bin/narsize lut -plots doc -label $(COMMIT)
 	tclsh bin/narsize filter -map doc -label $(COMMIT)
-	tclsh bin/narsize size -search "" -label $(COMMIT)
+	tclsh bin/narsize size -label $(COMMIT)
 	tclsh bin/narsize report -label $(COMMIT)
 	tclsh bin/narsize report -label $(COMMIT) -figures design/shaper.report -out doc/shaper_figures.md -block "the shaper"
 	tclsh bin/narsize compare -block shaper -report doc/chain_figures.md -label $(COMMIT)

@@ -15,13 +15,13 @@ First review, serious findings
      - covered by
    * - R1
      - The res_xhigh_po body is a behavioural element in ngspice and has no thermal noise, so the noise rows would read only the amplifiers.
-     - ``narsize::resistor_model`` adds a plain resistor and a cancelling VCCS across each body. tcltest ``resistor_model.test`` holds a 147 kΩ body into 1 pF to kT/C within 2 % at −40, 27 and 85 °C and shows the kit device alone far below it, and ``filter_bench.test`` runs the shaper's own noise bench on the filter in kit units around ideal amplifiers and holds it to narsize's resistor-noise total within 5 % at 27 and 85 °C. Every shaper bench passes its netlist through the model, and the noise bench measures the shaper's schematic at the 27 points (328.0 to 434.4 µVrms, pending under ``frontend:spec:output_noise/schematic``). The extracted shaper is pending under ``narsize:benches:resistor_model``.
+     - ``narsize::resistor_model`` adds a plain resistor and a cancelling VCCS across each body. tcltest ``resistor_model.test`` holds a 147 kΩ body into 1 pF to kT/C within 2 % at −40, 27 and 85 °C and shows the kit device alone far below it, and ``filter_bench.test`` runs the shaper's own noise bench on the filter in kit units around ideal amplifiers and holds it to narsize's resistor-noise total within 5 % at 27 and 85 °C. Every shaper bench passes its netlist through the model, and the noise bench measures the shaper's schematic at the 27 points (328.0 to 434.4 µVrms in the signoff run at commit ebb8cae, pending under ``frontend:spec:output_noise/schematic``). The extracted shaper is pending under ``narsize:benches:resistor_model``.
    * - R2
      - The same body drops the card's tc1 and tc2, so the benches miss the resistor's drift of 1.36 between −40 and 85 °C.
-     - ``narsize::resistor_model`` adds a series VCVS of (k(T) − 1) times the body voltage. tcltest ``resistor_model.test`` holds the resistance at −40, 27 and 85 °C to the card's formula within 0.5 %. The sizer compensates the drift with the amplifiers' share of each time constant (``doc/ota_sizing.md``), and ``bin/narsize tau`` prints the sized cascade's peak and residual at the 27 points with the drift, from the amplifiers' GBW (``doc/filter.md``). The shaper's step bench measures both on the schematic at the 27 points with the drift (pending under ``frontend:spec:peaking_time/schematic`` and ``frontend:spec:residual/schematic``), and ``filter_bench.test`` holds it on ideal amplifiers to narsize's peaking time and peak within 1 %.
+     - ``narsize::resistor_model`` adds a series VCVS of (k(T) − 1) times the body voltage. tcltest ``resistor_model.test`` holds the resistance at −40, 27 and 85 °C to the card's formula within 0.5 %. The sizer compensates the drift with the amplifiers' share of each time constant ("Amplifier sizing"), and ``bin/narsize tau`` prints the sized cascade's peak and residual at the 27 points with the drift, from the amplifiers' GBW ("Filter", section "Time constant over temperature"). The shaper's step bench measures both on the schematic at the 27 points with the drift (pending under ``frontend:spec:peaking_time/schematic`` and ``frontend:spec:residual/schematic``), and ``filter_bench.test`` holds it on ideal amplifiers to narsize's peaking time and peak within 1 %.
    * - R3
      - A 1.00 V nominal peak needs each output at 0.04 V and 1.04 V at 1.08 V, where the output devices are in triode.
-     - The gain product is set for a 0.95 V nominal peak (``narsize::filter::product``). The ``a2_swing`` bench measures A2's closed-loop gain at 0.95 V differential output against small signal at ss, −40 °C and ff, 85 °C, 1.08 V (stretch row ``ota_a2_swing``), and the ``a2_dc`` bench prints the VDS − VDSAT of A2's output devices at the 27 points (stretch row ``ota_a2_dc_margin``). The shaper's step bench measures the peak for a real 1 V step at the 27 points, 0.369 to 0.507 V on the schematic (pending under ``frontend:spec:peak_output/schematic``).
+     - The gain product is set for a 0.95 V nominal peak (``narsize::filter::product``). The ``a2_swing`` bench measures A2's closed-loop gain at 0.95 V differential output against small signal at ss, −40 °C and ff, 85 °C, 1.08 V (stretch row ``ota_a2_swing``), and the ``a2_dc`` bench prints the VDS − VDSAT of A2's output devices at the 27 points (stretch row ``ota_a2_dc_margin``). The shaper's step bench measures the peak for a real 1 V step at the 27 points, 0.369 to 0.507 V on the schematic in the signoff run at commit ebb8cae (pending under ``frontend:spec:peak_output/schematic``).
    * - R4
      - A fault planted in a copied schematic never reaches the extracted netlist, and halving one resistor on one side moves the peak too little.
      - Not built yet. Pending rows ``narsize:fault:integrator_resistor_halved`` and ``narsize:fault:disc_input_half_width``. A2's schematic and layout are both generated from ``design/ota_a2.params``, which is where these faults will be planted.
@@ -44,13 +44,13 @@ First review, minor findings
      - Not built yet. Pending rows ``frontend:spec:disc_offset`` and ``narsize:stretch:disc_delay``.
    * - m2
      - The native device's flicker noise is about four times an lvt device's at 10 kHz.
-     - The sizer's noise model takes γ and the flicker density of each device from the device tables (``doc/ota_sizing.md``). tcltest ``ota_noise.test`` compares it with ngspice's .noise of A2 group by group, and ``narsize compare`` at the 27 points (``doc/ota_compare.md``). The pair currents are not yet sized for noise, pending under ``narsize:ota_sizing``.
+     - The sizer's noise model takes γ and the flicker density of each device from the device tables ("Amplifier sizing"). tcltest ``ota_noise.test`` compares it with ngspice's .noise of A2 group by group, and ``narsize compare`` at the 27 points ("The amplifiers' benches beside the sizer's predictions"). The pair currents are not yet sized for noise, pending under ``narsize:ota_sizing``.
    * - m3
      - The kit models nfet_03v3_nvt only from 0.5 to 0.908 µm.
      - The tables sweep the native device only from 0.5 to 0.9 µm, and the look-up (tcltest ``lut-look-up-native-long``), the sizer (``ota-native-long`` and ``ota-native-short``) and the A2 generator (``ota-native-length-short`` and ``ota-native-length-long``) refuse a length outside the modelled range.
    * - m4
      - A pfet_01v8_lvt mirror at 0.35 µm copies 1.88 times at ff, 85 °C, 1.32 V.
-     - A2's PMOS current sources are at 1 µm, and the generator refuses a shorter one (tcltest ``ota-pmos-source-length``). The ``a2_supply`` bench measures A2's current, reference included, at the 27 points (stretch row ``ota_a2_supply``), and the shaper's ``supply`` bench the whole shaper's, 0.753 to 1.119 mA on the schematic against the 2.0 mA row.
+     - A2's PMOS current sources are at 1 µm, and the generator refuses a shorter one (tcltest ``ota-pmos-source-length``). The ``a2_supply`` bench measures A2's current, reference included, at the 27 points (stretch row ``ota_a2_supply``), and the shaper's ``supply`` bench the whole shaper's, 0.753 to 1.119 mA on the schematic in the signoff run at commit ebb8cae against the 2.0 mA row.
 
 Second review
 -------------
@@ -67,7 +67,7 @@ Second review
      - The resistor model gives the noise resistor the value k(T) · R and its cancelling VCCS −1/(k(T) · R). tcltest ``resistor_model.test`` runs the kT/C test at −40, 27 and 85 °C, where a companion of R alone reads 8 % high and 7 % low.
    * - 2
      - An amplifier can latch with both outputs low at power-up when the input pair is off and the sinks cannot take the whole folding current.
-     - In A2 the CMFB drives every first-stage sink through a 1 : 3 mirror, so with the sense pair off the sinks take up to three times their nominal current, more than the folding current. The ``a2_startup`` bench ramps VDD and the reference current from zero with every node discharged, once symmetric and once with one input side held 50 mV apart, and the stretch row ``ota_a2_startup`` holds each output near VCM at the 27 points. The shaper's ``shaper_startup`` bench does the same for the whole shaper, and the stretch rows ``shaper_startup``, ``shaper_startup_a0`` and ``shaper_startup_a1`` hold each stage's outputs within 25 mV of VCM on the schematic at the 27 points, where they end within 1.73 mV. A0's and A1's extracted netlists are pending under ``narsize:ota_a0:startup`` and ``narsize:ota_a1:startup``.
+     - In A2 the CMFB drives every first-stage sink through a 1 : 3 mirror, so with the sense pair off the sinks take up to three times their nominal current, more than the folding current. The ``a2_startup`` bench ramps VDD and the reference current from zero with every node discharged, once symmetric and once with one input side held 50 mV apart, and the stretch row ``ota_a2_startup`` holds each output near VCM at the 27 points. The shaper's ``shaper_startup`` bench does the same for the whole shaper, and the stretch rows ``shaper_startup``, ``shaper_startup_a0`` and ``shaper_startup_a1`` hold each stage's outputs within 25 mV of VCM on the schematic at the 27 points, where they end within 1.73 mV in the signoff run at commit ebb8cae. A0's and A1's extracted netlists are pending under ``narsize:ota_a0:startup`` and ``narsize:ota_a1:startup``.
    * - 3
      - The shaper's baseline offset, about 22 mV σ, swamps the discriminator's ±10 mV and can hold ``hit`` high.
      - Not built yet. The rule is that shaper and discriminator offset are budgeted together and that a mismatch bench of the connected chain checks the trip point from the shaper input. Pending row ``narsize:mc200``.
@@ -84,13 +84,13 @@ Review of the chain sizing
      - covered by
    * - C1
      - The revised starting point of the chain, with the shares scaled by A2's measured GBW spread, misses the peak and the peaking time at some of the 27 points.
-     - ``narsize::chain`` predicts the chain's peak time, peak, residual, noise and supply at the 27 points with each amplifier's GBW and second pole in its stage and the supply in every device's drain voltage. ``tests/chain.test`` holds it to the shaper's step, noise and supply benches at tt, 27 °C, 1.2 V (cases ``chain-bench-*``), and ``bin/narsize compare -block shaper`` prints it beside the benches at the 27 points in CI. ``bin/narsize search`` moves the starting point with the chain model at six extreme points (``tests/search.test``), and its three runs and the start's signoff run at commit 5451291 are in "Chain sizing and its signoff run". The start misses the peak time at 4 and the noise at 9 of the points the benches measured, and the benches found no operating point at 7, so the flow keeps the first sizing.
+     - ``narsize::chain`` predicts the chain's peak time, peak, residual, noise and supply at the 27 points with each amplifier's GBW and second pole in its stage and the supply in every device's drain voltage. ``tests/chain.test`` holds it to the shaper's step, noise and supply benches at tt, 27 °C, 1.2 V (cases ``chain-bench-*``), and ``bin/narsize compare -block shaper`` prints it beside the benches at the 27 points in CI. ``bin/narsize search`` moves the starting point with the chain model at six extreme points (``tests/search.test``), and its three runs and the start's signoff run at commit 5451291 are in "Chain sizing and its signoff run". In that signoff run the start misses the peak time at 4 and the noise at 9 of the points the benches measured, and the benches found no operating point at 7, so the flow keeps the first sizing.
    * - C2
      - A1's output would have to swing past what 1.08 V allows.
-     - The step bench prints each node's largest excursion, and the stretch row ``shaper_headroom`` holds the nearest to 50 mV inside the rails at ss, −40 °C, 1.08 V. On the schematic it is A0's cascode bias at 29.1 mV, so the row misses. The chain predicts every summing node, first-stage output and output at that point, and ``chain-bench-swings`` holds it to the step bench within 10 % of each node's swing. It misses, as the half circuit carries no common mode, and is listed as ``narsize:miss:chain-bench-swings``. The chain search holds every node 50 mV inside the rails and each output device before the last stage at VDS − VDSAT of 50 mV or more at all 27 points (cases ``search-checks-headroom*`` and ``search-checks-saturation-*``).
+     - The step bench prints each node's largest excursion, and the stretch row ``shaper_headroom`` holds the nearest to 50 mV inside the rails at ss, −40 °C, 1.08 V. On the schematic, in the signoff run at commit ebb8cae, it is A0's cascode bias at 29.1 mV, so the row misses. The chain predicts every summing node, first-stage output and output at that point, and ``chain-bench-swings`` holds it to the step bench within 10 % of each node's swing. It misses, as the half circuit carries no common mode, and is listed as ``narsize:miss:chain-bench-swings``. The chain search holds every node 50 mV inside the rails and each output device before the last stage at VDS − VDSAT of 50 mV or more at all 27 points (cases ``search-checks-headroom*`` and ``search-checks-saturation-*``).
    * - C3
      - A0 cannot follow the step that Cin puts on its summing node.
-     - The step bench applies a real 1 V step with 1 ns edges at every point, the slowest included, and reads 0.369 to 0.507 V (pending under ``frontend:spec:peak_output/schematic``). The chain carries A0's pair over its whole range from the device tables, the fold's limit and the output stage's drive, and ``chain-bench-peak`` holds its real-step peak to the step bench's within 3 % at tt, 27 °C, 1.2 V. The chain search takes the order RC-CR-RC, where no amplifier sees the edge, and holds A0's pair under 90 % of full steering and each output stage at 1.5 times its step's drive (cases ``search-checks-steer`` and ``search-checks-drive``). In the start's signoff run at commit 5451291 the real 1 V step peaked at 0.971 to 1.058 V at the 22 points measured.
+     - The step bench applies a real 1 V step with 1 ns edges at every point, the slowest included, and reads 0.369 to 0.507 V in the signoff run at commit ebb8cae (pending under ``frontend:spec:peak_output/schematic``). The chain carries A0's pair over its whole range from the device tables, the fold's limit and the output stage's drive, and ``chain-bench-peak`` holds its real-step peak to the step bench's within 3 % at tt, 27 °C, 1.2 V. The chain search takes the order RC-CR-RC, where no amplifier sees the edge, and holds A0's pair under 90 % of full steering and each output stage at 1.5 times its step's drive (cases ``search-checks-steer`` and ``search-checks-drive``). In the start's signoff run at commit 5451291 the real 1 V step peaked at 0.971 to 1.058 V at the 22 points measured.
    * - C4
      - Second-pole and drive current leave nothing under 2.0 mA for noise.
      - The ``supply`` bench measures the shaper at the 27 points, and the chain's supply current, bias cell and divider included, is held to it within 10 % by ``chain-bench-supply``. The chain search holds the supply at 1.95 mA or less at its points and checks each loop's phase margin from narsize's amplifier model in place of the second-pole rule (cases ``search-checks-supply``, ``search-checks-one-microamp`` and ``search-checks-phase-margin*``). Each of its three runs ended over 2.0 mA at ff, 85 °C, 1.32 V ("Chain sizing and its signoff run").

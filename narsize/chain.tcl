@@ -882,7 +882,9 @@ proc ::narsize::chain::noise {network points} {
         }
         set previous [list $f $densities]
     }
-    set groups [dict create filter 0.0 a0 0.0 a1 0.0 a2 0.0 bodies 0.0 bias 0.0]
+    # The bias cell's noise is common to both sides, which the half circuit does not carry, and reaches
+    # the differential output only through mismatch, so it has no group here.
+    set groups [dict create filter 0.0 a0 0.0 a1 0.0 a2 0.0 bodies 0.0]
     set total 0.0
     dict for {key value} $totals {
         set group [lindex [split $key @] 1]
@@ -896,6 +898,36 @@ proc ::narsize::chain::noise {network points} {
         dict set totals $key [expr {sqrt($value) * 1e6}]
     }
     return [dict create total [expr {sqrt($total) * 1e6}] groups $groups sources $totals]
+}
+
+# NODES
+# The lowest and highest voltage of each node in a step whose excursions at the network's NODES are
+# LOWS and HIGHS, by the schematic's names in NETS, a dict from stage to its summing nodes and outputs
+# of sides p and n. The half circuit's nodes are side p's summing nodes and outputs, and the
+# first-stage outputs of the amplifiers' n halves. The other side mirrors each about its rest voltage.
+proc ::narsize::chain::node_swings {nodes lows highs points nets} {
+    if {[llength $lows] != [llength $nodes] || [llength $highs] != [llength $nodes]} {
+        error "chain: the step gives [llength $lows] lows and [llength $highs] highs for [llength $nodes] nodes"
+    }
+    set swings [dict create]
+    foreach node $nodes low $lows high $highs {
+        if {![regexp {^(s|o1|z|out)(a[0-9])$} $node -> kind stage] || ![dict exists $points $stage]
+                || ![dict exists $nets $stage]} {
+            error "chain: cannot read the network's node $node"
+        }
+        set point [dict get $points $stage]
+        lassign [dict get $nets $stage] summing_p summing_n output_p output_n
+        switch $kind {
+            s {set names [list $summing_p $summing_n]; set rest [dict get $point vcm]}
+            o1 {set names [list x$stage.o1n x$stage.o1p]; set rest [dict get $point v_first]}
+            z continue
+            out {set names [list $output_p $output_n]; set rest [dict get $point vcm]}
+        }
+        lassign $names own mirrored
+        dict set swings $own [list [expr {$rest + $low}] [expr {$rest + $high}]]
+        dict set swings $mirrored [list [expr {$rest - $high}] [expr {$rest - $low}]]
+    }
+    return $swings
 }
 
 # PREDICTION
@@ -931,29 +963,12 @@ proc ::narsize::chain::predict_point {design process vdd temp {order ""}} {
     set large [step_response $network $points $tables $large_step 0]
     set large_figures [step_figures [dict get $large samples]]
     set noise [noise $network $points]
-    # NODES
-    # The half circuit's nodes are side p's summing nodes and outputs, and the first-stage outputs of
-    # the amplifiers' n halves. The other side mirrors each about its rest voltage.
-    set swings [dict create]
     set nets [dict create]
     foreach {stage sides} [narsize::shaper::chain $order] {
         lassign $sides positive negative
         dict set nets $stage [list [lindex $positive 1] [lindex $negative 1] [lindex $positive 2] [lindex $negative 2]]
     }
-    foreach node [dict get $network nodes] low [dict get $large low] high [dict get $large high] {
-        regexp {^(s|o1|z|out)(a[0-9])$} $node -> kind stage
-        set point [dict get $points $stage]
-        lassign [dict get $nets $stage] summing_p summing_n output_p output_n
-        switch $kind {
-            s {set names [list $summing_p $summing_n]; set rest [dict get $point vcm]}
-            o1 {set names [list x$stage.o1n x$stage.o1p]; set rest [dict get $point v_first]}
-            z continue
-            out {set names [list $output_p $output_n]; set rest [dict get $point vcm]}
-        }
-        lassign $names own mirrored
-        dict set swings $own [list [expr {$rest + $low}] [expr {$rest + $high}]]
-        dict set swings $mirrored [list [expr {$rest - $high}] [expr {$rest - $low}]]
-    }
+    set swings [node_swings [dict get $network nodes] [dict get $large low] [dict get $large high] $points $nets]
     # The share of each pair's full steering at its summing node's largest excursion in the real step.
     set steer [dict create]
     foreach node [dict get $network nodes] low [dict get $large low] high [dict get $large high] {

@@ -3,8 +3,8 @@ package require narsize::chain
 set narsize::ota::folder [lindex $argv 0]
 fconfigure stdout -buffering line
 while {[gets stdin line] >= 0} {
-    lassign $line design process vdd temp
-    if {[catch {narsize::chain::predict_point $design $process $vdd $temp} result]} {
+    lassign $line design process vdd temp order
+    if {[catch {narsize::chain::predict_point $design $process $vdd $temp $order} result]} {
         puts [list error [string map {\n " "} $result]]
     } else {
         puts [list ok $result]

@@ -69,7 +69,7 @@ namespace eval ::narsize::compare {
         noise_uv {noise "output noise" uVrms percent 15} \
         idd_ma {supply "supply current" mA percent 10} \
     ]
-    variable contributions {filter a0 a1 a2 bodies bias}
+    variable contributions {filter a0 a1 a2 bodies}
     # The swings are compared where the gate drops are largest and the supply least.
     variable swing_point {ss 1.08 -40}
     variable swing_percent 10
@@ -706,16 +706,38 @@ proc ::narsize::compare::step_swings {folder} {
     foreach net $nets port $ports {
         dict set port_of [string tolower $net] [string tolower $port]
     }
+    set measured [dict create]
+    foreach line [split $deck \n] {
+        if {![regexp -nocase {^\s*meas\s+tran\s+node\d+_} $line]} {
+            continue
+        }
+        if {![regexp -nocase {^\s*meas\s+tran\s+node(\d+)_(rest|low|high)\s+(find|min|max)\s+v\(([^)]+)\)} $line -> index kind how node]
+                || [dict get {rest find low min high max} [string tolower $kind]] ne [string tolower $how]} {
+            error "compare: $path: cannot read the line: [string trim $line]"
+        }
+        set kind [string tolower $kind]
+        if {[dict exists $measured $index $kind]} {
+            error "compare: $path measures node${index}_$kind twice"
+        }
+        dict set measured $index $kind [string tolower $node]
+    }
     set names [dict create]
-    foreach {- index node} [regexp -all -inline -line -nocase {^\s*meas\s+tran\s+node(\d+)_low\s+min\s+v\(([^)]+)\)} $deck] {
-        set node [string tolower $node]
+    dict for {index kinds} $measured {
+        foreach kind {rest low high} {
+            if {![dict exists $kinds $kind]} {
+                error "compare: $path measures no node${index}_$kind"
+            }
+        }
+        set node [dict get $kinds rest]
+        foreach kind {low high} {
+            if {[dict get $kinds $kind] ne $node} {
+                error "compare: $path measures node${index}_$kind at [dict get $kinds $kind] and node${index}_rest at $node"
+            }
+        }
         if {[string match xdut.* $node]} {
             set node [string range $node 5 end]
         } elseif {[dict exists $port_of $node]} {
             set node [dict get $port_of $node]
-        }
-        if {[dict exists $names $index]} {
-            error "compare: $path measures node$index twice"
         }
         dict set names $index $node
     }
@@ -787,6 +809,11 @@ proc ::narsize::compare::chain_predictions {predictor point} {
     set terms [dict get $predicted contributions]
     if {[catch {dict size $terms}]} {
         error "compare: the chain's noise contributions at $at are not a dict"
+    }
+    foreach term [dict keys $terms] {
+        if {$term ni $contributions} {
+            error "compare: the chain gives a noise contribution of $term at $at, which the contribution table has no column for"
+        }
     }
     foreach term $contributions {
         if {![dict exists $terms $term]} {
@@ -951,7 +978,9 @@ proc ::narsize::compare::contribution_table {points predicted} {
         lappend lines [format "| %s | %s | %s | %s | %.4g |" $process $vdd $temp [join $cells { | }] \
             [dict get $predicted $point noise_uv]]
     }
-    lappend lines "" "The bodies are the resistor bodies inside the amplifiers. The total is the chain's own figure."
+    lappend lines "" "The bodies are the resistor bodies inside the amplifiers. The bias cell's noise is common to both sides\
+        and reaches the differential output only through mismatch, so the half circuit has no bias contribution.\
+        The total is the chain's own figure."
     return [join $lines \n]
 }
 
@@ -1098,8 +1127,40 @@ proc ::narsize::compare::chain {design lut} {
             error "compare: no predictions: the chain model narsize::chain has no command $command"
         }
     }
+    package require narsize::ota
     namespace eval ::narsize::ota [list variable folder $lut]
     return [list ::narsize::chain::predict_point [narsize::chain::read_design $design]]
+}
+
+# PREDICTOR, when it is the chain model's, run beforehand at each of REQUESTS (a process, supply and
+# temperature, and an order where it is not the design's) on JOBS workers. A request that was not made
+# or failed there is run again here, so its error is the model's own.
+proc ::narsize::compare::prefetch {predictor requests jobs} {
+    lassign $predictor command design
+    if {$command ne "::narsize::chain::predict_point" || [llength $predictor] != 2} {
+        return $predictor
+    }
+    package require narsize::search
+    narsize::search::start [expr {min($jobs, [llength $requests])}]
+    try {
+        set answers [narsize::search::predict $design $requests]
+    } on error {} {
+        set answers [dict create]
+    } finally {
+        narsize::search::stop
+    }
+    return [list ::narsize::compare::prefetched $answers $predictor]
+}
+
+proc ::narsize::compare::prefetched {answers predictor args} {
+    if {[dict exists $answers $args]} {
+        return [dict get $answers $args]
+    }
+    if {[llength $args] == 4 && [dict exists $answers [lrange $args 0 2]]
+            && [lindex $args 3] eq [dict get [lindex $predictor 1] order]} {
+        return [dict get $answers [lrange $args 0 2]]
+    }
+    return [{*}$predictor {*}$args]
 }
 
 package provide narsize::compare 0.1

@@ -5,6 +5,7 @@ namespace eval ::narsize {
     variable subcommands [dict create \
         help "print this list" \
         report "write the 27-point tables of a cell from a signoff run" \
+        stretch "check the pending list against signoff's verdicts on the stretch rows" \
         lut "build the gm/ID tables of the three device types from ngspice sweeps" \
         filter "print the filter's optimum and write its noise map" \
         tau "print the sized cascade's peak and residual at the 27 points with the resistor drift" \
@@ -52,6 +53,33 @@ proc ::narsize::report {args} {
     puts -nonewline $channel $text
     close $channel
     puts "wrote [dict get $values out]"
+}
+
+proc ::narsize::stretch {args} {
+    package require narsize::report
+    set options {
+        {config.arg signoff/frontend.toml "signoff configuration, with the design's stretch rows"}
+        {limits.arg signoff/frontend.limits.toml "the specification's limits, with its stretch rows"}
+        {report.arg build/signoff/frontend/report.json "signoff's report of the run"}
+        {pending.arg signoff/pending "signoff's pending list"}
+    }
+    set values [options stretch $options $args]
+    set pending [dict get $values pending]
+    set entries [report::stretch_rows [dict get $values config] [dict get $values limits] \
+        [dict get $values report] $pending]
+    set problems {}
+    foreach entry $entries {
+        set key [dict get $entry listed]
+        puts [format "%-20s %-21s %s" [dict get $entry name] [dict get $entry verdict] \
+            [expr {$key eq "" ? "not listed" : "listed as $key"}]]
+        if {[dict get $entry problem] ne ""} {
+            lappend problems [dict get $entry problem]
+        }
+    }
+    if {[llength $problems]} {
+        return -code error -errorcode {NARSIZE PENDING} \
+            "stretch: [llength $problems] of [llength $entries] stretch rows disagree with $pending:\n[join $problems \n]"
+    }
 }
 
 proc ::narsize::lut {args} {
@@ -186,7 +214,8 @@ proc ::narsize::optimum {name cmax g0max} {
 proc ::narsize::size {args} {
     package require narsize::ota
     set options {
-        {search.arg design/chain.search "the chain search's sizing, or none for the per-amplifier compensation from -targets"}
+        {search.arg "" "a chain search's sizing, held to the search's checks at the 27 points; none for the first sizing, the per-amplifier compensation from -targets, which the flow builds"}
+        {jobs.arg 0 "chain workers for a sizing's checks, as many as the cores when 0"}
         {targets.arg design/narsize.targets "hand-set sizing targets"}
         {lut.arg build/lut "folder of the device tables"}
         {design.arg design "folder for the params files"}
@@ -250,12 +279,35 @@ proc ::narsize::size {args} {
     }
 }
 
-# The params from the chain search's sizing, and the amplifiers' predictions in their stages.
+# The params from a chain search's sizing, and the amplifiers' predictions in their stages. A sizing
+# that fails one of the search's checks at the 27 points is refused before any file is written.
 proc ::narsize::size_chain {values commit} {
     package require narsize::search
     set path [dict get $values search]
+    set jobs [dict get $values jobs]
+    if {![string is integer -strict $jobs] || $jobs < 0} {
+        return -code error -errorcode {NARSIZE USAGE} "size: -jobs needs a whole number, 0 for one a core"
+    }
+    if {$jobs == 0} {
+        set jobs [cores]
+    }
     set choice [search::read_choice $path]
     set sizing [search::sizing $choice]
+    search::start [expr {min($jobs, [llength [search::all_points]])}]
+    try {
+        set checks [search::checks $sizing [search::predict [dict get $sizing design] [search::all_points]]]
+    } finally {
+        search::stop
+    }
+    set failed [search::failures $checks]
+    if {[llength $failed]} {
+        set worst [lindex $failed 0]
+        return -code error -errorcode {NARSIZE INFEASIBLE} [format \
+            "size: the sizing in %s fails %d of the search's %d checks at the 27 points, the farthest %s at %s with %.4g against %s" \
+            $path [llength $failed] [llength $checks] [dict get $worst name] [dict get $worst where] \
+            [dict get $worst value] [join [dict get $worst limit] " to "]]
+    }
+    puts "size: the sizing in $path meets the search's [llength $checks] checks at the 27 points"
     set folder [dict get $values design]
     set texts [dict create]
     foreach name $ota::amplifiers {
@@ -306,7 +358,7 @@ proc ::narsize::size_chain {values commit} {
 proc ::narsize::search {args} {
     package require narsize::search
     set options [list \
-        {order.arg rc-cr-rc "the stages' order, cr-rc-rc or rc-cr-rc"} \
+        {order.arg "" "the stages' order, cr-rc-rc or rc-cr-rc, which must be the start's; the start's when empty"} \
         {start.arg design/chain.search "the sizing the search starts from"} \
         {iterations.arg 150 "Nelder-Mead iterations in each of the two passes"} \
         [list penalty.arg $search::penalty "noise in uVrms that one unit of summed, normalised excess costs"] \
@@ -318,7 +370,7 @@ proc ::narsize::search {args} {
     ]
     set values [options search $options $args]
     dict with values {}
-    if {![dict exists $shaper::orders $order]} {
+    if {$order ne "" && ![dict exists $shaper::orders $order]} {
         return -code error -errorcode {NARSIZE USAGE} \
             "search: unknown order $order: must be one of [join [dict keys $shaper::orders] {, }]"
     }
@@ -338,7 +390,13 @@ proc ::narsize::search {args} {
     }
     set ota::folder $lut
     set choice [search::read_choice $start]
-    dict set choice order $order
+    if {$order eq ""} {
+        set order [dict get $choice order]
+    } elseif {$order ne [dict get $choice order]} {
+        return -code error -errorcode {NARSIZE USAGE} \
+            "search: -order $order is not the order [dict get $choice order] of the start $start"
+    }
+    puts "search: order $order, from $start"
     search::start $jobs
     set search::log stdout
     try {
@@ -372,7 +430,7 @@ proc ::narsize::compare {args} {
     set options {
         {block.arg amplifiers "amplifiers, or shaper for the chain model beside the shaper's benches"}
         {out.arg build/compare "folder of the run folders"}
-        {jobs.arg 2 "ngspice runs at once"}
+        {jobs.arg 2 "ngspice runs at once, or chain model workers for the shaper"}
         {amplifiers.arg "a0 a1 a2" "amplifiers"}
         {corners.arg "tt ss ff" "processes"}
         {points.arg "" "supply and temperature pairs as VDD,T, all nine when empty"}
@@ -386,7 +444,7 @@ proc ::narsize::compare {args} {
     }
     set values [options compare $options $args]
     set block [dict get $values block]
-    set others [dict create amplifiers {runs design lut report label} shaper {out jobs amplifiers corners points}]
+    set others [dict create amplifiers {runs design lut report label} shaper {out amplifiers corners points}]
     if {![dict exists $others $block]} {
         return -code error -errorcode {NARSIZE USAGE} "compare: unknown block $block: must be amplifiers or shaper"
     }
@@ -396,6 +454,10 @@ proc ::narsize::compare {args} {
             return -code error -errorcode {NARSIZE USAGE} "compare: -$key does not apply to -block $block"
         }
     }
+    set jobs [dict get $values jobs]
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        return -code error -errorcode {NARSIZE USAGE} "compare: -jobs needs a whole number of at least 1: $jobs"
+    }
     if {$block eq "shaper"} {
         set path [dict get $values report]
         set label [dict get $values label]
@@ -403,10 +465,16 @@ proc ::narsize::compare {args} {
             set label [run_commit compare "the report"]
         }
         set predictor [compare::chain [dict get $values design] [dict get $values lut]]
-        set text [compare::chain_report [dict get $values runs] [list [dict get $values config] [dict get $values limits]] $predictor]
+        set paths [list [dict get $values config] [dict get $values limits]]
         package require narsize::shaper
         set order [dict get [lindex $predictor end] order]
         set other [lindex [lmap name [dict keys $shaper::orders] {expr {$name eq $order ? [continue] : $name}}] 0]
+        set requests [compare::chain_points [report::tables_of [report::read_tables $paths] corner]]
+        foreach point $compare::order_points {
+            lappend requests [list {*}$point $other]
+        }
+        set predictor [compare::prefetch $predictor $requests $jobs]
+        set text [compare::chain_report [dict get $values runs] $paths $predictor]
         append text \n\n [compare::order_table $predictor $compare::order_points $other]
         if {$path eq ""} {
             puts $text
@@ -419,10 +487,6 @@ proc ::narsize::compare {args} {
         close $channel
         puts "wrote $path"
         return
-    }
-    set jobs [dict get $values jobs]
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        return -code error -errorcode {NARSIZE USAGE} "compare: -jobs needs a whole number of at least 1: $jobs"
     }
     set amplifiers [dict get $values amplifiers]
     foreach amplifier $amplifiers {

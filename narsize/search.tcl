@@ -517,15 +517,28 @@ proc ::narsize::search::read_choice {path} {
     if {$missing ne ""} {
         error "search: $path has no $missing"
     }
-    set number {{entries name key low high} {
+    # Counts must be whole, and currents and lengths on the grid that the search writes, which is
+    # the grid that the amplifiers' whole-micron widths are sized on.
+    set number {{entries name key low high {step ""}} {
         lassign [dict get $entries $name] where value
         if {$key ne ""} {
             if {[catch {dict get $value $key} value]} {
                 error "search: $where: $name has no $key"
             }
         }
+        set label [string trim "$name $key"]
         if {![narsize::text::finite $value] || $value < $low || $value > $high} {
-            error "search: $where: [string trim "$name $key"] is not a number from $low to $high: $value"
+            error "search: $where: $label is not a number from $low to $high: $value"
+        }
+        if {$step ne ""} {
+            set steps [expr {double($value) / $step}]
+            if {abs($steps - round($steps)) > 1e-6} {
+                if {$step == 1} {
+                    error "search: $where: $label is not a whole number: $value"
+                }
+                error "search: $where: $label is not a whole multiple of $step: $value"
+            }
+            set value [expr {$step == 1 ? int(round($steps)) : round($steps) * $step}]
         }
         return $value
     }}
@@ -533,22 +546,20 @@ proc ::narsize::search::read_choice {path} {
     if {![dict exists $narsize::shaper::orders $order]} {
         error "search: $where: unknown order $order: must be one of [join [dict keys $narsize::shaper::orders] {, }]"
     }
-    set choice [dict create order $order]
-    foreach {name low high scale} {tau 25 50 1e-9 output_capacitor 0 60 1} {
-        set value [apply $number $entries $name "" $low $high]
-        dict set choice $name [expr {$scale == 1 ? int($value) : $value * $scale}]
-    }
+    set choice [dict create order $order \
+        tau [expr {[apply $number $entries tau "" 25 50] * 1e-9}] \
+        output_capacitor [apply $number $entries output_capacitor "" 0 60 1]]
     foreach stage $amplifiers {
         dict set choice stages $stage [dict create \
-            capacitor [expr {int([apply $number $entries stage_$stage capacitor 20 120])}] \
+            capacitor [apply $number $entries stage_$stage capacitor 20 120 1] \
             gain [apply $number $entries stage_$stage gain 0.5 4.0]]
     }
     foreach amplifier $amplifiers {
         dict set choice amplifiers $amplifier [dict create \
-            pair_current [expr {[apply $number $entries $amplifier pair_current 10 65] * 1e-6}] \
-            pair_length [expr {double([apply $number $entries $amplifier pair_length 0.5 0.9])}] \
-            output_current [expr {[apply $number $entries $amplifier output_current 40 400] * 1e-6}] \
-            miller_units [expr {int([apply $number $entries $amplifier miller_units 2 20])}]]
+            pair_current [expr {double([format %de-6 [apply $number $entries $amplifier pair_current 10 65 5]])}] \
+            pair_length [expr {double([format %.2f [apply $number $entries $amplifier pair_length 0.5 0.9 0.05]])}] \
+            output_current [expr {double([format %de-6 [apply $number $entries $amplifier output_current 40 400 10]])}] \
+            miller_units [apply $number $entries $amplifier miller_units 2 20 1]]
     }
     return $choice
 }

@@ -186,6 +186,11 @@ test chain-ideal-noise {ideal amplifiers give the filter's resistor noise of the
     expr {abs($filter / $expected - 1) <= 0.02 ? "ok" : "$filter against $expected uVrms"}
 } -result ok
 
+test chain-noise-groups {the chain's noise comes in the groups filter, A0, A1, A2 and bodies, with no bias group} -body {
+    lassign [ideal_network $design {a0 a1 a2}] network points
+    dict keys [dict get [narsize::chain::noise $network $points] groups]
+} -result {filter a0 a1 a2 bodies}
+
 test chain-output-capacitor {the output capacitor's units add to the last output's capacitance alone} -body {
     set with $design
     dict set with output_capacitor 10
@@ -211,6 +216,32 @@ test chain-steer-range {each pair's share of its full steering lies between 0 an
     set steer [dict get [narsize::chain::predict_point $design ss 1.08 -40] steer]
     list [lsort [dict keys $steer]] [lmap {stage value} $steer {expr {$value >= 0 && $value <= 1}}]
 } -result {{a0 a1 a2} {1 1 1}}
+
+# NODE SWINGS
+# Two stages with unequal rest voltages and unequal excursions down and up, so that a mirrored or
+# swapped end shows. The Miller nodes' excursions would give swings far outside the rails.
+set swing_nodes {sa0 o1a0 za0 outa0 sa1 o1a1 za1 outa1}
+set swing_lows {-0.1 -0.2 -9 -0.3 -0.05 -0.15 -9 -0.25}
+set swing_highs {0.2 0.1 9 0.4 0.1 0.05 9 0.35}
+set swing_points {a0 {vcm 0.6 v_first 0.5} a1 {vcm 0.55 v_first 0.45}}
+set swing_nets {a0 {sa0p sa0n oa0p oa0n} a1 {sa1p sa1n outp outn}}
+
+test chain-node-swings {each node of the half circuit gives its own swing and its other side's mirrored about the rest voltage} -body {
+    set swings [narsize::chain::node_swings $swing_nodes $swing_lows $swing_highs $swing_points $swing_nets]
+    dict map {node ends} $swings {lmap value $ends {format %.3g $value}}
+} -result {sa0p {0.5 0.8} sa0n {0.4 0.7} xa0.o1n {0.3 0.6} xa0.o1p {0.4 0.7} oa0p {0.3 1} oa0n {0.2 0.9} sa1p {0.5 0.65} sa1n {0.45 0.6} xa1.o1n {0.3 0.5} xa1.o1p {0.4 0.6} outp {0.3 0.9} outn {0.2 0.8}}
+
+test chain-node-swings-garbled {a node name that cannot be read fails rather than being taken for the node before it} -body {
+    narsize::chain::node_swings [lreplace $swing_nodes 2 2 z_a0] $swing_lows $swing_highs $swing_points $swing_nets
+} -returnCodes error -result {chain: cannot read the network's node z_a0}
+
+test chain-node-swings-unknown-stage {a node of a stage without an operating point fails} -body {
+    narsize::chain::node_swings [lreplace $swing_nodes 4 4 sa7] $swing_lows $swing_highs $swing_points $swing_nets
+} -returnCodes error -result {chain: cannot read the network's node sa7}
+
+test chain-node-swings-short {a step that gives fewer lows than there are nodes fails} -body {
+    narsize::chain::node_swings $swing_nodes [lrange $swing_lows 0 end-1] $swing_highs $swing_points $swing_nets
+} -returnCodes error -result {chain: the step gives 7 lows and 8 highs for 8 nodes}
 
 # BENCHES
 # The chain against the shaper's own benches on the real schematic at tt, 27 C, 1.2 V, and its

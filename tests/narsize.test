@@ -26,7 +26,7 @@ test narsize-help-lists-subcommands {help prints the subcommand list} -body {
 
 test narsize-unknown-subcommand {an unknown subcommand is an error naming it} -body {
     narsize::main frobnicate
-} -returnCodes error -result {unknown subcommand "frobnicate": must be help, report, lut, filter, tau, compare, size, search}
+} -returnCodes error -result {unknown subcommand "frobnicate": must be help, report, stretch, lut, filter, tau, compare, size, search}
 
 test narsize-no-subcommand {no subcommand is an error} -body {
     narsize::main
@@ -42,7 +42,7 @@ test narsize-command-help {bin/narsize help exits 0} -body {
 
 test narsize-command-unknown {bin/narsize exits 2 for an unknown subcommand} -body {
     run_command frobnicate
-} -result {2 {narsize: unknown subcommand "frobnicate": must be help, report, lut, filter, tau, compare, size, search}}
+} -result {2 {narsize: unknown subcommand "frobnicate": must be help, report, stretch, lut, filter, tau, compare, size, search}}
 
 # Runs bin/narsize and gives its exit status, its standard output and its standard error.
 proc run_apart {args} {
@@ -99,7 +99,7 @@ proc targets_with {key value} {
 }
 
 # HELP AND OPTIONS
-foreach name {lut filter tau size compare report} {
+foreach name {lut filter tau size compare report stretch} {
     foreach flag {-help -?} {
         test narsize-$name-help$flag "bin/narsize $name $flag prints its options on standard output and exits 0" -body {
             lassign [run_apart $name $flag] status output error
@@ -377,9 +377,9 @@ proc wrote {output} {
 
 # The predictions report names the commit, which a tree with uncommitted changes has not, so it is
 # left out here.
-test narsize-size-wrote {size names each file it writes, in the temporary folder} -body {
+test narsize-size-wrote {size by default writes the first sizing, as the flow builds it, naming each file in the temporary folder} -body {
     set folder [makeDirectory sized]
-    lassign [run_apart size -search "" -targets [file join $root design narsize.targets] -lut [file join $root build lut] \
+    lassign [run_apart size -targets [file join $root design narsize.targets] -lut [file join $root build lut] \
         -design $folder -report ""] status output error
     list $status $error {*}[wrote $output]
 } -result {0 {} {ota_a0.params ota_a1.params ota_a2.params filter.params shaper.params} {}}

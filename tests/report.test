@@ -26,6 +26,11 @@ proc values {folder figure} {
     narsize::report::values [file join $::cases $folder] bench $figure [corners]
 }
 
+# The rows of a configuration of the cases.
+proc rows_of {file} {
+    narsize::report::spec_rows [narsize::report::read_tables [list [file join $::cases $file]]]
+}
+
 # A git repository of one commit, with one tracked file, in the suite's temporary folder.
 proc repository {name} {
     set folder [makeDirectory $name]
@@ -82,6 +87,27 @@ test report-read-garbled {a line of a table that is no key and value fails} -set
 } -cleanup {
     removeFile garbled.toml
 } -returnCodes error -match glob -result {*cannot read the line: name "x"}
+
+test report-read-row-twice {two rows of one name that differ fail} -setup {
+    set path [makeFile "\[\[spec\]\]\nname = \"x\"\nmax = 1\n\n\[\[spec\]\]\nname = \"x\"\nmax = 2\n" twice.toml]
+} -body {
+    narsize::report::spec_rows [narsize::report::read_tables [list $path]]
+} -cleanup {
+    removeFile twice.toml
+} -returnCodes error -result {two [[spec]] rows are named x}
+
+test report-read-row-unnamed {a row without a name fails} -setup {
+    set path [makeFile "\[\[spec\]\]\nfigure = \"bench.idd_ma\"\nmax = 1\n" unnamed.toml]
+} -body {
+    narsize::report::spec_rows [narsize::report::read_tables [list $path]]
+} -cleanup {
+    removeFile unnamed.toml
+} -returnCodes error -match glob -result {a \[\[spec\]\] row without a name: *}
+
+test report-read-same-file-twice {a file given as both configuration and limits gives each row once} -body {
+    set path [file join $cases config.toml]
+    lmap row [narsize::report::spec_rows [narsize::report::read_tables [list $path $path]]] {dict get $row name}
+} -result {supply_case margin_case native_case}
 
 # RUNS
 test report-point-default {a corner's folder takes the corner's own supply and temperature} -body {
@@ -220,7 +246,7 @@ test report-verdict-pass-miss {a passing item gives a pass, a failing one a miss
 
 # TABLE
 test report-table-miss {a row that signoff misses is marked a miss, and the worst point where it holds is marked} -body {
-    narsize::report::table "Supply current" mA [values runs idd_ma] [row supply_case] [corners] miss
+    narsize::report::table "Supply current" mA [values runs idd_ma] [list [row supply_case]] [corners] miss
 } -result {### Supply current
 
 Target: at most 0.6 mA, row `supply_case`. Signoff's verdict: miss.
@@ -233,16 +259,58 @@ Target: at most 0.6 mA, row `supply_case`. Signoff's verdict: miss.
 | ss | 1.2 | 27 | 0.59 |  |}
 
 test report-table-pass {a row that signoff passes is marked a pass} -body {
-    narsize::report::table "Phase margin" deg [values runs pm_deg] [row margin_case] [corners] pass
+    narsize::report::table "Phase margin" deg [values runs pm_deg] [list [row margin_case]] [corners] pass
 } -match glob -result {*row `margin_case`. Signoff's verdict: pass.*}
 
 test report-table-worst-own-point {the worst is picked among the points where the row holds} -body {
-    narsize::report::table "Phase margin" deg [values runs pm_deg] [row margin_case] [corners] pass
+    narsize::report::table "Phase margin" deg [values runs pm_deg] [list [row margin_case]] [corners] pass
 } -match glob -result {*| tt | 1.08 | -40 | 59.99 |  |*| ss | 1.08 | -40 | 65 | worst |*}
 
 test report-table-no-row {a figure without a row has no target and no mark} -body {
-    narsize::report::table "Supply current" mA [values runs idd_ma] "" [corners] ""
+    narsize::report::table "Supply current" mA [values runs idd_ma] {} [corners] {}
 } -match glob -result {*No target.*| tt | 1.08 | -40 | 0.6001 |  |*}
+
+test report-table-two-rows {two rows on one figure each have their bound, their verdict and their worst point} -body {
+    narsize::report::table "Supply current" mA [values runs idd_ma] [rows_of shared.toml] [corners] {pass miss}
+} -result {### Supply current
+
+Target: at most 0.61 mA, row `supply_case`. Signoff's verdict: pass.
+
+Target: at most 0.3 mA, row `supply_stretch`. Signoff's verdict: miss.
+
+| process | VDD (V) | T (°C) | Supply current (mA) | |
+|---|---|---|---|---|
+| tt | 1.08 | -40 | 0.6001 | worst of supply_case |
+| tt | 1.2 | 27 | 0.31 |  |
+| ss | 1.08 | -40 | 0.28 |  |
+| ss | 1.2 | 27 | 0.59 | worst of supply_stretch |}
+
+test report-table-two-rows-reversed {the two rows in the other order keep their own bound, verdict and worst point} -body {
+    narsize::report::table "Supply current" mA [values runs idd_ma] [rows_of shared_reversed.toml] [corners] {miss pass}
+} -result {### Supply current
+
+Target: at most 0.3 mA, row `supply_stretch`. Signoff's verdict: miss.
+
+Target: at most 0.61 mA, row `supply_case`. Signoff's verdict: pass.
+
+| process | VDD (V) | T (°C) | Supply current (mA) | |
+|---|---|---|---|---|
+| tt | 1.08 | -40 | 0.6001 | worst of supply_case |
+| tt | 1.2 | 27 | 0.31 |  |
+| ss | 1.08 | -40 | 0.28 |  |
+| ss | 1.2 | 27 | 0.59 | worst of supply_stretch |}
+
+test report-table-two-rows-same-worst {where two rows have one worst point, its mark names both, in either order} -body {
+    set rows [lmap row [rows_of shared.toml] {dict unset row corners}]
+    lmap order [list $rows [lreverse $rows]] {
+        set text [narsize::report::table "Supply current" mA [values runs idd_ma] $order [corners] {miss miss}]
+        lsearch -all -inline [split $text \n] {*worst*}
+    }
+} -result {{{| tt | 1.08 | -40 | 0.6001 | worst of supply_case and supply_stretch |}} {{| tt | 1.08 | -40 | 0.6001 | worst of supply_stretch and supply_case |}}}
+
+test report-table-verdict-count {a table without one verdict a row fails} -body {
+    narsize::report::table "Supply current" mA [values runs idd_ma] [rows_of shared.toml] [corners] {pass}
+} -returnCodes error -result {the table of Supply current has 2 rows and 1 verdicts}
 
 # REPORT
 test report-figures-garbled {a figure line without a title fails} -body {
@@ -294,6 +362,22 @@ test report-write-flipped {the verdicts are signoff's, even where the figures wo
     removeDirectory flipped
 } -result {1 1}
 
+test report-write-two-rows {each row on a figure has its own bound and verdict, in either order of the configuration} -setup {
+    set run [signoff_run shared shared]
+} -body {
+    lmap file {shared.toml shared_reversed.toml} {
+        set text [narsize::report::write [file join $cases $file] [file join $cases corners.toml] \
+            [file join $run spec] [file join $cases figures.list] abc1234]
+        list [regexp {\nTarget: at most 0.61 mA, row `supply_case`. Signoff's verdict: pass.\n} $text] \
+            [regexp {\nTarget: at most 0.3 mA, row `supply_stretch`. Signoff's verdict: miss.\n} $text] \
+            [regexp {\| tt \| 1.08 \| -40 \| 0.6001 \| worst of supply_case \|} $text] \
+            [regexp {\| ss \| 1.2 \| 27 \| 0.59 \| worst of supply_stretch \|} $text] \
+            [regexp {### Phase margin\n\nNo target.\n} $text]
+    }
+} -cleanup {
+    removeDirectory shared
+} -result {{1 1 1 1 1} {1 1 1 1 1}}
+
 test report-write-no-verdicts {a signoff run without report.json fails} -setup {
     set repository [repository clean]
     set run [signoff_run noreport ""]
@@ -326,6 +410,180 @@ test report-write-missing-figure {a listed figure that no run printed fails} -se
     removeFile nosuch.list
     removeDirectory clean
 } -returnCodes error -match glob -result {run * printed no nosuch_v}
+
+# STRETCH ROWS
+set stretch [file join $cases stretch]
+
+proc stretch_rows {report pending} {
+    narsize::report::stretch_rows [file join $::stretch design.toml] [file join $::stretch limits.toml] \
+        [file join $::stretch $report] $pending
+}
+
+proc problems {entries} {
+    lmap entry $entries {
+        if {[dict get $entry problem] eq ""} continue
+        dict get $entry problem
+    }
+}
+
+# The pending list of the stretch cases, without its rows keyed DROP and with a row for each key of ADD,
+# in the suite's temporary folder.
+proc pending_list {name drop add} {
+    set lines {}
+    foreach line [split [narsize::text::contents [file join $::stretch listed.pending]] \n] {
+        regexp {^\S*} $line key
+        if {$key ni $drop} {
+            lappend lines $line
+        }
+    }
+    foreach key $add {
+        lappend lines [format "%-41s %s" $key "unmet: a row of the case"]
+    }
+    return [makeFile [join $lines \n] $name]
+}
+
+# Runs bin/narsize and gives its exit status, its standard output and its standard error.
+proc run_apart {args} {
+    set errors [file join [temporaryDirectory] narsize.err]
+    set channel [open |[list [info nameofexecutable] [file join $::root bin narsize] {*}$args 2> $errors] r]
+    set output [read $channel]
+    set status 0
+    try {
+        close $channel
+    } trap CHILDSTATUS {- options} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    set error [narsize::text::contents $errors]
+    file delete $errors
+    return [list $status [string trimright $output \n] [string trimright $error \n]]
+}
+
+test report-stretch-listed {each stretch row of both files has signoff's verdict and its pending row, and a listed miss passes} -body {
+    lmap entry [stretch_rows report.json [file join $stretch listed.pending]] {
+        list [dict get $entry name] [dict get $entry figure] [dict get $entry verdict] [dict get $entry listed] \
+            [dict get $entry problem]
+    }
+} -result {{headroom_case bench.headroom_mv {miss on the schematic} narsize:stretch:headroom_case {}} {ota_a2_gain a2.aol_db miss narsize:ota_a2:gain {}} {ota_a2_cmfb_pm a2.cmfb_pm_deg pass {} {}} {noise_stretch noise.noise_uv {miss on the schematic} narsize:stretch:noise_stretch {}} {delay_case delay.delay_ns {not measured} narsize:stretch:delay_case {}}}
+
+test report-stretch-unlisted-miss {a stretch row that misses without a pending row fails, for the wildcard rows list none} -setup {
+    set path [pending_list unlisted.pending narsize:stretch:headroom_case {}]
+} -body {
+    problems [stretch_rows report.json $path]
+} -cleanup {
+    removeFile unlisted.pending
+} -match glob -result {{stretch row headroom_case misses (miss on the schematic), and *unlisted.pending lists it by no row narsize:stretch:headroom_case}}
+
+test report-stretch-unlisted-miss-ota {an amplifier's stretch row that misses without either pending row fails} -setup {
+    set path [pending_list unlisted.pending narsize:ota_a2:gain {}]
+} -body {
+    problems [stretch_rows report.json $path]
+} -cleanup {
+    removeFile unlisted.pending
+} -match glob -result {{stretch row ota_a2_gain misses (miss), and *unlisted.pending lists it by no row narsize:stretch:ota_a2_gain or narsize:ota_a2:gain}}
+
+test report-stretch-ota-by-name {an amplifier's stretch row may also be listed by its own name} -setup {
+    set path [pending_list byname.pending narsize:ota_a2:gain narsize:stretch:ota_a2_gain]
+} -body {
+    set entries [stretch_rows report.json $path]
+    list [dict get [lindex $entries 1] listed] [problems $entries]
+} -cleanup {
+    removeFile byname.pending
+} -result {narsize:stretch:ota_a2_gain {}}
+
+test report-stretch-ota-other-split {a key that splits an amplifier's row otherwise, or names another item, does not list it} -setup {
+    set path [pending_list split.pending narsize:ota_a2:gain {narsize:ota:a2_gain narsize:ota_a2_gain:gain narsize:ota_a2:gai narsize:ota_a2:gain_db}]
+} -body {
+    problems [stretch_rows report.json $path]
+} -cleanup {
+    removeFile split.pending
+} -match glob -result {{stretch row ota_a2_gain misses (miss), and *split.pending lists it by no row narsize:stretch:ota_a2_gain or narsize:ota_a2:gain}}
+
+test report-stretch-listed-pass {a listed stretch row that passes fails, listed as narsize:ota_X:ITEM with an item of two words} -setup {
+    set path [pending_list passed.pending {} narsize:ota_a2:cmfb_pm]
+} -body {
+    problems [stretch_rows report.json $path]
+} -cleanup {
+    removeFile passed.pending
+} -match glob -result {{stretch row ota_a2_cmfb_pm passes (pass), and *passed.pending still lists it as narsize:ota_a2:cmfb_pm: drop the row}}
+
+test report-stretch-listed-pass-by-name {a stretch row that passes, listed by its own name, fails} -setup {
+    set path [pending_list passed.pending {} narsize:stretch:ota_a2_cmfb_pm]
+} -body {
+    problems [stretch_rows report.json $path]
+} -cleanup {
+    removeFile passed.pending
+} -match glob -result {{stretch row ota_a2_cmfb_pm passes (pass), and *passed.pending still lists it as narsize:stretch:ota_a2_cmfb_pm: drop the row}}
+
+test report-stretch-listed-pass-schematic {a listed stretch row that passes on the schematic fails} -body {
+    problems [stretch_rows schematic.json [file join $stretch listed.pending]]
+} -match glob -result {{stretch row headroom_case passes (pass on the schematic), and *listed.pending still lists it as narsize:stretch:headroom_case: drop the row}}
+
+test report-stretch-not-measured {a stretch row that signoff did not measure is no problem, listed or not} -setup {
+    set path [pending_list unmeasured.pending narsize:stretch:delay_case {}]
+} -body {
+    set entries [stretch_rows report.json $path]
+    list [lindex $entries end] [problems $entries] [problems [stretch_rows report.json [file join $stretch listed.pending]]]
+} -cleanup {
+    removeFile unmeasured.pending
+} -result {{name delay_case figure delay.delay_ns verdict {not measured} listed {} problem {}} {} {}}
+
+test report-stretch-absent {a stretch row that signoff's report does not judge fails} -body {
+    stretch_rows absent.json [file join $stretch listed.pending]
+} -returnCodes error -result {signoff's report judges no stretch row ota_a2_cmfb_pm}
+
+test report-stretch-no-report {a missing report fails} -body {
+    stretch_rows nosuch.json [file join $stretch listed.pending]
+} -returnCodes error -match glob -result {no signoff report at *nosuch.json}
+
+test report-stretch-garbled-report {a report that is not JSON fails} -body {
+    stretch_rows ../verdicts/garbled.json [file join $stretch listed.pending]
+} -returnCodes error -match glob -result {*garbled.json: not JSON}
+
+test report-stretch-no-pending {a missing pending list fails} -body {
+    stretch_rows report.json [file join $stretch nosuch.pending]
+} -returnCodes error -match glob -result {no pending list at *nosuch.pending}
+
+test report-stretch-garbled-pending {a pending row without its reason fails} -body {
+    stretch_rows report.json [file join $stretch garbled.pending]
+} -returnCodes error -match glob -result {*garbled.pending:3: a row needs a key and a reason: narsize:stretch:headroom_case}
+
+test report-stretch-none {configurations without a stretch row fail} -body {
+    set path [file join $cases corners.toml]
+    narsize::report::stretch_rows $path $path [file join $stretch report.json] [file join $stretch listed.pending]
+} -returnCodes error -match glob -result {no stretch row in *corners.toml or *corners.toml}
+
+test report-stretch-flag-garbled {a row whose stretch is neither true nor false fails} -setup {
+    set path [makeFile "\[\[spec\]\]\nname = \"x\"\nfigure = \"bench.idd_ma\"\nmax = 1\nstretch = yes\n" flag.toml]
+} -body {
+    narsize::report::stretch_rows $path [file join $stretch limits.toml] [file join $stretch report.json] \
+        [file join $stretch listed.pending]
+} -cleanup {
+    removeFile flag.toml
+} -returnCodes error -result {row x: stretch is neither true nor false: yes}
+
+test report-stretch-command {bin/narsize stretch prints a line a stretch row and exits 0 where the pending list agrees} -body {
+    run_apart stretch -config [file join $stretch design.toml] -limits [file join $stretch limits.toml] \
+        -report [file join $stretch report.json] -pending [file join $stretch listed.pending]
+} -result {0 {headroom_case        miss on the schematic listed as narsize:stretch:headroom_case
+ota_a2_gain          miss                  listed as narsize:ota_a2:gain
+ota_a2_cmfb_pm       pass                  not listed
+noise_stretch        miss on the schematic listed as narsize:stretch:noise_stretch
+delay_case           not measured          listed as narsize:stretch:delay_case} {}}
+
+test report-stretch-command-problems {bin/narsize stretch exits 1 and names each problem} -setup {
+    set path [pending_list problems.pending narsize:stretch:headroom_case narsize:ota_a2:cmfb_pm]
+} -body {
+    lassign [run_apart stretch -config [file join $stretch design.toml] -limits [file join $stretch limits.toml] \
+        -report [file join $stretch report.json] -pending $path] status output error
+    list $status [llength [split $output \n]] [split [string map [list $path PENDING] $error] \n]
+} -cleanup {
+    removeFile problems.pending
+} -result {1 5 {{narsize: stretch: 2 of 5 stretch rows disagree with PENDING:} {stretch row headroom_case misses (miss on the schematic), and PENDING lists it by no row narsize:stretch:headroom_case} {stretch row ota_a2_cmfb_pm passes (pass), and PENDING still lists it as narsize:ota_a2:cmfb_pm: drop the row}}}
+
+test report-stretch-command-unreadable {bin/narsize stretch exits 1 where the check cannot run} -body {
+    run_apart stretch -config [file join $stretch design.toml] -limits [file join $stretch limits.toml] \
+        -report [file join $stretch absent.json] -pending [file join $stretch listed.pending]
+} -result {1 {} {narsize: signoff's report judges no stretch row ota_a2_cmfb_pm}}
 
 # COMMIT
 test report-commit-clean {a clean tree gives its commit} -setup {

@@ -142,6 +142,16 @@ test search-checks-saturation-low {an intermediate output 0.1 mV inside its driv
     list $past [failed_at $figures]
 } -result {{{saturation_v tt/1.2/27/oa1p}} {}}
 
+test search-checks-saturation-high {an intermediate output 0.1 mV inside its load's VSDSAT and 50 mV of vdd fails} -body {
+    set figures [passing]
+    dict set figures swings oa1p {0.6 1.1}
+    set margin [saturation_margin $figures oa1p]
+    dict set figures swings oa1p [list 0.6 [expr {1.1 + $margin - 0.0499}]]
+    set past [failed_at $figures]
+    dict set figures swings oa1p [list 0.6 [expr {1.1 + $margin - 0.0501}]]
+    list [expr {$margin < 0.6 - 0.2}] $past [failed_at $figures]
+} -result {1 {{saturation_v tt/1.2/27/oa1p}} {}}
+
 test search-checks-saturation-last {the last stage's outputs are held to the rails alone} -body {
     set figures [passing]
     dict set figures swings outn {0.06 1.14}
@@ -229,6 +239,16 @@ test search-verdict-none {a sizing that meets every check is not refused} -body 
     narsize::search::verdict [list [dict create name a where x value 1 limit 2 excess 0.0]]
 } -result {}
 
+test search-margin-rows {each check's least, greatest and count past its limit, in both orders} -body {
+    set checks [list \
+        [dict create name headroom_v where a value 0.04 limit 0.05 excess 0.2] \
+        [dict create name headroom_v where b value 0.3 limit 0.05 excess 0.0] \
+        [dict create name idd_ma where a value 1.96 limit 1.95 excess 0.005] \
+        [dict create name idd_ma where b value 1.2 limit 1.95 excess 0.0] \
+        [dict create name peak_v where a value 0.95 limit {0.93 1.07} excess 0.0]]
+    list [narsize::search::margin_rows $checks] [lsort [narsize::search::margin_rows [lreverse $checks]]]
+} -result [lrepeat 2 {{| headroom_v | at least 0.05 | 0.04 | 0.3 | 1 of 2 |} {| idd_ma | at most 1.95 | 1.2 | 1.96 | 1 of 2 |} {| peak_v | 0.93 to 1.07 | 0.95 | 0.95 | 0 of 1 |}}]
+
 # SIZING FILE
 proc sizing_file {name edits} {
     set lines [split [narsize::search::choice_text $::start] \n]
@@ -261,11 +281,46 @@ foreach {name edits message} {
     long_native {^a2 {a2 {pair_current 30 pair_length 0.95 output_current 250 miller_units 4}}} {*a2 pair_length is not a number from 0.5 to 0.9: 0.95}
     no_gain {^stage_a0 {stage_a0 {capacitor 40}}} {*stage_a0 has no gain}
     extra {^order {order rc-cr-rc} ^tau {width 3}} {*unknown line width*}
+    fractional_miller {^a1 {a1 {pair_current 30 pair_length 0.70 output_current 150 miller_units 10.9}}} {search: *.search:10: a1 miller_units is not a whole number: 10.9}
+    word_miller {^a1 {a1 {pair_current 30 pair_length 0.70 output_current 150 miller_units ten}}} {search: *.search:10: a1 miller_units is not a number from 2 to 20: ten}
+    fractional_capacitor {^stage_a1 {stage_a1 {capacitor 40.5 gain 0.8}}} {search: *.search:7: stage_a1 capacitor is not a whole number: 40.5}
+    fractional_output {^output_capacitor {output_capacitor 20.2}} {search: *.search:5: output_capacitor is not a whole number: 20.2}
+    off_grid_pair {^a2 {a2 {pair_current 62 pair_length 0.70 output_current 250 miller_units 4}}} {search: *.search:11: a2 pair_current is not a whole multiple of 5: 62}
+    off_grid_output {^a2 {a2 {pair_current 30 pair_length 0.70 output_current 255 miller_units 4}}} {search: *.search:11: a2 output_current is not a whole multiple of 10: 255}
+    off_grid_length {^a2 {a2 {pair_current 30 pair_length 0.72 output_current 250 miller_units 4}}} {search: *.search:11: a2 pair_length is not a whole multiple of 0.05: 0.72}
 } {
     test search-file-$name "a sizing file that is $name fails" -body {
         narsize::search::read_choice [sizing_file $name $edits]
     } -returnCodes error -match glob -result $message
 }
+
+test search-file-whole {a count written as 10.0 and a current as 60.0 read as 10 units and 60 uA} -body {
+    set choice [narsize::search::read_choice [sizing_file whole \
+        {^a1 {a1 {pair_current 60.0 pair_length 0.70 output_current 150 miller_units 10.0}}}]]
+    set a1 [dict get $choice amplifiers a1]
+    list [dict get $a1 miller_units] [expr {[dict get $a1 pair_current] == 60e-6}]
+} -result {10 1}
+
+test search-file-grid-sized {every pair current, length and output current on the search's grid sizes in whole microns} -body {
+    set choice $start
+    set refused {}
+    for {set current 10} {$current <= 65} {incr current 5} {
+        foreach length {0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9} {
+            dict set choice amplifiers a2 pair_current [expr {double([format %de-6 $current])}]
+            dict set choice amplifiers a2 pair_length $length
+            if {[catch {narsize::ota::params_text a2 [dict get [narsize::search::sizing $choice] sizes a2]} message]} {
+                lappend refused "$current uA $length um: $message"
+            }
+        }
+    }
+    for {set current 40} {$current <= 400} {incr current 10} {
+        dict set choice amplifiers a2 output_current [expr {double([format %de-6 $current])}]
+        if {[catch {narsize::ota::params_text a2 [dict get [narsize::search::sizing $choice] sizes a2]} message]} {
+            lappend refused "output $current uA: $message"
+        }
+    }
+    set refused
+} -result {}
 
 test search-file-missing {a missing sizing file fails} -body {
     narsize::search::read_choice [file join [temporaryDirectory] nosuch.search]
@@ -354,10 +409,76 @@ test search-run-stand-in {the search lowers the cost and the excess from its sta
         [expr {[dict get $result excess] <= [dict get $first excess]}]
 } -result {1 1 1}
 
+# SIZE
+# narsize size on a sizing file, with the chain model's figures at every point given by FIGURES, a
+# command prefix called with the point.
+proc size_with {figures path folder} {
+    rename ::narsize::search::predict ::saved_predict
+    proc ::narsize::search::predict {design points} [string map [list @figures@ $figures] {
+        set predictions [dict create]
+        foreach point $points {
+            dict set predictions $point [@figures@ $point]
+        }
+        return $predictions
+    }]
+    try {
+        narsize::main size -search $path -design $folder -report "" -jobs 1 -lut [file join $::root build lut]
+    } finally {
+        rename ::narsize::search::predict ""
+        rename ::saved_predict ::narsize::search::predict
+    }
+}
+
+proc passing_at {point} {
+    passing
+}
+
+proc over_supply_at {point} {
+    set figures [passing]
+    if {$point eq {ff 1.32 85}} {
+        dict set figures idd_ma 1.96
+    }
+    return $figures
+}
+
+test search-size-round-trip {size writes the params of a sizing that meets every check, and they read back as its design} -body {
+    set folder [makeDirectory size_round_trip]
+    set path [sizing_file size_round_trip {}]
+    size_with passing_at $path $folder
+    set again [narsize::chain::read_design $folder]
+    set design [dict get $sizing design]
+    set apart {}
+    foreach key {filter order output_capacitor a0 a1 a2} {
+        if {[dict get $again $key] ne [dict get $design $key]} {
+            lappend apart $key
+        }
+    }
+    list [lsort [glob -tails -directory $folder *.params]] $apart
+} -cleanup {
+    removeDirectory size_round_trip
+} -result {{filter.params ota_a0.params ota_a1.params ota_a2.params shaper.params} {}}
+
+test search-size-refused {size refuses a sizing 10 uA over the supply margin at one point, naming it, and writes nothing} -body {
+    set folder [makeDirectory size_refused]
+    set path [sizing_file size_refused {}]
+    set code [catch {size_with over_supply_at $path $folder} message]
+    list $code $message [glob -nocomplain -directory $folder *]
+} -cleanup {
+    removeDirectory size_refused
+} -match glob -result {1 {size: the sizing in *size_refused.search fails 1 of the search's * checks at the 27 points, the farthest idd_ma at ff/1.32/85 with 1.96 against 1.95} {}}
+
+test search-size-jobs {a number of workers that is not a whole number is a usage error} -body {
+    narsize::main size -search [sizing_file size_jobs {}] -jobs two -report ""
+} -returnCodes error -result {size: -jobs needs a whole number, 0 for one a core}
+
 # COMMAND
 test search-command-order {an unknown order is a usage error} -body {
     narsize::main search -order rc-rc-cr
 } -returnCodes error -result {search: unknown order rc-rc-cr: must be one of cr-rc-rc, rc-cr-rc}
+
+test search-command-order-conflict {an order other than the start's is refused before the search runs} -body {
+    narsize::main search -order cr-rc-rc -start [file join $root tests cases search start.search] -label test -report ""
+} -returnCodes error -match glob -result {search: -order cr-rc-rc is not the order rc-cr-rc of the start *start.search}
 
 test search-command-iterations {a number of iterations that is not a whole number is a usage error} -body {
     narsize::main search -iterations 1.5

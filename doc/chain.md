@@ -44,7 +44,7 @@ The step bench runs only the real step, so the small step's bench figure comes f
 
 ## At the 27 points
 
-The model follows the noise and the supply everywhere. The noise lies 0.7 to 7.2 % under the bench's and the supply within 4.3 %. The step is harder.
+The figures in this section are from "Chain model beside the shaper's benches", which `bin/narsize compare -block shaper` wrote at commit df2c701. The model follows the noise and the supply everywhere. The noise lies 0.7 to 7.2 % under the bench's and the supply within 4.3 %. The step is harder.
 
 - The real step's peak lies 3 % or more off the bench's at 18 of the 27 points, from 18.9 % low at ff, 85 °C, 1.08 V to 16.1 % high at ss, −40 °C, 1.32 V.
 - The peak time lies past 5 % at 2 points, and the residual past 0.2 point at 7, all but one of them at 1.08 V.
@@ -54,4 +54,4 @@ The half circuit has no common mode. In the real step A0's class-A loads cannot 
 
 ## The same function in the order RC-CR-RC
 
-With the first sizing's params the order RC-CR-RC puts the gain of 3.5 into the first stage, whose output a real 1 V step drives into the rails. The model gives a peak of 0.263 V at 150.2 ns and 289.9 µVrms at tt, 27 °C, 1.2 V, and 0.224 V at 180.2 ns at ss, −40 °C, 1.08 V.
+With the first sizing's params the order RC-CR-RC puts the gain of 3.5 into the first stage, whose output a real 1 V step drives into the rails. In "Chain model beside the shaper's benches" at commit df2c701 the model gives a peak of 0.263 V at 150.2 ns and 289.9 µVrms at tt, 27 °C, 1.2 V, and 0.224 V at 180.2 ns at ss, −40 °C, 1.08 V.

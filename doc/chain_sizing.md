@@ -14,7 +14,7 @@ The chain keeps the CR-RC² function but takes it in the order RC-CR-RC. A1's lo
 | CR high-pass | A0 | Cin, 168 units | Cf0, 60 units, beside Rf0, 8 segments | 2.80 |
 | last integrator | A2 | R1b, 4 segments | C2b, 60 units, beside R2b, 8 segments | 2.00 |
 
-Each output also carries 10 units of MIM to vss. The RC products are 40.0 ns at tt, 27 °C. With the output capacitors the shaper holds 358 units a side, 37.9 pF per channel.
+Each output also carries 10 units of MIM to vss. Each stage's RC product is its feedback resistor's 8 segments against its feedback capacitor's 60 units. With the output capacitors the shaper holds 358 units a side.
 
 | amplifier | pair (µA a side) | native length (µm) | output stage (µA a side) | Cc units |
 |---|---|---|---|---|
@@ -24,9 +24,9 @@ Each output also carries 10 units of MIM to vss. The RC products are 40.0 ns at 
 
 We took these levers, each for a reason the model shows.
 
-- **Order.** In the reference's order the real 1 V step fully steers A0's pair (design review C3), and the first sizing peaked at 0.44 V. In this order the model puts A0's pair at 65 to 80 % of full steering at the 27 points for the third attempt's sizing ("Chain sizing").
+- **Order.** In the reference's order the real 1 V step fully steers A0's pair (design review C3), and the first sizing peaked at 0.44 V at tt, 27 °C, 1.2 V in the signoff run at commit ebb8cae ("Figures of the shaper at the PVT points"). In this order the model puts A0's pair at 65 to 80 % of full steering at the 27 points for the third attempt's sizing, in its report at commit 35e4d19 ("Chain sizing").
 - **Gains.** The first integrator settles at its gain times the step, so its gain stays under 1 to keep its output inside the swing at 1.08 V.
-- **Native length.** A longer native device raises its gate-source voltage and so lowers its source. At 0.7 µm the folding sources stay in saturation at ff, 85 °C, 1.08 V, where at 0.5 µm they leave it and the GBW falls.
+- **Native length.** A longer native device raises its gate-source voltage and so lowers its source, which leaves the folding sources more room at 1.08 V.
 - **Miller capacitors.** Each amplifier's first-stage noise at the output falls as its Cc grows, so every amplifier has a large Cc and the pair current that holds its GBW.
 - **Output capacitor.** A2's second stage and nulling resistor put their noise on the output over a band set by the output's capacitance, and 10 units narrow it.
 
@@ -58,9 +58,7 @@ Each run starts from a hand-written start and writes its sizing and its report (
 2. At commit 983858d, from the same start with A1 at 65 µA, 50 iterations a pass and a penalty of 10000, 141 evaluations. It ended at the first attempt's point, 338.5 µVrms with 2.065 mA at ff, 85 °C, 1.32 V and peaks of 0.875 to 0.919 V.
 3. At commit 35e4d19, from the start 5 % shorter in τ, 5 iterations a pass and a penalty of 10000, 45 evaluations. It raised A0's and A1's output stages for their drive margin and ended at 334.3 µVrms and 2.172 mA at ff, 85 °C, 1.32 V.
 
-All three traded the supply row's margin against noise and drive, and each ended over the 2.0 mA of the specification at ff, 85 °C, 1.32 V. Their start holds that row with 1.94 mA in the model, so we ran the start through signoff, and `design/chain.search` keeps the third attempt's result on record.
-
-At tt, 27 °C, 1.2 V the step bench on the start's first form (τ 42.5 ns) peaked 7 % later and 8 % higher than the model, and its noise read 9 % over the model's. The model's A2 and resistor-body groups carry most of that noise gap (narsize:miss:chain-bench-noise-bodies).
+All three traded the supply row's margin against noise and drive, and each ended over the 2.0 mA of the specification at ff, 85 °C, 1.32 V. We therefore ran their start through signoff, and `design/chain.search` keeps the third attempt's result on record. `bin/narsize size -search` refuses that result, as it fails the search's supply check.
 
 ## Figures at the 27 points
 

@@ -31,11 +31,11 @@ tcllib's nelderMead searches from several starts with the bounds mapped away and
 | units or segments | 44 | 55 | 40 | 43 | 11 | 4 | 15 | 12 | 14 |
 | value | 2.332 pF | 2.915 pF | 2.120 pF | 2.279 pF | 17.30 kΩ | 6.29 kΩ | 23.59 kΩ | 18.87 kΩ | 22.01 kΩ |
 
-The rounded design has a gain product of 3.500, time constants of 50.42, 50.00 and 50.17 ns, 19.29 pF per channel, a 0.9515 V peak at 100.40 ns for a 1 V step, a 0.362 % residual, and 202.3 µVrms at 27 °C and 221.0 µVrms at 85 °C. The optimum takes G0 at G0max. Every term after A0 grows with G2, so it then lowers G2 and raises G1 until R1a reaches its 5 kΩ floor. The whole-unit rounding costs 9.5 µVrms, because with R1a at only four segments G1 and G2 cannot keep their continuous split.
+In the same run the rounded design has a gain product of 3.500, time constants of 50.42, 50.00 and 50.17 ns, 19.29 pF per channel, a 0.9515 V peak at 100.40 ns for a 1 V step, a 0.362 % residual, and 202.3 µVrms at 27 °C and 221.0 µVrms at 85 °C. The optimum takes G0 at G0max. Every term after A0 grows with G2, so it then lowers G2 and raises G1 until R1a reaches its 5 kΩ floor. The whole-unit rounding costs 9.5 µVrms, because with R1a at only four segments G1 and G2 cannot keep their continuous split.
 
 ## Noise map
 
-`bin/narsize filter -map doc` (`make docs`) writes `doc/filter_map.csv` and `doc/filter_map.png`, the optimum's noise at 27 °C against Cmax from 10 to 60 pF for G0max of 0.5, 0.8, 1.0 and 1.5, the axes of the reference's map ("Dedicated front-end chip for BeamCal", section "Noise as function of Ctotal max and G0max"). At a given Cmax a larger G0max always helps. With G0max = 0.5 the noise stops falling past 50 pF, where the 5 kΩ bound on the input resistors holds the design back. A point whose search ends noisier than the point before keeps the earlier design, which fits the larger Cmax too, so the map is monotonic, and `tests/filter.test` checks that.
+`bin/narsize filter -map doc` (`make docs`) writes `doc/filter_map.csv` and `doc/filter_map.png`, the optimum's noise at 27 °C against Cmax from 10 to 60 pF for G0max of 0.5, 0.8, 1.0 and 1.5, the axes of the reference's map ("Dedicated front-end chip for BeamCal", section "Noise as function of Ctotal max and G0max"). In the map that `make docs` wrote at commit ebb8cae, a larger G0max always helps at a given Cmax. With G0max = 0.5 the noise stops falling past 50 pF, where the 5 kΩ bound on the input resistors holds the design back. A point whose search ends noisier than the point before keeps the earlier design, which fits the larger Cmax too, so the map is monotonic, and `tests/filter.test` checks that.
 
 ## Resistor model in the benches
 
@@ -59,7 +59,7 @@ No shaper bench exists yet, so no signoff bench uses the model so far.
 
 ## Time constant over temperature
 
-`bin/narsize tau` follows the sized design over the 27 points. Each stage's time constant is its RC product from `design/filter.params` times k(T), plus the amplifier's share (1 + G) / (2π GBW), which adds to the integrators' time constants and makes a pole of its own after A0. A0 and A1 take the GBW that the sizer predicts for their params, which leaves out the supply. A2 takes its GBW measured after extraction at each point (`doc/ota_a2_figures.md`). The run at commit 534cb71 printed this table.
+`bin/narsize tau` follows the sized design over the 27 points. Each stage's time constant is its RC product from `design/filter.params` times k(T), plus the amplifier's share (1 + G) / (2π GBW), which adds to the integrators' time constants and makes a pole of its own after A0. A0 and A1 take the GBW that the sizer predicts for their params, which leaves out the supply. A2 takes its GBW measured after extraction at each point ("Figures of A2 at the PVT points"). The run at commit 534cb71 printed this table.
 
 | process | VDD (V) | T (°C) | k(T) | A0, A1, A2 GBW (MHz) | A0 pole, τ1, τ2 (ns) | peak (ns) | residual (%) | |
 |---|---|---|---|---|---|---|---|---|

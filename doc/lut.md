@@ -64,8 +64,8 @@ At the shortest swept length, |VDS| = 0.6 V and VSB = 0, with a curve for each c
 - `doc/lut_pfet_01v8_lvt.png`
 - `doc/lut_nfet_03v3_nvt.png`
 
-The native device at 0.5 µm reaches only 8 to 10 in gm/gds at |VDS| = 0.6 V in moderate inversion, which is why A2's first stage loses signal current at its fold node.
+In the plots that `make docs` drew at commit ebb8cae, the native device at 0.5 µm reaches only 8 to 10 in gm/gds at |VDS| = 0.6 V in moderate inversion, which is why A2's first stage loses signal current at its fold node.
 
 ## Time
 
-The whole table set, 27 decks, took 74.8 s with two ngspice runs at once (`bin/narsize lut -jobs 2 -out build/lut_bench` at commit 6682a7a, on an 8-core machine limited to two runs at once). The sweeps at the bin edges added about 10 % to the 66.4 s of the earlier lengths. This is a benchmark, not a test, and CI allows 60 minutes on 2 cores for everything.
+The whole table set, 27 decks, took 74.8 s with two ngspice runs at once (`bin/narsize lut -jobs 2 -out build/lut_bench` at commit 6682a7a, on an 8-core machine limited to two runs at once). The sweeps at the bin edges added about 13 % to the 66.4 s that the same command took on the earlier lengths at commit 2434154. This is a benchmark, not a test, and CI allows 60 minutes on 2 cores for everything.

@@ -1,6 +1,6 @@
 # Amplifier sizing
 
-`bin/narsize size` (`make size`) sizes the three amplifiers of the shaper for the filter's time constant over temperature and writes `design/ota_a0.params`, `design/ota_a1.params`, `design/ota_a2.params` and `design/filter.params`. The schematics and A2's layout are generated from those files. It reads the device tables of step 1, the filter problem of step 2 and the hand-set targets in `design/narsize.targets`. `doc/ota_predictions.md` holds its predictions at every corner and temperature, and `doc/ota_compare.md` the amplifiers' own ngspice benches beside them.
+`bin/narsize size` (`make size`) sizes the three amplifiers of the shaper for the filter's time constant over temperature and writes `design/ota_a0.params`, `design/ota_a1.params`, `design/ota_a2.params` and `design/filter.params`. The schematics and A2's layout are generated from those files. It reads the device tables of step 1, the filter problem of step 2 and the hand-set targets in `design/narsize.targets`. "Predicted figures of A0, A1 and A2" holds its predictions at every corner and temperature, and "The amplifiers' benches beside the sizer's predictions" the amplifiers' own ngspice benches beside them.
 
 ## Method
 
@@ -23,7 +23,7 @@ The run at commit f9c7b94 (`make docs`) chose an RC time constant of 36.15 ns, a
 | A1 | 3.50 | 21.9 | 25 | 7 | 40 | 0.235 |
 | A2 | 1.25 | 40.0 | 25 | 6 | 120 | 0.395 |
 
-With the predicted time constants the cascade holds the window at all nine corners and temperatures, and so at the 27 points, since the supply does not enter the model: peaks from 102.4 to 113.8 ns and residuals from 0.50 to 0.91 %. The shaper's own step bench on the extracted shaper, pending under frontend:spec:peaking_time and frontend:spec:residual, remains the test of it.
+In the predictions that `bin/narsize size` wrote at commit ebb8cae ("Predicted figures of A0, A1 and A2"), the cascade holds the window at all nine corners and temperatures, and so at the 27 points, since the supply does not enter the model: peaks from 100.6 to 111.3 ns and residuals from 0.38 to 0.73 %. The shaper's own step bench on the extracted shaper, pending under frontend:spec:peaking_time and frontend:spec:residual, remains the test of it.
 
 A2 rebuilt from these sizes passes signoff's drc, lvs and pex, and its stretch rows at the 27 points (run at commit f9c7b94, see the A2 note) meet every target but the noise.
 
@@ -42,7 +42,7 @@ Five cases miss and stay in the suite as listed misses.
 - A0's noise is predicted 34 % high and its time constant 7.7 % low. A0's time constant is the 45° point of its amplifier's part of the response, a short pole that the compensation uses, and A0's noise gain changes from 1 at low frequencies to (Cin + Cf0)/Cf0 above the high-pass corner, which the model follows less well than the integrators'.
 - Every amplifier's open-loop gain is predicted 3.6 to 9.8 dB low. With the bench's own load the model is still about 6 dB low for all three. In one look at ngspice's operating point of each amplifier at that point, not kept as a test, the first stage's gain is 36.4 against the model's 27.7, and the cascodes carry 11 µA where the model takes 15 µA, so the first stage's output resistance and the fold-node division are where the model errs. A2's open-loop bench also leaves out the R2b + R1b path that the model counts.
 
-Over all 27 points (`doc/ota_compare.md`, run at commit f9c7b94) the largest misses are at 1.08 and 1.32 V, which the predictions leave out. At ff, 85 °C, 1.08 V GBW falls 19 to 30 % under the prediction and the time constants rise 17 to 38 % over it. The currents stay within 12 % everywhere, and the noise within 31 %.
+Over all 27 points ("The amplifiers' benches beside the sizer's predictions", run at commit f9c7b94) the largest misses are at 1.08 and 1.32 V, which the predictions leave out. At ff, 85 °C, 1.08 V GBW falls 19 to 30 % under the prediction and the time constants rise 17 to 38 % over it. The currents stay within 12 % everywhere, and the noise within 31 %.
 
 `tests/ota_noise.test` compares the noise model with ngspice's .noise of A2's schematic in its stage at tt, 27 °C, 1.2 V, device group by device group. The same run at commit 7e2b567 printed these figures.
 
@@ -57,5 +57,5 @@ Over all 27 points (`doc/ota_compare.md`, run at commit f9c7b94) the largest mis
 
 ## Open
 
-- The pair currents are hand-set targets, so the sizing does not yet trade current against the output noise. A2's noise misses its 146 µVrms share at every point, and A1 alone is predicted near 300 µVrms. This stays as narsize:ota_sizing.
+- The pair currents are hand-set targets, so the sizing does not yet trade current against the output noise. In the signoff run at commit ebb8cae A2's noise misses its 146 µVrms share at every point, and in "Predicted figures of A0, A1 and A2" at commit f9c7b94 A1 alone is predicted near 300 µVrms. This stays as narsize:ota_sizing.
 - A0 and A1 have schematics but no layout yet.

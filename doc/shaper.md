@@ -37,7 +37,7 @@ Every shaper bench is a signoff command bench that passes `$SIGNOFF_NETLIST` thr
 The kit's res_xhigh_po body is a resistance that depends on its own voltage, and it turns negative a few volts across a short segment. ngspice's operating point therefore finds, from point to point and method to method, solutions with nodes tens of volts outside the supply or with the outputs at a rail. We hold every operating point to the state that the shaper reaches after the start-up ramp.
 
 - Each of the step, noise and supply benches first ramps the supply and the reference from zero in 2 µs, lets the shaper settle for 8 µs and writes the node voltages. In runs outside the benches on the schematic of commit 69cdf4d, at tt, 27 °C, 1.2 V, ss, −40 °C, 1.08 and 1.32 V and ff, 85 °C, 1.32 V, this state agreed at every shaper node to the printed digits with the one after the start-up bench's 10 µs ramp and 30 µs. The state must have its output common mode within 0.1 V of VCM and every shaper node inside the supply by 50 mV.
-- The bench then solves the operating point by source stepping, by gmin stepping, or by Newton from the power-up state, in that order, and takes the first whose every node lies within 5 mV of the power-up state with a positive supply current. The bench prints which way it took, and if none is left the point fails. In the run below, 208 of the 219 operating points of the shaper's and A2's benches came by source stepping, 6 by gmin stepping and 5 by Newton from the power-up state.
+- The bench then solves the operating point by source stepping, by gmin stepping, or by Newton from the power-up state, in that order, and takes the first whose every node lies within 5 mV of the power-up state with a positive supply current. The bench prints which way it took, and if none is left the point fails. In the signoff run at commit ebb8cae, 208 of the 219 operating points of the shaper's and A2's benches came by source stepping, 6 by gmin stepping and 5 by Newton from the power-up state.
 - A fresh noise analysis solves its operating point as a fresh `op` does, so each analysis runs in a fresh circuit with the options of the way that was taken. A transient solves its own operating point another way, so the step bench also holds every node at the edge to the power-up state within 5 mV. In the run at commit b651dea, at ss, −40 °C, 1.32 V, the transient's own solution missed it after a checked `op` in the same circuit, and the bench read an 8 µV peak.
 - A transient started from the power-up state with `uic` is no way round, since ngspice writes no voltage for the devices' inner body nodes and starts them at 0 V. The step bench of commit f26328c did that, and its peak came out 3.4 % high at tt, 27 °C, 1.2 V and 26 % low at ss, −40 °C, 1.32 V.
 
@@ -94,7 +94,7 @@ Each figure that signoff reads from these benches is compared once with narsize'
 | noise at 27 and 85 °C | noise, the filter's passives alone | narsize's resistor-noise sum | 216.0 against 216.1 and 236.0 against 236.1 µVrms, within 5 % |
 | supply at tt, 27 °C, 1.2 V | supply, the shaper | the sum of the 31 vdd branches of its operating point, the reference and the divider's top body | 0.9592 against 0.9593 mA, within 2 % |
 
-The tests are in `tests/filter_bench.test` and `tests/bench.test`. The residual comparison is weak, since the ideal-amplifier filter has almost no residual at 554 ns.
+The tests are in `tests/filter_bench.test` and `tests/bench.test`, and the figures are those that the suites printed in a clean-clone CI run of commit 5a20381. The residual comparison is weak, since the ideal-amplifier filter has almost no residual at 554 ns.
 
 ## A2 in its stage
 
