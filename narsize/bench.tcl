@@ -5,6 +5,8 @@ package require narsize::resistor_model
 
 namespace eval ::narsize::bench {
     variable settings {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP SIGNOFF_VDD}
+    # Folder of kept power-up states, or none
+    variable kept ""
 }
 
 # ENVIRONMENT
@@ -242,11 +244,49 @@ proc ::narsize::bench::settle {settings cells power_up} {
     set folder [file join [dict get $settings folder] power_up]
     set deck [deck [dict get $power_up title] [dict get $settings header] $cells [dict get $power_up circuit] \
         [settle_control [dict get $power_up duration]] [dict get $settings temp]]
-    narsize::spice::batch $folder $deck
+    set entry [kept_entry [dict get $settings header] $deck]
+    if {$entry ne "" && [file isfile [file join $entry state.ic]]} {
+        narsize::spice::write_deck $folder $deck
+        file copy [file join $entry state.ic] $folder
+        set channel [open [file join $folder kept] w]
+        puts $channel "state.ic is that of the same deck in $entry"
+        close $channel
+    } else {
+        narsize::spice::batch $folder $deck
+        if {$entry ne ""} {
+            keep $entry [file join $folder state.ic]
+        }
+    }
     set state [read_state [file join $folder state.ic]]
     check_state $state [dict get $power_up nodes] [dict get $power_up outputs] [dict get $power_up reference] \
         [dict get $settings vdd]
     return $state
+}
+
+# KEPT POWER-UPS
+# Every bench of a cell at one point runs the same power-up, so its state is kept by a digest of the
+# deck and of the header it includes, which holds the corner, temperature, supply and options. The
+# comment lines are left out, since signoff names the bench in a comment of the cells.
+proc ::narsize::bench::kept_entry {header deck} {
+    variable kept
+    if {$kept eq ""} {
+        return ""
+    }
+    package require sha256
+    regsub -all -line {^\*.*$} [string map [list $header header] $deck] "" text
+    set digest [sha2::sha256 -hex "[narsize::text::contents $header]\n$text"]
+    return [file join $kept $digest]
+}
+
+# Benches at other points may keep theirs at the same time, so each entry is written whole, then named.
+proc ::narsize::bench::keep {entry state} {
+    set partial $entry.[pid]
+    file delete -force $partial
+    file mkdir $partial
+    file copy $state $partial
+    if {[catch {file rename $partial $entry}]} {
+        file delete -force $partial
+    }
 }
 
 # OPERATING POINT
@@ -384,10 +424,24 @@ proc ::narsize::bench::judge_rest {nodes prefix output state what} {
 }
 
 # RUN
+# A command bench takes one option, -kept FOLDER, where it keeps power-up states for the other benches
+# of the same run.
+proc ::narsize::bench::kept_option {arguments} {
+    if {![llength $arguments]} {
+        return ""
+    }
+    if {[llength $arguments] != 2 || [lindex $arguments 0] ne "-kept" || [lindex $arguments 1] eq ""} {
+        error "usage: tclsh BENCH ?-kept FOLDER?, not: $arguments"
+    }
+    return [file normalize [lindex $arguments 1]]
+}
+
 # Runs SCRIPT with the environment as the variable settings in the caller, and turns any error into one
 # line on stderr and exit status 1, which voids the point.
 proc ::narsize::bench::main {label script} {
+    variable kept
     try {
+        set kept [kept_option $::argv]
         uplevel 1 [list set settings [environment]]
         uplevel 1 $script
     } on error message {

@@ -92,8 +92,8 @@ proc failure_blocks {output} {
 }
 
 # Each file runs in its own tclsh, in a folder of its own under build/tests where its temporary
-# files land, and its output is passed through as it comes.
-proc run_file {path} {
+# files land. Files run side by side, so each file's output is held and printed whole when it ends.
+proc start_file {path} {
     set path [file normalize $path]
     set folder [file join $::root build tests [file rootname [file tail $path]]]
     file delete -force $folder
@@ -105,11 +105,24 @@ proc run_file {path} {
     } finally {
         cd $here
     }
-    set output ""
+    fconfigure $channel -blocking 0
+    dict set ::running $channel [dict create path $path output ""]
+    fileevent $channel readable [list read_file $channel]
+}
+
+proc read_file {channel} {
     while {[gets $channel line] >= 0} {
-        puts $line
-        append output $line \n
+        dict with ::running $channel {
+            append output $line \n
+        }
     }
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set path [dict get $::running $channel path]
+    set output [dict get $::running $channel output]
+    dict unset ::running $channel
     set problems {}
     try {
         close $channel
@@ -118,7 +131,13 @@ proc run_file {path} {
     } on error message {
         lappend problems $message
     }
+    puts -nonewline $output
+    flush stdout
+    dict set ::results $path [file_result $output $problems]
+    set ::finished $path
+}
 
+proc file_result {output problems} {
     set summaries [regexp -all -inline -line \
         {^\S+:\tTotal\t(\d+)\tPassed\t(\d+)\tSkipped\t(\d+)\tFailed\t(\d+)$} $output]
     set blocks [failure_blocks $output]
@@ -152,12 +171,27 @@ proc run_file {path} {
     return $result
 }
 
+proc run_files {files jobs} {
+    set ::running [dict create]
+    set ::results [dict create]
+    set waiting $files
+    while {[llength $waiting] || [dict size $::running]} {
+        while {[llength $waiting] && [dict size $::running] < $jobs} {
+            start_file [lindex $waiting 0]
+            set waiting [lrange $waiting 1 end]
+        }
+        vwait ::finished
+    }
+    return $::results
+}
+
 # OPTIONS
-set usage "tclsh tests/all.tcl ?-testdir FOLDER? ?-pending FILE? ?-suites NAMES?"
+set usage "tclsh tests/all.tcl ?-testdir FOLDER? ?-pending FILE? ?-suites NAMES? ?-jobs N?"
 set spec [list \
     [list testdir.arg [file join $root tests] "folder of the .test files"] \
     [list pending.arg [file join $root signoff pending] "pending list with the narsize:miss rows"] \
     [list suites.arg [join $suites] "names of the suites that the folder must hold"] \
+    [list jobs.arg 2 "suites that run at once"] \
 ]
 try {
     set options [cmdline::getoptions argv $spec $usage]
@@ -165,6 +199,10 @@ try {
         error "unexpected arguments: $argv\n$usage"
     }
     set suites [lsort -unique [dict get $options suites]]
+    set jobs [dict get $options jobs]
+    if {![string is digit -strict $jobs] || $jobs < 1} {
+        error "-jobs needs a whole number of at least 1: $jobs"
+    }
 } on error message {
     puts stderr $message
     puts "0 passed, 1 failed"
@@ -205,8 +243,9 @@ set passed 0
 set failed 0
 set skipped 0
 set blocks {}
+set results [run_files $files $jobs]
 foreach file $files {
-    set result [run_file $file]
+    set result [dict get $results [file normalize $file]]
     incr passed [dict get $result passed]
     incr failed [dict get $result failed]
     incr skipped [dict get $result skipped]

@@ -12,7 +12,7 @@ set header [makeFile [join [list "* tt temp=27 vdd=1.2" \
     ".option rshunt=1e12 itl1=500" ".temp 27" ".param vdd=1.2"] \n] header.spice $folder]
 
 # Runs benches/NAME.tcl on NETLIST as signoff would, and gives its exit status and its output.
-proc run_script {name netlist {overrides {}}} {
+proc run_script {name netlist {overrides {}} {arguments {}}} {
     set run [file join $::folder run-$name]
     file delete -force $run
     file mkdir $run
@@ -21,7 +21,7 @@ proc run_script {name netlist {overrides {}}} {
         array set ::env [list SIGNOFF_HEADER $::header SIGNOFF_NETLIST $netlist SIGNOFF_DIR $run \
             SIGNOFF_TEMP 27 SIGNOFF_VDD 1.2]
         array set ::env $overrides
-        set status [catch {exec tclsh [file join $::root benches $name.tcl] 2>@1} output]
+        set status [catch {exec tclsh [file join $::root benches $name.tcl] {*}$arguments 2>@1} output]
         regsub {\nchild process exited abnormally$} $output "" output
         return [list $status $output]
     } finally {
@@ -240,6 +240,117 @@ test bench-no-resistor {a netlist without a res_xhigh_po body fails, since the m
         "Rtop vdd vcm 70k" "Rbottom vcm vss 70k" ".ends shaper"] \n] plain.spice $folder]
     run_script supply $netlist
 } -result {1 {supply: netlist: no res_xhigh_po instance}}
+
+# KEPT POWER-UPS
+set kept_offset 0
+# settle with a stand-in ngspice that counts its runs and writes STATE, or fails where STATE is empty.
+proc settle_kept {kept run header {state ".ic v(outp) = 0.54\n.ic v(outn) = 0.54\n.ic v(xdut.vcm) = 0.54\n.ic v(ibias) = 0.7"}} {
+    set ::kept_state $state
+    set cells [narsize::text::contents [offset_netlist kept.spice $::kept_offset]]
+    set cells "* The cells of bench $run\n$cells"
+    set power_up [narsize::shaper_bench::power_up $cells]
+    set settings [dict create folder [file join $::folder $run] header $header temp 27 vdd 1.2]
+    set saved $narsize::bench::kept
+    set narsize::bench::kept $kept
+    rename ::narsize::spice::batch ::narsize::spice::real_batch
+    proc ::narsize::spice::batch {folder text} {
+        incr ::kept_runs
+        narsize::spice::write_deck $folder $text
+        if {$::kept_state eq ""} {
+            error "ngspice in $folder ended with exit status 1"
+        }
+        set channel [open [file join $folder state.ic] w]
+        puts $channel $::kept_state
+        close $channel
+        return ""
+    }
+    try {
+        return [narsize::bench::settle $settings $cells $power_up]
+    } finally {
+        rename ::narsize::spice::batch {}
+        rename ::narsize::spice::real_batch ::narsize::spice::batch
+        set narsize::bench::kept $saved
+    }
+}
+
+test bench-kept-again {the same power-up at the same point runs once, and the second run folder names the kept state} -body {
+    set kept [file join $folder kept_again]
+    set ::kept_runs 0
+    set first [settle_kept $kept first_run $header]
+    set second [settle_kept $kept second_run $header]
+    list $::kept_runs [expr {$first eq $second}] [llength [glob -directory $kept *]] \
+        [file exists [file join $folder first_run power_up kept]] \
+        [string match "state.ic is that of the same deck in $kept/*" [narsize::text::contents [file join $folder second_run power_up kept]]] \
+        [file exists [file join $folder second_run power_up deck.sp]]
+} -result {1 1 1 0 1 1}
+
+test bench-kept-cells {cells that differ in a comment share a power-up, and cells that differ in a value do not} -body {
+    set kept [file join $folder kept_cells]
+    set ::kept_runs 0
+    settle_kept $kept cells_first $header
+    settle_kept $kept cells_second $header
+    set shared $::kept_runs
+    set ::kept_offset 0.001
+    try {
+        settle_kept $kept cells_third $header
+    } finally {
+        set ::kept_offset 0
+    }
+    list $shared $::kept_runs
+} -result {1 2}
+
+test bench-kept-point {a header of another point runs its own power-up} -body {
+    set kept [file join $folder kept_point]
+    set other [makeFile [string map {temp=27 temp=85 ".temp 27" ".temp 85"} [narsize::text::contents $header]] header_85.spice $folder]
+    set ::kept_runs 0
+    settle_kept $kept point_first $header
+    settle_kept $kept point_second $other
+    list $::kept_runs [llength [glob -directory $kept *]]
+} -result {2 2}
+
+test bench-kept-failed {a power-up that fails is not kept, and runs again} -body {
+    set kept [file join $folder kept_failed]
+    set ::kept_runs 0
+    list [catch {settle_kept $kept failed_first $header ""}] [glob -nocomplain -directory $kept *] \
+        [catch {settle_kept $kept failed_second $header ""}] $::kept_runs
+} -result {1 {} 1 2}
+
+test bench-kept-empty-entry {an entry without its state runs the power-up again} -body {
+    set kept [file join $folder kept_empty]
+    set ::kept_runs 0
+    settle_kept $kept empty_first $header
+    file delete [file join [lindex [glob -directory $kept *] 0] state.ic]
+    settle_kept $kept empty_second $header
+    set ::kept_runs
+} -result 2
+
+test bench-kept-off {with no folder for kept states every power-up runs} -body {
+    set ::kept_runs 0
+    settle_kept "" off_first $header
+    settle_kept "" off_second $header
+    list $::kept_runs [file exists [file join $folder off_second power_up kept]]
+} -result {2 0}
+
+test bench-kept-command {a command bench given -kept keeps its power-up there, and a second bench at the point reads it} -body {
+    set netlist [offset_netlist kept_command.spice 0.0123]
+    set kept [file join $folder kept_command]
+    lassign [run_script supply $netlist {} [list -kept $kept]] first
+    lassign [run_script noise $netlist {} [list -kept $kept]] second
+    list $first $second [file exists [file join $folder run-supply power_up kept]] \
+        [file exists [file join $folder run-noise power_up kept]] [llength [glob -directory $kept *]]
+} -result {0 0 0 1 1}
+
+test bench-kept-command-without {a command bench without -kept keeps nothing and reads nothing} -body {
+    set netlist [offset_netlist kept_without.spice 0.0124]
+    lassign [run_script supply $netlist] first
+    lassign [run_script noise $netlist] second
+    list $first $second [file exists [file join $folder run-noise power_up kept]]
+} -result {0 0 0}
+
+test bench-kept-command-usage {a command bench refuses any other argument} -body {
+    list [run_script supply [offset_netlist kept_usage.spice 0] {} {-kept}] \
+        [run_script supply [offset_netlist kept_usage.spice 0] {} {-keep build}]
+} -result {{1 {supply: usage: tclsh BENCH ?-kept FOLDER?, not: -kept}} {1 {supply: usage: tclsh BENCH ?-kept FOLDER?, not: -keep build}}}
 
 # SUPPLY
 # The supply bench on the shaper against the sum of the currents that the operating point gives every

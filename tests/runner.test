@@ -119,4 +119,42 @@ test runner-unparsed-block-fails {a failure block without a finding that tcltest
     run_runner unparsed unparsed.pending unparsed
 } -result {1 {0 passed, 2 failed}}
 
+# Runs tests/all.tcl and gives its exit status and whole output.
+proc runner_output {folder pending suites args} {
+    set command [list [info nameofexecutable] [file join $::root tests all.tcl] \
+        -testdir [file join $::cases $folder] -pending [file join $::cases $pending] \
+        -suites $suites {*}$args]
+    set channel [open |[concat $command [list 2>@1]] r]
+    set output [read $channel]
+    set status 0
+    try {
+        close $channel
+    } trap CHILDSTATUS {- options} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    return [list $status $output]
+}
+
+# The lines that a suite writes, in the order they reach the runner's output.
+proc suite_lines {output} {
+    regexp -all -inline -line {^(?:first|second) line \d$} $output
+}
+
+test runner-side-by-side {two suites at once are counted together, and each one's lines come out whole} -body {
+    lassign [runner_output pair unlisted.pending {first second} -jobs 2] status output
+    set lines [suite_lines $output]
+    set order [lsort -unique [lmap line $lines {lindex $line 0}]]
+    list $status [lindex [split [string trimright $output \n] \n] end] [llength $lines] \
+        [expr {[lrange $lines 0 3] eq [lmap step {1 2 3 4} {list [lindex $lines 0 0] line $step}]}] $order
+} -result {0 {2 passed, 0 failed} 8 1 {first second}}
+
+test runner-one-at-a-time {one job runs the suites in turn, to the same count} -body {
+    lassign [runner_output pair unlisted.pending {first second} -jobs 1] status output
+    list $status [lindex [split [string trimright $output \n] \n] end] [suite_lines $output]
+} -result {0 {2 passed, 0 failed} {{first line 1} {first line 2} {first line 3} {first line 4} {second line 1} {second line 2} {second line 3} {second line 4}}}
+
+test runner-jobs-refused {a number of jobs that is not a whole number of at least 1 fails the run} -body {
+    list [run_runner clean unlisted.pending clean "" -jobs 0] [run_runner clean unlisted.pending clean "" -jobs two]
+} -result {{2 {0 passed, 1 failed}} {2 {0 passed, 1 failed}}}
+
 cleanupTests

@@ -31,7 +31,7 @@ make test    # builds the device tables, then runs the tcltest suites, closing w
 
 The flow writes no note or plot. `make docs` writes the committed plots, the filter map, the prediction tables, the figures of A2 and of the shaper and the chain model beside the shaper's benches, each naming the commit it was made at, so it refuses a tree with uncommitted changes. The figures come from the last `signoff run`, which must be of the same commit.
 
-A tcltest case that fails by its comparison and is listed as `narsize:miss:NAME` in `signoff/pending` is a known miss. It is counted as failed but does not fail `make test`. A listed case that fails by an error, a skipped case, a suite without cases and a suite missing from the list in `tests/all.tcl` all fail the run, and so does a set `TCLTEST_OPTIONS`.
+`tests/all.tcl` runs two suites at a time (`-jobs N` sets the count) and prints each suite's output whole when the suite ends. A tcltest case that fails by its comparison and is listed as `narsize:miss:NAME` in `signoff/pending` is a known miss. It is counted as failed but does not fail `make test`. A listed case that fails by an error, a skipped case, a suite without cases and a suite missing from the list in `tests/all.tcl` all fail the run, and so does a set `TCLTEST_OPTIONS`.
 
 ## Folders
 
@@ -41,7 +41,7 @@ A tcltest case that fails by its comparison and is listed as `narsize:miss:NAME`
 | `design/` | the search's start and the first sizing's targets, written by hand, the chain sizing that `bin/narsize search` writes and the params that `bin/narsize size` writes |
 | `xschem/` | the schematic generator and the generated schematics |
 | `layout/` | Magic Tcl generators and the guard-ring check |
-| `benches/` | the benches that signoff runs, each a command that passes signoff's netlist through the resistor model |
+| `benches/` | the benches that signoff runs, each a command that passes signoff's netlist through the resistor model and keeps its power-up state for the other benches at the same point |
 | `signoff/` | `frontend.toml`, the locked limits and the pending list |
 | `doc/` | design notes, the design review table and run reports |
 | `tests/` | tcltest suites and their inputs |
