@@ -7,9 +7,12 @@ narsize::bench::main shaper_startup {
     set outputs [dict create]
     foreach case {symmetric asymmetric} {
         set deck [narsize::bench::deck "shaper start-up, $case" [dict get $settings header] $cells \
-            [narsize::shaper_bench::startup_circuit [expr {$case eq "asymmetric"}]] \
-            [narsize::shaper_bench::startup_control] [dict get $settings temp]]
+            [narsize::shaper_bench::startup_circuit [expr {$case eq "asymmetric"}] "" \
+                [dict get $narsize::shaper_bench::kick_rails $case]] \
+            [narsize::shaper_bench::startup_control 1] [dict get $settings temp]]
         dict set outputs $case [narsize::spice::batch [file join [dict get $settings folder] $case] $deck]
     }
-    narsize::bench::print [narsize::shaper_bench::startup_figures $outputs]
+    lassign [narsize::shaper_bench::kick_figures $outputs [dict get $settings vdd]] kicks kinds
+    narsize::bench::print [dict merge [narsize::shaper_bench::startup_figures $outputs] $kicks]
+    puts "after each kick: [join $kinds {; }]"
 }

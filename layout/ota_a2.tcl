@@ -62,6 +62,13 @@ proc ::ota_a2::build {root output} {
     lappend row [layout::device_block [device sink_n] $slot]
     lappend row [layout::device_block [device driver_n]]
     lappend rows [dict create name nmos gap 0.6 blocks $row]
+    # Start-up detector and clamps in a row of their own above the NMOS. Their drops find
+    # room in the channel only with slots wider than the others.
+    lappend rows [dict create name start gap 0.6 blocks [list \
+        [layout::device_block [device start_clamp_p] 4.8] \
+        [layout::device_block [device start_sense] 4.8] \
+        [layout::device_block [device start_clamp_n] 4.8] \
+    ]]
 
     # PMOS with the bulk on their source, each in its own well
     set row {}
@@ -78,6 +85,7 @@ proc ::ota_a2::build {root output} {
     lappend rows [dict create name sources gap 0.6 blocks $row]
     lappend rows [dict create name loads gap 0.6 blocks [list \
         [layout::device_block [device load_p]] \
+        [layout::device_block [device start_source] $slot] \
         [layout::device_block [device load_n]] \
     ]]
 

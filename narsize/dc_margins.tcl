@@ -49,8 +49,9 @@ proc ::narsize::dc_margins::mos_devices {text cell} {
             error "netlist: a MOS instance needs four nets before its model: $line"
         }
         lassign [lrange $words 1 4] drain gate source
-        # A dummy with drain and source on one net carries no current and has no margin to keep.
-        if {$drain eq $source} {
+        # A dummy with drain and source on one net carries no current and has no margin to keep, nor
+        # does the start-up detector, whose node start sits at a rail at the operating point.
+        if {$drain eq $source || "start" in [list $drain $source]} {
             continue
         }
         lappend devices [dict create instance $first model $model nets [lrange $words 1 4]]

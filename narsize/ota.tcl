@@ -659,7 +659,10 @@ proc ::narsize::ota::params_groups {sizes} {
         error_pair          [list width 16 length 0.5 fingers 2] \
         error_fold_source   [list width 30 length 1 fingers 6] \
         error_cascode       [list width 20 length 0.5 fingers 4] \
-        error_diode         [list width 4 length 2 fingers 1]]
+        error_diode         [list width 4 length 2 fingers 1] \
+        start_source        [list width 2 length 2 fingers 1] \
+        start_sense         [list width 16 length 0.5 fingers 2] \
+        start_clamp         [list width 2 length 8 fingers 1]]
     return $groups
 }
 

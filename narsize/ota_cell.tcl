@@ -77,6 +77,9 @@ proc ::narsize::ota_cell::group {params name kind} {
 proc ::narsize::ota_cell::devices {params} {
     variable models
     set devices {}
+    # The start-up circuit is off at the operating point, where start_sense, its gate on the output
+    # common mode, holds start at vss against start_source. When the outputs sit near vss, as in the
+    # second state of a starved pair, start rises and the clamps pull both o1 nodes down.
     set mos {
         bias_diode          bias    nmos    {ibias ibias vss vss}
         pmos_bias_sink      bias    nmos    {pb ibias vss vss}
@@ -108,6 +111,10 @@ proc ::narsize::ota_cell::devices {params} {
         error_cascode:reference cmfb pmos   {ed pc er er}
         error_diode:sense   cmfb    nmos    {cmc cmc vss vss}
         error_diode:reference cmfb  nmos    {ed ed vss vss}
+        start_source        start   pmos    {start pb vdd vdd}
+        start_sense         start   nmos    {start cms vss vss}
+        start_clamp:p       start   nmos    {o1p start vss vss}
+        start_clamp:n       start   nmos    {o1n start vss vss}
     }
     variable lengths
     variable source_length

@@ -18,6 +18,17 @@ namespace eval ::narsize::shaper_bench {
     variable ramp 10e-6
     variable settle 30e-6
     variable asymmetry_v 0.05
+    # Kicks: after the start-up, each amplifier's outputs in turn are held at a rail for 1 us, which must
+    # bring them within 30 mV of it, and every stage output is read 30 us after the release. The
+    # symmetric case kicks to vss and the asymmetric case to vdd. The drivers need 1 Ohm to be held at
+    # vdd. Released from vss through 1 Ohm, ngspice's transient left nodes tens of volts outside the
+    # supply at tt, -40 C, 1.32 V, so the low kick goes through 100 Ohm.
+    variable kick_on {vss 100 vdd 1}
+    variable kick_width 1e-6
+    variable kick_wait 30e-6
+    variable kick_reach 0.03
+    variable kick_rails {symmetric vss asymmetric vdd}
+    variable stage_outputs {a0 {xdut.oa0p xdut.oa0n} a1 {xdut.oa1p xdut.oa1n} a2 {outp outn}}
     # The power-up that operating points are held to is shorter. The shaper's nodes reach the same
     # printed digits 8 us after a 2 us ramp as 30 us after a 10 us one.
     variable state_ramp 2e-6
@@ -142,6 +153,10 @@ proc ::narsize::shaper_bench::step_figures {output nodes vdd} {
     set index 0
     foreach node $nodes {
         incr index
+        # The start-up detector's node rests at a rail by design, so it has no headroom to keep.
+        if {[string match *.start $node]} {
+            continue
+        }
         foreach rail {vss vdd} distance [list [dict get $values node${index}_low] \
                 [expr {$vdd - [dict get $values node${index}_high]}]] {
             if {$least eq "" || $distance < $least} {
@@ -349,7 +364,7 @@ proc ::narsize::shaper_bench::supply_circuit {} {
 # node discharged. The inputs follow VDD/2, as a source at the shaper's common mode would, since in the
 # order RC-CR-RC they set the first stage's operating point. In the asymmetric case inp is held 50 mV
 # above inn until the ramp ends, then let go with a 1 us edge.
-proc ::narsize::shaper_bench::startup_circuit {asymmetric {length ""}} {
+proc ::narsize::shaper_bench::startup_circuit {asymmetric {length ""} {rail ""}} {
     variable ramp
     variable asymmetry_v
     variable reference
@@ -357,23 +372,145 @@ proc ::narsize::shaper_bench::startup_circuit {asymmetric {length ""}} {
         set length $ramp
     }
     set offset [expr {$asymmetric ? $asymmetry_v : 0}]
-    return [join [list \
+    set lines [list \
         [dut [format "pwl(0 0 %g {vdd})" $length] [format "pwl(0 0 %g %s)" $length $reference]] \
         [format "vinp inp 0 pwl(0 %g %g {vdd/2+%g} %g {vdd/2})" $offset $length $offset [expr {$length + 1e-6}]] \
-        [format "vinn inn 0 pwl(0 0 %g {vdd/2})" $length]] \n]
+        [format "vinn inn 0 pwl(0 0 %g {vdd/2})" $length]]
+    if {$rail ne ""} {
+        lappend lines [kick_circuit $rail]
+    }
+    return [join $lines \n]
 }
 
-# Each stage's outputs against vcm at the end: a0 and a1 for the first two stages, output for the shaper's.
-proc ::narsize::shaper_bench::startup_control {} {
+# KICKS
+# Each amplifier's kick: its switch's control, on from START for the kick's width, and the release time.
+proc ::narsize::shaper_bench::kick_times {} {
+    variable ramp
+    variable settle
+    variable kick_width
+    variable kick_wait
+    variable stage_outputs
+    set times [dict create]
+    set start [expr {$ramp + $settle}]
+    foreach amplifier [dict keys $stage_outputs] {
+        set release [expr {$start + $kick_width}]
+        dict set times $amplifier [list $start $release [expr {$release + $kick_wait}]]
+        set start [expr {$release + $kick_wait}]
+    }
+    return $times
+}
+
+proc ::narsize::shaper_bench::kick_circuit {rail} {
+    variable kick_on
+    variable stage_outputs
+    if {$rail ni {vss vdd}} {
+        error "a kick goes to vss or vdd, not $rail"
+    }
+    set node [expr {$rail eq "vss" ? 0 : "vdd"}]
+    set lines [list [format ".model kick sw vt=0.5 vh=0.1 ron=%g roff=1e12" [dict get $kick_on $rail]]]
+    dict for {amplifier times} [kick_times] {
+        lassign $times start release
+        lappend lines [format "vkick_%s kick_%s 0 pwl(0 0 %g 0 %g 1 %g 1 %g 0)" $amplifier $amplifier \
+            $start [expr {$start + 10e-9}] $release [expr {$release + 10e-9}]]
+        foreach output [dict get $stage_outputs $amplifier] side {p n} {
+            lappend lines [format "skick_%s%s %s %s kick_%s 0 kick" $amplifier $side $output $node $amplifier]
+        }
+    }
+    return [join $lines \n]
+}
+
+# The kicked outputs at their release, and every stage output and vcm when it is read.
+proc ::narsize::shaper_bench::kick_control {} {
+    variable stage_outputs
+    set lines {}
+    set outputs [concat {*}[dict values $stage_outputs]]
+    dict for {amplifier times} [kick_times] {
+        lassign $times - release read
+        foreach output [dict get $stage_outputs $amplifier] side {p n} {
+            lappend lines [format "meas tran kick_%s_reach_%s find v(%s) at=%g" $amplifier $side $output $release]
+        }
+        lappend lines [format "meas tran kick_%s_vcm find v(xdut.vcm) at=%g" $amplifier $read]
+        set index 0
+        foreach output $outputs {
+            incr index
+            lappend lines [format "meas tran kick_%s_output%d find v(%s) at=%g" $amplifier $index $output $read]
+        }
+    }
+    return [join $lines \n]
+}
+
+# From OUTPUTS, a dict of case name to the case's log, each kick's figure in mV and kick_error_mv, the worst
+# of all. A kick's figure is the farthest any stage output lies from vcm when it is read, or, where the kick
+# left one of its outputs farther from the rail than the reach, that distance at the release, since such a
+# kick cannot show that the chain comes back. Each kick also gets the kind of state it left: one inside
+# the supply, which is the circuit's, or one outside it by more than 50 mV, which is the solver's.
+proc ::narsize::shaper_bench::kick_figures {outputs vdd} {
+    variable kick_rails
+    variable kick_reach
+    variable stage_outputs
+    set figures [dict create]
+    set kinds {}
+    set worst ""
+    set count [llength [concat {*}[dict values $stage_outputs]]]
+    dict for {case rail} $kick_rails {
+        if {![dict exists $outputs $case]} {
+            error "no $case case, which kicks to $rail"
+        }
+        set output [dict get $outputs $case]
+        foreach amplifier [dict keys $stage_outputs] {
+            set names [list kick_${amplifier}_reach_p kick_${amplifier}_reach_n kick_${amplifier}_vcm]
+            for {set index 1} {$index <= $count} {incr index} {
+                lappend names kick_${amplifier}_output$index
+            }
+            set values [narsize::bench::figures $output $names]
+            set short 0.0
+            foreach side {p n} {
+                set value [dict get $values kick_${amplifier}_reach_$side]
+                set short [expr {max($short, $rail eq "vss" ? $value : $vdd - $value)}]
+            }
+            set error 0.0
+            set outside 0
+            for {set index 1} {$index <= $count} {incr index} {
+                set value [dict get $values kick_${amplifier}_output$index]
+                set error [expr {max($error, abs($value - [dict get $values kick_${amplifier}_vcm]))}]
+                if {$value < -0.05 || $value > $vdd + 0.05} {
+                    set outside 1
+                }
+            }
+            if {$short > $kick_reach} {
+                set kind [format "short of %s by %.1f mV" $rail [expr {1000 * $short}]]
+                set error $short
+            } elseif {$outside} {
+                set kind "outside the supply, the solver's"
+            } else {
+                set kind "inside the supply"
+            }
+            set error [expr {1000 * $error}]
+            dict set figures kick_${rail}_${amplifier}_mv $error
+            lappend kinds "$amplifier to $rail: $kind"
+            if {$worst eq "" || $error > $worst} {
+                set worst $error
+            }
+        }
+    }
+    dict set figures kick_error_mv $worst
+    return [list $figures $kinds]
+}
+
+proc ::narsize::shaper_bench::startup_control {{kicks 0}} {
     variable ramp
     variable settle
     set end [expr {$ramp + $settle}]
-    set lines [list [format "tran 10n %g uic" $end] [format "meas tran vcm_end find v(xdut.vcm) at=%g" $end]]
+    set stop [expr {$kicks ? [lindex [dict get [kick_times] a2] 2] : $end}]
+    set lines [list [format "tran 10n %g uic" $stop] [format "meas tran vcm_end find v(xdut.vcm) at=%g" $end]]
     foreach {name positive negative} {a0 xdut.oa0p xdut.oa0n a1 xdut.oa1p xdut.oa1n output outp outn} {
         lappend lines [format "meas tran %s_p_end find v(%s) at=%g" $name $positive $end] \
             [format "meas tran %s_n_end find v(%s) at=%g" $name $negative $end] \
             "let ${name}_error_mv = 1000 * max(abs(${name}_p_end - vcm_end), abs(${name}_n_end - vcm_end))" \
             "echo \"${name}_error_mv = \$&${name}_error_mv\""
+    }
+    if {$kicks} {
+        lappend lines [kick_control]
     }
     return [join $lines \n]
 }

@@ -295,7 +295,9 @@ test amp-startup-worse-symmetric {the symmetric case's larger error is the outpu
 } -result {symmetric_error_mv 12.5 asymmetric_error_mv 0.7 output_error_mv 12.5}
 
 # POWER-UP
-set schematic [narsize::text::contents [file join $root xschem ota_a2.spice]]
+# The runs at ss, -40 C, 1.32 V in cases were recorded before A2 had its start-up circuit, so these
+# cases take the schematic without it.
+set schematic [regsub -all -line {^Xstart_\S+ .*\n} [narsize::text::contents [file join $root xschem ota_a2.spice]] ""]
 set inner {xdut.cmc xdut.cms xdut.ed xdut.er xdut.es xdut.etail xdut.fb xdut.fn xdut.fp xdut.o1n xdut.o1p xdut.pb
     xdut.pc xdut.sr xdut.tail xdut.zn xdut.zp}
 

@@ -40,6 +40,16 @@ test dc-label-swapped {a finger with drain and source swapped gets the same name
     lmap device [devices] {narsize::dc_margins::label $device}
 } -result {fp_inp_tail fp_inp_tail fp_pb_vdd outp_o1p_vss}
 
+test dc-netlist-start {the start-up detector's devices, in either orientation, keep no margin, and its clamps do} -body {
+    set text [join {
+        ".subckt ota_a2 o1p cms pb vdd vss"
+        "X1 vss cms start vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5"
+        "X2 start pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8"
+        "X3 vss start o1p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5"
+        ".ends"} \n]
+    lmap device [narsize::dc_margins::mos_devices $text ota_a2] {dict get $device instance}
+} -result {x3}
+
 test dc-netlist-missing-cell {a netlist without the cell fails} -body {
     narsize::dc_margins::mos_devices [slurp netlist.spice] nosuch
 } -returnCodes error -result {netlist: no subcircuit nosuch}

@@ -29,7 +29,7 @@ proc read_text {text} {
 # PARAMS
 test ota-params-read {every group of the sizes is read} -body {
     dict size [good]
-} -result 25
+} -result 28
 
 test ota-params-missing-file {a missing params file fails} -body {
     narsize::ota_cell::read_params [file join $cases nosuch.params]
@@ -54,14 +54,14 @@ test ota-params-twice {a group given twice fails} -body {
 } -returnCodes error -match glob -result {*group tail given twice}
 
 # DEVICES
-test ota-devices-count {the cell has 30 MOS devices, 24 MIM units and 11 resistor segments} -body {
+test ota-devices-count {the cell has 34 MOS devices, the start-up circuit's four among them, 24 MIM units and 11 resistor segments} -body {
     set counts [dict create]
     foreach device [narsize::ota_cell::devices [good]] {
         dict incr counts [dict get $device kind]
     }
     list [expr {[dict get $counts native] + [dict get $counts nmos] + [dict get $counts pmos]}] \
         [dict get $counts mim] [expr {[dict get $counts resistor] + [dict get $counts wide_resistor]}]
-} -result {30 24 11}
+} -result {34 24 11}
 
 test ota-devices-missing-group {a missing group fails} -body {
     narsize::ota_cell::devices [dict remove [good] tail]
@@ -77,7 +77,7 @@ test ota-devices-unknown-key {an unknown key fails} -body {
 
 test ota-native-length-least {a native pair at 0.5 um is in the modelled range} -body {
     llength [narsize::ota_cell::devices [with input_pair length 0.5]]
-} -result 65
+} -result 69
 
 test ota-native-length-short {a native pair at 0.49 um is refused} -body {
     narsize::ota_cell::devices [with input_pair length 0.49]
@@ -85,7 +85,7 @@ test ota-native-length-short {a native pair at 0.49 um is refused} -body {
 
 test ota-native-length-greatest {a native pair at 0.908 um is in the modelled range} -body {
     llength [narsize::ota_cell::devices [with input_pair length 0.908]]
-} -result 65
+} -result 69
 
 test ota-native-length-long {a native pair at 1 um is refused (design review m3)} -body {
     narsize::ota_cell::devices [with input_pair length 1]
@@ -101,7 +101,7 @@ test ota-pmos-source-length {a PMOS current source under 1 um is refused (design
 
 test ota-pmos-cascode-short {a PMOS cascode may be short} -body {
     llength [narsize::ota_cell::devices [with cascode length 0.35]]
-} -result 65
+} -result 69
 
 # NETLIST
 test ota-netlist-ports {the subcircuit has the ports in the cell's order} -body {

@@ -170,6 +170,18 @@ test shaper-step-headroom-low {the least distance is a node's low point against 
     list [format %.1f [dict get $figures headroom_mv]] $tightest
 } -result {40.0 {xdut.b vss}}
 
+test shaper-step-headroom-start {the start-up detector's node, below vss here, is left out} -body {
+    set output [step_log $peak_lines {
+        {node1_low           =  3.000000e-01 at=  2.1e-07} {node1_high          =  8.000000e-01 at=  2.2e-07}
+        {node2_low           = -7.800000e-02 at=  2.1e-07} {node2_high          =  5.000000e-03 at=  2.2e-07}}]
+    lassign [narsize::shaper_bench::step_figures $output {xdut.a xdut.xa0.start} 1.2] figures tightest
+    list [format %.1f [dict get $figures headroom_mv]] $tightest
+} -result {300.0 {xdut.a vss}}
+
+test shaper-step-headroom-start-only {a step whose only node is the detector's has no node to measure} -body {
+    narsize::shaper_bench::step_figures [step_log $peak_lines {{node1_low = 0.001} {node1_high = 0.005}}] {xdut.xa1.start} 1.2
+} -returnCodes error -result {no node to measure}
+
 test shaper-step-headroom-low-swapped {the same nodes in the other order give the same node} -body {
     set output [step_log $peak_lines {
         {node1_low = 0.04} {node1_high = 0.6} {node2_low = 0.3} {node2_high = 0.9}}]
@@ -226,5 +238,103 @@ test shaper-startup-stage-missing {a case without a stage's figure fails} -body 
 test shaper-startup-none {no case fails} -body {
     narsize::shaper_bench::startup_figures {}
 } -returnCodes error -result {no start-up case was run}
+
+# KICKS
+test shaper-kick-times {the kicks follow the start-up, each amplifier's after the one before is read} -body {
+    lmap {amplifier times} [narsize::shaper_bench::kick_times] {
+        list $amplifier {*}[lmap time $times {format %.0f [expr {$time * 1e6}]}]
+    }
+} -result {{a0 40 41 71} {a1 71 72 102} {a2 102 103 133}}
+
+test shaper-kick-circuit {a kick to vss holds each amplifier's outputs to ground through its own 100 Ohm switch} -body {
+    set lines [split [narsize::shaper_bench::kick_circuit vss] \n]
+    list [lindex $lines 0] {*}[lsearch -all -inline -glob $lines skick_*]
+} -result {{.model kick sw vt=0.5 vh=0.1 ron=100 roff=1e12} {skick_a0p xdut.oa0p 0 kick_a0 0 kick} {skick_a0n xdut.oa0n 0 kick_a0 0 kick} {skick_a1p xdut.oa1p 0 kick_a1 0 kick} {skick_a1n xdut.oa1n 0 kick_a1 0 kick} {skick_a2p outp 0 kick_a2 0 kick} {skick_a2n outn 0 kick_a2 0 kick}}
+
+test shaper-kick-circuit-vdd {a kick to vdd holds the outputs to vdd through 1 Ohm} -body {
+    set lines [split [narsize::shaper_bench::kick_circuit vdd] \n]
+    list [lindex $lines 0] [lsearch -inline -glob $lines skick_a1n*] [lsearch -inline -glob $lines vkick_a1*]
+} -result {{.model kick sw vt=0.5 vh=0.1 ron=1 roff=1e12} {skick_a1n xdut.oa1n vdd kick_a1 0 kick} {vkick_a1 kick_a1 0 pwl(0 0 7.1e-05 0 7.101e-05 1 7.2e-05 1 7.201e-05 0)}}
+
+test shaper-kick-circuit-rail {a kick to another net is refused} -body {
+    narsize::shaper_bench::kick_circuit nokit
+} -returnCodes error -result {a kick goes to vss or vdd, not nokit}
+
+test shaper-kick-control {the startup control with kicks runs to the last read and measures each kick} -body {
+    set lines [split [narsize::shaper_bench::startup_control 1] \n]
+    list [lindex $lines 0] [llength [lsearch -all -glob $lines "meas tran kick_*"]] \
+        [lsearch -inline -glob $lines "meas tran kick_a2_reach_n*"] [lindex [split [narsize::shaper_bench::startup_control] \n] 0]
+} -result {{tran 10n 0.000133 uic} 27 {meas tran kick_a2_reach_n find v(outn) at=0.000103} {tran 10n 4e-05 uic}}
+
+# A case's log of kicks to RAIL: each kicked output at REACH from the rail, vcm at 0.6 V, and every
+# output at 0.6 V but the one of ERRORS, a dict from amplifier to the mV that its kick leaves output 3 off.
+proc kick_log {rail reach errors {vdd 1.2}} {
+    set lines {}
+    foreach amplifier {a0 a1 a2} {
+        set level [expr {$rail eq "vss" ? $reach : $vdd - $reach}]
+        lappend lines "kick_${amplifier}_reach_p = $level" "kick_${amplifier}_reach_n = $level" "kick_${amplifier}_vcm = 0.6"
+        set error [expr {[dict exists $errors $amplifier] ? [dict get $errors $amplifier] : 0}]
+        for {set index 1} {$index <= 6} {incr index} {
+            lappend lines "kick_${amplifier}_output$index = [expr {$index == 3 ? 0.6 - $error / 1000.0 : 0.6}]"
+        }
+    }
+    return [join $lines \n]
+}
+
+test shaper-kick-worst {the worst kick is the figure, the low kick of A1 here} -body {
+    lassign [narsize::shaper_bench::kick_figures [list symmetric [kick_log vss 0.001 {a1 12}] \
+        asymmetric [kick_log vdd 0.001 {a2 7}]] 1.2] figures kinds
+    list [format %.3g [dict get $figures kick_vss_a1_mv]] [format %.3g [dict get $figures kick_vdd_a2_mv]] \
+        [format %.3g [dict get $figures kick_error_mv]] [lindex $kinds 1]
+} -result {12 7 12 {a1 to vss: inside the supply}}
+
+test shaper-kick-worst-swapped {the worst kick is the figure, the high kick of A2 here} -body {
+    lassign [narsize::shaper_bench::kick_figures [list symmetric [kick_log vss 0.001 {a1 7}] \
+        asymmetric [kick_log vdd 0.001 {a2 12}]] 1.2] figures
+    format %.3g [dict get $figures kick_error_mv]
+} -result 12
+
+test shaper-kick-reach {a kicked output 29.9 mV from its rail at release is held} -body {
+    lassign [narsize::shaper_bench::kick_figures [list symmetric [kick_log vss 0.0299 {}] \
+        asymmetric [kick_log vdd 0.0299 {}]] 1.2] figures kinds
+    list [dict get $figures kick_error_mv] [lindex $kinds 0] [lindex $kinds 5]
+} -result {0.0 {a0 to vss: inside the supply} {a2 to vdd: inside the supply}}
+
+test shaper-kick-reach-low {a kicked output 30.1 mV over vss at release is the kick's figure} -body {
+    lassign [narsize::shaper_bench::kick_figures [list symmetric [kick_log vss 0.0301 {}] \
+        asymmetric [kick_log vdd 0.001 {}]] 1.2] figures kinds
+    list [format %.4g [dict get $figures kick_vss_a0_mv]] [format %.4g [dict get $figures kick_error_mv]] [lindex $kinds 0]
+} -result {30.1 30.1 {a0 to vss: short of vss by 30.1 mV}}
+
+test shaper-kick-reach-high {a kicked output 30.1 mV under vdd at release is the kick's figure} -body {
+    lassign [narsize::shaper_bench::kick_figures [list symmetric [kick_log vss 0.001 {}] \
+        asymmetric [kick_log vdd 0.0301 {}]] 1.2] figures kinds
+    list [format %.4g [dict get $figures kick_error_mv]] [lindex $kinds 3]
+} -result {30.1 {a0 to vdd: short of vdd by 30.1 mV}}
+
+test shaper-kick-outside {an output 60 mV over vdd after a kick is the solver's state, and its distance is the figure} -body {
+    lassign [narsize::shaper_bench::kick_figures [list symmetric [kick_log vss 0.001 {a2 -660}] \
+        asymmetric [kick_log vdd 0.001 {}]] 1.2] figures kinds
+    list [format %.4g [dict get $figures kick_error_mv]] [lindex $kinds 2] [lindex $kinds 1]
+} -result {660 {a2 to vss: outside the supply, the solver's} {a1 to vss: inside the supply}}
+
+test shaper-kick-inside-edge {an output 40 mV over vdd is still inside the supply's 50 mV} -body {
+    lindex [narsize::shaper_bench::kick_figures [list symmetric [kick_log vss 0.001 {a2 -640}] \
+        asymmetric [kick_log vdd 0.001 {}]] 1.2] 1 2
+} -result {a2 to vss: inside the supply}
+
+test shaper-kick-missing-case {a run without the case that kicks to vdd fails} -body {
+    narsize::shaper_bench::kick_figures [list symmetric [kick_log vss 0.001 {}]] 1.2
+} -returnCodes error -result {no asymmetric case, which kicks to vdd}
+
+test shaper-kick-missing-read {a kick whose read is missing fails} -body {
+    narsize::shaper_bench::kick_figures [list symmetric [string map {"kick_a2_output6 = 0.6" ""} [kick_log vss 0.001 {}]] \
+        asymmetric [kick_log vdd 0.001 {}]] 1.2
+} -returnCodes error -result {the run printed no kick_a2_output6}
+
+test shaper-kick-garbled {a read that is not a number fails} -body {
+    narsize::shaper_bench::kick_figures [list symmetric [string map {"kick_a1_vcm = 0.6" "kick_a1_vcm = nan"} [kick_log vss 0.001 {}]] \
+        asymmetric [kick_log vdd 0.001 {}]] 1.2
+} -returnCodes error -result {kick_a1_vcm is not a number: nan}
 
 cleanupTests
