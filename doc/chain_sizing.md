@@ -62,7 +62,7 @@ All three traded the supply row's margin against noise and drive, and each ended
 
 ## Figures at the 27 points
 
-`signoff run signoff/frontend.toml` at commit 5451291 ran the shaper's benches on the schematic built from the start. It ended SIGNOFF FAIL. The step bench found no operating point at 5 points and the noise and supply benches at ss, −40 °C, 1.08 V and one more point each. In each refused solution `outp` sits within 80 mV of vss, while the power-up transient leaves it near VCM. We have not yet told whether this is a second DC state of the chain or a false solution of the solvers.
+`signoff run signoff/frontend.toml` at commit 5451291 ran the shaper's benches on the schematic built from the start. It ended SIGNOFF FAIL. The step bench found no operating point at 5 points and the noise and supply benches at ss, −40 °C, 1.08 V and one more point each. At ss, −40 °C, 1.08 V the refused solution is a real second state of A0, with its outputs about 5 mV above vss, which the start-up bench's kick now finds on the start's schematic ("Shaper", section "One operating point"). At the other six points the refused solutions lie outside the supply or draw a negative supply current, so they are the solvers' and not the circuit's.
 
 | row | specification | least | greatest | points measured | outside |
 |---|---|---|---|---|---|

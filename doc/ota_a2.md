@@ -12,6 +12,7 @@ We first sized A2 by hand from ngspice operating points, for a stage of R1b = 14
 - A second stage of 120 µm nfet_01v8_lvt common-source drivers at L = 0.35 µm with 240 µm PMOS loads at L = 1 µm, at 120 µA a side.
 - Miller compensation with six 10 × 10 µm cap_mim_m3_1 units a side and a 0.9 µm res_xhigh_po_1p41 nulling resistor.
 - A continuous-time CMFB. One 34 µm res_xhigh_po segment a side (about 250 kΩ, sixteen times R2b) and an 8 × 8 µm MIM unit sense the output common mode. A chain of shorter segments left floating nodes between bodies, on which ngspice found false operating points. A folded native error amplifier compares it with `vcm` and drives the first-stage sinks through a 1 : 3 mirror.
+- A start-up clamp, off at the operating point. A 16/0.5 µm sense device with its gate on the output common mode holds the node `start` at vss against a 0.5 µA PMOS source, and where the outputs sit near vss `start` rises and two 2/8 µm devices pull `o1p` and `o1n` down ("Shaper", section "One operating point").
 - All PMOS current sources are at L = 1 µm (design review m4), and every native stage is folded (design review R5).
 
 | port | direction | function |
@@ -24,7 +25,7 @@ We first sized A2 by hand from ngspice operating points, for a stage of R1b = 14
 
 ## Layout
 
-The cell is 148.6 × 122.2 µm inside a closed p-tap guard ring tied to `vss`. NMOS devices sit in the bottom row with the native devices in one island in its middle. The own-well PMOS cascodes are above them, then two rows of PMOS on the shared `vdd` well, and the MIM array with the resistors beside it on top. The input pair is common-centroid (A A B B B B A A) with a shorted dummy at each end, and the error pair is A B B A. Every port is labelled on metal 3 at the ring.
+The cell is 156.2 × 137.4 µm inside a closed p-tap guard ring tied to `vss`, as `make layout` printed it at commit 3950028. NMOS devices sit in the bottom row with the native devices in one island in its middle, and the start-up clamp's three NMOS devices in a short row above it. The own-well PMOS cascodes are above them, then two rows of PMOS on the shared `vdd` well, and the MIM array with the resistors beside it on top. The input pair is common-centroid (A A B B B B A A) with a shorted dummy at each end, and the error pair is A B B A. Every port is labelled on metal 3 at the ring.
 
 `bin/check_guard_ring` checks in Magic that the ring is closed, made of p-diffusion, local interconnect and metal 1, tied to `vss` and around every device. The planted fault `guard_ring_removed` in `signoff/frontend.toml` shows that the check fails without the ring.
 
@@ -70,7 +71,7 @@ Every device is saturated at both corners. The smallest native VDS at ss, −40 
 
 ## Power-up
 
-The bench `a2_startup` ramps `vdd`, `vcm` and the reference current from zero over 10 µs with every node at 0 V, and reads each output 30 µs later. With the input pair off, the sense side of the error amplifier takes its whole folding current, and the 1 : 3 mirror lets each first-stage sink take about three times its nominal 15 µA, more than the 40 µA folding current. The first-stage outputs are therefore pulled low, the drivers turn off and the outputs rise to VCM. In the run at commit f9c7b94 the outputs came within 8.6 mV of VCM at all 27 points, the largest error being at ss, −40 °C, 1.08 V.
+The bench `a2_startup` ramps `vdd`, `vcm` and the reference current from zero over 10 µs with every node at 0 V, and reads each output 30 µs later. We first took it that with the outputs low the error amplifier would steer its whole folding current into the 1 : 3 sink mirror, so that each sink could take three times its nominal 15 µA. It cannot, since the error tail's 20 µA exceeds the reference side's 15 µA source, and operating points of the first stage with its pair cut off gave the sinks less than the folding current at every point. The start-up clamp now pulls the first-stage outputs low instead, the drivers turn off and the outputs rise to VCM ("Shaper", section "One operating point"). In the run at commit f9c7b94 the outputs came within 8.6 mV of VCM at all 27 points, the largest error being at ss, −40 °C, 1.08 V.
 
 ## Figures at the 27 points
 

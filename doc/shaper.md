@@ -32,7 +32,7 @@ Every shaper bench is a signoff command bench that passes `$SIGNOFF_NETLIST` thr
 | `step` | a 1 V differential step about VDD/2 with 1 ns edges, 20 ns after the bench starts at its operating point | `peak_v`, `peaking_ns` from the edge's middle to the differential peak, `residual_pct` 554 ns after the edge's middle, `headroom_mv`, the least distance of any shaper node from the nearer rail after the edge, with the node named |
 | `noise` | none, inputs at VDD/2 | `noise_uv`, differential output noise from 1 kHz to 1 GHz |
 | `supply` | none, inputs at VDD/2 | `idd_ma`, the current from vdd, reference included |
-| `shaper_startup` | VDD and the reference ramp from zero in 10 µs with every node discharged, once symmetric and once with `inp` held 50 mV above `inn` until the ramp ends | the distance from VCM of each stage's outputs 30 µs after the ramp, `output_error_mv` for the shaper's and `a0_error_mv`, `a1_error_mv` for the first two stages |
+| `shaper_startup` | VDD and the reference ramp from zero in 10 µs with every node discharged, once symmetric and once with `inp` held 50 mV above `inn` until the ramp ends. Then each amplifier's outputs in turn are held at vss (symmetric case, 100 Ω) or at vdd (asymmetric case, 1 Ω) for 1 µs | the distance from VCM of each stage's outputs 30 µs after the ramp, `output_error_mv` for the shaper's and `a0_error_mv`, `a1_error_mv` for the first two stages, and `kick_error_mv`, the farthest any stage output lies from VCM 30 µs after a kick's release |
 
 The kit's res_xhigh_po body is a resistance that depends on its own voltage, and it turns negative a few volts across a short segment. ngspice's operating point therefore finds, from point to point and method to method, solutions with nodes tens of volts outside the supply or with the outputs at a rail. We hold every operating point to the state that the shaper reaches after the start-up ramp.
 
@@ -40,6 +40,30 @@ The kit's res_xhigh_po body is a resistance that depends on its own voltage, and
 - The bench then solves the operating point by source stepping, by gmin stepping, or by Newton from the power-up state, in that order, and takes the first whose every node lies within 5 mV of the power-up state with a positive supply current. The bench prints which way it took, and if none is left the point fails. In the signoff run at commit ebb8cae, 208 of the 219 operating points of the shaper's and A2's benches came by source stepping, 6 by gmin stepping and 5 by Newton from the power-up state.
 - A fresh noise analysis solves its operating point as a fresh `op` does, so each analysis runs in a fresh circuit with the options of the way that was taken. A transient solves its own operating point another way, so the step bench also holds every node at the edge to the power-up state within 5 mV. In the run at commit b651dea, at ss, −40 °C, 1.32 V, the transient's own solution missed it after a checked `op` in the same circuit, and the bench read an 8 µV peak.
 - A transient started from the power-up state with `uic` is no way round, since ngspice writes no voltage for the devices' inner body nodes and starts them at 0 V. The step bench of commit f26328c did that, and its peak came out 3.4 % high at tt, 27 °C, 1.2 V and 26 % low at ss, −40 °C, 1.32 V.
+
+## One operating point
+
+A first stage of this topology has a second DC state where its sinks cannot take the whole current of its folding sources. With both outputs near vss the output common mode sense pulls the CMFB to full correction. If the input pair is starved at the same time, the folding current goes into `o1`, the drivers stay fully on and the outputs stay low. A0 takes its input common mode from its own outputs through Rf0, since Cin blocks DC, so a starved A0 stays starved.
+
+The start-up bench shows it. We hold each amplifier's outputs at a rail for 1 µs after the start-up and read every stage output 30 µs after the release. On the schematic of commit 5451291, the chain start, with the start-up bench of commit 3950028 at ss, −40 °C, 1.08 V, A0's low kick left its outputs in the low state, 533.5 mV from VCM, while the other five kicks came back within 5.1 mV.
+
+### The sink rule, and why we did not take it
+
+The rule would be that at full CMFB correction with the pair cut off each first stage's sinks take its whole folding current with 15 % to spare. We ran ngspice operating points of A0's schematic of commit 12f00ef outside the benches, with the tail's gate at vss, both outputs held at vss and both `o1` nodes held at VDD/2. The sinks took 25.3 to 37.4 µA against 29.4 to 37.7 µA from the folding sources at the 27 points, so the rule fails everywhere. At ss, −40 °C, 1.08 V the sinks took 28.9 µA against 33.1 µA.
+
+The error amplifier sets the limit. Its tail takes 20 µA and each of its folding sources gives 15 µA, so at full steering the sense side still carries the tail's excess over the reference side's source, and the sink mirror's diode gets 8.7 µA at ss, −40 °C, 1.08 V against 5 µA at balance. The sinks' full-correction current is therefore at most about twice their 15 µA balance current, while the rule needs about three times it (1.15 times the 40 µA folding current). Raising the sink mirror to 5 : 1 with the error tail widened to keep the balance left the spare at −5.6 % at ff, 27 °C, 1.08 V in the same runs. Meeting the rule with the sinks alone needs a cascode current of about 2.25 times the pair's, about 0.6 mA more for the three amplifiers, with the sinks' and folding sources' noise growing with their current. The noise rows are already the binding ones, so we took the clamp.
+
+### The start-up clamp
+
+Each amplifier has four more devices, which are off at the operating point.
+
+| device | size (µm) | nets | role |
+|---|---|---|---|
+| `start_sense` | nfet_01v8_lvt 16/0.5, two fingers | `start`, `cms`, `vss` | holds `start` at vss while the output common mode stands near VCM |
+| `start_source` | pfet_01v8_lvt 2/2 | `start`, `pb`, `vdd` | lifts `start` with about 0.5 µA when the sense device is off |
+| `start_clamp_p`, `start_clamp_n` | nfet_01v8_lvt 2/8 | `o1p` or `o1n`, `start`, `vss` | pull the first-stage outputs down, so the drivers turn off and the loads lift the outputs |
+
+The sense device's gate draws no current, so the common-mode sense is not loaded. In trial runs of the start-up bench while we sized the clamp, a 2/0.5 µm clamp released the outputs hard enough that ngspice's transient after a kick ended with nodes well outside the supply at tt, 85 °C, 1.32 V, and a 2/4 µm clamp did the same at tt, −40 °C, 1.08 V. Without a clamp the first sizing came back from every kick at both points. The weaker 2/8 µm clamp still takes A0 out of the chain start's low state at ss, −40 °C, 1.08 V. In the signoff runs the DC-margin figure of A2 and the step's headroom leave out the detector's node, which rests at a rail.
 
 ## Figures at the 27 points
 
