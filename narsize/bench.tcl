@@ -330,15 +330,27 @@ proc ::narsize::bench::levels {output nodes} {
     return $levels
 }
 
-# Why the operating point LEVELS is not the cell's, or nothing when it is: every node within 5 mV of
-# the power-up STATE, and the supply current positive.
-proc ::narsize::bench::judge_operating {levels state idd} {
+# Why the operating point LEVELS is not the cell's, or nothing when it is: the supply current positive,
+# every node inside the supply by 50 mV and within 5 mV of the power-up STATE. A refusal names its kind,
+# the solver's where the current or a node is not physical, else a second state of the circuit. The
+# start-up detector's node rests a few mV over vss, where its level says nothing of the state, and a
+# clamp that acts shows in o1p and o1n, so it is not held to the power-up state.
+proc ::narsize::bench::judge_operating {levels state idd vdd} {
     if {$idd <= 0} {
-        return [format "the supply current is %.4g mA" $idd]
+        return [format "the supply current is %.4g mA, the solver's" $idd]
     }
     dict for {node value} $levels {
+        if {$value < -0.05 || $value > $vdd + 0.05} {
+            return [format "%s is at %.4g V, outside the supply, the solver's" $node $value]
+        }
+    }
+    dict for {node value} $levels {
+        if {[string match *.start $node]} {
+            continue
+        }
         if {[dict exists $state $node] && abs([dict get $state $node] - $value) > 5e-3} {
-            return [format "%s is at %.4g V against %.4g V after power-up" $node $value [dict get $state $node]]
+            return [format "%s is at %.4g V against %.4g V after power-up, a second state inside the supply" \
+                $node $value [dict get $state $node]]
         }
     }
     return ""
@@ -350,7 +362,7 @@ proc ::narsize::bench::judge_operating {levels state idd} {
 # where given, is called with the analysis's log and the power-up state and gives why the analysis is
 # refused, or nothing. FINISH, where given, is called with each deck and gives the deck that runs. NAME
 # names the run folders and TITLE the decks. Gives the operating point's log, the analysis's log and
-# the way in words. Each refused way is reported if none is left.
+# the way in words and the power-up state. Each refused way is reported if none is left.
 proc ::narsize::bench::solve {settings cells power_up circuit analysis name title {check ""} {finish ""}} {
     set state [settle $settings $cells $power_up]
     set nodes [dict get $power_up nodes]
@@ -368,7 +380,7 @@ proc ::narsize::bench::solve {settings cells power_up circuit analysis name titl
             continue
         }
         set idd [dict get [figures $output idd_ma] idd_ma]
-        set reason [judge_operating [levels $output $nodes] $state $idd]
+        set reason [judge_operating [levels $output $nodes] $state $idd [dict get $settings vdd]]
         if {$reason eq "" && $analysis ne ""} {
             set text [deck $heading [dict get $settings header] $cells "$circuit\n$options" \
                 $analysis [dict get $settings temp]]
@@ -384,11 +396,40 @@ proc ::narsize::bench::solve {settings cells power_up circuit analysis name titl
             set result ""
         }
         if {$reason eq ""} {
-            return [list $output $result $words]
+            return [list $output $result $words $state]
         }
         lappend refused "$method: $reason"
     }
     error "no operating point of [dict get $power_up owner]: [join $refused {; }]"
+}
+
+# LOW START
+# CIRCUIT's operating point by Newton alone, gmin and source stepping off, from the power-up STATE with
+# OUTPUTS at vss, as a circuit that sat in a low state would start. It must reach the power-up state or
+# fail to converge. Gives the kind of its end and 1 where it ends at a second state inside the supply.
+proc ::narsize::bench::low_start {settings cells circuit state driven outputs nodes name title} {
+    set start $state
+    foreach output $outputs {
+        if {![dict exists $start $output]} {
+            error "the power-up state has no $output"
+        }
+        dict set start $output 0.0
+    }
+    set options ".option gminsteps=0 srcsteps=0\n[nodeset_lines $start $driven]"
+    set text [deck "$title, operating point by Newton from the low state" [dict get $settings header] $cells \
+        "$circuit\n$options" [operating_control $nodes] [dict get $settings temp]]
+    if {[catch {narsize::spice::batch [file join [dict get $settings folder] $name-low_start] $text} output]} {
+        if {[regexp -nocase {simulation\(s\) aborted|iteration limit|no convergence} $output]} {
+            return [list "no convergence" 0]
+        }
+        error $output
+    }
+    set idd [dict get [figures $output idd_ma] idd_ma]
+    set reason [judge_operating [levels $output $nodes] $state $idd [dict get $settings vdd]]
+    if {$reason eq ""} {
+        return [list "the power-up state" 0]
+    }
+    return [list $reason [expr {[string match "*a second state*" $reason] ? 1 : 0}]]
 }
 
 # TRANSIENT START
@@ -416,6 +457,9 @@ proc ::narsize::bench::judge_rest {nodes prefix output state what} {
     foreach node $nodes {
         incr index
         set value [dict get $values $prefix${index}_rest]
+        if {[string match *.start $node]} {
+            continue
+        }
         if {[dict exists $state $node] && abs($value - [dict get $state $node]) > 5e-3} {
             return [format "%s starts %s at %.4g V against %.4g V after power-up" $node $what $value [dict get $state $node]]
         }

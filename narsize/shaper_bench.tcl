@@ -92,6 +92,14 @@ proc ::narsize::shaper_bench::solve {settings cells circuit analysis name {check
     return [narsize::bench::solve $settings $cells [power_up $cells] $circuit $analysis $name "shaper $name" $check]
 }
 
+# The shaper's operating point from the low state, every stage output at vss.
+proc ::narsize::shaper_bench::low_start {settings cells circuit state} {
+    variable stage_outputs
+    set power_up [power_up $cells]
+    return [narsize::bench::low_start $settings $cells $circuit $state [dict get $power_up driven] \
+        [concat {*}[dict values $stage_outputs]] [dict get $power_up nodes] supply "shaper supply"]
+}
+
 # STEP
 # The nodes of the shaper in TEXT that the step's node figure reads and the operating point starts from
 proc ::narsize::shaper_bench::shaper_nodes {text} {

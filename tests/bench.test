@@ -168,24 +168,104 @@ test bench-levels-empty {an empty run output fails} -body {
 set levels {outp 0.54 xdut.sa0p 0.54}
 
 test bench-judge {an operating point within 5 mV of the power-up state passes} -body {
-    narsize::bench::judge_operating $levels {outp 0.5449 xdut.sa0p 0.5351 inp 0} 0.9
+    narsize::bench::judge_operating $levels {outp 0.5449 xdut.sa0p 0.5351 inp 0} 0.9 1.08
 } -result {}
 
 test bench-judge-state {a node 5.1 mV under the power-up state is refused} -body {
-    narsize::bench::judge_operating $levels {outp 0.5451 xdut.sa0p 0.54} 0.9
-} -result {outp is at 0.54 V against 0.5451 V after power-up}
+    narsize::bench::judge_operating $levels {outp 0.5451 xdut.sa0p 0.54} 0.9 1.08
+} -result {outp is at 0.54 V against 0.5451 V after power-up, a second state inside the supply}
 
 test bench-judge-state-other {a node 5.1 mV over the power-up state is refused whichever node it is} -body {
-    narsize::bench::judge_operating $levels {outp 0.54 xdut.sa0p 0.5349} 0.9
-} -result {xdut.sa0p is at 0.54 V against 0.5349 V after power-up}
+    narsize::bench::judge_operating $levels {outp 0.54 xdut.sa0p 0.5349} 0.9 1.08
+} -result {xdut.sa0p is at 0.54 V against 0.5349 V after power-up, a second state inside the supply}
 
 test bench-judge-supply {a negative supply current is refused} -body {
-    narsize::bench::judge_operating $levels $levels -29.1
-} -result {the supply current is -29.1 mA}
+    narsize::bench::judge_operating $levels $levels -29.1 1.08
+} -result {the supply current is -29.1 mA, the solver's}
 
 test bench-judge-supply-zero {no supply current is refused} -body {
-    narsize::bench::judge_operating $levels $levels 0
-} -result {the supply current is 0 mA}
+    narsize::bench::judge_operating $levels $levels 0 1.08
+} -result {the supply current is 0 mA, the solver's}
+
+test bench-judge-below {a node 51 mV under vss is the solver's, though the power-up state is farther off} -body {
+    narsize::bench::judge_operating {outp -0.051 xdut.sa0p 0.54} {outp 0.54 xdut.sa0p 0.54} 0.9 1.08
+} -result {outp is at -0.051 V, outside the supply, the solver's}
+
+test bench-judge-below-inside {a node 49 mV under vss is inside the supply, and a second state} -body {
+    narsize::bench::judge_operating {outp -0.049 xdut.sa0p 0.54} {outp 0.54 xdut.sa0p 0.54} 0.9 1.08
+} -result {outp is at -0.049 V against 0.54 V after power-up, a second state inside the supply}
+
+test bench-judge-start {the start-up detector's node is not held to the power-up state, any other node is} -body {
+    list [narsize::bench::judge_operating {outp 0.54 xdut.xa2.start 0.0057} {outp 0.54 xdut.xa2.start 0.0006} 0.9 1.32] \
+        [narsize::bench::judge_operating {outp 0.54 xdut.xa2.stop 0.0057} {outp 0.54 xdut.xa2.stop 0.0006} 0.9 1.32] \
+        [narsize::bench::judge_operating {outp 0.54 xdut.xa2.start 1.4} {outp 0.54 xdut.xa2.start 0.0006} 0.9 1.32]
+} -result {{} {xdut.xa2.stop is at 0.0057 V against 0.0006 V after power-up, a second state inside the supply} {xdut.xa2.start is at 1.4 V, outside the supply, the solver's}}
+
+test bench-judge-above {a node 51 mV over vdd is the solver's} -body {
+    narsize::bench::judge_operating {outp 0.54 xdut.sa0p 1.131} {outp 0.54 xdut.sa0p 0.54} 0.9 1.08
+} -result {xdut.sa0p is at 1.131 V, outside the supply, the solver's}
+
+# LOW START
+# low_start with a stand-in ngspice that prints LOG, or fails with it where FAILS is set, and keeps the deck.
+proc low_start_stand_in {log {fails 0}} {
+    set ::low_log $log
+    set ::low_fails $fails
+    set settings [dict create folder [file join $::folder low_start] header /none.spice temp 27 vdd 1.2]
+    rename ::narsize::spice::batch ::narsize::spice::real_batch
+    proc ::narsize::spice::batch {folder text} {
+        set ::low_deck $text
+        if {$::low_fails} {
+            error $::low_log
+        }
+        return $::low_log
+    }
+    try {
+        return [narsize::bench::low_start $settings "Xbody outp inp vss sky130_fd_pr__res_xhigh_po_0p35 L=10" "vinp inp 0 0.6" {outp 0.6 outn 0.6 xdut.o1p 0.5 inp 0.6} \
+            {inp} {outp outn} {outp outn xdut.o1p} supply "shaper supply"]
+    } finally {
+        rename ::narsize::spice::batch {}
+        rename ::narsize::spice::real_batch ::narsize::spice::batch
+    }
+}
+
+test bench-low-start-deck {the low start runs Newton alone from the power-up state with the outputs at vss} -body {
+    low_start_stand_in "outp = 0.6\noutn = 0.6\nxdut.o1p = 0.5\nidd_ma = 0.9"
+    lmap pattern {{.option gminsteps=0 srcsteps=0} {.nodeset v(outp)=0} {.nodeset v(xdut.o1p)=0.5} {.nodeset v(inp)*}} {
+        expr {[lsearch -glob [split $::low_deck \n] $pattern] >= 0}
+    }
+} -result {1 1 1 0}
+
+test bench-low-start-back {a low start that reaches the power-up state finds no second state} -body {
+    low_start_stand_in "outp = 0.6\noutn = 0.6\nxdut.o1p = 0.5\nidd_ma = 0.9"
+} -result {{the power-up state} 0}
+
+test bench-low-start-second {a low start that ends inside the supply away from the power-up state is a second state} -body {
+    low_start_stand_in "outp = 0.005\noutn = 0.005\nxdut.o1p = 1.1\nidd_ma = 0.9"
+} -result {{outp is at 0.005 V against 0.6 V after power-up, a second state inside the supply} 1}
+
+test bench-low-start-outside {a low start that ends outside the supply is the solver's, not a second state} -body {
+    low_start_stand_in "outp = -0.7\noutn = 0.005\nxdut.o1p = 1.1\nidd_ma = 0.9"
+} -result {{outp is at -0.7 V, outside the supply, the solver's} 0}
+
+test bench-low-start-negative {a low start with a negative supply current is the solver's} -body {
+    low_start_stand_in "outp = 0.005\noutn = 0.005\nxdut.o1p = 1.1\nidd_ma = -3"
+} -result {{the supply current is -3 mA, the solver's} 0}
+
+test bench-low-start-no-convergence {a low start that does not converge finds no second state} -body {
+    low_start_stand_in "ngspice in low_start: run.log: Error: op simulation(s) aborted" 1
+} -result {{no convergence} 0}
+
+test bench-low-start-error {any other ngspice error fails} -body {
+    low_start_stand_in "ngspice in low_start: run.log: Error: unknown model nokit" 1
+} -returnCodes error -result {ngspice in low_start: run.log: Error: unknown model nokit}
+
+test bench-low-start-missing {a power-up state without an output fails} -body {
+    narsize::bench::low_start {folder x header /none.spice temp 27 vdd 1.2} "" "" {outp 0.6} {} {outp outn} {outp} supply "shaper supply"
+} -returnCodes error -result {the power-up state has no outn}
+
+test bench-low-start-garbled {a low start whose log lacks a node fails} -body {
+    low_start_stand_in "outp = 0.6\noutn = 0.6\nidd_ma = 0.9"
+} -returnCodes error -result {the operating point has no xdut.o1p}
 
 # ENVIRONMENT
 # The shaper's schematic with A2's, as signoff puts them together
@@ -210,7 +290,8 @@ proc offset_netlist {name offset} {
     makeFile [join [list ".subckt shaper inp inn outp outn ibias vdd vss" \
         "Xtop vdd vcm vss sky130_fd_pr__res_xhigh_po_0p35 L=10" \
         "Xbottom vcm vss vss sky130_fd_pr__res_xhigh_po_0p35 L=10" \
-        "Vshiftp outp vcm $offset" "Vshiftn outn vcm $offset" "Rreference ibias vss 60k" ".ends shaper"] \n] \
+        "Vshiftp outp vcm $offset" "Vshiftn outn vcm $offset" "Rreference ibias vss 60k" \
+        "Ra0p oa0p vcm 10k" "Ra0n oa0n vcm 10k" "Ra1p oa1p vcm 10k" "Ra1n oa1n vcm 10k" ".ends shaper"] \n] \
         $name $::folder
 }
 

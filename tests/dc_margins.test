@@ -291,7 +291,7 @@ test dc-command-newton {both steppings refused, the margins come from Newton fro
 
 test dc-command-no-way {a bench whose every way lands off the power-up state fails with each reason} -body {
     run_bench [bench_files no_way] [staged_ngspice no_way state.ic op_off.out op_off.out op_off.out]
-} -result {1 {dc_margins: no operating point of A2's: source_stepping: outp is at -1.03 V against 0.54 V after power-up; gmin_stepping: outp is at -1.03 V against 0.54 V after power-up; power_up: outp is at -1.03 V against 0.54 V after power-up}}
+} -result {1 {dc_margins: no operating point of A2's: source_stepping: outp is at -1.03 V, outside the supply, the solver's; gmin_stepping: outp is at -1.03 V, outside the supply, the solver's; power_up: outp is at -1.03 V, outside the supply, the solver's}}
 
 test dc-command-state-off {a power-up state with its outputs 0.101 V over vcm fails the bench} -body {
     set state [makeFile [string map {"v(outp) = 0.54" "v(outp) = 0.641" "v(outn) = 0.54" "v(outn) = 0.641"} [slurp state.ic]] \

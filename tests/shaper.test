@@ -152,6 +152,11 @@ test shaper-rest-first {a transient whose first node starts 5.1 mV off is refuse
     narsize::shaper_bench::step_rest {outp xdut.sa0p} "node1_rest = 0.5349\nnode2_rest = 0.54" $levels
 } -result {outp starts the step at 0.5349 V against 0.54 V after power-up}
 
+test shaper-rest-start {the start-up detector's node 5 mV over its power-up level does not refuse the step, another node does} -body {
+    list [narsize::shaper_bench::step_rest {outp xdut.xa0.start} "node1_rest = 0.54\nnode2_rest = 0.0057" {outp 0.54 xdut.xa0.start 0.0006}] \
+        [narsize::shaper_bench::step_rest {outp xdut.xa0.stop} "node1_rest = 0.54\nnode2_rest = 0.0057" {outp 0.54 xdut.xa0.stop 0.0006}]
+} -result {{} {xdut.xa0.stop starts the step at 0.0057 V against 0.0006 V after power-up}}
+
 test shaper-rest-missing {a transient that did not measure a node's start fails} -body {
     narsize::shaper_bench::step_rest {outp xdut.sa0p} "node1_rest = 0.54" $levels
 } -returnCodes error -result {the run printed no node2_rest}
