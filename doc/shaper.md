@@ -65,6 +65,16 @@ Each amplifier has four more devices, which are off at the operating point.
 
 The sense device's gate draws no current, so the common-mode sense is not loaded. In trial runs of the start-up bench while we sized the clamp, a 2/0.5 µm clamp released the outputs hard enough that ngspice's transient after a kick ended with nodes well outside the supply at tt, 85 °C, 1.32 V, and a 2/4 µm clamp did the same at tt, −40 °C, 1.08 V. Without a clamp the first sizing came back from every kick at both points. The weaker 2/8 µm clamp still takes A0 out of the chain start's low state at ss, −40 °C, 1.08 V. In the signoff runs the DC-margin figure of A2 and the step's headroom leave out the detector's node, which rests at a rail.
 
+### How the benches tell the states apart
+
+The supply bench also solves the operating point by Newton alone, gmin and source stepping off, from the power-up state with every stage output set to vss, as a chain sitting in the low state would start. It must reach the power-up state or fail to converge. `second_state` is 1 where it ends at another state inside the supply, and the design's stretch row `shaper_one_state` holds it at 0 at the 27 points. Every refused operating point is named by its kind. One with a negative supply current or a node more than 50 mV outside the supply is the solver's. One inside the supply but more than 5 mV from the power-up state is a second state of the circuit. On the chain start's schematic without the clamp at ss, −40 °C, 1.08 V all three ways of the supply bench found `outp` at 6.8 mV, a second state, with the supply bench of commit 79ebd53.
+
+### The clamp on the benches
+
+In the signoff run at commit 3950028 the first sizing came back within 1.74 mV of VCM after every kick at the 27 points, and the start-up rows held as before. The clamp moved the real step's peak at tt, 27 °C, 1.2 V from 0.4430 to 0.4444 V and the noise there from 391.01 to 391.03 µVrms.
+
+We ran the chain start with the clamp through `signoff run` once outside CI, at commit 3950028 with the design folder of commit 5451291 and the start-up groups added to each amplifier. The kick row held within 5.68 mV at the 27 points and the noise and supply benches found their operating point at all of them. The step bench refused two points. At tt, 27 °C, 1.32 V the transient's own operating point put `outp` at 2.1 V, the solver's. At tt, −40 °C, 1.32 V the only difference was the detector's node, 5.7 mV against 0.6 mV after power-up, which the benches no longer hold to the power-up state. The noise there came to 281.1 to 369.0 µVrms, over 350 µVrms at 9 points.
+
 ## Figures at the 27 points
 
 The figures below come from `signoff run signoff/frontend.toml` at commit ebb8cae, on the shaper's schematic with the kit's models at nominal passives. "Figures of the shaper at the PVT points" gives every point.
