@@ -291,12 +291,13 @@ proc ::narsize::bench::keep {entry state} {
 
 # OPERATING POINT
 # The ways to an operating point, tried in this order: source stepping alone, gmin stepping alone, and
-# Newton from the power-up state.
+# Newton alone from the power-up state, which without both steppings off would fall back to gmin
+# stepping unseen when Newton fails.
 proc ::narsize::bench::methods {state driven} {
     return [list \
         source_stepping "source stepping" ".option noopiter gminsteps=0" \
         gmin_stepping "gmin stepping" ".option noopiter srcsteps=0" \
-        power_up "Newton from the power-up state" [nodeset_lines $state $driven]]
+        power_up "Newton from the power-up state" ".option gminsteps=0 srcsteps=0\n[nodeset_lines $state $driven]"]
 }
 
 # The operating point, its node voltages and the supply current, from a fresh circuit.

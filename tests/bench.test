@@ -470,4 +470,45 @@ test bench-supply-branches {the supply bench on the shaper is the sum of its vdd
     expr {[llength $probes] >= 20 && abs($supply / $summed - 1) <= 0.02 ? "ok" : "$supply against $summed from [llength $probes] branches"}
 } -result ok
 
+test bench-methods {each way to an operating point turns off the other ways, Newton from the power-up state both steppings} -body {
+    lmap {method words options} [narsize::bench::methods {outp 0.54 inp 0.6} {inp}] {
+        list $method [lindex [split $options \n] 0]
+    }
+} -result {{source_stepping {.option noopiter gminsteps=0}} {gmin_stepping {.option noopiter srcsteps=0}} {power_up {.option gminsteps=0 srcsteps=0}}}
+
+# ONE OPERATING POINT
+# The step, noise and supply benches solve their operating points apart, each in its own circuit, and
+# each is held to the power-up state. At ff, -40 C, 1.08 V, where the chain start's supply and step
+# benches once disagreed, the three must agree at every shaper node within the same 5 mV.
+test bench-same-operating-point {the step, noise and supply benches solve one operating point at ff, -40 C, 1.08 V} -body {
+    set cold [makeFile [join [list "* ff temp=-40 vdd=1.08" \
+        ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice ff" \
+        ".option rshunt=1e12 itl1=500" ".temp -40" ".param vdd=1.08"] \n] header_cold.spice $folder]
+    set settings [dict create folder [file join $folder same_point] header $cold temp -40.0 vdd 1.08]
+    set cells [narsize::text::contents $shaper]
+    set nodes [narsize::shaper_bench::shaper_nodes $cells]
+    set saved $narsize::bench::kept
+    set narsize::bench::kept [file join $folder same_point_kept]
+    set points {}
+    foreach {name circuit} [list step [narsize::shaper_bench::step_circuit] noise [narsize::shaper_bench::noise_circuit] \
+            supply [narsize::shaper_bench::supply_circuit]] {
+        lassign [narsize::shaper_bench::solve $settings $cells $circuit "" $name] output - method
+        lappend points [narsize::bench::levels $output $nodes]
+    }
+    set narsize::bench::kept $saved
+    set farthest 0.0
+    set where ""
+    foreach node $nodes {
+        set values [lmap levels $points {dict get $levels $node}]
+        set spread [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+        if {$spread > $farthest} {
+            set farthest $spread
+            set where $node
+        }
+    }
+    puts [format "step, noise and supply operating points at ff, -40 C, 1.08 V: farthest apart %.3g mV at %s" \
+        [expr {1000 * $farthest}] $where]
+    expr {$farthest <= 5e-3}
+} -result 1
+
 cleanupTests

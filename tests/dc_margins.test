@@ -239,9 +239,9 @@ proc staged_ngspice {name state source gmin newton} {
     puts $channel [join [list "#!/bin/sh" \
         "if grep -q '^wrnodev' deck.sp; then cp '[file join $::cases $state]' state.ic; exit 0; fi" \
         "if grep -q '^print all' deck.sp; then cat '[file join $::cases good.out]'; exit 0; fi" \
-        "if grep -q 'gminsteps=0' deck.sp; then cat '[file join $::cases $source]'" \
-        "elif grep -q 'srcsteps=0' deck.sp; then cat '[file join $::cases $gmin]'" \
-        "else cat '[file join $::cases $newton]'; fi"] \n]
+        "if grep -q 'gminsteps=0 srcsteps=0' deck.sp; then cat '[file join $::cases $newton]'" \
+        "elif grep -q 'gminsteps=0' deck.sp; then cat '[file join $::cases $source]'" \
+        "else cat '[file join $::cases $gmin]'; fi"] \n]
     close $channel
     file attributes $path -permissions 0755
     return $folder

@@ -37,7 +37,7 @@ Every shaper bench is a signoff command bench that passes `$SIGNOFF_NETLIST` thr
 The kit's res_xhigh_po body is a resistance that depends on its own voltage, and it turns negative a few volts across a short segment. ngspice's operating point therefore finds, from point to point and method to method, solutions with nodes tens of volts outside the supply or with the outputs at a rail. We hold every operating point to the state that the shaper reaches after the start-up ramp.
 
 - Each of the step, noise and supply benches first ramps the supply and the reference from zero in 2 µs, lets the shaper settle for 8 µs and writes the node voltages. In runs outside the benches on the schematic of commit 69cdf4d, at tt, 27 °C, 1.2 V, ss, −40 °C, 1.08 and 1.32 V and ff, 85 °C, 1.32 V, this state agreed at every shaper node to the printed digits with the one after the start-up bench's 10 µs ramp and 30 µs. The state must have its output common mode within 0.1 V of VCM and every shaper node inside the supply by 50 mV.
-- The bench then solves the operating point by source stepping, by gmin stepping, or by Newton from the power-up state, in that order, and takes the first whose every node lies within 5 mV of the power-up state with a positive supply current. The bench prints which way it took, and if none is left the point fails. In the signoff run at commit ebb8cae, 208 of the 219 operating points of the shaper's and A2's benches came by source stepping, 6 by gmin stepping and 5 by Newton from the power-up state.
+- The bench then solves the operating point by source stepping, by gmin stepping, or by Newton alone from the power-up state with both steppings off, so that it cannot fall back to gmin stepping unseen, in that order, and takes the first whose every node lies within 5 mV of the power-up state with a positive supply current. The bench prints which way it took, and if none is left the point fails. In the signoff run at commit ebb8cae, 208 of the 219 operating points of the shaper's and A2's benches came by source stepping, 6 by gmin stepping and 5 by Newton from the power-up state.
 - A fresh noise analysis solves its operating point as a fresh `op` does, so each analysis runs in a fresh circuit with the options of the way that was taken. A transient solves its own operating point another way, so the step bench also holds every node at the edge to the power-up state within 5 mV. In the run at commit b651dea, at ss, −40 °C, 1.32 V, the transient's own solution missed it after a checked `op` in the same circuit, and the bench read an 8 µV peak.
 - A transient started from the power-up state with `uic` is no way round, since ngspice writes no voltage for the devices' inner body nodes and starts them at 0 V. The step bench of commit f26328c did that, and its peak came out 3.4 % high at tt, 27 °C, 1.2 V and 26 % low at ss, −40 °C, 1.32 V.
 
@@ -67,7 +67,7 @@ The sense device's gate draws no current, so the common-mode sense is not loaded
 
 ### How the benches tell the states apart
 
-The supply bench also solves the operating point by Newton alone, gmin and source stepping off, from the power-up state with every stage output set to vss, as a chain sitting in the low state would start. It must reach the power-up state or fail to converge. `second_state` is 1 where it ends at another state inside the supply, and the design's stretch row `shaper_one_state` holds it at 0 at the 27 points. Every refused operating point is named by its kind. One with a negative supply current or a node more than 50 mV outside the supply is the solver's. One inside the supply but more than 5 mV from the power-up state is a second state of the circuit. On the chain start's schematic without the clamp at ss, −40 °C, 1.08 V all three ways of the supply bench found `outp` at 6.8 mV, a second state, with the supply bench of commit 79ebd53.
+The supply bench also solves the operating point by Newton alone, gmin and source stepping off, from the power-up state with every stage output set to vss, as a chain sitting in the low state would start. It must reach the power-up state or fail to converge. `second_state` is 1 where it ends at another state inside the supply, and the design's stretch row `shaper_one_state` holds it at 0 at the 27 points. Every refused operating point is named by its kind. One with a negative supply current or a node more than 50 mV outside the supply is the solver's. One inside the supply but more than 5 mV from the power-up state is a second state of the circuit. The detector's node is not held to the power-up state, since it rests a few mV over vss and a clamp that acts shows in `o1p` and `o1n`. The tcltest case `bench-same-operating-point` solves the step, noise and supply benches' operating points at ff, −40 °C, 1.08 V, where the chain start's step and supply benches once disagreed, and holds them within 5 mV of each other at every shaper node. On the chain start's schematic without the clamp at ss, −40 °C, 1.08 V all three ways of the supply bench found `outp` at 6.8 mV, a second state, with the supply bench of commit 79ebd53.
 
 ### The clamp on the benches
 
