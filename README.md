@@ -48,29 +48,29 @@ The flow writes no note or plot. `make docs` writes the committed plots, the fil
 
 ## CI's time
 
-We timed `.ci/run` on a clean clone with an empty HOME, held to two cores with `taskset`, on one machine. At commit 5a20381 the run took 1649 s. At commit 12f00ef it took 1416 s, for three changes. The suites run two at a time. The shaper's step, noise and supply benches share one power-up at each point, and so do A2's DC, AC, noise and supply benches. The chain model runs its 29 points on two workers. Every bench still runs at all 27 points, and the shared power-ups gave the same printed figures at all 273 bench runs.
+We timed `.ci/run` on a clean clone with an empty HOME, held to two cores with `taskset`, on one machine. At commit 5a20381 the run took 1649 s. At commit 12f00ef it took 1416 s, for three changes, and at commit 17bdbda 2020 s. The suites run two at a time. The shaper's step, noise and supply benches share one power-up at each point, and so do A2's DC, AC, noise and supply benches. The chain model runs its 29 points on two workers. Every bench still runs at all 27 points, and the shared power-ups gave the same printed figures at all 273 bench runs.
 
-| step | 5a20381 (s) | 12f00ef (s) |
+| step | 5a20381 (s) | 12f00ef (s) | 17bdbda (s) |
+|---|---|---|---|
+| device tables | 41 | 46 | 49 |
+| tcltest suites | 348 | 239 | 253 |
+| sizes, schematics and A2's layout | 24 | 26 | 21 |
+| signoff | 1139 | 1037 | 1622 |
+| chain model beside the benches | 97 | 68 | 75 |
+| whole run | 1649 | 1416 | 2020 |
+
+At commit 17bdbda the start-up bench also kicks each amplifier's outputs to each rail and reads them 30 µs later, six more transients of 31 µs a point ("Shaper", section "One operating point"), and the supply bench solves one more operating point from the low state. Within signoff, each bench's span from its first point's start to its last point's end was as follows. The layout checks take about 5 s.
+
+| bench | 12f00ef (s) | 17bdbda (s) |
 |---|---|---|
-| device tables | 41 | 46 |
-| tcltest suites | 348 | 239 |
-| sizes, schematics and A2's layout | 24 | 26 |
-| signoff | 1139 | 1037 |
-| chain model beside the benches | 97 | 68 |
-| whole run | 1649 | 1416 |
-
-Within signoff, each bench's span from its first point's start to its last point's end was as follows at 12f00ef. The layout checks take about 5 s.
-
-| bench | span (s) |
-|---|---|
-| `a2_dc` | 42 |
-| `a2_ac` | 95 |
-| `a2_loop` | 113 |
-| `a2_swing` | 14 |
-| `a2_supply` | 36 |
-| `a2_noise` | 75 |
-| `a2_startup` | 222 |
-| `step` | 170 |
-| `noise` | 29 |
-| `supply` | 15 |
-| `shaper_startup` | 259 |
+| `a2_dc` | 42 | 39 |
+| `a2_ac` | 95 | 102 |
+| `a2_loop` | 113 | 102 |
+| `a2_swing` | 14 | 11 |
+| `a2_supply` | 36 | 34 |
+| `a2_noise` | 75 | 72 |
+| `a2_startup` | 222 | 211 |
+| `step` | 170 | 191 |
+| `noise` | 29 | 40 |
+| `supply` | 15 | 47 |
+| `shaper_startup` | 259 | 828 |
