@@ -289,6 +289,11 @@ proc ::narsize::bench::keep {entry state} {
     }
 }
 
+# Whether NODE is an amplifier's start-up detector node, which rests a few mV over vss by design.
+proc ::narsize::bench::detector {node} {
+    string match *.start $node
+}
+
 # OPERATING POINT
 # The ways to an operating point, tried in this order: source stepping alone, gmin stepping alone, and
 # Newton alone from the power-up state, which without both steppings off would fall back to gmin
@@ -346,7 +351,7 @@ proc ::narsize::bench::judge_operating {levels state idd vdd} {
         }
     }
     dict for {node value} $levels {
-        if {[string match *.start $node]} {
+        if {[detector $node]} {
             continue
         }
         if {[dict exists $state $node] && abs([dict get $state $node] - $value) > 5e-3} {
@@ -458,7 +463,7 @@ proc ::narsize::bench::judge_rest {nodes prefix output state what} {
     foreach node $nodes {
         incr index
         set value [dict get $values $prefix${index}_rest]
-        if {[string match *.start $node]} {
+        if {[detector $node]} {
             continue
         }
         if {[dict exists $state $node] && abs($value - [dict get $state $node]) > 5e-3} {

@@ -162,7 +162,7 @@ proc ::narsize::shaper_bench::step_figures {output nodes vdd} {
     foreach node $nodes {
         incr index
         # The start-up detector's node rests at a rail by design, so it has no headroom to keep.
-        if {[string match *.start $node]} {
+        if {[narsize::bench::detector $node]} {
             continue
         }
         foreach rail {vss vdd} distance [list [dict get $values node${index}_low] \
