@@ -7,6 +7,12 @@ namespace eval ::narsize::bench {
     variable settings {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP SIGNOFF_VDD}
     # Folder of kept power-up states, or none
     variable kept ""
+    # An operating point whose supply current is this far, relative, from the power-up's is not the cell's.
+    # Solutions that agree at every node to 0.3 mV were seen up to 0.94 % apart, so the bound is looser.
+    variable supply_tolerance 1e-2
+    # The transient way's nodes are read this long after the held nodes are let go, before any bench's
+    # first edge.
+    variable transient_rest 10e-9
 }
 
 # ENVIRONMENT
@@ -178,9 +184,12 @@ proc ::narsize::bench::subcircuits {text} {
 # A power-up is a dict: title, the deck's title; owner, the cell's name in the possessive; circuit, the
 # start-up circuit; duration, the transient's length; nodes, the cell's nodes that are checked; outputs,
 # the two outputs; reference, the net whose voltage their common mode must keep; driven, the nets that
-# the benches drive, which get no .nodeset.
+# the benches drive, which get no .nodeset; resting, 1 where every bench's operating point has the
+# power-up's sources at their final levels, so that it must draw the power-up's supply current.
 proc ::narsize::bench::settle_control {duration} {
-    return [join [list [format "tran 10n %g uic" $duration] "wrnodev state.ic"] \n]
+    return [join [list [format "tran 10n %g uic" $duration] "wrnodev state.ic" \
+        [format "meas tran state_supply find i(vdd) at=%g" $duration] "let state_idd_ma = -state_supply * 1000" \
+        {echo "state_idd_ma = $&state_idd_ma"}] \n]
 }
 
 # The node voltages that ngspice wrote at PATH, as a dict from node, in lower case, to volts.
@@ -209,10 +218,19 @@ proc ::narsize::bench::read_state {path} {
 
 # STATE as .nodeset lines, less the nets DRIVEN.
 proc ::narsize::bench::nodeset_lines {state driven} {
+    return [state_lines .nodeset $state $driven]
+}
+
+# STATE as .ic lines, less the nets DRIVEN.
+proc ::narsize::bench::ic_lines {state driven} {
+    return [state_lines .ic $state $driven]
+}
+
+proc ::narsize::bench::state_lines {card state driven} {
     set lines {}
     dict for {node value} $state {
         if {$node ni $driven} {
-            lappend lines [format ".nodeset v(%s)=%.9g" $node $value]
+            lappend lines [format "%s v(%s)=%.9g" $card $node $value]
         }
     }
     return [join $lines \n]
@@ -239,28 +257,45 @@ proc ::narsize::bench::check_state {state nodes outputs reference vdd} {
     }
 }
 
-# Runs the start-up ramp of POWER_UP in a folder of its own and gives its final state.
+# Runs the start-up ramp of POWER_UP in a folder of its own and gives its final state and supply
+# current in mA.
 proc ::narsize::bench::settle {settings cells power_up} {
     set folder [file join [dict get $settings folder] power_up]
     set deck [deck [dict get $power_up title] [dict get $settings header] $cells [dict get $power_up circuit] \
         [settle_control [dict get $power_up duration]] [dict get $settings temp]]
     set entry [kept_entry [dict get $settings header] $deck]
-    if {$entry ne "" && [file isfile [file join $entry state.ic]]} {
+    if {$entry ne "" && [file isfile [file join $entry state.ic]] && [file isfile [file join $entry supply]]} {
         narsize::spice::write_deck $folder $deck
-        file copy [file join $entry state.ic] $folder
+        file copy [file join $entry state.ic] [file join $entry supply] $folder
         set channel [open [file join $folder kept] w]
-        puts $channel "state.ic is that of the same deck in $entry"
+        puts $channel "state.ic and supply are those of the same deck in $entry"
         close $channel
     } else {
-        narsize::spice::batch $folder $deck
+        set output [narsize::spice::batch $folder $deck]
+        read_state [file join $folder state.ic]
+        set channel [open [file join $folder supply] w]
+        puts $channel [dict get [figures $output state_idd_ma] state_idd_ma]
+        close $channel
         if {$entry ne ""} {
-            keep $entry [file join $folder state.ic]
+            keep $entry [list [file join $folder state.ic] [file join $folder supply]]
         }
     }
     set state [read_state [file join $folder state.ic]]
     check_state $state [dict get $power_up nodes] [dict get $power_up outputs] [dict get $power_up reference] \
         [dict get $settings vdd]
-    return $state
+    return [list $state [read_supply [file join $folder supply]]]
+}
+
+# The power-up's supply current in mA that settle wrote at PATH
+proc ::narsize::bench::read_supply {path} {
+    if {![file isfile $path]} {
+        error "no power-up supply current at $path"
+    }
+    set text [string trim [narsize::text::contents $path]]
+    if {![narsize::text::finite $text]} {
+        error "$path: not a supply current: $text"
+    }
+    return [expr {double($text)}]
 }
 
 # KEPT POWER-UPS
@@ -279,11 +314,11 @@ proc ::narsize::bench::kept_entry {header deck} {
 }
 
 # Benches at other points may keep theirs at the same time, so each entry is written whole, then named.
-proc ::narsize::bench::keep {entry state} {
+proc ::narsize::bench::keep {entry files} {
     set partial $entry.[pid]
     file delete -force $partial
     file mkdir $partial
-    file copy $state $partial
+    file copy {*}$files $partial
     if {[catch {file rename $partial $entry}]} {
         file delete -force $partial
     }
@@ -295,14 +330,21 @@ proc ::narsize::bench::detector {node} {
 }
 
 # OPERATING POINT
-# The ways to an operating point, tried in this order: source stepping alone, gmin stepping alone, and
+# The ways to an operating point, tried in this order: source stepping alone, gmin stepping alone,
 # Newton alone from the power-up state, which without both steppings off would fall back to gmin
-# stepping unseen when Newton fails.
+# stepping unseen when Newton fails, and last the transient's own operating point with every node
+# held at the power-up state, then let go. The held solve has only the devices' inner nodes to find.
 proc ::narsize::bench::methods {state driven} {
     return [list \
         source_stepping "source stepping" ".option noopiter gminsteps=0" \
         gmin_stepping "gmin stepping" ".option noopiter srcsteps=0" \
-        power_up "Newton from the power-up state" ".option gminsteps=0 srcsteps=0\n[nodeset_lines $state $driven]"]
+        power_up "Newton from the power-up state" ".option gminsteps=0 srcsteps=0\n[nodeset_lines $state $driven]" \
+        transient "a transient from the held power-up state" ".option gminsteps=0 srcsteps=0\n[ic_lines $state $driven]"]
+}
+
+# Whether the analysis CONTROL is a transient, which alone starts from the transient way's state
+proc ::narsize::bench::transient_analysis {control} {
+    return [regexp -line {^\s*tran\s} $control]
 }
 
 # The operating point, its node voltages and the supply current, from a fresh circuit.
@@ -336,12 +378,40 @@ proc ::narsize::bench::levels {output nodes} {
     return $levels
 }
 
+# The transient way's run: the nodes and the supply current a moment after the held nodes are let go.
+proc ::narsize::bench::transient_control {nodes} {
+    variable transient_rest
+    return [join [concat [list [format "tran 1n %g" $transient_rest]] [rest_lines $nodes level $transient_rest] \
+        [list [format "meas tran rest_supply find i(vdd) at=%g" $transient_rest] "let idd_ma = -rest_supply * 1000" \
+        {echo "idd_ma = $&idd_ma"}]] \n]
+}
+
+# The node voltages that the transient way's OUTPUT gives for NODES
+proc ::narsize::bench::transient_levels {output nodes} {
+    set names {}
+    for {set index 1} {$index <= [llength $nodes]} {incr index} {
+        lappend names level${index}_rest
+    }
+    set values [figures $output $names]
+    set levels [dict create]
+    set index 0
+    foreach node $nodes {
+        incr index
+        dict set levels $node [dict get $values level${index}_rest]
+    }
+    return $levels
+}
+
 # Why the operating point LEVELS is not the cell's, or nothing when it is: the supply current positive,
-# every node inside the supply by 50 mV and within 5 mV of the power-up STATE. A refusal names its kind,
-# the solver's where the current or a node is not physical, else a second state of the circuit. The
-# start-up detector's node rests a few mV over vss, where its level says nothing of the state, and a
-# clamp that acts shows in o1p and o1n, so it is not held to the power-up state.
-proc ::narsize::bench::judge_operating {levels state idd vdd} {
+# every node inside the supply by 50 mV and within 5 mV of the power-up STATE, and where STATE_IDD is
+# given, the supply current IDD within the tolerance of it. A refusal names its kind, the solver's where
+# the current or a node is not physical, else a second state of the circuit. The start-up detector's
+# node rests a few mV over vss, where its level says nothing of the state, and a clamp that acts shows
+# in o1p and o1n, so it is not held to the power-up state. A supply current off the power-up's with
+# every node at its level comes from the devices' inner nodes, which the resistor bodies let ngspice
+# solve more than one way, so it is the solver's.
+proc ::narsize::bench::judge_operating {levels state idd vdd {state_idd ""}} {
+    variable supply_tolerance
     if {$idd <= 0} {
         return [format "the supply current is %.4g mA, the solver's" $idd]
     }
@@ -359,24 +429,39 @@ proc ::narsize::bench::judge_operating {levels state idd vdd} {
                 $node $value [dict get $state $node]]
         }
     }
+    if {$state_idd ne "" && abs($idd - $state_idd) > $supply_tolerance * abs($state_idd)} {
+        return [format "the supply current is %.5g mA against %.5g mA after power-up with every node at its level,\
+            the solver's" $idd $state_idd]
+    }
     return ""
 }
 
 # Solves CIRCUIT's operating point in the first way that reaches the state after POWER_UP, then runs
 # ANALYSIS, if any, in a fresh circuit of its own with the same options. A fresh noise or AC analysis
-# solves its operating point exactly as a fresh op does. A transient solves it another way, so CHECK,
-# where given, is called with the analysis's log and the power-up state and gives why the analysis is
-# refused, or nothing. FINISH, where given, is called with each deck and gives the deck that runs. NAME
-# names the run folders and TITLE the decks. Gives the operating point's log, the analysis's log and
-# the way in words and the power-up state. Each refused way is reported if none is left.
+# solves its operating point exactly as a fresh op does, and cannot start from the transient way's held
+# state. A transient solves it another way, so CHECK, where given, is called with the analysis's log and
+# the power-up state and gives why the analysis is refused, or nothing. FINISH, where given, is called
+# with each deck and gives the deck that runs. NAME names the run folders and TITLE the decks. Gives
+# the operating point's log, the analysis's log, the way in words, the power-up state, the supply
+# current in mA that an operating point at rest must draw, or nothing, the operating point's supply
+# current in mA and its node voltages. Each refused way is reported if none is left.
 proc ::narsize::bench::solve {settings cells power_up circuit analysis name title {check ""} {finish ""}} {
-    set state [settle $settings $cells $power_up]
+    lassign [settle $settings $cells $power_up] state state_idd
+    if {![dict exists $power_up resting] || ![dict get $power_up resting]} {
+        set state_idd ""
+    }
     set nodes [dict get $power_up nodes]
     set refused {}
     foreach {method words options} [methods $state [dict get $power_up driven]] {
+        set transient [expr {$method eq "transient"}]
+        if {$transient && $analysis ne "" && ![transient_analysis $analysis]} {
+            lappend refused "$method: the analysis is no transient, so it cannot start from the held state"
+            continue
+        }
         set heading "$title, operating point by $words"
-        set text [deck $heading [dict get $settings header] $cells "$circuit\n$options" \
-            [operating_control $nodes] [dict get $settings temp]]
+        set control [expr {$transient ? [transient_control $nodes] : [operating_control $nodes]}]
+        set text [deck $heading [dict get $settings header] $cells "$circuit\n$options" $control \
+            [dict get $settings temp]]
         if {$finish ne ""} {
             set text [{*}$finish $text]
         }
@@ -386,7 +471,8 @@ proc ::narsize::bench::solve {settings cells power_up circuit analysis name titl
             continue
         }
         set idd [dict get [figures $output idd_ma] idd_ma]
-        set reason [judge_operating [levels $output $nodes] $state $idd [dict get $settings vdd]]
+        set levels [expr {$transient ? [transient_levels $output $nodes] : [levels $output $nodes]}]
+        set reason [judge_operating $levels $state $idd [dict get $settings vdd] $state_idd]
         if {$reason eq "" && $analysis ne ""} {
             set text [deck $heading [dict get $settings header] $cells "$circuit\n$options" \
                 $analysis [dict get $settings temp]]
@@ -402,18 +488,25 @@ proc ::narsize::bench::solve {settings cells power_up circuit analysis name titl
             set result ""
         }
         if {$reason eq ""} {
-            return [list $output $result $words $state]
+            return [list $output $result $words $state $state_idd $idd $levels]
         }
         lappend refused "$method: $reason"
     }
     error "no operating point of [dict get $power_up owner]: [join $refused {; }]"
 }
 
+# The operating point's supply current IDD against the power-up's STATE_IDD, as a bench prints it
+proc ::narsize::bench::supply_line {idd state_idd} {
+    return [format "supply current %.5g mA, %+.3f %% from the power-up's %.5g mA" $idd \
+        [expr {100 * ($idd - $state_idd) / $state_idd}] $state_idd]
+}
+
 # LOW START
 # CIRCUIT's operating point by Newton alone, gmin and source stepping off, from the power-up STATE with
 # OUTPUTS at vss, as a circuit that sat in a low state would start. It must reach the power-up state or
-# fail to converge. Gives the kind of its end and 1 where it ends at a second state inside the supply.
-proc ::narsize::bench::low_start {settings cells circuit state driven outputs nodes name title} {
+# fail to converge. STATE_IDD is the power-up's supply current, or nothing. Gives the kind of its end
+# and 1 where it ends at a second state inside the supply.
+proc ::narsize::bench::low_start {settings cells circuit state state_idd driven outputs nodes name title} {
     set start $state
     foreach output $outputs {
         if {![dict exists $start $output]} {
@@ -431,7 +524,7 @@ proc ::narsize::bench::low_start {settings cells circuit state driven outputs no
         error $output
     }
     set idd [dict get [figures $output idd_ma] idd_ma]
-    set reason [judge_operating [levels $output $nodes] $state $idd [dict get $settings vdd]]
+    set reason [judge_operating [levels $output $nodes] $state $idd [dict get $settings vdd] $state_idd]
     if {$reason eq ""} {
         return [list "the power-up state" 0]
     }

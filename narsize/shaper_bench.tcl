@@ -78,13 +78,16 @@ proc ::narsize::shaper_bench::step_circuit {{size ""}} {
 }
 
 # POWER-UP
-# The shaper's start-up ramp, symmetric, and the nodes that its state is judged by.
+# The shaper's start-up ramp, symmetric, and the nodes that its state is judged by. Every shaper bench
+# holds vdd, inp and inn at the power-up's final levels until its first edge, so they are set like the
+# other nodes. Without their .nodeset, Newton from the chain start's power-up state at ss, -40 C, 1.2 V
+# ended with a negative supply current.
 proc ::narsize::shaper_bench::power_up {cells} {
     variable state_ramp
     variable state_settle
     return [dict create title "shaper power-up" owner "the shaper's" circuit [startup_circuit 0 $state_ramp] \
         duration [expr {$state_ramp + $state_settle}] nodes [shaper_nodes $cells] outputs {outp outn} reference xdut.vcm \
-        driven {vdd inp inn}]
+        driven {} resting 1]
 }
 
 # OPERATING POINT
@@ -92,11 +95,12 @@ proc ::narsize::shaper_bench::solve {settings cells circuit analysis name {check
     return [narsize::bench::solve $settings $cells [power_up $cells] $circuit $analysis $name "shaper $name" $check]
 }
 
-# The shaper's operating point from the low state, every stage output at vss.
-proc ::narsize::shaper_bench::low_start {settings cells circuit state} {
+# The shaper's operating point from the low state, every stage output at vss, held to the power-up
+# STATE and its supply current STATE_IDD.
+proc ::narsize::shaper_bench::low_start {settings cells circuit state state_idd} {
     variable stage_outputs
     set power_up [power_up $cells]
-    return [narsize::bench::low_start $settings $cells $circuit $state [dict get $power_up driven] \
+    return [narsize::bench::low_start $settings $cells $circuit $state $state_idd [dict get $power_up driven] \
         [concat {*}[dict values $stage_outputs]] [dict get $power_up nodes] supply "shaper supply"]
 }
 

@@ -397,7 +397,7 @@ proc stand_in {folder text} {
     switch -- $kind {
         state {
             file copy [file join $::cases $value] [file join $folder state.ic]
-            return ""
+            return "state_idd_ma = 1.0"
         }
         log {
             return [slurp $value]
@@ -457,7 +457,7 @@ test amp-fallback-gmin {source stepping refused, gmin stepping is taken and Newt
 test amp-fallback-none {when every way is refused, the bench fails with each reason} -body {
     set runs [dict replace $loop_runs a2_loop-power_up {error "ngspice in a2_loop-power_up: run.log: Error: no convergence"}]
     solve_stand_in a2_loop $broken [narsize::amp_bench::loop_circuit $counts] [narsize::amp_bench::loop_control]
-} -returnCodes error -result {no operating point of A2's: source_stepping: outp is at -1.031 V, outside the supply, the solver's; gmin_stepping: inp is at 44.76 V, outside the supply, the solver's; power_up: ngspice in a2_loop-power_up: run.log: Error: no convergence}
+} -returnCodes error -result {no operating point of A2's: source_stepping: outp is at -1.031 V, outside the supply, the solver's; gmin_stepping: inp is at 44.76 V, outside the supply, the solver's; power_up: ngspice in a2_loop-power_up: run.log: Error: no convergence; transient: the analysis is no transient, so it cannot start from the held state}
 
 test amp-fallback-analysis {an analysis that fails refuses its way, and the next way is tried} -body {
     set runs [dict replace $loop_runs a2_loop-source_stepping {log loop_ss_power_up.out} \
@@ -474,7 +474,7 @@ proc moved_o1p {value} {
 test amp-fallback-node-off {a node 5.1 mV off the power-up state refuses the way} -body {
     set runs [dict replace $loop_runs a2_loop-power_up [list text [moved_o1p 0.6055966]]]
     solve_stand_in a2_loop $broken [narsize::amp_bench::loop_circuit $counts] [narsize::amp_bench::loop_control]
-} -returnCodes error -match glob -result {*; power_up: xdut.o1p is at 0.6056 V against 0.6005 V after power-up, a second state inside the supply}
+} -returnCodes error -match glob -result {*; power_up: xdut.o1p is at 0.6056 V against 0.6005 V after power-up, a second state inside the supply; transient: *}
 
 test amp-fallback-node-inside {a node 4.9 mV off the power-up state is taken} -body {
     set runs [dict replace $loop_runs a2_loop-power_up [list text [moved_o1p 0.6053966]]]

@@ -101,6 +101,10 @@ test bench-state-lines {a state becomes .nodeset lines without the driven nets} 
     narsize::bench::nodeset_lines {vdd 1.08 inp 0.0 inn 0.0 xdut.vcm 0.540077 outp 0.5401} {vdd inp inn}
 } -result ".nodeset v(xdut.vcm)=0.540077\n.nodeset v(outp)=0.5401"
 
+test bench-state-ic-lines {a state becomes .ic lines without the driven nets} -body {
+    narsize::bench::ic_lines {vdd 1.08 xdut.vcm 0.540077 outp 0.5401} {vdd}
+} -result ".ic v(xdut.vcm)=0.540077\n.ic v(outp)=0.5401"
+
 test bench-state-garbled {a line that is no node voltage fails} -body {
     narsize::bench::read_state [makeFile ".ic v(xdut.vcm) = 0.54\n.ic v(xdut.sa0p) 0.54" garbled.ic $folder]
 } -returnCodes error -match glob -result {*garbled.ic:2: not a node voltage: .ic v(xdut.sa0p) 0.54}
@@ -205,6 +209,27 @@ test bench-judge-above {a node 51 mV over vdd is the solver's} -body {
     narsize::bench::judge_operating {outp 0.54 xdut.sa0p 1.131} {outp 0.54 xdut.sa0p 0.54} 0.9 1.08
 } -result {xdut.sa0p is at 1.131 V, outside the supply, the solver's}
 
+test bench-judge-current {a supply current 0.99 % off the power-up's passes, over or under} -body {
+    list [narsize::bench::judge_operating $levels $levels 1.0099 1.08 1.0] \
+        [narsize::bench::judge_operating $levels $levels 0.9901 1.08 1.0]
+} -result {{} {}}
+
+test bench-judge-current-over {a supply current 1.01 % over the power-up's is the solver's} -body {
+    narsize::bench::judge_operating $levels $levels 1.0101 1.08 1.0
+} -result {the supply current is 1.0101 mA against 1 mA after power-up with every node at its level, the solver's}
+
+test bench-judge-current-under {a supply current 1.01 % under the power-up's is the solver's} -body {
+    narsize::bench::judge_operating $levels $levels 0.9899 1.08 1.0
+} -result {the supply current is 0.9899 mA against 1 mA after power-up with every node at its level, the solver's}
+
+test bench-judge-current-node {a node off the power-up state is named before the supply current} -body {
+    narsize::bench::judge_operating $levels {outp 0.55 xdut.sa0p 0.54} 1.5 1.08 1.0
+} -result {outp is at 0.54 V against 0.55 V after power-up, a second state inside the supply}
+
+test bench-judge-current-none {without the power-up's supply current none is compared} -body {
+    narsize::bench::judge_operating $levels $levels 1.5 1.08
+} -result {}
+
 # LOW START
 # low_start with a stand-in ngspice that prints LOG, or fails with it where FAILS is set, and keeps the deck.
 proc low_start_stand_in {log {fails 0}} {
@@ -221,7 +246,7 @@ proc low_start_stand_in {log {fails 0}} {
     }
     try {
         return [narsize::bench::low_start $settings "Xbody outp inp vss sky130_fd_pr__res_xhigh_po_0p35 L=10" "vinp inp 0 0.6" {outp 0.6 outn 0.6 xdut.o1p 0.5 inp 0.6} \
-            {inp} {outp outn} {outp outn xdut.o1p} supply "shaper supply"]
+            0.9 {inp} {outp outn} {outp outn xdut.o1p} supply "shaper supply"]
     } finally {
         rename ::narsize::spice::batch {}
         rename ::narsize::spice::real_batch ::narsize::spice::batch
@@ -251,6 +276,10 @@ test bench-low-start-negative {a low start with a negative supply current is the
     low_start_stand_in "outp = 0.005\noutn = 0.005\nxdut.o1p = 1.1\nidd_ma = -3"
 } -result {{the supply current is -3 mA, the solver's} 0}
 
+test bench-low-start-current {a low start at the power-up's nodes with a supply current 2 % off is the solver's} -body {
+    low_start_stand_in "outp = 0.6\noutn = 0.6\nxdut.o1p = 0.5\nidd_ma = 0.918"
+} -result {{the supply current is 0.918 mA against 0.9 mA after power-up with every node at its level, the solver's} 0}
+
 test bench-low-start-no-convergence {a low start that does not converge finds no second state} -body {
     low_start_stand_in "ngspice in low_start: run.log: Error: op simulation(s) aborted" 1
 } -result {{no convergence} 0}
@@ -260,7 +289,7 @@ test bench-low-start-error {any other ngspice error fails} -body {
 } -returnCodes error -result {ngspice in low_start: run.log: Error: unknown model nokit}
 
 test bench-low-start-missing {a power-up state without an output fails} -body {
-    narsize::bench::low_start {folder x header /none.spice temp 27 vdd 1.2} "" "" {outp 0.6} {} {outp outn} {outp} supply "shaper supply"
+    narsize::bench::low_start {folder x header /none.spice temp 27 vdd 1.2} "" "" {outp 0.6} "" {} {outp outn} {outp} supply "shaper supply"
 } -returnCodes error -result {the power-up state has no outn}
 
 test bench-low-start-garbled {a low start whose log lacks a node fails} -body {
@@ -343,7 +372,7 @@ proc settle_kept {kept run header {state ".ic v(outp) = 0.54\n.ic v(outn) = 0.54
         set channel [open [file join $folder state.ic] w]
         puts $channel $::kept_state
         close $channel
-        return ""
+        return "state_idd_ma = 1.25"
     }
     try {
         return [narsize::bench::settle $settings $cells $power_up]
@@ -361,7 +390,7 @@ test bench-kept-again {the same power-up at the same point runs once, and the se
     set second [settle_kept $kept second_run $header]
     list $::kept_runs [expr {$first eq $second}] [llength [glob -directory $kept *]] \
         [file exists [file join $folder first_run power_up kept]] \
-        [string match "state.ic is that of the same deck in $kept/*" [narsize::text::contents [file join $folder second_run power_up kept]]] \
+        [string match "state.ic and supply are those of the same deck in $kept/*" [narsize::text::contents [file join $folder second_run power_up kept]]] \
         [file exists [file join $folder second_run power_up deck.sp]]
 } -result {1 1 1 0 1 1}
 
@@ -404,6 +433,27 @@ test bench-kept-empty-entry {an entry without its state runs the power-up again}
     settle_kept $kept empty_second $header
     set ::kept_runs
 } -result 2
+
+test bench-kept-no-supply {an entry without its supply current runs the power-up again} -body {
+    set kept [file join $folder kept_no_supply]
+    set ::kept_runs 0
+    settle_kept $kept no_supply_first $header
+    file delete [file join [lindex [glob -directory $kept *] 0] supply]
+    lassign [settle_kept $kept no_supply_second $header] - supply
+    list $::kept_runs $supply
+} -result {2 1.25}
+
+test bench-supply-read {the power-up's supply current is read back as a number} -body {
+    narsize::bench::read_supply [makeFile "1.34364\n" supply_good $folder]
+} -result 1.34364
+
+test bench-supply-garbled {a power-up supply current that is not a number fails} -body {
+    narsize::bench::read_supply [makeFile "idd 1.3\n" supply_garbled $folder]
+} -returnCodes error -match glob -result {*supply_garbled: not a supply current: idd 1.3}
+
+test bench-supply-missing {a missing power-up supply current fails} -body {
+    narsize::bench::read_supply [file join $folder supply_none]
+} -returnCodes error -match glob -result {no power-up supply current at *supply_none}
 
 test bench-kept-off {with no folder for kept states every power-up runs} -body {
     set ::kept_runs 0
@@ -474,7 +524,74 @@ test bench-methods {each way to an operating point turns off the other ways, New
     lmap {method words options} [narsize::bench::methods {outp 0.54 inp 0.6} {inp}] {
         list $method [lindex [split $options \n] 0]
     }
-} -result {{source_stepping {.option noopiter gminsteps=0}} {gmin_stepping {.option noopiter srcsteps=0}} {power_up {.option gminsteps=0 srcsteps=0}}}
+} -result {{source_stepping {.option noopiter gminsteps=0}} {gmin_stepping {.option noopiter srcsteps=0}} {power_up {.option gminsteps=0 srcsteps=0}} {transient {.option gminsteps=0 srcsteps=0}}}
+
+# SOLVE
+# solve with a stand-in ngspice. The power-up ends at outp = outn = vcm = 0.6 V drawing 1 mA, and each
+# other run prints what LOGS gives for its folder, by way and -analysis. The decks are kept by folder.
+proc solve_stand_in {logs analysis} {
+    set ::solve_logs $logs
+    set ::solve_decks [dict create]
+    set settings [dict create folder [file join $::folder solve_[incr ::solve_count]] header /none.spice temp 27 vdd 1.2]
+    set power_up [dict create title "stand-in power-up" owner "the stand-in's" circuit "vinp inp 0 0.6" \
+        duration 1e-5 nodes {outp outn} outputs {outp outn} reference vcm driven {} resting 1]
+    rename ::narsize::spice::batch ::narsize::spice::real_batch
+    proc ::narsize::spice::batch {folder text} {
+        set run [file tail $folder]
+        dict set ::solve_decks $run $text
+        if {$run eq "power_up"} {
+            file mkdir $folder
+            set channel [open [file join $folder state.ic] w]
+            puts $channel ".ic v(outp) = 0.6\n.ic v(outn) = 0.6\n.ic v(vcm) = 0.6"
+            close $channel
+            return "state_idd_ma = 1.0"
+        }
+        if {![dict exists $::solve_logs $run]} {
+            error "ngspice in $run ended with exit status 1"
+        }
+        return [dict get $::solve_logs $run]
+    }
+    try {
+        return [narsize::bench::solve $settings "Xbody outp inp vss sky130_fd_pr__res_xhigh_po_0p35 L=10" $power_up \
+            "vinp inp 0 0.6" $analysis probe "stand-in"]
+    } finally {
+        rename ::narsize::spice::batch {}
+        rename ::narsize::spice::real_batch ::narsize::spice::batch
+    }
+}
+
+set refused_ways [dict create probe-source_stepping "outp = 0.6\noutn = 0.6\nidd_ma = -3" \
+    probe-gmin_stepping "outp = -0.7\noutn = 0.6\nidd_ma = 1.0" probe-power_up "outp = 0.6\noutn = 0.6\nidd_ma = 1.05"]
+
+test bench-solve-first {the first way that reaches the power-up state is taken and no other runs} -body {
+    lassign [solve_stand_in {probe-source_stepping "outp = 0.6\noutn = 0.6\nidd_ma = 1.001"} ""] - - words - supply idd levels
+    list $words $supply $idd $levels [lsort [dict keys $::solve_decks]]
+} -result {{source stepping} 1.0 1.001 {outp 0.6 outn 0.6} {power_up probe-source_stepping}}
+
+test bench-solve-transient-last {where the other ways are refused, the transient from the held power-up state solves a transient bench} -body {
+    set logs [dict merge $refused_ways [dict create probe-transient "level1_rest = 0.6\nlevel2_rest = 0.6\nidd_ma = 1.002" \
+        probe-transient-analysis "peak_v = 1"]]
+    lassign [solve_stand_in $logs "tran 0.1n 1u"] - analysis words
+    set deck [split [dict get $::solve_decks probe-transient] \n]
+    list $words $analysis [expr {[lsearch $deck ".ic v(outp)=0.6"] >= 0}] [lsearch -glob $deck ".nodeset*"] \
+        [expr {[lsearch $deck "tran 1n 1e-08"] >= 0}] \
+        [expr {[lsearch [split [dict get $::solve_decks probe-transient-analysis] \n] ".ic v(vcm)=0.6"] >= 0}]
+} -result {{a transient from the held power-up state} {peak_v = 1} 1 -1 1 1}
+
+test bench-solve-transient-noise {a noise bench cannot start from the held state, so the transient way is refused unrun} -body {
+    list [catch {solve_stand_in $refused_ways "noise v(outp,outn) vinp dec 10 1k 1g"} message] $message \
+        [dict exists $::solve_decks probe-transient]
+} -result {1 {no operating point of the stand-in's: source_stepping: the supply current is -3 mA, the solver's; gmin_stepping: outp is at -0.7 V, outside the supply, the solver's; power_up: the supply current is 1.05 mA against 1 mA after power-up with every node at its level, the solver's; transient: the analysis is no transient, so it cannot start from the held state} 0}
+
+test bench-solve-transient-garbled {a transient way whose log lacks a node fails} -body {
+    solve_stand_in [dict merge $refused_ways {probe-transient "level1_rest = 0.6\nidd_ma = 1.0"}] ""
+} -returnCodes error -result {the run printed no level2_rest}
+
+test bench-transient-analysis {a tran line is a transient analysis, a noise or ac line is not} -body {
+    list [narsize::bench::transient_analysis "option reltol=1e-4\ntran 0.1n 600n 0 0.2n"] \
+        [narsize::bench::transient_analysis "noise v(outp,outn) vinp dec 10 1k 1g"] \
+        [narsize::bench::transient_analysis "let tran = 1"]
+} -result {1 0 0}
 
 # ONE OPERATING POINT
 # The step, noise and supply benches solve their operating points apart, each in its own circuit, and
@@ -490,14 +607,16 @@ test bench-same-operating-point {the step, noise and supply benches solve one op
     set saved $narsize::bench::kept
     set narsize::bench::kept [file join $folder same_point_kept]
     set points {}
+    set currents {}
     foreach {name circuit} [list step [narsize::shaper_bench::step_circuit] noise [narsize::shaper_bench::noise_circuit] \
             supply [narsize::shaper_bench::supply_circuit]] {
-        lassign [narsize::shaper_bench::solve $settings $cells $circuit "" $name] output - method
-        lappend points [narsize::bench::levels $output $nodes]
+        lassign [narsize::shaper_bench::solve $settings $cells $circuit "" $name] - - - - - idd levels
+        lappend points $levels
+        lappend currents $idd
     }
     set narsize::bench::kept $saved
     set farthest 0.0
-    set where ""
+    set where "no node"
     foreach node $nodes {
         set values [lmap levels $points {dict get $levels $node}]
         set spread [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
@@ -506,9 +625,11 @@ test bench-same-operating-point {the step, noise and supply benches solve one op
             set where $node
         }
     }
-    puts [format "step, noise and supply operating points at ff, -40 C, 1.08 V: farthest apart %.3g mV at %s" \
-        [expr {1000 * $farthest}] $where]
-    expr {$farthest <= 5e-3}
-} -result 1
+    set current_spread [expr {([tcl::mathfunc::max {*}$currents] - [tcl::mathfunc::min {*}$currents]) \
+        / [tcl::mathfunc::min {*}$currents]}]
+    puts [format "step, noise and supply operating points at ff, -40 C, 1.08 V: farthest apart %.3g mV at %s,\
+        supply currents %.3f %% apart" [expr {1000 * $farthest}] $where [expr {100 * $current_spread}]]
+    list [expr {$farthest <= 5e-3}] [expr {$current_spread <= 0.01}]
+} -result {1 1}
 
 cleanupTests

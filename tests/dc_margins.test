@@ -237,7 +237,7 @@ proc staged_ngspice {name state source gmin newton} {
     set path [file join $folder ngspice]
     set channel [open $path w]
     puts $channel [join [list "#!/bin/sh" \
-        "if grep -q '^wrnodev' deck.sp; then cp '[file join $::cases $state]' state.ic; exit 0; fi" \
+        "if grep -q '^wrnodev' deck.sp; then cp '[file join $::cases $state]' state.ic; echo 'state_idd_ma = 1.0'; exit 0; fi" \
         "if grep -q '^print all' deck.sp; then cat '[file join $::cases good.out]'; exit 0; fi" \
         "if grep -q 'gminsteps=0 srcsteps=0' deck.sp; then cat '[file join $::cases $newton]'" \
         "elif grep -q 'gminsteps=0' deck.sp; then cat '[file join $::cases $source]'" \
@@ -291,7 +291,7 @@ test dc-command-newton {both steppings refused, the margins come from Newton fro
 
 test dc-command-no-way {a bench whose every way lands off the power-up state fails with each reason} -body {
     run_bench [bench_files no_way] [staged_ngspice no_way state.ic op_off.out op_off.out op_off.out]
-} -result {1 {dc_margins: no operating point of A2's: source_stepping: outp is at -1.03 V, outside the supply, the solver's; gmin_stepping: outp is at -1.03 V, outside the supply, the solver's; power_up: outp is at -1.03 V, outside the supply, the solver's}}
+} -result {1 {dc_margins: no operating point of A2's: source_stepping: outp is at -1.03 V, outside the supply, the solver's; gmin_stepping: outp is at -1.03 V, outside the supply, the solver's; power_up: outp is at -1.03 V, outside the supply, the solver's; transient: the analysis is no transient, so it cannot start from the held state}}
 
 test dc-command-state-off {a power-up state with its outputs 0.101 V over vcm fails the bench} -body {
     set state [makeFile [string map {"v(outp) = 0.54" "v(outp) = 0.641" "v(outn) = 0.54" "v(outn) = 0.641"} [slurp state.ic]] \
