@@ -67,7 +67,7 @@ Second review
      - The resistor model gives the noise resistor the value k(T) · R and its cancelling VCCS −1/(k(T) · R). tcltest ``resistor_model.test`` runs the kT/C test at −40, 27 and 85 °C, where a companion of R alone reads 8 % high and 7 % low.
    * - 2
      - An amplifier can latch with both outputs low at power-up when the input pair is off and the sinks cannot take the whole folding current.
-     - Every amplifier has a start-up clamp that pulls its first-stage outputs low while its output common mode sits near vss ("Shaper", section "One operating point", which also gives why the sinks alone cannot take the folding current). After the start-up the ``shaper_startup`` bench holds each amplifier's outputs at vss for 1 µs, then at vdd, and the stretch row ``shaper_kick`` holds every stage output within 25 mV of VCM 30 µs after each release at the 27 points. A kick that leaves an output more than 30 mV from its rail at release gives that distance as its figure (tcltest cases ``shaper-kick-*``). On the chain start's schematic of commit 5451291, without the clamp, A0's low kick left 533.5 mV at ss, −40 °C, 1.08 V. The supply bench also solves the operating point by Newton alone from the low state, and the stretch row ``shaper_one_state`` holds it to no second state at the 27 points (tcltest cases ``bench-low-start-*``); every refused operating point is named the solver's or a second state (cases ``bench-judge-*``). The ``a2_startup`` bench ramps VDD and the reference current from zero with every node discharged, once symmetric and once with one input side held 50 mV apart, and the stretch row ``ota_a2_startup`` holds each output near VCM at the 27 points. The shaper's ``shaper_startup`` bench does the same for the whole shaper, and the stretch rows ``shaper_startup``, ``shaper_startup_a0`` and ``shaper_startup_a1`` hold each stage's outputs within 25 mV of VCM on the schematic at the 27 points, where they end within 1.73 mV in the signoff run at commit ebb8cae. A0's and A1's extracted netlists are pending under ``narsize:ota_a0:startup`` and ``narsize:ota_a1:startup``.
+     - Every amplifier has a start-up clamp that pulls its first-stage outputs low while its output common mode sits near vss ("Shaper", section "One operating point", which also gives why the sinks alone cannot take the folding current). After the start-up the ``shaper_startup`` bench holds each amplifier's outputs at vss for 1 µs, then at vdd, and the stretch row ``shaper_kick`` holds every stage output within 25 mV of VCM 30 µs after each release at the 27 points. A kick that leaves an output more than 30 mV from its rail at release gives that distance as its figure (tcltest cases ``shaper-kick-*``). On the chain start's schematic of commit 5451291, without the clamp, A0's low kick left 533.5 mV at ss, −40 °C, 1.08 V. The supply bench also solves the operating point by Newton alone from the low state, and the stretch row ``shaper_one_state`` holds it to no second state at the 27 points (tcltest cases ``bench-low-start-*``); every refused operating point is named the solver's or a second state (cases ``bench-judge-*``). The step, noise and supply benches solve one operating point at ff, −40 °C, 1.08 V (case ``bench-same-operating-point``), each held to the power-up's supply current within 1 % (cases ``bench-judge-current-*``), and a transient bench takes the transient from the held power-up state where the other ways fail (cases ``bench-solve-*``). On the chain start with the clamp, the signoff run at commit 524213b found the operating point at all 27 points in the three benches. The ``a2_startup`` bench ramps VDD and the reference current from zero with every node discharged, once symmetric and once with one input side held 50 mV apart, and the stretch row ``ota_a2_startup`` holds each output near VCM at the 27 points. The shaper's ``shaper_startup`` bench does the same for the whole shaper, and the stretch rows ``shaper_startup``, ``shaper_startup_a0`` and ``shaper_startup_a1`` hold each stage's outputs within 25 mV of VCM on the schematic at the 27 points, where they end within 1.73 mV in the signoff run at commit ebb8cae. A0's and A1's extracted netlists are pending under ``narsize:ota_a0:startup`` and ``narsize:ota_a1:startup``.
    * - 3
      - The shaper's baseline offset, about 22 mV σ, swamps the discriminator's ±10 mV and can hold ``hit`` high.
      - Not built yet. The rule is that shaper and discriminator offset are budgeted together and that a mismatch bench of the connected chain checks the trip point from the shaper input. Pending row ``narsize:mc200``.

@@ -2,7 +2,7 @@
 
 `bin/narsize search` sizes the shaper as one chain. It holds the chain model ("Chain model") at six points where the 27 points have their extremes, and minimises the worst point's noise under the design's own margins with tcllib's nelderMead. `bin/narsize size -search FILE` writes the params of A0, A1, A2, the filter and the shaper's assembly from a sizing file, and the schematics and A2's layout follow from them.
 
-This note gives the design that the search's start describes, `design/chain_start.search`, and its run through signoff at commit 5451291. The benches found no operating point of it at seven of the 27 points, so the flow still builds the first sizing ("Amplifier sizing"), and the chain's design is not signed off.
+This note gives the design that the search's start describes, `design/chain_start.search`, and its run through signoff at commit 5451291. The benches found no operating point of it at seven of the 27 points in that run. With the start-up clamp and the benches' solve path of commit 524213b they find it at all 27, but it still misses the peak time and noise rows, and the flow still builds the first sizing ("Amplifier sizing"), so the chain's design is not signed off.
 
 ## The design
 
@@ -71,6 +71,8 @@ All three traded the supply row's margin against noise and drive, and each ended
 | residual (%) | at most 1 | 0.014 | 0.239 | 22 | 0 |
 | output noise (µVrms) | at most 350 | 293.9 | 369.0 | 25 | 9 |
 | supply current (mA) | at most 2.0 | 1.324 | 1.866 | 25 | 0 |
+
+We ran the start again through `signoff run` at commit 524213b with the start-up groups added to each amplifier ("Shaper", section "One operating point"). Every bench found its operating point at the 27 points. The peak came to 0.970 to 1.070 V, inside its row everywhere, the peak time to 94.6 to 150.4 ns with 5 points outside and the latest at ss, −40 °C, 1.08 V, the residual to at most 0.243 %, the noise to 281.1 to 369.0 µVrms with 9 points over, and the supply current to 1.216 to 1.868 mA.
 
 Against the first sizing the real step's peak rises from 0.37 to 0.51 V into the row at every measured point, and the residual falls well inside its limit. The peak time runs late at −40 °C (138.2 ns at tt, 1.08 V) and the noise is over 350 µVrms at 85 °C and at ff, 27 °C, 1.32 V (369.0 µVrms at ff, 85 °C, 1.32 V). A2's stretch rows in the same run give a GBW of 57.9 MHz at tt, 27 °C, 1.2 V, past its 36 to 44 MHz, and 209.7 to 249.7 µVrms of A2's own noise.
 

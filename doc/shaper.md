@@ -37,7 +37,9 @@ Every shaper bench is a signoff command bench that passes `$SIGNOFF_NETLIST` thr
 The kit's res_xhigh_po body is a resistance that depends on its own voltage, and it turns negative a few volts across a short segment. ngspice's operating point therefore finds, from point to point and method to method, solutions with nodes tens of volts outside the supply or with the outputs at a rail. We hold every operating point to the state that the shaper reaches after the start-up ramp.
 
 - Each of the step, noise and supply benches first ramps the supply and the reference from zero in 2 µs, lets the shaper settle for 8 µs and writes the node voltages. In runs outside the benches on the schematic of commit 69cdf4d, at tt, 27 °C, 1.2 V, ss, −40 °C, 1.08 and 1.32 V and ff, 85 °C, 1.32 V, this state agreed at every shaper node to the printed digits with the one after the start-up bench's 10 µs ramp and 30 µs. The state must have its output common mode within 0.1 V of VCM and every shaper node inside the supply by 50 mV.
-- The bench then solves the operating point by source stepping, by gmin stepping, or by Newton alone from the power-up state with both steppings off, so that it cannot fall back to gmin stepping unseen, in that order, and takes the first whose every node lies within 5 mV of the power-up state with a positive supply current. The bench prints which way it took, and if none is left the point fails. In the signoff run at commit ebb8cae, 208 of the 219 operating points of the shaper's and A2's benches came by source stepping, 6 by gmin stepping and 5 by Newton from the power-up state.
+- The bench then solves the operating point by source stepping, by gmin stepping, or by Newton alone from the power-up state with both steppings off, so that it cannot fall back to gmin stepping unseen, in that order, and takes the first whose every node lies within 5 mV of the power-up state with a positive supply current. The bench prints which way it took, and if none is left the point fails.
+- A bench whose analysis is a transient has a fourth way, the transient's own operating point with every node held at the power-up state by `.ic`. ngspice holds the nodes only while it solves that operating point, so the solve has only the devices' inner nodes to find, and the bench reads every node again 10 ns after they are let go. A noise analysis always solves its own operating point from scratch, so the noise bench cannot take this way.
+- The shaper's benches hold their sources at the power-up's final levels until the first edge, so each operating point must also draw the power-up's supply current within 1 %, and vdd, inp and inn get a `.nodeset` like every other node. Without those three, Newton from the chain start's power-up state at ss, −40 °C, 1.2 V ended at −4.94 mA. Operating points that agree with the power-up state to 0.3 mV at every node that ngspice writes can still differ in the devices' inner nodes, which it does not write. In probes of the chain start's decks at ss and tt, −40 °C, 1.2 V, with the ways' options varied one at a time, such solutions drew from 0.1 to 0.94 % more or less than the power-up, whence the 1 % bound. A refusal on the supply current alone is named the solver's. In the signoff run at commit ebb8cae, 208 of the 219 operating points of the shaper's and A2's benches came by source stepping, 6 by gmin stepping and 5 by Newton from the power-up state.
 - A fresh noise analysis solves its operating point as a fresh `op` does, so each analysis runs in a fresh circuit with the options of the way that was taken. A transient solves its own operating point another way, so the step bench also holds every node at the edge to the power-up state within 5 mV. In the run at commit b651dea, at ss, −40 °C, 1.32 V, the transient's own solution missed it after a checked `op` in the same circuit, and the bench read an 8 µV peak.
 - A transient started from the power-up state with `uic` is no way round, since ngspice writes no voltage for the devices' inner body nodes and starts them at 0 V. The step bench of commit f26328c did that, and its peak came out 3.4 % high at tt, 27 °C, 1.2 V and 26 % low at ss, −40 °C, 1.32 V.
 
@@ -73,7 +75,7 @@ The supply bench also solves the operating point by Newton alone, gmin and sourc
 
 In the signoff run at commit 3950028 the first sizing came back within 1.74 mV of VCM after every kick at the 27 points, and the start-up rows held as before. The clamp moved the real step's peak at tt, 27 °C, 1.2 V from 0.4430 to 0.4444 V and the noise there from 391.01 to 391.03 µVrms.
 
-We ran the chain start with the clamp through `signoff run` once outside CI, at commit 3950028 with the design folder of commit 5451291 and the start-up groups added to each amplifier. The kick row held within 5.68 mV at the 27 points and the noise and supply benches found their operating point at all of them. The step bench refused two points. At tt, 27 °C, 1.32 V the transient's own operating point put `outp` at 2.1 V, the solver's. At tt, −40 °C, 1.32 V the only difference was the detector's node, 5.7 mV against 0.6 mV after power-up, which the benches no longer hold to the power-up state. The noise there came to 281.1 to 369.0 µVrms, over 350 µVrms at 9 points.
+We ran the chain start with the clamp through `signoff run` once outside CI, with the design folder of commit 5451291 and the start-up groups added to each amplifier. At commit 3950028 the step bench refused two points. At tt, 27 °C, 1.32 V the transient's own operating point put `outp` at 2.1 V, the solver's, and at tt, −40 °C, 1.32 V the only difference was the detector's node, which the benches no longer hold to the power-up state. At commit 524213b, with the transient way, the supply-current bound and the `.nodeset` on the driven nets, the step, noise and supply benches found their operating point at all 27 points. The step bench took the transient way at tt, 27 °C, 1.32 V, tt, −40 °C, 1.32 V and ss, −40 °C, 1.32 V, and every accepted operating point drew within −0.63 to +0.48 % of its power-up's supply current. The kick row held within 5.68 mV and `shaper_one_state` at 0 at the 27 points. The noise came to 281.1 to 369.0 µVrms, over 350 µVrms at 9 points, and the peak time to 94.6 to 150.4 ns, outside 90 to 125 ns at 5.
 
 ## Figures at the 27 points
 
