@@ -5,7 +5,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LUT = build/lut/nfet_01v8_lvt.csv build/lut/pfet_01v8_lvt.csv build/lut/nfet_03v3_nvt.csv
 SIZED = design/ota_a0.params design/ota_a1.params design/ota_a2.params design/filter.params design/shaper.params
 
-.PHONY: all lut size schematic layout check-layout signoff test docs
+.PHONY: all lut size schematic layout check-layout signoff test docs benchmark
 
 all: signoff
 
@@ -35,6 +35,11 @@ size: $(SIZED)
 # search's design at seven of the 27 points (see "Chain sizing and its signoff run").
 $(SIZED) &: $(LUT) design/narsize.targets narsize/ota.tcl narsize/filter.tcl
 	tclsh bin/narsize size -report ""
+
+# The chain model's time at three points beside the step bench's. Both run one at a time, so each
+# takes one core.
+benchmark: lut schematic
+	tclsh bin/narsize benchmark
 
 # The LUT checks among the suites read the tables.
 test: lut

@@ -21,12 +21,12 @@ namespace eval ::narsize::chain {
     variable edge 1e-9
     variable residual_after 554e-9
     variable stop 620e-9
-    variable time_step 0.25e-9
+    variable time_step 1e-9
     variable small_step 0.01
     variable large_step 1.0
     # Noise band and points a decade.
     variable band {1e3 1e9}
-    variable decade_points 30
+    variable decade_points 15
     # Drain junctions are not in the device tables. These are ngspice's capbd per um of width at
     # 0.6 V, tt, 27 C, with the drain areas that the kit gives a device of W, L and nf alone.
     variable junction_n 0.114e-15
@@ -39,6 +39,9 @@ namespace eval ::narsize::chain {
     variable pair_span 0.5
     variable pair_spacing 0.002
     variable newton_limit 30
+    # Newton passes with the small-signal Jacobian before the full one is built
+    variable chord_limit 8
+    variable chord_rest 10
     variable newton_tolerance 1e-7
 }
 
@@ -212,7 +215,10 @@ proc ::narsize::chain::operating_point {params process vdd temp ibias} {
     set cgg2 [{*}$look $n $process $temp cgg_w [dict get $l driver] $vcm 0 $i_out [dict get $w driver]]
     set gm_load [{*}$look $p $process $temp gm_w [dict get $l load] [expr {$vdd - $vcm}] 0 $i_out [dict get $w load]]
     set gds_load [{*}$look $p $process $temp gds_w [dict get $l load] [expr {$vdd - $vcm}] 0 $i_out [dict get $w load]]
-    set share [expr {$gm_cascode / ($gm_cascode + $gds1 + $gds_fold)}]
+    set cgg_cascode [{*}$look $p $process $temp cgg_w [dict get $l cascode] $cascode_vds 0 $i_cascode [dict get $w cascode]]
+    # The share of the pair's current that the cascode passes with o1 held, as the network's fold node
+    # gives it at low frequency.
+    set share [expr {($gm_cascode + $gds_cascode) / ($gm_cascode + $gds_cascode + $gds1 + $gds_fold)}]
     set sense_resistance [expr {[size $params sense_resistor units] * [body 0.35 [size $params sense_resistor length] $temp]}]
     set zero_nominal [dict get [narsize::ota::sizes_of $params] zero_resistance]
     set zero_length [size $params zero_resistor length]
@@ -224,11 +230,15 @@ proc ::narsize::chain::operating_point {params process vdd temp ibias} {
     return [dict create vcm $vcm v_tail $v_tail v_fold $v_fp v_first $v_o1 v_cascode_gate $v_pc \
         v_sr $v_sr v_fb $v_fb vsg_bias $vsg_bias \
         i_pair $i_pair i_fold $i_fold i_cascode $i_cascode i_out $i_out supply $supply \
+        i_bias_sink $i_bias_sink i_replica_sink $i_replica_sink i_replica_source $i_replica_source \
+        i_cascode_bias $i_cascode_bias vsg_cascode_bias $vsg_cascode_bias vgs_bias $vgs_bias \
         gm1 $gm1 gds1 $gds1 cgg1 $cgg1 gm_cascode $gm_cascode gds_cascode $gds_cascode \
         gm_fold $gm_fold gds_fold $gds_fold gm_sink $gm_sink gds_sink $gds_sink \
         gm2 $gm2 gds2 $gds2 cgg2 $cgg2 gm_load $gm_load gds_load $gds_load share $share \
-        first_conductance [expr {$gds_sink + $gds_cascode * ($gds1 + $gds_fold) / $gm_cascode}] \
+        first_conductance $gds_sink \
         first_capacitance [expr {$cgg2 + $junction_p * [dict get $w cascode] + $junction_n * [dict get $w sink]}] \
+        fold_conductance [expr {$gds1 + $gds_fold}] \
+        fold_capacitance [expr {$cgg_cascode + $junction_p * [dict get $w fold_source] + $junction_n * [dict get $w input_pair]}] \
         output_conductance [expr {1.0 / $sense_resistance}] \
         output_capacitance [expr {$junction_n * [dict get $w driver] + $junction_p * [dict get $w load] + $sense_capacitance}] \
         sense_resistance $sense_resistance zero_resistance $zero_resistance miller $miller \
@@ -290,7 +300,8 @@ proc ::narsize::chain::bias_point {design process vdd temp reference} {
 
 # NETWORK
 # The shaper's differential half circuit, side p, in ORDER. Each stage has its summing node and its
-# amplifier's first-stage output, Miller node and output. The amplifier's first stage on this side is
+# amplifier's fold node, first-stage output, Miller node and output. The fold node carries the
+# cascode's gate and well capacitance, which is tied to its source, and the drain junctions there. The amplifier's first stage on this side is
 # the one whose pair sees the opposite input, so every stage inverts, as in the schematic.
 # Gives the nodes, the linear conductance and capacitance matrices without the transconductors, the
 # input's coupling, the transconductors and the noise sources. DEVICES 0 leaves out the amplifiers'
@@ -301,7 +312,7 @@ proc ::narsize::chain::network {design order points process temp {devices 1}} {
     set values [filter_values [dict get $design filter] $temp]
     set nodes {}
     foreach stage $order {
-        lappend nodes s$stage o1$stage z$stage out$stage
+        lappend nodes s$stage f$stage o1$stage z$stage out$stage
     }
     set size [llength $nodes]
     set zero [lrepeat $size [lrepeat $size 0.0]]
@@ -362,13 +373,22 @@ proc ::narsize::chain::network {design order points process temp {devices 1}} {
         set point [dict get $points $stage]
         dict with point {}
         {*}$element capacitance $index $summing "" $cgg1
+        {*}$element conductance $index f$stage "" $fold_conductance
+        {*}$element capacitance $index f$stage "" $fold_capacitance
+        # The cascode's current from the fold node into o1, gate held
+        set fold [dict get $index f$stage]
+        set first [dict get $index o1$stage]
+        foreach {i j value} [list $fold $fold [expr {$gm_cascode + $gds_cascode}] $fold $first [expr {-$gds_cascode}] \
+                $first $fold [expr {-$gm_cascode - $gds_cascode}] $first $first $gds_cascode] {
+            lset conductance $i $j [expr {[lindex $conductance $i $j] + $value}]
+        }
         {*}$element conductance $index o1$stage "" $first_conductance
         {*}$element capacitance $index o1$stage "" $first_capacitance
         {*}$element conductance $index o1$stage z$stage [expr {1.0 / $zero_resistance}]
         {*}$element capacitance $index z$stage $output $miller
         {*}$element conductance $index $output "" $output_conductance
         {*}$element capacitance $index $output "" $output_capacitance
-        lappend transconductors [list $stage [dict get $index $summing] [dict get $index o1$stage] [dict get $index $output]]
+        lappend transconductors [list $stage [dict get $index $summing] $fold $first [dict get $index $output]]
         set previous $output
         if {!$devices} {
             continue
@@ -380,14 +400,14 @@ proc ::narsize::chain::network {design order points process temp {devices 1}} {
             lassign [narsize::ota::noise_of $type $process $temp $length [expr {$gm / $current}]] gamma area
             list $gamma [expr {$gm * $gm * $area / ($width * $length) * 1e4}]
         }}]
-        set first [list \
-            pair nfet_03v3_nvt [dict get $lengths input_pair] [dict get $widths input_pair] $gm1 $i_pair [expr {$share ** 2}] \
-            fold pfet_01v8_lvt [dict get $lengths fold_source] [dict get $widths fold_source] $gm_fold $i_fold [expr {$share ** 2}] \
-            cascode pfet_01v8_lvt [dict get $lengths cascode] [dict get $widths cascode] $gm_cascode $i_cascode [expr {(1 - $share) ** 2}] \
-            sink nfet_01v8_lvt [dict get $lengths sink] [dict get $widths sink] $gm_sink $i_cascode 1.0]
-        foreach {name type length width gm current scale} $first {
+        set devices_first [list \
+            pair nfet_03v3_nvt [dict get $lengths input_pair] [dict get $widths input_pair] $gm1 $i_pair f$stage "" \
+            fold pfet_01v8_lvt [dict get $lengths fold_source] [dict get $widths fold_source] $gm_fold $i_fold f$stage "" \
+            cascode pfet_01v8_lvt [dict get $lengths cascode] [dict get $widths cascode] $gm_cascode $i_cascode o1$stage f$stage \
+            sink nfet_01v8_lvt [dict get $lengths sink] [dict get $widths sink] $gm_sink $i_cascode o1$stage ""]
+        foreach {name type length width gm current a b} $devices_first {
             lassign [{*}$flicker $type $process $temp $length $width $gm $current] gamma pink
-            lappend sources [list $stage o1$stage "" [expr {$scale * $kt4 * $gamma * $gm}] [expr {$scale * $pink}] $name]
+            lappend sources [list $stage $a $b [expr {$kt4 * $gamma * $gm}] $pink $name]
         }
         foreach {name type group gm} [list driver nfet_01v8_lvt driver $gm2 load pfet_01v8_lvt load $gm_load] {
             lassign [{*}$flicker $type $process $temp [dict get $lengths $group] [dict get $widths $group] $gm $i_out] gamma pink
@@ -455,6 +475,77 @@ proc ::narsize::chain::solve {matrix vector} {
     return $result
 }
 
+# MATRIX factored by Gaussian elimination with partial pivoting, for many right-hand sides: the
+# factors, with the multipliers below the diagonal, and the row order.
+proc ::narsize::chain::factor {matrix} {
+    set size [llength $matrix]
+    set order {}
+    for {set i 0} {$i < $size} {incr i} {
+        lappend order $i
+    }
+    for {set k 0} {$k < $size} {incr k} {
+        set pivot $k
+        set largest [expr {abs([lindex $matrix $k $k])}]
+        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
+            set value [expr {abs([lindex $matrix $i $k])}]
+            if {$value > $largest} {
+                set largest $value
+                set pivot $i
+            }
+        }
+        if {$largest == 0} {
+            error "chain: the network's matrix is singular"
+        }
+        if {$pivot != $k} {
+            set row [lindex $matrix $k]
+            lset matrix $k [lindex $matrix $pivot]
+            lset matrix $pivot $row
+            set value [lindex $order $k]
+            lset order $k [lindex $order $pivot]
+            lset order $pivot $value
+        }
+        set top [lindex $matrix $k]
+        set diagonal [lindex $top $k]
+        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
+            set row [lindex $matrix $i]
+            set multiplier [expr {double([lindex $row $k]) / $diagonal}]
+            lset row $k $multiplier
+            if {$multiplier != 0} {
+                for {set j [expr {$k + 1}]} {$j < $size} {incr j} {
+                    lset row $j [expr {[lindex $row $j] - $multiplier * [lindex $top $j]}]
+                }
+            }
+            lset matrix $i $row
+        }
+    }
+    return [list $matrix $order]
+}
+
+# Solves A x = VECTOR with A's FACTORS.
+proc ::narsize::chain::solve_factored {factors vector} {
+    lassign $factors matrix order
+    set size [llength $order]
+    set y {}
+    for {set i 0} {$i < $size} {incr i} {
+        set row [lindex $matrix $i]
+        set sum [lindex $vector [lindex $order $i]]
+        for {set j 0} {$j < $i} {incr j} {
+            set sum [expr {$sum - [lindex $row $j] * [lindex $y $j]}]
+        }
+        lappend y $sum
+    }
+    set x [lrepeat $size 0.0]
+    for {set i [expr {$size - 1}]} {$i >= 0} {incr i -1} {
+        set row [lindex $matrix $i]
+        set sum [lindex $y $i]
+        for {set j [expr {$i + 1}]} {$j < $size} {incr j} {
+            set sum [expr {$sum - [lindex $row $j] * [lindex $x $j]}]
+        }
+        lset x $i [expr {double($sum) / [lindex $row $i]}]
+    }
+    return $x
+}
+
 proc ::narsize::chain::transpose {matrix} {
     set size [llength $matrix]
     set result {}
@@ -502,7 +593,7 @@ proc ::narsize::chain::characteristics {point process vdd temp} {
         # The tail node moves until the two devices share the tail.
         set low -0.6
         set high 0.6
-        for {set pass 0} {$pass < 40} {incr pass} {
+        for {set pass 0} {$pass < 24} {incr pass} {
             set shift [expr {($low + $high) / 2}]
             set sum [expr {[{*}$current [expr {$vgs_rest + $v - $shift}]] + [{*}$current [expr {$vgs_rest - $v - $shift}]]}]
             if {$sum > 2 * $i_pair} {
@@ -619,6 +710,8 @@ proc ::narsize::chain::step_response {network points tables step linear} {
     variable time_step
     variable newton_limit
     variable newton_tolerance
+    variable chord_limit
+    variable chord_rest
     set h $time_step
     set size [llength [dict get $network nodes]]
     set g [dict get $network conductance]
@@ -635,20 +728,24 @@ proc ::narsize::chain::step_response {network points tables step linear} {
             lset b $i $j [expr {2 * [lindex $c $i $j] / $h - [lindex $g $i $j]}]
         }
     }
+    # The small-signal matrix, factored once: the linear step's, and the chord that the large-signal
+    # step's Newton passes take before they fall back to the full Jacobian.
+    set a_small $a
+    foreach entry $transconductors {
+        lassign $entry stage summing fold first output
+        set point [dict get $points $stage]
+        lset a_small $fold $summing [expr {[lindex $a_small $fold $summing] - [dict get $point gm1]}]
+        lset a_small $output $first [expr {[lindex $a_small $output $first] + [dict get $point gm2]}]
+        lset a_small $output $output [expr {[lindex $a_small $output $output] + [dict get $point gds2] + [dict get $point gds_load]}]
+    }
+    set factors [factor $a_small]
     if {$linear} {
-        foreach entry $transconductors {
-            lassign $entry stage summing first output
-            set point [dict get $points $stage]
-            lset a $first $summing [expr {[lindex $a $first $summing] - [dict get $point share] * [dict get $point gm1]}]
-            lset a $output $first [expr {[lindex $a $output $first] + [dict get $point gm2]}]
-            lset a $output $output [expr {[lindex $a $output $output] + [dict get $point gds2] + [dict get $point gds_load]}]
-        }
         # Transconductors enter the linear matrices as small-signal elements.
         set b_linear $b
         foreach entry $transconductors {
-            lassign $entry stage summing first output
+            lassign $entry stage summing fold first output
             set point [dict get $points $stage]
-            lset b_linear $first $summing [expr {[lindex $b_linear $first $summing] + [dict get $point share] * [dict get $point gm1]}]
+            lset b_linear $fold $summing [expr {[lindex $b_linear $fold $summing] + [dict get $point gm1]}]
             lset b_linear $output $first [expr {[lindex $b_linear $output $first] - [dict get $point gm2]}]
             lset b_linear $output $output [expr {[lindex $b_linear $output $output] - [dict get $point gds2] - [dict get $point gds_load]}]
         }
@@ -662,6 +759,7 @@ proc ::narsize::chain::step_response {network points tables step linear} {
     set high [lrepeat $size 0.0]
     set output [dict get $network output]
     set previous_current [lrepeat $size 0.0]
+    set full_steps 0
     set drive [dict create]
     set samples {}
     set count [expr {int(round(($stop + $edge / 2) / $h))}]
@@ -684,20 +782,30 @@ proc ::narsize::chain::step_response {network points tables step linear} {
             lappend rhs $sum
         }
         if {$linear} {
-            set v [solve $a $rhs]
+            set v [solve_factored $factors $rhs]
         } else {
             set guess $v
             set converged 0
+            # After a step where the chord failed, the next few steps go straight to the full Jacobian.
+            set chords [expr {$full_steps > 0 ? 0 : $chord_limit}]
+            incr full_steps -1
             for {set pass 0} {$pass < $newton_limit} {incr pass} {
+                set chord [expr {$pass < $chords}]
+                if {$pass == $chords && $chords > 0} {
+                    set guess $v
+                    set full_steps $chord_rest
+                }
                 set jacobian $a
                 set residual {}
                 set currents [lrepeat $size 0.0]
                 foreach entry $transconductors {
-                    lassign $entry stage summing first out
+                    lassign $entry stage summing fold first out
                     set table [dict get $tables $stage]
+                    # The table gives the current that reaches o1, so the fold node takes it over the share.
+                    set share [dict get $points $stage share]
                     lassign [odd [dict get $table first] [dict get $table spacing] [lindex $guess $summing]] i1 d1
-                    lset currents $first [expr {[lindex $currents $first] + $i1}]
-                    lset jacobian $first $summing [expr {[lindex $jacobian $first $summing] - $d1}]
+                    lset currents $fold [expr {[lindex $currents $fold] + $i1 / $share}]
+                    lset jacobian $fold $summing [expr {[lindex $jacobian $fold $summing] - $d1 / $share}]
                     # The two sides' output stages, taken apart as the differential mode sees them
                     set vg [lindex $guess $first]
                     set vo [lindex $guess $out]
@@ -718,7 +826,7 @@ proc ::narsize::chain::step_response {network points tables step linear} {
                     }
                     lappend residual [expr {-$sum}]
                 }
-                set delta [solve $jacobian $residual]
+                set delta [expr {$chord ? [solve_factored $factors $residual] : [solve $jacobian $residual]}]
                 set guess [lmap x $guess d $delta {expr {$x + $d}}]
                 foreach d $delta {
                     set largest [expr {max($largest, abs($d))}]
@@ -735,10 +843,10 @@ proc ::narsize::chain::step_response {network points tables step linear} {
             # The transconductors' currents at the new point, for the next step's old side.
             set previous_current [lrepeat $size 0.0]
             foreach entry $transconductors {
-                lassign $entry stage summing first out
+                lassign $entry stage summing fold first out
                 set table [dict get $tables $stage]
                 lassign [odd [dict get $table first] [dict get $table spacing] [lindex $v $summing]] i1
-                lset previous_current $first [expr {[lindex $previous_current $first] + $i1}]
+                lset previous_current $fold [expr {[lindex $previous_current $fold] + $i1 / [dict get $points $stage share]}]
                 lassign [output_side $table [lindex $v $first] [lindex $v $out]] ip
                 lassign [output_side $table [expr {-[lindex $v $first]}] [expr {-[lindex $v $out]}]] in
                 set i2 [expr {($ip - $in) / 2}]
@@ -751,7 +859,7 @@ proc ::narsize::chain::step_response {network points tables step linear} {
         }
         if {$linear} {
             foreach entry $transconductors {
-                lassign $entry stage summing first out
+                lassign $entry stage summing fold first out
                 set point [dict get $points $stage]
                 set i2 [expr {abs([dict get $point gm2] * [lindex $v $first] + ([dict get $point gds2] + [dict get $point gds_load]) * [lindex $v $out])}]
                 if {![dict exists $drive $stage] || $i2 > [dict get $drive $stage]} {
@@ -828,9 +936,9 @@ proc ::narsize::chain::noise {network points} {
     set size [llength [dict get $network nodes]]
     set g [dict get $network conductance]
     foreach entry [dict get $network transconductors] {
-        lassign $entry stage summing first output
+        lassign $entry stage summing fold first output
         set point [dict get $points $stage]
-        lset g $first $summing [expr {[lindex $g $first $summing] - [dict get $point share] * [dict get $point gm1]}]
+        lset g $fold $summing [expr {[lindex $g $fold $summing] - [dict get $point gm1]}]
         lset g $output $first [expr {[lindex $g $output $first] + [dict get $point gm2]}]
         lset g $output $output [expr {[lindex $g $output $output] + [dict get $point gds2] + [dict get $point gds_load]}]
     }
@@ -911,7 +1019,7 @@ proc ::narsize::chain::node_swings {nodes lows highs points nets} {
     }
     set swings [dict create]
     foreach node $nodes low $lows high $highs {
-        if {![regexp {^(s|o1|z|out)(a[0-9])$} $node -> kind stage] || ![dict exists $points $stage]
+        if {![regexp {^(s|f|o1|z|out)(a[0-9])$} $node -> kind stage] || ![dict exists $points $stage]
                 || ![dict exists $nets $stage]} {
             error "chain: cannot read the network's node $node"
         }
@@ -920,7 +1028,7 @@ proc ::narsize::chain::node_swings {nodes lows highs points nets} {
         switch $kind {
             s {set names [list $summing_p $summing_n]; set rest [dict get $point vcm]}
             o1 {set names [list x$stage.o1n x$stage.o1p]; set rest [dict get $point v_first]}
-            z continue
+            f - z continue
             out {set names [list $output_p $output_n]; set rest [dict get $point vcm]}
         }
         lassign $names own mirrored

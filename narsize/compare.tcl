@@ -63,11 +63,11 @@ namespace eval ::narsize::compare {
     # Bench, title, unit and tolerance of each figure of the chain model against the shaper's benches,
     # in percent of ngspice's figure or, for the residual, in percentage points.
     variable chain_figures [dict create \
-        peaking_ns {step "peaking time" ns percent 5} \
+        peaking_ns {step "peaking time" ns percent 3} \
         peak_v {step "peak output for a 1 V step" V percent 3} \
         residual_pct {step residual % points 0.2} \
-        noise_uv {noise "output noise" uVrms percent 15} \
-        idd_ma {supply "supply current" mA percent 10} \
+        noise_uv {noise "output noise" uVrms percent 5} \
+        idd_ma {supply "supply current" mA percent 3} \
     ]
     variable contributions {filter a0 a1 a2 bodies}
     # The swings are compared where the gate drops are largest and the supply least.

@@ -22,7 +22,7 @@ namespace eval ::narsize::lut {
     ]
     variable corners {tt ss ff}
     variable temps {-40 27 85}
-    variable vds_values {0.05 0.15 0.3 0.6 0.9 1.2}
+    variable vds_values {0.05 0.15 0.2 0.25 0.3 0.4 0.45 0.5 0.6 0.75 0.9 1.2}
     variable vsb_values {0 0.2 0.4}
     variable vgs_step 0.01
     variable noise_step 0.05
@@ -35,6 +35,10 @@ namespace eval ::narsize::lut {
     variable band 200.0
     variable sense 1e-3
     variable boltzmann 1.380649e-23
+    # Each loaded table has an id, under which its sorted axes and its curves are kept once built
+    variable loaded 0
+    variable curve_cache
+    variable axes_cache
 }
 
 # DECKS
@@ -471,7 +475,8 @@ proc ::narsize::lut::load {folder name corner temp} {
     if {![dict size $curves]} {
         error "lut: $path has no rows of $name at $corner, $temp C"
     }
-    return [dict create device $name corner $corner temp $temp curves $curves]
+    variable loaded
+    return [dict create device $name corner $corner temp $temp curves $curves id [incr loaded]]
 }
 
 # The value of QUANTITY, a column or a ratio of two such as gm_w/gds_w, on one swept curve.
@@ -513,17 +518,18 @@ proc ::narsize::lut::value {row quantity} {
 # QUANTITY on the curve at VGS, at a current density, or at a gm/ID taken on the falling side
 # of the gm/ID curve.
 proc ::narsize::lut::on_curve {rows quantity by target} {
+    return [read_curve [curve_points $rows $quantity $by] $by $target]
+}
+
+# The curve of QUANTITY against BY as interpolation points, with the swept range of BY: VGS, ID/W
+# on its logarithm, or gm/ID on the falling side.
+proc ::narsize::lut::curve_points {rows quantity by} {
     if {$by eq "vgs"} {
-        set first [lindex $rows 0 0]
-        set last [lindex $rows end 0]
-        if {$target < $first || $target > $last} {
-            error "lut: VGS $target V is outside the swept $first to $last V"
-        }
         set points {}
         foreach row $rows {
             lappend points [lindex $row 0] [value $row $quantity]
         }
-        return [math::interpolate::interp-linear $points $target]
+        return [list $points [lindex $rows 0 0] [lindex $rows end 0]]
     }
     if {$by eq "id_w"} {
         # The current rises with VGS over decades, so it is interpolated on its logarithm.
@@ -537,12 +543,7 @@ proc ::narsize::lut::on_curve {rows quantity by target} {
             lappend points [expr {log($current)}] [value $row $quantity]
             set previous $current
         }
-        set first [expr {exp([lindex $points 0])}]
-        set last [expr {exp([lindex $points end-1])}]
-        if {$target < $first || $target > $last} {
-            error [format "lut: ID/W %g A/um is outside the swept %.3g to %.3g A/um" $target $first $last]
-        }
-        return [math::interpolate::interp-linear $points [expr {log($target)}]]
+        return [list $points [expr {exp([lindex $points 0])}] [expr {exp([lindex $points end-1])}]]
     }
     set peak 0
     set best -1
@@ -557,15 +558,55 @@ proc ::narsize::lut::on_curve {rows quantity by target} {
     }
     set falling [lrange $rows $peak end]
     set least [value [lindex $falling end] gm_id]
-    if {$target > $best || $target < $least} {
-        error [format "lut: gm/ID %g is outside the swept %.3g to %.3g S/A" $target $least $best]
-    }
     # interp-linear wants rising abscissae, so the falling branch is read backwards.
     set points {}
     foreach row [lreverse $falling] {
         lappend points [value $row gm_id] [value $row $quantity]
     }
+    return [list $points $least $best]
+}
+
+# The value at TARGET on a CURVE that curve_points gave for BY
+proc ::narsize::lut::read_curve {curve by target} {
+    lassign $curve points first last
+    if {$by eq "vgs"} {
+        if {$target < $first || $target > $last} {
+            error "lut: VGS $target V is outside the swept $first to $last V"
+        }
+        return [math::interpolate::interp-linear $points $target]
+    }
+    if {$by eq "id_w"} {
+        if {$target < $first || $target > $last} {
+            error [format "lut: ID/W %g A/um is outside the swept %.3g to %.3g A/um" $target $first $last]
+        }
+        return [math::interpolate::interp-linear $points [expr {log($target)}]]
+    }
+    if {$target > $last || $target < $first} {
+        error [format "lut: gm/ID %g is outside the swept %.3g to %.3g S/A" $target $first $last]
+    }
     return [math::interpolate::interp-linear $points $target]
+}
+
+# A loaded table's curve of QUANTITY against BY at KEY, built once for the table's id
+proc ::narsize::lut::cached_curve {table key quantity by} {
+    variable curve_cache
+    set index [list [dict get $table id] $key $quantity $by]
+    if {![info exists curve_cache($index)]} {
+        set curve_cache($index) [curve_points [dict get $table curves $key] $quantity $by]
+    }
+    return $curve_cache($index)
+}
+
+# The swept lengths, body biases and drain voltages of a loaded table, each sorted
+proc ::narsize::lut::axes {table} {
+    variable axes_cache
+    set id [dict get $table id]
+    if {![info exists axes_cache($id)]} {
+        set keys [dict keys [dict get $table curves]]
+        set axes_cache($id) [list [lsort -unique -real [lmap key $keys {lindex $key 0}]] \
+            [lsort -unique -real [lmap key $keys {lindex $key 1}]] [lsort -unique -real [lmap key $keys {lindex $key 2}]]]
+    }
+    return $axes_cache($id)
 }
 
 # Two neighbours of VALUE in the swept LIST and the weight of the upper one.
@@ -617,10 +658,15 @@ proc ::narsize::lut::look_up {table quantity args} {
         error "lut: L = $length um is outside the modelled $least to $greatest um of [dict get $spec model]"
     }
     set curves [dict get $table curves]
-    set keys [dict keys $curves]
-    set lengths [lsort -unique -real [lmap key $keys {lindex $key 0}]]
-    set vsbs [lsort -unique -real [lmap key $keys {lindex $key 1}]]
-    set vdss [lsort -unique -real [lmap key $keys {lindex $key 2}]]
+    set cached [dict exists $table id]
+    if {$cached} {
+        lassign [axes $table] lengths vsbs vdss
+    } else {
+        set keys [dict keys $curves]
+        set lengths [lsort -unique -real [lmap key $keys {lindex $key 0}]]
+        set vsbs [lsort -unique -real [lmap key $keys {lindex $key 1}]]
+        set vdss [lsort -unique -real [lmap key $keys {lindex $key 2}]]
+    }
     lassign [bracket $lengths $length "L"] l0 l1 wl
     if {$wl > 0 && $wl < 1} {
         foreach edge [dict get $spec edges] {
@@ -643,7 +689,12 @@ proc ::narsize::lut::look_up {table quantity args} {
                 if {![dict exists $curves $key]} {
                     error "lut: no curve at L = $l um, VSB = $vsb V, VDS = $vds V"
                 }
-                set total [expr {$total + $weight * [on_curve [dict get $curves $key] $quantity $by $target]}]
+                if {$cached} {
+                    set value [read_curve [cached_curve $table $key $quantity $by] $by $target]
+                } else {
+                    set value [on_curve [dict get $curves $key] $quantity $by $target]
+                }
+                set total [expr {$total + $weight * $value}]
             }
         }
     }

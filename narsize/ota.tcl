@@ -242,8 +242,9 @@ proc ::narsize::ota::small_signal {sizes process temp} {
     set gm_load [expr {[at pfet_01v8_lvt $process $temp gm_id -l 1 -vds 0.6 -id_w $load] * $output_current}]
     set gds_load [expr {[at pfet_01v8_lvt $process $temp gds_w -l 1 -vds 0.6 -id_w $load] * $load_width}]
     # Share of the pair's signal current that reaches the cascode at the fold node.
-    set share [expr {$gm_cascode / ($gm_cascode + $gds1 + $gds_fold)}]
-    set rout1 [expr {1.0 / ($gds_sink + $gds_cascode * ($gds1 + $gds_fold) / $gm_cascode)}]
+    set share [expr {($gm_cascode + $gds_cascode) / ($gm_cascode + $gds_cascode + $gds1 + $gds_fold)}]
+    # The cascode's drain looks up into its own output resistance lifted by its gain over the fold node.
+    set rout1 [expr {1.0 / ($gds_sink + $gds_cascode * ($gds1 + $gds_fold) / ($gm_cascode + $gds_cascode + $gds1 + $gds_fold))}]
     return [dict create gm1 $gm1 gds1 $gds1 gm_cascode $gm_cascode gm_fold $gm_fold gm_sink $gm_sink \
         gds_load $gds_load \
         gm2 $gm2 gds2 $gds2 cgg2 $cgg2 gm_load $gm_load gds_load $gds_load share $share rout1 $rout1 \

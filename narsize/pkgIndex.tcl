@@ -16,3 +16,4 @@ package ifneeded narsize::shaper_bench 0.1 [list source [file join $dir shaper_b
 package ifneeded narsize::amp_bench 0.1 [list source [file join $dir amp_bench.tcl]]
 package ifneeded narsize::chain 0.1 [list source [file join $dir chain.tcl]]
 package ifneeded narsize::search 0.1 [list source [file join $dir search.tcl]]
+package ifneeded narsize::breakdown 0.1 [list source [file join $dir breakdown.tcl]]

@@ -129,13 +129,13 @@ test chain-unknown-order {an order that is not one of the two fails} -body {
 } -returnCodes error -match glob -result {*unknown order rc-rc-cr*}
 
 # IDEAL AMPLIFIERS
-# The half circuit with amplifiers of 5 GHz GBW and a 1 nS first stage against narsize's figures of
+# The half circuit with amplifiers of 5 GHz GBW, a 1 nS first stage and a 1 S cascode against narsize's figures of
 # the same filter as H(s), and its resistor noise against the kT/C sums. Only the network, the time
 # steps and the noise integral are under test here.
 proc ideal_points {stages} {
     set ideal [dict create gm1 [expr {2 * acos(-1) * 5e9 * 1e-12}] share 1.0 gm2 1.0 gds2 0.0 gds_load 0.0 cgg1 0.0 \
         first_conductance 1e-9 first_capacitance 1e-15 zero_resistance 1.0 miller 1e-12 output_conductance 0.0 \
-        output_capacitance 1e-15]
+        output_capacitance 1e-15 gm_cascode 1.0 gds_cascode 0.0 fold_conductance 0.0 fold_capacitance 0.0]
     set points [dict create]
     foreach stage $stages {
         dict set points $stage $ideal
@@ -209,7 +209,7 @@ test chain-output-capacitor {the output capacitor's units add to the last output
         }
     }
     list [expr {$i == [llength [dict get $first nodes]] - 1}] $changed
-} -result [list 1 [list [list 11 11 5.3e-13]]]
+} -result [list 1 [list [list 14 14 5.3e-13]]]
 
 # A pair that the step steers fully must come out at 1, not at a rounding above it.
 test chain-steer-range {each pair's share of its full steering lies between 0 and 1 in the real step} -body {
@@ -267,8 +267,8 @@ test chain-within {the agreement check passes just inside its tolerance and fail
         [within points 0.81 0.6 0.2 point] [within points 0.79 0.6 0.2 point]
 } -match glob -result {ok {1.05 against 1} ok {0.81 against 0.6} ok}
 
-test chain-bench-peaking {the real step's peak time is the step bench's within 5 %} -body {
-    within "peak time (ns)" [dict get $predicted peaking_ns] [dict get $reference step peaking_ns] 0.05
+test chain-bench-peaking {the real step's peak time is the step bench's within 3 %} -body {
+    within "peak time (ns)" [dict get $predicted peaking_ns] [dict get $reference step peaking_ns] 0.03
 } -result ok
 
 test chain-bench-peak {the real 1 V step's peak is the step bench's within 3 %} -body {
@@ -284,12 +284,12 @@ test chain-bench-residual {the real step's residual is the step bench's within 0
     within "residual (%)" [dict get $predicted residual_pct] [dict get $reference step residual_pct] 0.2 point
 } -result ok
 
-test chain-bench-noise {the output noise is the noise bench's within 15 %} -body {
-    within "noise (uVrms)" [dict get $predicted noise_uv] [dict get $reference noise total] 0.15
+test chain-bench-noise {the output noise is the noise bench's within 5 %} -body {
+    within "noise (uVrms)" [dict get $predicted noise_uv] [dict get $reference noise total] 0.05
 } -result ok
 
-test chain-bench-supply {the supply current is the supply bench's within 10 %} -body {
-    within "supply (mA)" [dict get $predicted idd_ma] $reference_supply 0.10
+test chain-bench-supply {the supply current is the supply bench's within 3 %} -body {
+    within "supply (mA)" [dict get $predicted idd_ma] $reference_supply 0.03
 } -result ok
 
 foreach group {filter a0 a1 a2 bodies} {

@@ -18,7 +18,7 @@ proc near {value expected {tolerance 1e-9}} {
 test lut-deck-lengths {a deck has one device a swept length and one sweep a VSB and VDS} -body {
     set deck [narsize::lut::deck nfet_03v3_nvt ss -40 models.lib]
     list [regexp -all -line {^x\d+ } $deck] [regexp -all -line {^dc vg } $deck] [regexp -all -line {^noise } $deck]
-} -result {6 18 35}
+} -result {6 36 35}
 
 test lut-deck-pmos-negated {a PMOS deck sweeps negative gate and drain voltages} -body {
     set deck [narsize::lut::deck pfet_01v8_lvt tt 27 models.lib]

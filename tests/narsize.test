@@ -26,7 +26,7 @@ test narsize-help-lists-subcommands {help prints the subcommand list} -body {
 
 test narsize-unknown-subcommand {an unknown subcommand is an error naming it} -body {
     narsize::main frobnicate
-} -returnCodes error -result {unknown subcommand "frobnicate": must be help, report, stretch, lut, filter, tau, compare, size, search}
+} -returnCodes error -result {unknown subcommand "frobnicate": must be help, report, stretch, lut, filter, tau, compare, size, search, stages, benchmark}
 
 test narsize-no-subcommand {no subcommand is an error} -body {
     narsize::main
@@ -42,7 +42,7 @@ test narsize-command-help {bin/narsize help exits 0} -body {
 
 test narsize-command-unknown {bin/narsize exits 2 for an unknown subcommand} -body {
     run_command frobnicate
-} -result {2 {narsize: unknown subcommand "frobnicate": must be help, report, stretch, lut, filter, tau, compare, size, search}}
+} -result {2 {narsize: unknown subcommand "frobnicate": must be help, report, stretch, lut, filter, tau, compare, size, search, stages, benchmark}}
 
 # Runs bin/narsize and gives its exit status, its standard output and its standard error.
 proc run_apart {args} {
@@ -412,5 +412,23 @@ test narsize-lut-jobs {lut refuses a -jobs that is no whole number in one line} 
 test narsize-lut-device {lut refuses an unknown device in one line} -body {
     refusal lut -out [makeDirectory tables] -devices nfet_nokit -jobs 1
 } -match glob -result {1 {narsize: lut: unknown device nfet_nokit: must be one of *}}
+
+# STAGES AND BENCHMARK
+test narsize-stages-jobs {stages refuses a count of workers that is not a whole number of at least 1} -body {
+    list [catch {narsize::main stages -jobs 0} first] $first [catch {narsize::main stages -jobs two} second] $second
+} -result {1 {stages: -jobs needs a whole number of at least 1: 0} 1 {stages: -jobs needs a whole number of at least 1: two}}
+
+test narsize-stages-folder {stages refuses a design folder that does not exist} -body {
+    narsize::main stages -design [file join [temporaryDirectory] nodesign]
+} -returnCodes error -match glob -result {stages: -design names no folder: *nodesign}
+
+test narsize-benchmark-repeats {benchmark refuses a count of repeats under 1} -body {
+    narsize::main benchmark -repeats 0
+} -returnCodes error -result {benchmark: -repeats needs a whole number of at least 1: 0}
+
+test narsize-benchmark-folder {benchmark refuses a table folder that does not exist} -body {
+    narsize::main benchmark -design [file join $::root design] -schematic [file join $::root xschem] \
+        -lut [file join [temporaryDirectory] nolut]
+} -returnCodes error -match glob -result {benchmark: -lut names no folder: *nolut}
 
 cleanupTests

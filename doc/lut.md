@@ -11,13 +11,13 @@ Every sizing step of narsize reads per-corner tables of the three device types o
 | nfet_03v3_nvt | 0.5, 0.6, 0.605, 0.7, 0.8, 0.9 | 0.6 | −0.4 to 1.3 |
 
 - Every device is 5 µm wide with one finger. Widths are divided out, so the tables hold ID/W, gm/W, gds/W and Cgg/W.
-- The gate is swept in 10 mV steps at |VDS| of 0.05, 0.15, 0.3, 0.6, 0.9 and 1.2 V and at |VSB| of 0, 0.2 and 0.4 V, at tt, ss and ff and at −40, 27 and 85 °C, on the kit's combined models.
+- The gate is swept in 10 mV steps at |VDS| of 0.05, 0.15, 0.2, 0.25, 0.3, 0.4, 0.45, 0.5, 0.6, 0.75, 0.9 and 1.2 V and at |VSB| of 0, 0.2 and 0.4 V, at tt, ss and ff and at −40, 27 and 85 °C, on the kit's combined models. The drain voltages lie closest between 0.15 and 0.6 V, where a cascode or folding source near the edge of saturation sits and gds falls steeply. With 0.3 and 0.6 V alone, a straight line put the folding source's gds at 0.45 V 55 % over ngspice's and each amplifier's open-loop gain in the chain model 5 dB low.
 - The native device is swept only over the kit's modelled 0.5 to 0.908 µm (design review m3), and the lvt devices from the specification's least length of 0.35 µm.
 - A noise table holds, every 50 mV of the gate at |VDS| = 0.6 V and VSB = 0, the thermal-noise factor γ = S_id / (4kT gm) and the input-referred flicker noise at 10 kHz times the gate area, in V²·µm²/Hz. Both come from one .noise run a gate voltage over a 200 Hz band around 10 kHz, with each drain on a 1 mΩ noiseless resistor, and ngspice's split of each device's noise into its channel and flicker parts.
 
 The kit's models are binned by length, with a separate card for each bin, and ngspice gives a length on an edge to the shorter bin. The native device's VGS at 1 µA/µm jumps by about 120 mV between L = 0.6 and 0.605 µm, so a straight line between two lengths on either side of an edge can miss a direct operating point by tens of millivolts. The tables therefore sweep every edge inside the modelled range and the first length above it on the 5 nm grid, and the sweeps hold every length that the designs use.
 
-The look-up (`narsize::lut::look_up`) gives any column, ID/W, gm/ID, gm/gds, fT or a ratio of two columns at a length, VDS and VSB, and at a VGS, a current density or a gm/ID. It interpolates linearly with tcllib's math::interpolate along the gate sweep, on the logarithm of the current for a current density, and on the falling side of the gm/ID curve for a gm/ID, and then linearly between the swept lengths, supplies and body biases around the point. It refuses a length outside the device's modelled range, an interpolation between two lengths that lie in different bins, a corner or temperature that was not swept, and any point outside the swept ranges.
+The look-up (`narsize::lut::look_up`) gives any column, ID/W, gm/ID, gm/gds, fT or a ratio of two columns at a length, VDS and VSB, and at a VGS, a current density or a gm/ID. Each loaded table keeps its sorted axes and each curve it has read, so a look-up repeats no work. It interpolates linearly with tcllib's math::interpolate along the gate sweep, on the logarithm of the current for a current density, and on the falling side of the gm/ID curve for a gm/ID, and then linearly between the swept lengths, supplies and body biases around the point. It refuses a length outside the device's modelled range, an interpolation between two lengths that lie in different bins, a corner or temperature that was not swept, and any point outside the swept ranges.
 
 A table is written to a temporary file and renamed only when every table of the run is complete, so a failed run leaves the old tables in place. A run of some corners or temperatures into a folder whose table holds others is refused before any deck runs, and `bin/narsize lut` sends such a run to a folder of its own, since `make` reads the whole tables from `build/lut`.
 
