@@ -444,7 +444,10 @@ proc ::narsize::breakdown::point_tables {point stages model bench} {
             foreach value [list $predicted $measured] {
                 lappend cells [expr {$value eq "" ? "none below 10 GHz" : [format %.4g [expr {$value * $scale}]]}]
             }
-            set distance [expr {$predicted eq "" || $measured eq "" ? "" : [apart $figure $predicted $measured]}]
+            set distance ""
+            if {$predicted ne "" && $measured ne ""} {
+                set distance [apart $figure $predicted $measured]
+            }
             lappend lines "| $title ($unit) | [string toupper $stage] | [join $cells { | }] | $distance |"
         }
     }

@@ -119,6 +119,20 @@ test breakdown-tables-error {a point without an answer is named with its reason 
     narsize::breakdown::tables [dict create {ff 1.32 -40} {error "no operating point of the shaper's"}]
 } -result "### ff, 1.32 V, -40 °C\n\nNo figures: no operating point of the shaper's"
 
+test breakdown-tables-signs {a distance keeps its sign, and a stage without a second pole has no distance} -body {
+    set figures {aol_db 50.0 gbw_hz 2e7 p2_hz 3e8 pm_deg 80.0 rout_kohm 20.0}
+    set model [dict create a0 [dict create figures [dict replace $figures gbw_hz 2.2e7] margins {}]]
+    set bench [dict create a0 [dict create figures [dict replace $figures p2_hz "" aol_db 51.0] margins {}]]
+    set devices $narsize::breakdown::devices
+    set narsize::breakdown::devices {}
+    try {
+        set lines [split [narsize::breakdown::point_tables {tt 1.2 27} a0 $model $bench] \n]
+    } finally {
+        set narsize::breakdown::devices $devices
+    }
+    list [lindex $lines 4] [lindex $lines 5] [lindex $lines 6]
+} -result {{| open-loop gain (dB, apart in dB) | A0 | 50 | 51 | -1.0 |} {| GBW (MHz, apart in %) | A0 | 22 | 20 | +10.0 |} {| second pole, 135 degrees of phase (MHz, apart in %) | A0 | 300 | none below 10 GHz |  |}}
+
 # MODEL VOLTAGES
 test breakdown-voltage {a node, or a difference of two nodes or vdd, of the model's operating point} -body {
     list [narsize::breakdown::voltage {v_fold 0.75 v_first 0.53} 1.2 v_first] \
