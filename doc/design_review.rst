@@ -97,3 +97,23 @@ Review of the chain sizing
    * - C5
      - A0's offset reaches the output through G1 · G2, and a .dc sweep cannot pass Cin.
      - Not built yet. Pending row ``narsize:mc200``.
+
+Chain model against its benches
+-------------------------------
+
+Findings on the chain model from the review of the chain start's signoff run at commit 5451291.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - case
+     - finding
+     - covered by
+   * - low supply
+     - The model's peak time and peak lie farther from the step bench than the search's margins of about 4 %, most at 1.08 V, where the devices that set each loop's gain sit near the edge of saturation.
+     - ``bin/narsize stages`` sets each stage's open-loop gain, GBW, phase and devices' VDS − VDSAT beside ngspice's at seven points ("Chain model", section "Stages beside ngspice"), and ``breakdown-against-ngspice`` holds the first sizing's stages to ngspice at tt, 27 °C, 1.2 V. The fold node and a finer drain sweep brought the gain within 0.7 dB and the noise within 5 % at the 27 points. The cases ``chain-point-*`` hold both sizings at the six points to the targets, and the large step's peak and peak time that still miss are listed under ``narsize:predictions`` and ``narsize:miss:chain-point-*``.
+   * - speed
+     - A model point took 4.3 to 7.5 s, about half the step bench's time, too slow for a search of thousands of evaluations.
+     - ``make benchmark`` prints the model's time beside the step bench's at three points. At commit 1d47ab8 a point took 0.55 to 0.97 s, 29 to 41 times faster than the bench, against the target of 0.1 s, which stays under ``narsize:predictions``.
+
