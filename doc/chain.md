@@ -27,7 +27,7 @@ We model the differential half circuit, side p. Each stage has five nodes: its s
 
 ## Stages beside ngspice
 
-`bin/narsize stages` opens each amplifier's loop in the shaper at the search's six points and at ff, −40 °C, 1.32 V. It puts a differential 1 V in series between the stage's summing nodes and its pins, on the shaper's own operating point from the benches' solve path, and reads the output over the pins with an AC run. The model does the same in its half circuit. Each stage's open-loop gain, GBW, phase at GBW, the frequency where its phase has fallen 135 degrees, its output resistance and every compared device's VDS − VDSAT stand side by side in "Stages of the chain model beside ngspice", for the first sizing and for the chain start, at commit 33b837a. The chain start's schematics were typed out by xschem/generate.tcl from the params in tests/cases/chain_points/chain_start.
+`bin/narsize stages` opens each amplifier's loop in the shaper at the search's six points and at ff, −40 °C, 1.32 V. It puts a differential 1 V in series between the stage's summing nodes and its pins, on the shaper's own operating point from the benches' solve path, and reads the output over the pins with an AC run. The model does the same in its half circuit. Each stage's open-loop gain, GBW, phase at GBW, the frequency where its phase has fallen 135 degrees, its output resistance and every compared device's VDS − VDSAT stand side by side in "Stages of the chain model beside ngspice", for the first sizing and for the chain start, at commit bbdb0e5. The chain start's schematics were typed out by xschem/generate.tcl from the params in tests/cases/chain_points/chain_start.
 
 The first runs of the breakdown, on the chain start at tt, 27 °C, 1.2 V before the fixes and with the loop then opened at DC by inductors, showed two things the model left out.
 
