@@ -77,7 +77,7 @@ The targets are the peak time and the peak within 3 %, the residual within 0.2 p
 
 The noise and the supply now hold everywhere. Before the fold node the chain start's noise lay 7 to 14 % low at the six points. The residual holds on the chain start.
 
-The step does not hold. The small-signal step does. On the chain start the step bench's own 10 mV step peaks at 101.4 ns and 0.988 V scaled at tt, 27 °C, 1.2 V and at 113.6 ns and 0.988 V at ss, −40 °C, 1.08 V, in single runs of the step bench of commit 524213b outside CI. At commit 1d47ab8 the model gives 101.4 ns and 0.984 V, and 114.3 ns and 0.977 V. The bench's 1 V step peaks at 112.8 ns and 150.4 ns there, so the large step is what the model misses. At 1.08 V the chain start's peak lies 2.1 to 4.8 % under the bench's and its peak time 8.6 to 22.7 % early, at all nine points. There the nearest node comes within 33 mV of a rail, and A0's class-A loads cannot source the step, so the bench's common mode moves. The half circuit moves each side as the mirror of the other and carries no common mode. The first sizing's peak is limited the same way, and the model's lies over the bench's at 20 points. The pending list holds these misses under narsize:predictions, with each case at the six points listed as narsize:miss:chain-point-*, and narsize:miss:chain-bench-swings holds the swing case.
+The step does not hold. The small-signal step does. On the chain start the step bench's own 10 mV step peaks at 101.4 ns and 0.988 V scaled at tt, 27 °C, 1.2 V and at 113.6 ns and 0.988 V at ss, −40 °C, 1.08 V, in single runs of the step bench of commit 524213b outside CI. At commit 1d47ab8 the model gives 101.4 ns and 0.984 V, and 114.3 ns and 0.977 V. The bench's 1 V step peaks at 112.8 ns and 150.4 ns there, so the large step is what the model misses. At 1.08 V the chain start's peak lies 2.1 to 4.8 % under the bench's and its peak time 8.6 to 22.7 % early, at all nine points. The first sizing's peak there lies from 9.2 % under to 23.5 % over, and its peak time from 8.4 % early to 6.2 % late, past 3 % at 3 of the nine points for the time and 7 for the peak. So at 1.08 V, where the peak must lie between 0.90 and 0.95 V, the model leaves no window, and a search must close it on the benches. There the nearest node comes within 33 mV of a rail, and A0's class-A loads cannot source the step, so the bench's common mode moves. The half circuit moves each side as the mirror of the other and carries no common mode. The first sizing's peak is limited the same way, and the model's lies over the bench's at 20 points. The pending list holds these misses under narsize:predictions, with each case at the six points listed as narsize:miss:chain-point-*, and narsize:miss:chain-bench-swings holds the swing case.
 
 ## Speed
 

@@ -29,18 +29,18 @@ A2 rebuilt from these sizes passes signoff's drc, lvs and pex, and its stretch r
 
 ## Predictions against ngspice
 
-`tests/ota_checks.test` holds the predictions at tt, 27 °C, 1.2 V against `narsize compare`'s benches on the generated schematics. GBW, phase margin and noise must agree within 30 %, the time constant within 5 %, the supply current and the pair's and driver's currents within 10 %, and the open-loop gain within 3 dB. Each limit catches a factor of 2. The suite printed these figures in `.ci/run` on a clean clone of commit 7e2b567.
+`tests/ota_checks.test` holds the predictions at tt, 27 °C, 1.2 V against `narsize compare`'s benches on the generated schematics. GBW, phase margin and noise must agree within 30 %, the time constant within 5 %, the supply current and the pair's and driver's currents within 10 %, and the open-loop gain within 3 dB. Each limit catches a factor of 2. The suite printed these figures in `.ci/run` on a clean clone of commit 3ee8eb1.
 
 | amplifier | AOL predicted / ngspice (dB) | GBW (MHz) | PM (°) | τ (ns) | noise (µVrms) | IDD (mA) | ID1 (µA) | ID2 (µA) |
 |---|---|---|---|---|---|---|---|---|
-| A0 | 47.18 / 50.79 | 28.79 / 26.20 | 82.3 / 85.8 | 10.97 / 11.88 | 229.4 / 170.6 | 0.315 / 0.310 | 25 / 26.24 | 80 / 80.63 |
-| A1 | 44.57 / 50.34 | 20.94 / 19.03 | 128.8 / 130.3 | 68.13 / 68.48 | 303.3 / 265.2 | 0.235 / 0.229 | 25 / 26.24 | 40 / 40.29 |
-| A2 | 56.88 / 66.65 | 38.39 / 39.57 | 94.4 / 102.3 | 41.80 / 41.58 | 198.3 / 236.1 | 0.395 / 0.390 | 25 / 26.24 | 120 / 121.1 |
+| A0 | 51.13 / 50.79 | 29.49 / 26.20 | 82.2 / 85.8 | 10.73 / 11.88 | 229.3 / 170.6 | 0.315 / 0.310 | 25 / 26.24 | 80 / 80.63 |
+| A1 | 48.51 / 50.34 | 21.45 / 19.03 | 128.2 / 130.3 | 66.61 / 68.48 | 303.2 / 265.3 | 0.235 / 0.230 | 25 / 26.24 | 40 / 40.29 |
+| A2 | 60.82 / 66.65 | 39.32 / 39.57 | 94.1 / 102.3 | 41.58 / 41.58 | 197.8 / 236.1 | 0.395 / 0.391 | 25 / 26.24 | 120 / 121.1 |
 
-Five cases miss and stay in the suite as listed misses.
+Three cases miss and stay in the suite as listed misses.
 
-- A0's noise is predicted 34 % high and its time constant 7.7 % low. A0's time constant is the 45° point of its amplifier's part of the response, a short pole that the compensation uses, and A0's noise gain changes from 1 at low frequencies to (Cin + Cf0)/Cf0 above the high-pass corner, which the model follows less well than the integrators'.
-- Every amplifier's open-loop gain is predicted 3.6 to 9.8 dB low. With the bench's own load the model is still about 6 dB low for all three. In one look at ngspice's operating point of each amplifier at that point, not kept as a test, the first stage's gain is 36.4 against the model's 27.7, and the cascodes carry 11 µA where the model takes 15 µA, so the first stage's output resistance and the fold-node division are where the model errs. A2's open-loop bench also leaves out the R2b + R1b path that the model counts.
+- A0's noise is predicted 34 % high and its time constant 9.7 % low. A0's time constant is the 45° point of its amplifier's part of the response, a short pole that the compensation uses, and A0's noise gain changes from 1 at low frequencies to (Cin + Cf0)/Cf0 above the high-pass corner, which the model follows less well than the integrators'.
+- A2's open-loop gain is predicted 5.8 dB low. Until commit 1d47ab8 every amplifier's gain was predicted 3.6 to 9.8 dB low. The model then took the first stage's output conductance as if the cascode's gain over the fold node were far above 1, and the tables' drain sweep was too coarse for the folding source's gds ("Chain model", section "Stages beside ngspice"). With both fixed, A0's and A1's gains lie within 1.9 dB. A2's open-loop bench leaves out the R2b + R1b path that the model counts, and the model's fixed drain voltages of 0.3 V for the cascode and the folding source miss A2's own.
 
 Over all 27 points ("The amplifiers' benches beside the sizer's predictions", run at commit f9c7b94) the largest misses are at 1.08 and 1.32 V, which the predictions leave out. At ff, 85 °C, 1.08 V GBW falls 19 to 30 % under the prediction and the time constants rise 17 to 38 % over it. The currents stay within 12 % everywhere, and the noise within 31 %.
 
