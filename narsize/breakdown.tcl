@@ -85,21 +85,16 @@ proc ::narsize::breakdown::model_response {network points stage} {
     variable band
     set index [dict get $network index]
     set size [llength [dict get $network nodes]]
-    set g [dict get $network conductance]
+    set g [narsize::chain::stamped [dict get $network conductance] $network $points 1]
     set c [dict get $network capacitance]
-    set drive 0.0
     foreach entry [dict get $network transconductors] {
         lassign $entry name summing fold first output
-        set point [dict get $points $name]
-        lset g $fold $summing [expr {[lindex $g $fold $summing] - [dict get $point gm1]}]
         if {$name eq $stage} {
-            set drive [dict get $point gm1]
+            set drive [dict get $points $name gm1]
             set held $summing
             set into $fold
             set out $output
         }
-        lset g $output $first [expr {[lindex $g $output $first] + [dict get $point gm2]}]
-        lset g $output $output [expr {[lindex $g $output $output] + [dict get $point gds2] + [dict get $point gds_load]}]
     }
     if {![info exists held]} {
         error "breakdown: the chain has no stage $stage"

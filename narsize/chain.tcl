@@ -427,52 +427,21 @@ proc ::narsize::chain::network {design order points process temp {devices 1}} {
 # LINEAR ALGEBRA
 # Solves A x = b by Gaussian elimination with partial pivoting.
 proc ::narsize::chain::solve {matrix vector} {
-    set size [llength $vector]
-    for {set k 0} {$k < $size} {incr k} {
-        set pivot $k
-        set largest [expr {abs([lindex $matrix $k $k])}]
-        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
-            set value [expr {abs([lindex $matrix $i $k])}]
-            if {$value > $largest} {
-                set largest $value
-                set pivot $i
-            }
-        }
-        if {$largest == 0} {
-            error "chain: the network's matrix is singular"
-        }
-        if {$pivot != $k} {
-            set row [lindex $matrix $k]
-            lset matrix $k [lindex $matrix $pivot]
-            lset matrix $pivot $row
-            set value [lindex $vector $k]
-            lset vector $k [lindex $vector $pivot]
-            lset vector $pivot $value
-        }
-        set top [lindex $matrix $k]
-        set diagonal [lindex $top $k]
-        set top_value [lindex $vector $k]
-        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
-            set row [lindex $matrix $i]
-            set factor [expr {double([lindex $row $k]) / $diagonal}]
-            if {$factor == 0} continue
-            for {set j $k} {$j < $size} {incr j} {
-                lset row $j [expr {[lindex $row $j] - $factor * [lindex $top $j]}]
-            }
-            lset matrix $i $row
-            lset vector $i [expr {[lindex $vector $i] - $factor * $top_value}]
+    return [solve_factored [factor $matrix] $vector]
+}
+
+# MATRIX with every transconductor of NETWORK added as its small-signal element at POINTS, times SIGN:
+# the pair's gm into the fold node and the output stage's gm2, gds and load gds into the output.
+proc ::narsize::chain::stamped {matrix network points sign} {
+    foreach entry [dict get $network transconductors] {
+        lassign $entry stage summing fold first output
+        set point [dict get $points $stage]
+        foreach {i j value} [list $fold $summing [expr {-[dict get $point gm1]}] $output $first [dict get $point gm2] \
+                $output $output [expr {[dict get $point gds2] + [dict get $point gds_load]}]] {
+            lset matrix $i $j [expr {[lindex $matrix $i $j] + $sign * $value}]
         }
     }
-    set result [lrepeat $size 0.0]
-    for {set i [expr {$size - 1}]} {$i >= 0} {incr i -1} {
-        set row [lindex $matrix $i]
-        set sum [lindex $vector $i]
-        for {set j [expr {$i + 1}]} {$j < $size} {incr j} {
-            set sum [expr {$sum - [lindex $row $j] * [lindex $result $j]}]
-        }
-        lset result $i [expr {double($sum) / [lindex $row $i]}]
-    }
-    return $result
+    return $matrix
 }
 
 # MATRIX factored by Gaussian elimination with partial pivoting, for many right-hand sides: the
@@ -730,26 +699,11 @@ proc ::narsize::chain::step_response {network points tables step linear} {
     }
     # The small-signal matrix, factored once: the linear step's, and the chord that the large-signal
     # step's Newton passes take before they fall back to the full Jacobian.
-    set a_small $a
-    foreach entry $transconductors {
-        lassign $entry stage summing fold first output
-        set point [dict get $points $stage]
-        lset a_small $fold $summing [expr {[lindex $a_small $fold $summing] - [dict get $point gm1]}]
-        lset a_small $output $first [expr {[lindex $a_small $output $first] + [dict get $point gm2]}]
-        lset a_small $output $output [expr {[lindex $a_small $output $output] + [dict get $point gds2] + [dict get $point gds_load]}]
-    }
+    set a_small [stamped $a $network $points 1]
     set factors [factor $a_small]
     if {$linear} {
         # Transconductors enter the linear matrices as small-signal elements.
-        set b_linear $b
-        foreach entry $transconductors {
-            lassign $entry stage summing fold first output
-            set point [dict get $points $stage]
-            lset b_linear $fold $summing [expr {[lindex $b_linear $fold $summing] + [dict get $point gm1]}]
-            lset b_linear $output $first [expr {[lindex $b_linear $output $first] - [dict get $point gm2]}]
-            lset b_linear $output $output [expr {[lindex $b_linear $output $output] - [dict get $point gds2] - [dict get $point gds_load]}]
-        }
-        set b $b_linear
+        set b [stamped $b $network $points -1]
     }
     set input [list apply {{step edge t} {
         expr {$t <= 0 ? 0.0 : ($t >= $edge ? $step / 2 : $step / 2 * $t / $edge)}
@@ -934,14 +888,7 @@ proc ::narsize::chain::noise {network points} {
     variable decade_points
     lassign $band low high
     set size [llength [dict get $network nodes]]
-    set g [dict get $network conductance]
-    foreach entry [dict get $network transconductors] {
-        lassign $entry stage summing fold first output
-        set point [dict get $points $stage]
-        lset g $fold $summing [expr {[lindex $g $fold $summing] - [dict get $point gm1]}]
-        lset g $output $first [expr {[lindex $g $output $first] + [dict get $point gm2]}]
-        lset g $output $output [expr {[lindex $g $output $output] + [dict get $point gds2] + [dict get $point gds_load]}]
-    }
+    set g [stamped [dict get $network conductance] $network $points 1]
     set gt [transpose $g]
     set ct [transpose [dict get $network capacitance]]
     set index [dict get $network index]

@@ -544,27 +544,43 @@ proc ::narsize::compare {args} {
     }
 }
 
-proc ::narsize::stages {args} {
-    package require narsize::breakdown
-    set options {
+# Refuses VALUE of option KEY of subcommand NAME unless it is a whole number of at least 1.
+proc ::narsize::count_option {name key value} {
+    if {![string is integer -strict $value] || $value < 1} {
+        return -code error -level 2 -errorcode {NARSIZE USAGE} "$name: -$key needs a whole number of at least 1: $value"
+    }
+}
+
+# Refuses any of the options KEYS of subcommand NAME, in VALUES, that names no folder.
+proc ::narsize::folder_options {name values keys} {
+    foreach key $keys {
+        if {![file isdirectory [dict get $values $key]]} {
+            return -code error -level 2 -errorcode {NARSIZE USAGE} "$name: -$key names no folder: [dict get $values $key]"
+        }
+    }
+}
+
+# The design, schematic and table folders that stages and benchmark read
+proc ::narsize::design_options {} {
+    return {
         {design.arg design "folder of the params"}
         {schematic.arg xschem "folder of the schematics' netlists"}
         {lut.arg build/lut "folder of the device tables"}
+    }
+}
+
+proc ::narsize::stages {args} {
+    package require narsize::breakdown
+    set options [concat [design_options] {
         {out.arg build/stages "folder of the run folders"}
         {jobs.arg 2 "points at once, each one ngspice run at a time"}
         {report.arg "" "file for the tables, printed when empty"}
         {label.arg "" "commit named in the report file, the current one when empty"}
-    }
+    }]
     set values [options stages $options $args]
     set jobs [dict get $values jobs]
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        return -code error -errorcode {NARSIZE USAGE} "stages: -jobs needs a whole number of at least 1: $jobs"
-    }
-    foreach key {design schematic lut} {
-        if {![file isdirectory [dict get $values $key]]} {
-            return -code error -errorcode {NARSIZE USAGE} "stages: -$key names no folder: [dict get $values $key]"
-        }
-    }
+    count_option stages jobs $jobs
+    folder_options stages $values {design schematic lut}
     set path [dict get $values report]
     set label [dict get $values label]
     if {$path ne "" && $label eq ""} {
@@ -589,23 +605,14 @@ proc ::narsize::stages {args} {
 # power-up, as each of signoff's benches at a point does when none is kept.
 proc ::narsize::benchmark {args} {
     package require narsize::breakdown
-    set options {
-        {design.arg design "folder of the params"}
-        {schematic.arg xschem "folder of the schematics' netlists"}
-        {lut.arg build/lut "folder of the device tables"}
+    set options [concat [design_options] {
         {out.arg build/benchmark "folder of the bench runs"}
         {repeats.arg 3 "model runs a point, averaged"}
-    }
+    }]
     set values [options benchmark $options $args]
     set repeats [dict get $values repeats]
-    if {![string is integer -strict $repeats] || $repeats < 1} {
-        return -code error -errorcode {NARSIZE USAGE} "benchmark: -repeats needs a whole number of at least 1: $repeats"
-    }
-    foreach key {design schematic lut} {
-        if {![file isdirectory [dict get $values $key]]} {
-            return -code error -errorcode {NARSIZE USAGE} "benchmark: -$key names no folder: [dict get $values $key]"
-        }
-    }
+    count_option benchmark repeats $repeats
+    folder_options benchmark $values {design schematic lut}
     set ota::folder [file normalize [dict get $values lut]]
     set design [chain::read_design [dict get $values design]]
     set cells [join [lmap cell {ota_a2 shaper} {text::contents [file join [dict get $values schematic] $cell.spice]}] \n]
