@@ -13,6 +13,7 @@ namespace eval ::narsize {
         size "size A0, A1 and A2 and write their params and predictions" \
         search "search the chain's sizing for the least noise at the worst point, and write it for size" \
         stages "open each amplifier's loop in the shaper at seven points, and print the chain model's stage figures beside ngspice's" \
+        calibrate "correct the chain model by the shaper's benches at the 27 points, for search -calibration" \
         benchmark "time the chain model against the step bench at three points on one core" \
     ]
 }
@@ -369,6 +370,7 @@ proc ::narsize::search {args} {
         {out.arg design/chain.search "file for the sizing found"} \
         {report.arg doc/chain_search.md "the sizing's checks at the 27 points, none when empty"} \
         {label.arg "" "commit named in the report, the current one when empty"} \
+        {calibration.arg "" "corrections from bin/narsize calibrate, which every prediction takes, and the step share each variable may move from the start; none when empty"} \
     ]
     set values [options search $options $args]
     dict with values {}
@@ -399,11 +401,18 @@ proc ::narsize::search {args} {
             "search: -order $order is not the order [dict get $choice order] of the start $start"
     }
     puts "search: order $order, from $start"
+    if {$calibration ne ""} {
+        package require narsize::calibrate
+        set calibrated [calibrate::read_file $calibration]
+        set search::corrections [dict get $calibrated corrections]
+        search::narrow $choice [dict get $calibrated step]
+        puts "search: corrected by $calibration, each variable within [dict get $calibrated step] of the start"
+    }
     search::start $jobs
     set search::log stdout
     try {
         set result [search::run $order [search::point $choice] $iterations]
-        set all [search::predict [dict get $result sizing design] [search::all_points]]
+        set all [search::calibrated [search::predict [dict get $result sizing design] [search::all_points]]]
     } finally {
         search::stop
     }
@@ -419,7 +428,8 @@ proc ::narsize::search {args} {
         close $channel
         puts "wrote $report"
     }
-    set refusal [search::verdict [search::checks [dict get $result sizing] $all]]
+    set refusal [search::verdict [concat [search::checks [dict get $result sizing] $all] \
+        [search::step_checks [dict get $result choice]]]]
     if {$refusal ne ""} {
         return -code error -errorcode {NARSIZE INFEASIBLE} $refusal
     }
@@ -558,6 +568,62 @@ proc ::narsize::folder_options {name values keys} {
             return -code error -level 2 -errorcode {NARSIZE USAGE} "$name: -$key names no folder: [dict get $values $key]"
         }
     }
+}
+
+# The model's predictions of the params in DESIGN at the 27 points against the step, noise and supply
+# benches of signoff's spec folder RUNS. Given the last round's calibration, it also names where the
+# benches disagree with the predictions that it corrected.
+proc ::narsize::calibrate {args} {
+    package require narsize::calibrate
+    package require narsize::compare
+    set options {
+        {runs.arg build/signoff/frontend/spec "signoff's spec run folder of the sizing in -design"}
+        {design.arg design "folder of the params"}
+        {lut.arg build/lut "folder of the device tables"}
+        {jobs.arg 2 "chain model workers"}
+        {previous.arg "" "the last round's calibration, none for the first round"}
+        {out.arg design/chain.calibration "file for the corrections"}
+        {label.arg "" "commit named in the file, the current one when empty"}
+        {config.arg signoff/frontend.toml "signoff configuration"}
+        {limits.arg signoff/frontend.limits.toml "the specification's limits, for the corners"}
+    }
+    set values [options calibrate $options $args]
+    dict with values {}
+    count_option calibrate jobs $jobs
+    folder_options calibrate $values {runs design lut}
+    if {$label eq ""} {
+        set label [run_commit calibrate "the calibration"]
+    }
+    set corners [report::tables_of [report::read_tables [list $config $limits]] corner]
+    set points [compare::chain_points $corners]
+    set predictor [compare::prefetch [compare::chain $design $lut] $points $jobs]
+    set predictions [dict create]
+    foreach point $points {
+        dict set predictions $point [{*}$predictor {*}$point]
+    }
+    set benches [compare::bench_figures $runs $corners]
+    set corrections [calibrate::corrections $predictions $benches]
+    set step $calibrate::step
+    if {$previous ne ""} {
+        set last [calibrate::read_file $previous]
+        set step [calibrate::next_step [dict get $last step] [dict get $last corrections] $corrections]
+        set apart [calibrate::disagreements [calibrate::corrected $predictions [dict get $last corrections]] $benches]
+        if {[llength $apart]} {
+            set farthest [lindex [lsort -decreasing -command {apply {{a b} {
+                expr {abs([lindex $a 2]) < abs([lindex $b 2]) ? -1 : abs([lindex $a 2]) > abs([lindex $b 2]) ? 1 : 0}
+            }}} $apart] 0]
+            puts [format "calibrate: the benches lie past 1 %% from the corrected predictions at %d of %d, farthest %s at %s by %+.2f %%" \
+                [llength $apart] [expr {2 * [llength $points]}] [lindex $farthest 1] [join [lindex $farthest 0] {, }] \
+                [expr {100 * [lindex $farthest 2]}]]
+        } else {
+            puts "calibrate: the benches agree with the corrected predictions within 1 % on the peak and the peak time"
+        }
+    }
+    set channel [open $out w]
+    puts $channel [calibrate::file_text $step $corrections \
+        "Generated by bin/narsize calibrate at commit $label from the params in $design and the benches in $runs."]
+    close $channel
+    puts "calibrate: step share $step, wrote $out"
 }
 
 # The design, schematic and table folders that stages and benchmark read

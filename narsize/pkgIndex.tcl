@@ -17,3 +17,4 @@ package ifneeded narsize::amp_bench 0.1 [list source [file join $dir amp_bench.t
 package ifneeded narsize::chain 0.1 [list source [file join $dir chain.tcl]]
 package ifneeded narsize::search 0.1 [list source [file join $dir search.tcl]]
 package ifneeded narsize::breakdown 0.1 [list source [file join $dir breakdown.tcl]]
+package ifneeded narsize::calibrate 0.1 [list source [file join $dir calibrate.tcl]]

@@ -31,6 +31,13 @@ namespace eval ::narsize::search {
     variable evaluations 0
     # A channel that gets a line for each new evaluation, or none
     variable log ""
+    # The benches' corrections by point, which every prediction takes where given, and each variable's
+    # range narrowed around a calibrated round's start
+    variable corrections [dict create]
+    variable narrowed [dict create]
+    # The calibrated round's start by variable, and the share that each may move from it
+    variable origin [dict create]
+    variable step ""
 }
 
 # VARIABLES
@@ -51,7 +58,27 @@ proc ::narsize::search::names {} {
 
 proc ::narsize::search::range {name} {
     variable ranges
+    variable narrowed
+    if {[dict exists $narrowed $name]} {
+        return [dict get $narrowed $name]
+    }
     return [dict get $ranges [lindex [split $name .] end]]
+}
+
+# Each variable's range narrowed to the share STEP either side of its value in CHOICE, inside its own.
+# Rounding to whole units can still carry a variable past the share, which the step check refuses.
+proc ::narsize::search::narrow {choice share} {
+    variable narrowed
+    variable origin
+    variable step
+    set narrowed [dict create]
+    set origin [values $choice]
+    set step $share
+    foreach {name value} [values $choice] {
+        lassign [range $name] low high
+        set spread [expr {abs($value) * $share}]
+        dict set narrowed $name [list [expr {max($low, $value - $spread)}] [expr {min($high, $value + $spread)}]]
+    }
 }
 
 # A choice in whole units from the unbounded point X, each variable mapped onto its range by a sine.
@@ -78,8 +105,8 @@ proc ::narsize::search::choice {x order} {
     return $choice
 }
 
-# The unbounded point whose choice is CHOICE's, for a search that starts from a sizing.
-proc ::narsize::search::point {choice} {
+# The variables of CHOICE by name, in the order of names
+proc ::narsize::search::values {choice} {
     variable amplifiers
     set values [dict create tau [dict get $choice tau] output_capacitor [dict get $choice output_capacitor]]
     foreach stage $amplifiers {
@@ -92,6 +119,12 @@ proc ::narsize::search::point {choice} {
             dict set values $amplifier.$key $value
         }
     }
+    return [concat {*}[lmap name [names] {list $name [dict get $values $name]}]]
+}
+
+# The unbounded point whose choice is CHOICE's, for a search that starts from a sizing.
+proc ::narsize::search::point {choice} {
+    set values [values $choice]
     set x {}
     foreach name [names] {
         lassign [range $name] low high
@@ -314,6 +347,32 @@ proc ::narsize::search::checks {sizing predictions} {
     return $checks
 }
 
+# Each variable's move from a calibrated round's start, against the round's step share
+proc ::narsize::search::step_checks {choice} {
+    variable origin
+    variable step
+    set checks {}
+    if {![dict size $origin]} {
+        return $checks
+    }
+    dict for {name value} [values $choice] {
+        set start [dict get $origin $name]
+        set move [expr {$start == 0 ? ($value == 0 ? 0.0 : 1.0) : abs($value - $start) / abs($start)}]
+        lappend checks [dict create name step where $name value $move limit $step excess [expr {max(0.0, ($move - $step) / $step)}]]
+    }
+    return $checks
+}
+
+# PREDICTIONS with the benches' corrections, where the search has them
+proc ::narsize::search::calibrated {predictions} {
+    variable corrections
+    if {![dict size $corrections]} {
+        return $predictions
+    }
+    package require narsize::calibrate
+    return [narsize::calibrate::corrected $predictions $corrections]
+}
+
 # The highest noise of PREDICTIONS and its point.
 proc ::narsize::search::worst_noise {predictions} {
     set worst ""
@@ -342,8 +401,8 @@ proc ::narsize::search::evaluate {choice} {
         return [dict get $cache $choice]
     }
     set sizing [sizing $choice]
-    set predictions [predict [dict get $sizing design] $points]
-    set checks [checks $sizing $predictions]
+    set predictions [calibrated [predict [dict get $sizing design] $points]]
+    set checks [concat [checks $sizing $predictions] [step_checks $choice]]
     set excess 0.0
     foreach check $checks {
         set excess [expr {$excess + [dict get $check excess]}]

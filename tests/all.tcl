@@ -7,8 +7,8 @@ package require narsize::text
 
 # Every suite that the run must find, each as NAME.test, so that a deleted suite or a new one fails.
 set suites {
-    amp_bench bench breakdown chain chain_bench chain_points compare dc_margins filter filter_bench layout lut
-    lut_checks narsize ota ota_cell ota_checks ota_noise report resistor_model runner search shaper spice tau text
+    amp_bench bench breakdown calibrate chain chain_bench chain_points compare dc_margins filter filter_bench layout
+    lut lut_checks narsize ota ota_cell ota_checks ota_noise report resistor_model runner search shaper spice tau text
 }
 
 # A row narsize:miss:NAME lists the failing test NAME as a known miss.

@@ -26,7 +26,7 @@ test narsize-help-lists-subcommands {help prints the subcommand list} -body {
 
 test narsize-unknown-subcommand {an unknown subcommand is an error naming it} -body {
     narsize::main frobnicate
-} -returnCodes error -result {unknown subcommand "frobnicate": must be help, report, stretch, lut, filter, tau, compare, size, search, stages, benchmark}
+} -returnCodes error -result {unknown subcommand "frobnicate": must be help, report, stretch, lut, filter, tau, compare, size, search, stages, calibrate, benchmark}
 
 test narsize-no-subcommand {no subcommand is an error} -body {
     narsize::main
@@ -42,7 +42,7 @@ test narsize-command-help {bin/narsize help exits 0} -body {
 
 test narsize-command-unknown {bin/narsize exits 2 for an unknown subcommand} -body {
     run_command frobnicate
-} -result {2 {narsize: unknown subcommand "frobnicate": must be help, report, stretch, lut, filter, tau, compare, size, search, stages, benchmark}}
+} -result {2 {narsize: unknown subcommand "frobnicate": must be help, report, stretch, lut, filter, tau, compare, size, search, stages, calibrate, benchmark}}
 
 # Runs bin/narsize and gives its exit status, its standard output and its standard error.
 proc run_apart {args} {
@@ -421,6 +421,14 @@ test narsize-stages-jobs {stages refuses a count of workers that is not a whole 
 test narsize-stages-folder {stages refuses a design folder that does not exist} -body {
     narsize::main stages -design [file join [temporaryDirectory] nodesign]
 } -returnCodes error -match glob -result {stages: -design names no folder: *nodesign}
+
+test narsize-calibrate-jobs {calibrate refuses a count of workers under 1} -body {
+    narsize::main calibrate -jobs 0
+} -returnCodes error -result {calibrate: -jobs needs a whole number of at least 1: 0}
+
+test narsize-calibrate-runs {calibrate refuses a run folder that does not exist} -body {
+    narsize::main calibrate -runs [file join [temporaryDirectory] noruns]
+} -returnCodes error -match glob -result {calibrate: -runs names no folder: *noruns}
 
 test narsize-benchmark-repeats {benchmark refuses a count of repeats under 1} -body {
     narsize::main benchmark -repeats 0

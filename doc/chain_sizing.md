@@ -77,3 +77,13 @@ We ran the start again through `signoff run` at commit 524213b with the start-up
 Against the first sizing the real step's peak rises from 0.37 to 0.51 V into the row at every measured point, and the residual falls well inside its limit. The peak time runs late at −40 °C (138.2 ns at tt, 1.08 V) and the noise is over 350 µVrms at 85 °C and at ff, 27 °C, 1.32 V (369.0 µVrms at ff, 85 °C, 1.32 V). A2's stretch rows in the same run give a GBW of 57.9 MHz at tt, 27 °C, 1.2 V, past its 36 to 44 MHz, and 209.7 to 249.7 µVrms of A2's own noise.
 
 The shaper's start-up rows were met at all 27 points, each output ending within 5.7 mV of VCM, and A2 passed drc, lvs and pex.
+
+## Calibrated rounds
+
+The chain model misses the benches' large step by more than the search's margins ("Chain model", section "At the 27 points"), so a search closes on the benches in rounds. A round searches with the model corrected by the benches of the last sizing, then that sizing's successor goes through the benches again.
+
+- `bin/narsize calibrate` reads the step, noise and supply benches of a signoff run at the 27 points and the chain model's predictions of the same params. Each point gets its own corrections. The peak time, the peak, the noise and the supply current take the bench-to-model ratio, and the residual takes the difference, since a ratio of two small residuals can let a limit pass that the model keeps. A point or figure that the benches lack stops the round and is named.
+- `bin/narsize search -calibration FILE` corrects every prediction by its point's corrections and holds each variable within the round's step share of the start, 10 % in the first round. Each variable's range is narrowed to that share, and a step check refuses a choice that rounding to whole units carries past it.
+- Given the last round's calibration with `-previous`, `calibrate` halves the step share where a correction shifted by more than 1 % between the rounds, or by more than 0.01 point for the residual. It also says whether the fresh benches agree with the last round's corrected predictions within 1 % on the peak and the peak time at every point, which ends the rounds.
+
+tests/calibrate.test holds the corrections, the step share, the agreement, the file and the search's step checks. No calibrated round has been run yet, and the flow still builds the first sizing.
