@@ -86,4 +86,6 @@ The chain model misses the benches' large step by more than the search's margins
 - `bin/narsize search -calibration FILE` corrects every prediction by its point's corrections and holds each variable within the round's step share of the start, 10 % in the first round. Each variable's range is narrowed to that share, and a step check refuses a choice that rounding to whole units carries past it.
 - Given the last round's calibration with `-previous`, `calibrate` halves the step share where a correction shifted by more than 1 % between the rounds, or by more than 0.01 point for the residual. It also says whether the fresh benches agree with the last round's corrected predictions within 1 % on the peak and the peak time at every point, which ends the rounds.
 
-tests/calibrate.test holds the corrections, the step share, the agreement, the file and the search's step checks. No calibrated round has been run yet, and the flow still builds the first sizing.
+tests/calibrate.test holds the corrections, the step share, the agreement, the file and the search's step checks.
+
+We ran one round outside CI at commit cba4d40, from `design/chain_start.search` with the chain start's benches of the signoff run at commit 524213b and 60 Nelder-Mead iterations a pass. It stopped after 91 evaluations with 58 of 857 checks past their limits. The corrected peak time reached 151.3 ns, against the search's 120 ns, the corrected peak fell under 0.93 V at 13 of the 27 points, and the output stages' drive ratio missed at 36 of 81. A step of 10 % cannot take the peak time at ss, −40 °C, 1.08 V from 150 ns to 120 ns in one round. The round's sizing was not benched, and the flow still builds the first sizing.
