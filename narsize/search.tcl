@@ -128,6 +128,11 @@ proc ::narsize::search::point {choice} {
     set x {}
     foreach name [names] {
         lassign [range $name] low high
+        # A variable at 0 keeps a narrowed range of no width, which any point maps onto.
+        if {$high == $low} {
+            lappend x 0.0
+            continue
+        }
         set share [expr {2 * ([dict get $values $name] - $low) / double($high - $low) - 1}]
         lappend x [expr {asin(min(1.0, max(-1.0, $share)))}]
     }

@@ -145,6 +145,22 @@ test calibrate-search-narrow {a narrowed range holds each variable within the sh
     }
 } -result {1 1}
 
+test calibrate-search-zero {a variable at 0 keeps 0 through a narrowed round, and its step check passes} -body {
+    set zero $start
+    dict set zero output_capacitor 0
+    narsize::search::narrow $zero 0.1
+    try {
+        set back [narsize::search::choice [narsize::search::point $zero] [dict get $zero order]]
+        set check [lsearch -inline -index 1 [lmap check [narsize::search::step_checks $back] {
+            list [dict get $check name] [dict get $check where] [dict get $check excess]
+        }] output_capacitor]
+        list [dict get $back output_capacitor] [lindex $check 2]
+    } finally {
+        set narsize::search::narrowed [dict create]
+        set narsize::search::origin [dict create]
+    }
+} -result {0 0.0}
+
 # The step checks of START with TAU moved by SHARE, against a 10 % step
 proc tau_moved {share} {
     narsize::search::narrow $::start 0.1
