@@ -220,9 +220,10 @@ proc ::narsize::chain::operating_point {params process vdd temp ibias} {
     # gives it at low frequency.
     set share [expr {($gm_cascode + $gds_cascode) / ($gm_cascode + $gds_cascode + $gds1 + $gds_fold)}]
     set sense_resistance [expr {[size $params sense_resistor units] * [body 0.35 [size $params sense_resistor length] $temp]}]
-    set zero_nominal [dict get [narsize::ota::sizes_of $params] zero_resistance]
+    set zero_sizes [narsize::ota::sizes_of $params]
+    set zero_nominal [dict get $zero_sizes zero_resistance]
     set zero_length [size $params zero_resistor length]
-    set zero_body [narsize::resistor_model::body_resistance 1.41 $zero_length]
+    set zero_body [narsize::resistor_model::body_resistance [dict get $zero_sizes zero_width] $zero_length]
     set zero_resistance [expr {[size $params zero_resistor units] * \
         ($zero_nominal - $zero_body + $zero_body * [narsize::resistor_model::factor $temp])}]
     set miller [expr {[size $params miller_capacitor units] * [mim [size $params miller_capacitor side]]}]

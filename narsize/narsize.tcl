@@ -217,7 +217,8 @@ proc ::narsize::optimum {name cmax g0max} {
 proc ::narsize::size {args} {
     package require narsize::ota
     set options {
-        {search.arg "" "a chain search's sizing, held to the search's checks at the 27 points; none for the first sizing, the per-amplifier compensation from -targets, which the flow builds"}
+        {search.arg "" "a chain search's sizing, held to the search's checks at the 27 points; none for the first sizing, the per-amplifier compensation from -targets"}
+        {calibration.arg "" "the benches' corrections that the search's sizing was found with, which its checks take"}
         {jobs.arg 0 "chain workers for a sizing's checks, as many as the cores when 0"}
         {targets.arg design/narsize.targets "hand-set sizing targets"}
         {lut.arg build/lut "folder of the device tables"}
@@ -296,9 +297,15 @@ proc ::narsize::size_chain {values commit} {
     }
     set choice [search::read_choice $path]
     set sizing [search::sizing $choice]
+    set calibration [dict get $values calibration]
+    if {$calibration ne ""} {
+        package require narsize::calibrate
+        set search::corrections [dict get [calibrate::read_file $calibration] corrections]
+    }
     search::start [expr {min($jobs, [llength [search::all_points]])}]
     try {
-        set checks [search::checks $sizing [search::predict [dict get $sizing design] [search::all_points]]]
+        set predictions [search::calibrated [search::predict [dict get $sizing design] [search::all_points]]]
+        set checks [search::checks $sizing $predictions]
     } finally {
         search::stop
     }
@@ -365,7 +372,8 @@ proc ::narsize::search {args} {
         {start.arg design/chain.search "the sizing the search starts from"} \
         {iterations.arg 150 "Nelder-Mead iterations in each of the two passes"} \
         [list penalty.arg $search::penalty "noise in uVrms that one unit of summed, normalised excess costs"] \
-        [list jobs.arg [llength $search::points] "chain workers, one a point"] \
+        {starts.arg 1 "starts of the search, the first from -start and each further one moved from it"} \
+        {jobs.arg 0 "chain workers, as many as the cores when 0"} \
         {lut.arg build/lut "folder of the device tables"} \
         {out.arg design/chain.search "file for the sizing found"} \
         {report.arg doc/chain_search.md "the sizing's checks at the 27 points, none when empty"} \
@@ -378,11 +386,17 @@ proc ::narsize::search {args} {
         return -code error -errorcode {NARSIZE USAGE} \
             "search: unknown order $order: must be one of [join [dict keys $shaper::orders] {, }]"
     }
-    foreach key {iterations jobs} {
+    foreach key {iterations starts} {
         set value [dict get $values $key]
         if {![string is integer -strict $value] || $value < 1} {
             return -code error -errorcode {NARSIZE USAGE} "search: -$key needs a whole number of at least 1"
         }
+    }
+    if {![string is integer -strict $jobs] || $jobs < 0} {
+        return -code error -errorcode {NARSIZE USAGE} "search: -jobs needs a whole number, 0 for one a core"
+    }
+    if {$jobs == 0} {
+        set jobs [cores]
     }
     if {![text::finite $penalty] || $penalty <= 0} {
         return -code error -errorcode {NARSIZE USAGE} "search: -penalty needs a positive number"
@@ -411,7 +425,7 @@ proc ::narsize::search {args} {
     search::start $jobs
     set search::log stdout
     try {
-        set result [search::run $order [search::point $choice] $iterations]
+        set result [search::run $order [search::point $choice] $iterations $starts]
         set all [search::calibrated [search::predict [dict get $result sizing design] [search::all_points]]]
     } finally {
         search::stop
@@ -420,7 +434,7 @@ proc ::narsize::search {args} {
     puts $channel [search::choice_text [dict get $result choice]]
     close $channel
     puts "wrote $out"
-    set text [search::report $result $all $commit $start $iterations $penalty]
+    set text [search::report $result $all $commit $start $iterations $penalty $starts]
     puts [lindex [split $text \n] end]
     if {$report ne ""} {
         set channel [open $report w]

@@ -21,8 +21,10 @@ namespace eval ::narsize::ota {
     variable cascode_share 0.6
     variable miller_unit 0.206e-12
     variable sense_length 34
-    # The nulling resistor is a res_xhigh_po_1p41 body of at least 0.8 um, which Magic's rules allow.
+    # The nulling resistor is a res_xhigh_po_1p41 body of at least 0.8 um, which Magic's rules allow,
+    # or a res_xhigh_po_5p73 body where less resistance is asked for than the narrow one's least.
     variable zero_least 0.8
+    variable zero_widths {1.41 5.73}
     # Second pole at this multiple of the GBW, for about 65 degrees alone.
     variable pole_ratio 2.5
     variable folder build/lut
@@ -502,14 +504,30 @@ proc ::narsize::ota::second_pole {sizes stage} {
         gm2 $gm2 cc $cc c2 $c2 gbw [expr {[dict get $small share] * [dict get $small gm1] / (2 * acos(-1) * $cc)}]]
 }
 
-# The nulling resistor of SIZES, which puts the zero on the second pole as long as the body is long enough.
-proc ::narsize::ota::null_zero {sizes stage} {
+# The nulling resistor of SIZES, SHARE times the resistance that puts the zero on the second pole.
+# The narrow body serves where it can reach that resistance, the wide one below its least.
+proc ::narsize::ota::null_zero {sizes stage {share 1.0}} {
+    variable zero_least
     set pole [second_pole $sizes $stage]
     dict with pole {}
-    set length_rz [zero_length [expr {(1 + $c2 / $cc) / $gm2}]]
+    set resistance [expr {$share * (1 + $c2 / $cc) / $gm2}]
+    set width [expr {$resistance >= [zero_resistance 1.41 $zero_least] ? 1.41 : 5.73}]
+    set length_rz [zero_length $resistance $width]
     dict set sizes zero_length $length_rz
-    dict set sizes zero_resistance [expr {2000 * ($length_rz - 0.0592) / 1.354 + 136.0}]
+    dict set sizes zero_width $width
+    dict set sizes zero_resistance [zero_resistance $width $length_rz]
     return $sizes
+}
+
+# The resistance of a res_xhigh_po body of WIDTH and LENGTH in um at tt, 27 C: the body at
+# 2000 ohm a square and the kit's two heads.
+proc ::narsize::ota::zero_resistance {width length} {
+    variable zero_widths
+    if {$width ni $zero_widths} {
+        error "ota: no nulling resistor of width $width um: must be one of [join $zero_widths {, }]"
+    }
+    set weff [expr {$width - 0.056}]
+    return [expr {2000 * ($length - 0.0592) / $weff + 2 * 188.2 / ($weff + 1.41)}]
 }
 
 # Sizes one amplifier for GBW at tt, 27 C from its targets and its stage. Widths in um, currents in A.
@@ -540,11 +558,12 @@ proc ::narsize::ota::size {name targets gbw stage} {
     return [null_zero $sizes $stage]
 }
 
-# The length of a res_xhigh_po_1p41 body for RESISTANCE, in steps of 0.05 um and never under the
-# least length that Magic's rules pass.
-proc ::narsize::ota::zero_length {resistance} {
+# The length of a res_xhigh_po body of WIDTH for RESISTANCE, in steps of 0.05 um and never under
+# the least length that Magic's rules pass.
+proc ::narsize::ota::zero_length {resistance {width 1.41}} {
     variable zero_least
-    set length [expr {max($zero_least, ($resistance - 136.0) * 1.354 / 2000 + 0.0592)}]
+    set heads [expr {[zero_resistance $width 0.0592]}]
+    set length [expr {max($zero_least, ($resistance - $heads) * ($width - 0.056) / 2000 + 0.0592)}]
     return [expr {round($length * 20) / 20.0}]
 }
 
@@ -653,7 +672,8 @@ proc ::narsize::ota::params_groups {sizes} {
         driver              [list width [format %g $driver_width] length 0.35 fingers [expr {int(round($driver_width / 10))}]] \
         load                [list width [format %g $load_width] length 1 fingers [expr {int(round($load_width / 5))}]] \
         miller_capacitor    [list side 10 units $miller_units] \
-        zero_resistor       [list length [format %g $zero_length] units 1] \
+        zero_resistor       [concat [list length [format %g $zero_length] units 1] \
+            [expr {$zero_width == 1.41 ? {} : [list width $zero_width]}]] \
         sense_resistor      [list length 34 units 1] \
         sense_capacitor     [list side 8 units 1] \
         error_tail          [list width 8 length 1 fingers 1] \
@@ -808,13 +828,14 @@ proc ::narsize::ota::sizes_of {params} {
     set tail_width [apply $group $params tail width]
     set load_width [apply $group $params load width]
     set zero_length [apply $group $params zero_resistor length]
+    set zero_width [expr {[dict exists $params zero_resistor width] ? [dict get $params zero_resistor width] : 1.41}]
     return [dict create pair_current [expr {$tail_width / 0.8 * 1e-6}] \
         pair_length [apply $group $params input_pair length] pair_width $pair_width \
         cascode_width [apply $group $params cascode width] fold_width [apply $group $params fold_source width] \
         sink_width [apply $group $params sink width] output_current [expr {$load_width / 20 * 10e-6}] \
         driver_width [apply $group $params driver width] load_width $load_width \
         miller_units [apply $group $params miller_capacitor units] zero_length $zero_length \
-        zero_resistance [expr {2000 * ($zero_length - 0.0592) / 1.354 + 136.0}]]
+        zero_width $zero_width zero_resistance [zero_resistance $zero_width $zero_length]]
 }
 
 package provide narsize::ota 0.1

@@ -9,6 +9,7 @@ namespace eval ::narsize::ota_cell {
         mim       sky130_fd_pr__cap_mim_m3_1 \
         resistor  sky130_fd_pr__res_xhigh_po_0p35 \
         wide_resistor sky130_fd_pr__res_xhigh_po_1p41 \
+        broad_resistor sky130_fd_pr__res_xhigh_po_5p73 \
     ]
     variable ports {inp inn outp outn vcm ibias vdd vss}
     # Modelled length ranges in um: the kit bins nfet_03v3_nvt from 0.5 to 0.908 um, and the
@@ -20,6 +21,8 @@ namespace eval ::narsize::ota_cell {
         resistor {length units} \
         capacitor {side units} \
     ]
+    # The nulling resistor's group may name a body width, 1.41 um when it does not.
+    variable zero_widths [dict create 1.41 wide_resistor 5.73 broad_resistor]
 }
 
 # PARAMS
@@ -46,10 +49,17 @@ proc ::narsize::ota_cell::read_params {path} {
 
 proc ::narsize::ota_cell::group {params name kind} {
     variable keys
+    variable zero_widths
     if {![dict exists $params $name]} {
         error "params: group $name missing"
     }
     set values [dict get $params $name]
+    if {$name eq "zero_resistor" && [dict exists $values width]} {
+        if {![dict exists $zero_widths [dict get $values width]]} {
+            error "params: group $name has a width [dict get $values width] um that no nulling resistor has: must be one of [join [dict keys $zero_widths] {, }]"
+        }
+        set values [dict remove $values width]
+    }
     foreach key [dict get $keys $kind] {
         if {![dict exists $values $key]} {
             error "params: group $name has no $key"
@@ -76,6 +86,7 @@ proc ::narsize::ota_cell::group {params name kind} {
 # A resistor group of N units is N segments in series and a capacitor group N units in parallel.
 proc ::narsize::ota_cell::devices {params} {
     variable models
+    variable zero_widths
     set devices {}
     # The start-up circuit is off at the operating point, where start_sense, its gate on the output
     # common mode, holds start at vss against start_source. When the outputs sit near vss, as in the
@@ -156,6 +167,10 @@ proc ::narsize::ota_cell::devices {params} {
             }
         } else {
             set sizes [group $params $name resistor]
+            if {$name eq "zero_resistor" && [dict exists $params $name width]} {
+                set kind [dict get $zero_widths [dict get $params $name width]]
+                set model [dict get $models $kind]
+            }
             set units [dict get $sizes units]
             lassign $nets first last
             for {set unit 1} {$unit <= $units} {incr unit} {
@@ -186,7 +201,7 @@ proc ::narsize::ota_cell::netlist {params {name ota_a2}} {
                 set side [dict get $device side]
                 lappend lines [format "%s %s %s W=%g L=%g" $instance $nets $model $side $side]
             }
-            resistor - wide_resistor {
+            resistor - wide_resistor - broad_resistor {
                 lappend lines [format "%s %s %s L=%g" $instance $nets $model [dict get $device length]]
             }
         }

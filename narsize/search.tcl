@@ -8,9 +8,17 @@ package require narsize::chain
 
 namespace eval ::narsize::search {
     variable amplifiers {a0 a1 a2}
-    # The points that the search holds: the slow and fast ends of the 27 points, where the peak
-    # time, the peak, the residual, the noise, the supply and the swing have their extremes.
-    variable points {{tt 1.2 27} {ss 1.08 -40} {ss 1.32 -40} {ff 1.08 85} {ff 1.32 85} {ss 1.32 85}}
+    # The points that the search holds, all 27, as the benches put the chain start's latest peak at
+    # tt, -40 C, 1.08 V, which no choice of extreme points holds.
+    variable points {}
+    foreach process $narsize::chain::processes {
+        foreach vdd $narsize::chain::supplies {
+            foreach temp $narsize::chain::temps {
+                lappend points [list $process $vdd $temp]
+            }
+        }
+    }
+    unset process vdd temp
     # The design's own margins, inside the specification's rows.
     variable limits {
         peaking_ns {95 120} peak_v {0.93 1.07} residual_pct 0.8 idd_ma 1.95
@@ -21,7 +29,7 @@ namespace eval ::narsize::search {
     variable ranges {
         tau {25e-9 50e-9} capacitor {20 120} gain {0.5 4.0}
         pair_current {10e-6 65e-6} pair_length {0.5 0.9} output_current {40e-6 400e-6} miller_units {2 20}
-        output_capacitor {0 60}
+        zero_share {0.2 1.0} output_capacitor {0 60}
     }
     # Noise in uVrms that one unit of summed, normalised excess costs.
     variable penalty 1000.0
@@ -29,6 +37,8 @@ namespace eval ::narsize::search {
     variable workers {}
     variable cache [dict create]
     variable evaluations 0
+    # The least cost after each evaluation, for the report's last steps
+    variable history {}
     # A channel that gets a line for each new evaluation, or none
     variable log ""
     # The benches' corrections by point, which every prediction takes where given, and each variable's
@@ -42,7 +52,8 @@ namespace eval ::narsize::search {
 
 # VARIABLES
 # The search's unbounded variables: tau, each stage's feedback capacitor and gain, each amplifier's
-# pair current, native length, output current and Miller units, and the output capacitor.
+# pair current, native length, output current, Miller units and nulling resistor as a share of the
+# resistance that puts the zero on the second pole, and the output capacitor.
 proc ::narsize::search::names {} {
     variable amplifiers
     set names tau
@@ -50,7 +61,8 @@ proc ::narsize::search::names {} {
         lappend names $stage.capacitor $stage.gain
     }
     foreach amplifier $amplifiers {
-        lappend names $amplifier.pair_current $amplifier.pair_length $amplifier.output_current $amplifier.miller_units
+        lappend names $amplifier.pair_current $amplifier.pair_length $amplifier.output_current $amplifier.miller_units \
+            $amplifier.zero_share
     }
     lappend names output_capacitor
     return $names
@@ -100,7 +112,8 @@ proc ::narsize::search::choice {x order} {
             pair_current [expr {double([format %de-6 [expr {5 * int(round([dict get $values $amplifier.pair_current] / 5e-6))}]])}] \
             pair_length [expr {double([format %.2f [expr {0.05 * round([dict get $values $amplifier.pair_length] / 0.05)}]])}] \
             output_current [expr {double([format %de-6 [expr {10 * int(round([dict get $values $amplifier.output_current] / 10e-6))}]])}] \
-            miller_units [expr {int(round([dict get $values $amplifier.miller_units]))}]]
+            miller_units [expr {int(round([dict get $values $amplifier.miller_units]))}] \
+            zero_share [expr {double([format %.2f [expr {0.05 * round([dict get $values $amplifier.zero_share] / 0.05)}]])}]]
     }
     return $choice
 }
@@ -207,7 +220,7 @@ proc ::narsize::search::sizing {choice} {
         set size [narsize::ota::first_stage [dict get $values pair_current] [dict get $values pair_length]]
         set size [narsize::ota::output_stage $size [dict get $values output_current]]
         dict set size miller_units [dict get $values miller_units]
-        set size [narsize::ota::null_zero $size [dict get $stages $amplifier]]
+        set size [narsize::ota::null_zero $size [dict get $stages $amplifier] [dict get $values zero_share]]
         dict set sizes $amplifier $size
         dict set design $amplifier [narsize::ota::params_groups $size]
     }
@@ -401,6 +414,7 @@ proc ::narsize::search::evaluate {choice} {
     variable points
     variable penalty
     variable evaluations
+    variable history
     variable log
     if {[dict exists $cache $choice]} {
         return [dict get $cache $choice]
@@ -417,6 +431,8 @@ proc ::narsize::search::evaluate {choice} {
         sizing $sizing predictions $predictions checks $checks]
     dict set cache $choice $result
     incr evaluations
+    set cost [dict get $result cost]
+    lappend history [expr {[llength $history] ? min($cost, [lindex $history end]) : $cost}]
     if {$log ne ""} {
         puts $log [format "evaluation %d: cost %.1f, worst noise %.1f uVrms, excess %.4f" $evaluations \
             [dict get $result cost] $noise $excess]
@@ -430,16 +446,36 @@ proc ::narsize::search::cost {order args} {
 
 # SEARCH
 # Nelder-Mead from START, an unbounded point, for at most ITERATIONS iterations in each of two
-# passes, the second from the first one's end so that the simplex opens up again.
-proc ::narsize::search::run {order start iterations} {
-    set x $start
-    foreach pass {1 2} {
-        set result [math::optimize::nelderMead [list ::narsize::search::cost $order] $x \
-            -maxiter $iterations -ftol 1e-4 -scale [lrepeat [llength $x] 0.3]]
-        set x [dict get $result x]
+# passes, the second from the first one's end so that the simplex opens up again. Each further
+# start of STARTS begins from START moved by 0.3 on every variable, the signs alternating in a
+# pattern of its own, and the least cost of all starts is kept.
+proc ::narsize::search::run {order start iterations {starts 1}} {
+    set best ""
+    for {set index 0} {$index < $starts} {incr index} {
+        set x [lmap value $start position [lsearch -all $start *] {
+            expr {$index == 0 ? $value : $value + 0.3 * (($position / $index) % 2 ? -1 : 1)}
+        }]
+        foreach pass {1 2} {
+            set result [math::optimize::nelderMead [list ::narsize::search::cost $order] $x \
+                -maxiter $iterations -ftol 1e-4 -scale [lrepeat [llength $x] 0.3]]
+            set x [dict get $result x]
+        }
+        set choice [choice $x $order]
+        set result [dict merge [evaluate $choice] [dict create choice $choice start [expr {$index + 1}]]]
+        if {$best eq "" || [dict get $result cost] < [dict get $best cost]} {
+            set best $result
+        }
     }
-    set choice [choice $x $order]
-    return [dict merge [evaluate $choice] [dict create choice $choice]]
+    return $best
+}
+
+# The least cost before and after the last COUNT evaluations, as the search's settling.
+proc ::narsize::search::settling {{count 20}} {
+    variable history
+    if {[llength $history] <= $count} {
+        error "search: [llength $history] evaluations, too few to see the last $count"
+    }
+    return [list [lindex $history end-$count] [lindex $history end]]
 }
 
 # The checks that fail, worst first by excess.
@@ -464,14 +500,7 @@ proc ::narsize::search::verdict {checks} {
 
 # REPORT
 proc ::narsize::search::all_points {} {
-    set points {}
-    foreach process $narsize::chain::processes {
-        foreach vdd $narsize::chain::supplies {
-            foreach temp $narsize::chain::temps {
-                lappend points [list $process $vdd $temp]
-            }
-        }
-    }
+    variable points
     return $points
 }
 
@@ -505,15 +534,21 @@ proc ::narsize::search::margin_rows {checks} {
 }
 
 # The report of RESULT, the search's end, with PREDICTIONS at the 27 points.
-proc ::narsize::search::report {result predictions commit start iterations penalty} {
+proc ::narsize::search::report {result predictions commit start iterations penalty {starts 1}} {
     variable points
     variable evaluations
+    variable history
     set choice [dict get $result choice]
     set checks [checks [dict get $result sizing] $predictions]
     set failed [failures $checks]
     lassign [worst_noise $predictions] noise point
+    set settled ""
+    if {[llength $history] > 20} {
+        lassign [settling 20] before after
+        set settled [format " Over its last 20 evaluations the least cost went from %.2f to %.2f." $before $after]
+    }
     set lines [list "# Chain sizing" "" \
-        "Generated by `bin/narsize search` at commit $commit, from `$start`, with $iterations Nelder-Mead iterations in each of two passes, a penalty of $penalty uVrms a unit of excess and $evaluations chain evaluations at [llength $points] points. The figures are the chain model's at the 27 points." "" \
+        "Generated by `bin/narsize search` at commit $commit, from `$start`, with $iterations Nelder-Mead iterations in each of two passes from each of $starts starts, the best from start [dict get $result start], a penalty of $penalty uVrms a unit of excess and $evaluations chain evaluations of [llength [names]] variables at [llength $points] points.$settled The figures are the chain model's at the 27 points." "" \
         "```" [choice_text $choice] "```" "" \
         "| check | limit | least | greatest | past the limit |" "|---|---|---|---|---|"]
     lappend lines {*}[margin_rows $checks] ""
@@ -546,9 +581,10 @@ proc ::narsize::search::choice_text {choice} {
     }
     foreach amplifier $amplifiers {
         set values [dict get $choice amplifiers $amplifier]
-        lappend lines [format "%-17s {pair_current %g pair_length %.2f output_current %g miller_units %d}" $amplifier \
-            [expr {round([dict get $values pair_current] * 1e6)}] [dict get $values pair_length] \
-            [expr {round([dict get $values output_current] * 1e6)}] [dict get $values miller_units]]
+        lappend lines [format "%-17s {pair_current %g pair_length %.2f output_current %g miller_units %d zero_share %.2f}" \
+            $amplifier [expr {round([dict get $values pair_current] * 1e6)}] [dict get $values pair_length] \
+            [expr {round([dict get $values output_current] * 1e6)}] [dict get $values miller_units] \
+            [dict get $values zero_share]]
     }
     return [join $lines \n]
 }
@@ -618,12 +654,18 @@ proc ::narsize::search::read_choice {path} {
             capacitor [apply $number $entries stage_$stage capacitor 20 120 1] \
             gain [apply $number $entries stage_$stage gain 0.5 4.0]]
     }
+    # An amplifier without zero_share keeps the nulling resistor that puts the zero on the second pole.
     foreach amplifier $amplifiers {
+        lassign [dict get $entries $amplifier] where value
+        set zero_share 1.0
+        if {![catch {dict exists $value zero_share} given] && $given} {
+            set zero_share [expr {double([format %.2f [apply $number $entries $amplifier zero_share 0.2 1.0 0.05]])}]
+        }
         dict set choice amplifiers $amplifier [dict create \
             pair_current [expr {double([format %de-6 [apply $number $entries $amplifier pair_current 10 65 5]])}] \
             pair_length [expr {double([format %.2f [apply $number $entries $amplifier pair_length 0.5 0.9 0.05]])}] \
             output_current [expr {double([format %de-6 [apply $number $entries $amplifier output_current 40 400 10]])}] \
-            miller_units [apply $number $entries $amplifier miller_units 2 20 1]]
+            miller_units [apply $number $entries $amplifier miller_units 2 20 1] zero_share $zero_share]
     }
     return $choice
 }

@@ -18,10 +18,11 @@ test search-choice-round-trip {a sizing's unbounded point gives the same sizing 
 } -result {{{40 2.5} {40 0.8} {40 1.8}} 20 36.000 {120 150 250}}
 
 test search-choice-ends {the sine maps every point inside the variables' ranges} -body {
-    set low [narsize::search::choice [lrepeat 20 -1.5707963267948966] rc-cr-rc]
-    set high [narsize::search::choice [lrepeat 20 1.5707963267948966] rc-cr-rc]
-    list [dict get $low stages a0] [dict get $high amplifiers a2] [dict get $low output_capacitor] [dict get $high output_capacitor]
-} -result {{capacitor 20 gain 0.5} {pair_current 6.5e-5 pair_length 0.9 output_current 0.0004 miller_units 20} 0 60}
+    set low [narsize::search::choice [lrepeat 23 -1.5707963267948966] rc-cr-rc]
+    set high [narsize::search::choice [lrepeat 23 1.5707963267948966] rc-cr-rc]
+    list [dict get $low stages a0] [dict get $high amplifiers a2] [dict get $low amplifiers a1 zero_share] \
+        [dict get $low output_capacitor] [dict get $high output_capacitor]
+} -result {{capacitor 20 gain 0.5} {pair_current 6.5e-5 pair_length 0.9 output_current 0.0004 miller_units 20 zero_share 1.0} 0.2 0 60}
 
 # SIZING
 test search-counts {each stage's RC product is tau in whole segments, and the input element sets the gain} -body {
@@ -484,9 +485,13 @@ test search-command-iterations {a number of iterations that is not a whole numbe
     narsize::main search -iterations 1.5
 } -returnCodes error -result {search: -iterations needs a whole number of at least 1}
 
-test search-command-jobs {no workers is a usage error} -body {
-    narsize::main search -jobs 0
-} -returnCodes error -result {search: -jobs needs a whole number of at least 1}
+test search-command-jobs {a negative count of workers is a usage error} -body {
+    narsize::main search -jobs -1
+} -returnCodes error -result {search: -jobs needs a whole number, 0 for one a core}
+
+test search-command-starts {no starts is a usage error} -body {
+    narsize::main search -starts 0
+} -returnCodes error -result {search: -starts needs a whole number of at least 1}
 
 test search-command-penalty {a penalty that is not a positive number is a usage error} -body {
     narsize::main search -penalty -5
