@@ -5,7 +5,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LUT = build/lut/nfet_01v8_lvt.csv build/lut/pfet_01v8_lvt.csv build/lut/nfet_03v3_nvt.csv
 SIZED = design/ota_a0.params design/ota_a1.params design/ota_a2.params design/filter.params design/shaper.params
 
-.PHONY: all lut size schematic layout check-layout signoff test docs benchmark
+.PHONY: all lut size schematic layout check-layout signoff test docs benchmark round
 
 all: signoff
 
@@ -31,15 +31,36 @@ check-layout: build/layout/ota_a2.gds
 size: $(SIZED)
 
 # The flow writes no note. The prediction tables name their commit and come from make docs.
-# The flow builds the first sizing, size's default. The benches find no operating point of the chain
-# search's design at seven of the 27 points (see "Chain sizing and its signoff run").
-$(SIZED) &: $(LUT) design/narsize.targets narsize/ota.tcl narsize/filter.tcl
-	tclsh bin/narsize size -report ""
+# The flow builds the chain search's sizing, held to the search's checks with its last round's corrections.
+SEARCHED = design/chain.search design/chain.calibration
+$(SIZED) &: $(LUT) $(SEARCHED) narsize/search.tcl narsize/chain.tcl narsize/ota.tcl narsize/filter.tcl narsize/calibrate.tcl
+	tclsh bin/narsize size -search design/chain.search -calibration design/chain.calibration -report ""
 
 # The chain model's time at three points beside the step bench's. Both run one at a time, so each
 # takes one core.
 benchmark: lut schematic
 	tclsh bin/narsize benchmark
+
+# CALIBRATED ROUND
+# One round of the chain search against the benches, run outside CI. The search starts from the last
+# benched sizing with its corrections, the sizing found goes through the shaper's benches at the 27
+# points, and calibrate writes its corrections over the last ones, saying whether the benches agree
+# with the predictions made before them. Each round's files stay in build/rounds/ROUND.
+ROUND = 1
+ROUND_FOLDER = build/rounds/$(ROUND)
+ROUND_JOBS = $(shell nproc)
+
+round: lut
+	mkdir -p $(ROUND_FOLDER)
+	cp design/chain.search $(ROUND_FOLDER)/start.search
+	cp design/chain.calibration $(ROUND_FOLDER)/start.calibration
+	tclsh bin/narsize search -round -start $(ROUND_FOLDER)/start.search -calibration $(ROUND_FOLDER)/start.calibration \
+		-out design/chain.search -report $(ROUND_FOLDER)/search.md -label $(ROUND_FOLDER)
+	tclsh bin/narsize size -round -search design/chain.search -calibration $(ROUND_FOLDER)/start.calibration -report ""
+	tclsh xschem/generate.tcl
+	signoff sim signoff/frontend.toml step noise supply shaper_startup -j $(ROUND_JOBS) --out $(ROUND_FOLDER)/benches
+	tclsh bin/narsize calibrate -runs $(ROUND_FOLDER)/benches/spec -previous $(ROUND_FOLDER)/start.calibration \
+		-jobs $(ROUND_JOBS) -out design/chain.calibration -label $(ROUND_FOLDER)
 
 # The LUT checks among the suites read the tables.
 test: lut
@@ -60,7 +81,7 @@ docs:
 	git diff --quiet HEAD
 	tclsh bin/narsize lut -plots doc -label $(COMMIT)
 	tclsh bin/narsize filter -map doc -label $(COMMIT)
-	tclsh bin/narsize size -label $(COMMIT)
+	tclsh bin/narsize size -search design/chain.search -calibration design/chain.calibration -label $(COMMIT)
 	tclsh bin/narsize report -label $(COMMIT)
 	tclsh bin/narsize report -label $(COMMIT) -figures design/shaper.report -out doc/shaper_figures.md -block "the shaper"
 	tclsh bin/narsize compare -block shaper -report doc/chain_figures.md -label $(COMMIT)

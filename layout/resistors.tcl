@@ -2,6 +2,7 @@ namespace eval ::layout {
     variable resistor_generators [dict create \
         resistor {sky130::sky130_fd_pr__res_xhigh_po_0p35 0.35} \
         wide_resistor {sky130::sky130_fd_pr__res_xhigh_po_1p41 1.41} \
+        broad_resistor {sky130::sky130_fd_pr__res_xhigh_po_5p73 5.73} \
     ]
 }
 

@@ -219,6 +219,7 @@ proc ::narsize::size {args} {
     set options {
         {search.arg "" "a chain search's sizing, held to the search's checks at the 27 points; none for the first sizing, the per-amplifier compensation from -targets"}
         {calibration.arg "" "the benches' corrections that the search's sizing was found with, which its checks take"}
+        {round "write the params of a search's sizing that fails checks too, printing them, for a calibrated round's benches"}
         {jobs.arg 0 "chain workers for a sizing's checks, as many as the cores when 0"}
         {targets.arg design/narsize.targets "hand-set sizing targets"}
         {lut.arg build/lut "folder of the device tables"}
@@ -312,12 +313,17 @@ proc ::narsize::size_chain {values commit} {
     set failed [search::failures $checks]
     if {[llength $failed]} {
         set worst [lindex $failed 0]
-        return -code error -errorcode {NARSIZE INFEASIBLE} [format \
+        set refusal [format \
             "size: the sizing in %s fails %d of the search's %d checks at the 27 points, the farthest %s at %s with %.4g against %s" \
             $path [llength $failed] [llength $checks] [dict get $worst name] [dict get $worst where] \
             [dict get $worst value] [join [dict get $worst limit] " to "]]
+        if {![dict get $values round]} {
+            return -code error -errorcode {NARSIZE INFEASIBLE} $refusal
+        }
+        puts "$refusal; written for a calibrated round"
+    } else {
+        puts "size: the sizing in $path meets the search's [llength $checks] checks at the 27 points"
     }
-    puts "size: the sizing in $path meets the search's [llength $checks] checks at the 27 points"
     set folder [dict get $values design]
     set texts [dict create]
     foreach name $ota::amplifiers {
@@ -379,6 +385,7 @@ proc ::narsize::search {args} {
         {report.arg doc/chain_search.md "the sizing's checks at the 27 points, none when empty"} \
         {label.arg "" "commit named in the report, the current one when empty"} \
         {calibration.arg "" "corrections from bin/narsize calibrate, which every prediction takes, and the step share each variable may move from the start; none when empty"} \
+        {round "end without an error where the sizing fails checks, for a calibrated round's benches"} \
     ]
     set values [options search $options $args]
     dict with values {}
@@ -444,7 +451,9 @@ proc ::narsize::search {args} {
     }
     set refusal [search::verdict [concat [search::checks [dict get $result sizing] $all] \
         [search::step_checks [dict get $result choice]]]]
-    if {$refusal ne ""} {
+    if {$refusal ne "" && $round} {
+        puts "$refusal; written for a calibrated round"
+    } elseif {$refusal ne ""} {
         return -code error -errorcode {NARSIZE INFEASIBLE} $refusal
     }
 }

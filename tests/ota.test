@@ -117,6 +117,30 @@ test ota-zero-resistor-least {a nulling resistor under 1.23 kOhm is drawn at 0.8
     list [narsize::ota::zero_length 500] [narsize::ota::zero_length 1229] [narsize::ota::zero_length 2338]
 } -result {0.8 0.8 1.55}
 
+# 2000 (1.95 - 0.0592) / 5.674 + 2 x 188.2 / (5.674 + 1.41) = 666.5 + 53.1 ohm, by the kit's
+# res_xhigh_po subcircuit, and 136.2 ohm of heads on the narrow body.
+test ota-zero-resistance-hand {the nulling resistance of a body is the kit's body and heads} -body {
+    list [format %.1f [narsize::ota::zero_resistance 5.73 1.95]] [format %.1f [narsize::ota::zero_resistance 1.41 0.0592]]
+} -result {719.6 136.2}
+
+test ota-zero-resistance-width {a body width the kit's nulling resistors lack fails} -body {
+    narsize::ota::zero_resistance 2.85 1.0
+} -returnCodes error -result {ota: no nulling resistor of width 2.85 um: must be one of 1.41, 5.73}
+
+test ota-zero-length-wide {the wide body's length for 720 ohm is 1.95 um, and 0.8 um at least} -body {
+    list [narsize::ota::zero_length 720 5.73] [narsize::ota::zero_length 100 5.73]
+} -result {1.95 0.8}
+
+test ota-null-zero-share {a share of the rule's resistance under the narrow body's least takes the wide body, and one over it the narrow} -body {
+    set stage [narsize::ota::stage a2 [values]]
+    set sizes [narsize::ota::size a2 [targets good] 40e6 $stage]
+    set rule [expr {[dict get [narsize::ota::null_zero $sizes $stage 1.0] zero_resistance]}]
+    set low [narsize::ota::null_zero $sizes $stage [expr {1000.0 / $rule}]]
+    set high [narsize::ota::null_zero $sizes $stage [expr {1300.0 / $rule}]]
+    list [dict get $low zero_width] [expr {abs([dict get $low zero_resistance] - 1000) < 15}] \
+        [dict get $high zero_width] [expr {abs([dict get $high zero_resistance] - 1300) < 80}]
+} -result {5.73 1 1.41 1}
+
 # WORST CORNER
 test ota-worst-corner-both-orders {the cascade's worst corner is found in either order} -body {
     set slow [dict create {tt 27} 1.0 {ss -40} 2.0]

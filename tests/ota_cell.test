@@ -75,6 +75,24 @@ test ota-devices-unknown-key {an unknown key fails} -body {
     narsize::ota_cell::devices [with tail depth 2]
 } -returnCodes error -result {params: group tail has an unknown key depth}
 
+test ota-zero-resistor-wide {a nulling resistor 5.73 um wide is a res_xhigh_po_5p73 body on both sides} -body {
+    lmap line [split [narsize::ota_cell::netlist [with zero_resistor width 5.73]] \n] {
+        expr {[string match Xzero_resistor* $line] ? $line : [continue]}
+    }
+} -result {{Xzero_resistor_p_1 o1p zp vss sky130_fd_pr__res_xhigh_po_5p73 L=0.8} {Xzero_resistor_n_1 o1n zn vss sky130_fd_pr__res_xhigh_po_5p73 L=0.8}}
+
+test ota-zero-resistor-narrow {a nulling resistor without a width is a res_xhigh_po_1p41 body} -body {
+    regexp -all {Xzero_resistor_[pn]_1 \S+ \S+ vss sky130_fd_pr__res_xhigh_po_1p41 } [narsize::ota_cell::netlist [good]]
+} -result 2
+
+test ota-zero-resistor-other-width {a nulling resistor of a width that the kit's bodies lack fails} -body {
+    narsize::ota_cell::devices [with zero_resistor width 2.8]
+} -returnCodes error -result {params: group zero_resistor has a width 2.8 um that no nulling resistor has: must be one of 1.41, 5.73}
+
+test ota-zero-resistor-width-elsewhere {a width on another resistor group fails} -body {
+    narsize::ota_cell::devices [with shift_resistor width 5.73]
+} -returnCodes error -result {params: group shift_resistor has an unknown key width}
+
 test ota-native-length-least {a native pair at 0.5 um is in the modelled range} -body {
     llength [narsize::ota_cell::devices [with input_pair length 0.5]]
 } -result 69

@@ -289,6 +289,10 @@ foreach {name edits message} {
     off_grid_pair {^a2 {a2 {pair_current 62 pair_length 0.70 output_current 250 miller_units 4}}} {search: *.search:11: a2 pair_current is not a whole multiple of 5: 62}
     off_grid_output {^a2 {a2 {pair_current 30 pair_length 0.70 output_current 255 miller_units 4}}} {search: *.search:11: a2 output_current is not a whole multiple of 10: 255}
     off_grid_length {^a2 {a2 {pair_current 30 pair_length 0.72 output_current 250 miller_units 4}}} {search: *.search:11: a2 pair_length is not a whole multiple of 0.05: 0.72}
+    high_zero {^a0 {a0 {pair_current 30 pair_length 0.70 output_current 120 miller_units 5 zero_share 1.05}}} {search: *.search:9: a0 zero_share is not a number from 0.2 to 1.0: 1.05}
+    low_zero {^a0 {a0 {pair_current 30 pair_length 0.70 output_current 120 miller_units 5 zero_share 0.15}}} {search: *.search:9: a0 zero_share is not a number from 0.2 to 1.0: 0.15}
+    off_grid_zero {^a0 {a0 {pair_current 30 pair_length 0.70 output_current 120 miller_units 5 zero_share 0.52}}} {search: *.search:9: a0 zero_share is not a whole multiple of 0.05: 0.52}
+    word_zero {^a0 {a0 {pair_current 30 pair_length 0.70 output_current 120 miller_units 5 zero_share half}}} {search: *.search:9: a0 zero_share is not a number from 0.2 to 1.0: half}
 } {
     test search-file-$name "a sizing file that is $name fails" -body {
         narsize::search::read_choice [sizing_file $name $edits]
@@ -301,6 +305,16 @@ test search-file-whole {a count written as 10.0 and a current as 60.0 read as 10
     set a1 [dict get $choice amplifiers a1]
     list [dict get $a1 miller_units] [expr {[dict get $a1 pair_current] == 60e-6}]
 } -result {10 1}
+
+test search-file-zero-share {an amplifier without zero_share keeps the rule's nulling resistor, and a share is read} -body {
+    set choice [narsize::search::read_choice [sizing_file zero_share \
+        {^a0 {a0 {pair_current 30 pair_length 0.70 output_current 120 miller_units 5 zero_share 0.45}}}]]
+    list [dict get $choice amplifiers a0 zero_share] [dict get $choice amplifiers a1 zero_share]
+} -result {0.45 1.0}
+
+test search-file-zero-share-written {the written sizing gives each amplifier's share} -body {
+    regexp -all -line {^a[012] .* zero_share 1\.00\}$} [narsize::search::choice_text $start]
+} -result 3
 
 test search-file-grid-sized {every pair current, length and output current on the search's grid sizes in whole microns} -body {
     set choice $start
@@ -410,10 +424,48 @@ test search-run-stand-in {the search lowers the cost and the excess from its sta
         [expr {[dict get $result excess] <= [dict get $first excess]}]
 } -result {1 1 1}
 
+test search-run-starts {the best of two starts costs no more than the first start alone, and names its start} -body {
+    rename ::narsize::search::predict ::narsize::search::predict_chain
+    proc ::narsize::search::predict {design points} {stand_in $design $points}
+    try {
+        set narsize::search::cache [dict create]
+        set one [narsize::search::run rc-cr-rc [narsize::search::point $start] 10 1]
+        set narsize::search::cache [dict create]
+        set two [narsize::search::run rc-cr-rc [narsize::search::point $start] 10 2]
+    } finally {
+        rename ::narsize::search::predict {}
+        rename ::narsize::search::predict_chain ::narsize::search::predict
+    }
+    list [expr {[dict get $two cost] <= [dict get $one cost]}] [dict get $one start] [expr {[dict get $two start] in {1 2}}]
+} -result {1 1 1}
+
+test search-settling {the least cost before and after the last evaluations, in both orders of the costs} -body {
+    set saved $narsize::search::history
+    try {
+        set narsize::search::history {9.0 8.0 8.0 7.5 7.5}
+        set falling [narsize::search::settling 3]
+        set narsize::search::history {5.0 5.0 5.0 5.0 5.0}
+        set flat [narsize::search::settling 4]
+    } finally {
+        set narsize::search::history $saved
+    }
+    list $falling $flat
+} -result {{8.0 7.5} {5.0 5.0}}
+
+test search-settling-few {fewer evaluations than the last steps asked for fail} -body {
+    set saved $narsize::search::history
+    set narsize::search::history {3.0 2.0}
+    try {
+        narsize::search::settling 20
+    } finally {
+        set narsize::search::history $saved
+    }
+} -returnCodes error -result {search: 2 evaluations, too few to see the last 20}
+
 # SIZE
 # narsize size on a sizing file, with the chain model's figures at every point given by FIGURES, a
 # command prefix called with the point.
-proc size_with {figures path folder} {
+proc size_with {figures path folder {calibration ""} {round {}}} {
     rename ::narsize::search::predict ::saved_predict
     proc ::narsize::search::predict {design points} [string map [list @figures@ $figures] {
         set predictions [dict create]
@@ -423,7 +475,8 @@ proc size_with {figures path folder} {
         return $predictions
     }]
     try {
-        narsize::main size -search $path -design $folder -report "" -jobs 1 -lut [file join $::root build lut]
+        narsize::main size -search $path -design $folder -report "" -jobs 1 -lut [file join $::root build lut] \
+            -calibration $calibration {*}$round
     } finally {
         rename ::narsize::search::predict ""
         rename ::saved_predict ::narsize::search::predict
@@ -496,5 +549,46 @@ test search-command-starts {no starts is a usage error} -body {
 test search-command-penalty {a penalty that is not a positive number is a usage error} -body {
     narsize::main search -penalty -5
 } -returnCodes error -result {search: -penalty needs a positive number}
+
+# A calibration with a ratio of 1 and a difference of 0 at every point but PLACE, where the supply
+# takes RATIO.
+proc supply_calibration {name place ratio} {
+    set corrections [dict create]
+    foreach point [narsize::search::all_points] {
+        dict set corrections $point [dict create peaking_ns {ratio 1.0} peak_v {ratio 1.0} noise_uv {ratio 1.0} \
+            idd_ma [list ratio [expr {$point eq $place ? $ratio : 1.0}]] residual_pct {difference 0.0}]
+    }
+    package require narsize::calibrate
+    makeFile [narsize::calibrate::file_text 0.1 $corrections "supply corrected"] $name.calibration
+}
+
+test search-size-calibrated {size refuses a sizing whose supply the calibration carries past the margin at one point} -body {
+    set folder [makeDirectory size_calibrated]
+    set path [sizing_file size_calibrated {}]
+    set code [catch {size_with passing_at $path $folder [supply_calibration size_calibrated {ff 1.32 85} 1.31]} message]
+    list $code $message [glob -nocomplain -directory $folder *]
+} -cleanup {
+    removeDirectory size_calibrated
+    set narsize::search::corrections [dict create]
+} -match glob -result {1 {size: the sizing in *size_calibrated.search fails 1 of the search's * checks at the 27 points, the farthest idd_ma at ff/1.32/85 with 1.965 against 1.95} {}}
+
+test search-size-calibrated-under {size writes a sizing whose corrected supply stays just under the margin} -body {
+    set folder [makeDirectory size_under]
+    set path [sizing_file size_under {}]
+    size_with passing_at $path $folder [supply_calibration size_under {ff 1.32 85} 1.29]
+    llength [glob -directory $folder *.params]
+} -cleanup {
+    removeDirectory size_under
+    set narsize::search::corrections [dict create]
+} -result 5
+
+test search-size-round {size -round writes the params of a sizing that fails a check} -body {
+    set folder [makeDirectory size_round]
+    set path [sizing_file size_round {}]
+    size_with over_supply_at $path $folder "" -round
+    llength [glob -directory $folder *.params]
+} -cleanup {
+    removeDirectory size_round
+} -result 5
 
 cleanupTests
