@@ -441,6 +441,10 @@ proc ::narsize::search::cost {order args} {
 # start of STARTS begins from START moved by 0.3 on every variable, the signs alternating in a
 # pattern of its own, and the least cost of all starts is kept.
 proc ::narsize::search::run {order start iterations {starts 1}} {
+    variable narrowed
+    # A calibrated round's ranges are only the step share wide, where a simplex of 0.3 leaves every
+    # current and unit count rounded back onto the start's grid, so it opens to 1.
+    set scale [expr {[dict size $narrowed] ? 1.0 : 0.3}]
     set best ""
     for {set index 0} {$index < $starts} {incr index} {
         set x [lmap value $start position [lsearch -all $start *] {
@@ -448,7 +452,7 @@ proc ::narsize::search::run {order start iterations {starts 1}} {
         }]
         foreach pass {1 2} {
             set result [math::optimize::nelderMead [list ::narsize::search::cost $order] $x \
-                -maxiter $iterations -ftol 1e-4 -scale [lrepeat [llength $x] 0.3]]
+                -maxiter $iterations -ftol 1e-4 -scale [lrepeat [llength $x] $scale]]
             set x [dict get $result x]
         }
         set choice [choice $x $order]

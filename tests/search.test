@@ -439,6 +439,26 @@ test search-run-starts {the best of two starts costs no more than the first star
     list [expr {[dict get $two cost] <= [dict get $one cost]}] [dict get $one start] [expr {[dict get $two start] in {1 2}}]
 } -result {1 1 1}
 
+test search-run-narrowed-grid {in a range narrowed to 10 %, the simplex reaches another output current than the start's} -body {
+    rename ::narsize::search::predict ::narsize::search::predict_chain
+    proc ::narsize::search::predict {design points} {stand_in $design $points}
+    try {
+        set narsize::search::cache [dict create]
+        narsize::search::narrow $start 0.1
+        narsize::search::run rc-cr-rc [narsize::search::point $start] 3 1
+        set currents [lsort -unique [lmap choice [dict keys $narsize::search::cache] {
+            dict get $choice amplifiers a0 output_current
+        }]]
+    } finally {
+        rename ::narsize::search::predict {}
+        rename ::narsize::search::predict_chain ::narsize::search::predict
+        set narsize::search::narrowed [dict create]
+        set narsize::search::origin [dict create]
+        set narsize::search::step ""
+    }
+    expr {[llength $currents] > 1}
+} -result 1
+
 test search-settling {the least cost before and after the last evaluations, in both orders of the costs} -body {
     set saved $narsize::search::history
     try {
