@@ -49,18 +49,19 @@ benchmark: lut schematic
 ROUND = 1
 ROUND_FOLDER = build/rounds/$(ROUND)
 ROUND_JOBS = $(shell nproc)
+ROUND_STARTS = 2
 
 round: lut
 	mkdir -p $(ROUND_FOLDER)
 	cp design/chain.search $(ROUND_FOLDER)/start.search
 	cp design/chain.calibration $(ROUND_FOLDER)/start.calibration
 	tclsh bin/narsize search -round -start $(ROUND_FOLDER)/start.search -calibration $(ROUND_FOLDER)/start.calibration \
-		-out design/chain.search -report $(ROUND_FOLDER)/search.md -label $(ROUND_FOLDER)
+		-starts $(ROUND_STARTS) -out design/chain.search -report $(ROUND_FOLDER)/search.md -label "$(COMMIT), round $(ROUND)"
 	tclsh bin/narsize size -round -search design/chain.search -calibration $(ROUND_FOLDER)/start.calibration -report ""
 	tclsh xschem/generate.tcl
 	signoff sim signoff/frontend.toml step noise supply shaper_startup -j $(ROUND_JOBS) --out $(ROUND_FOLDER)/benches
 	tclsh bin/narsize calibrate -runs $(ROUND_FOLDER)/benches/spec -previous $(ROUND_FOLDER)/start.calibration \
-		-jobs $(ROUND_JOBS) -out design/chain.calibration -label $(ROUND_FOLDER)
+		-jobs $(ROUND_JOBS) -out design/chain.calibration -label "$(COMMIT), round $(ROUND)"
 
 # The LUT checks among the suites read the tables.
 test: lut
