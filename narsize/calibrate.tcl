@@ -106,10 +106,34 @@ proc ::narsize::calibrate::disagreements {predictions benches} {
     return $found
 }
 
+# The largest share by which a fresh bench run BENCHES lies from the round's corrected PREDICTIONS
+# in FIGURE at any point.
+proc ::narsize::calibrate::measured_error {predictions benches figure} {
+    set largest ""
+    dict for {point predicted} $predictions {
+        if {![dict exists $benches $point $figure]} {
+            error "calibrate: the benches give no $figure at [join $point {, }]"
+        }
+        set bench [dict get $benches $point $figure]
+        set apart [expr {abs(([dict get $predicted $figure] - $bench) / $bench)}]
+        if {$largest eq "" || $apart > $largest} {
+            set largest $apart
+        }
+    }
+    if {$largest eq ""} {
+        error "calibrate: no predictions to measure the $figure error by"
+    }
+    return $largest
+}
+
 # FILE
-# The calibration that search reads: the step share and the corrections by point.
-proc ::narsize::calibrate::file_text {step corrections header} {
+# The calibration that search reads: the step share, the peak's error measured against the last
+# round's prediction where there was one, and the corrections by point.
+proc ::narsize::calibrate::file_text {step corrections header {peak_error ""}} {
     set lines [list "# $header" [list step $step]]
+    if {$peak_error ne ""} {
+        lappend lines [list peak_error $peak_error]
+    }
     dict for {point figures} $corrections {
         lappend lines [list point $point $figures]
     }
@@ -126,6 +150,7 @@ proc ::narsize::calibrate::read_file {path} {
     set lines [split [read $channel] \n]
     close $channel
     set step ""
+    set peak_error ""
     set corrections [dict create]
     set number 0
     foreach line $lines {
@@ -142,8 +167,13 @@ proc ::narsize::calibrate::read_file {path} {
             set step [lindex $line 1]
             continue
         }
+        if {$head eq "peak_error" && [llength $line] == 2 && [narsize::text::finite [lindex $line 1]] \
+                && [lindex $line 1] >= 0 && [lindex $line 1] < 0.5} {
+            set peak_error [lindex $line 1]
+            continue
+        }
         if {$head ne "point" || [llength $line] != 3 || [llength [lindex $line 1]] != 3} {
-            error "$path:$number: neither a step share of at most 1 nor a point's corrections: $line"
+            error "$path:$number: neither a step share of at most 1, a peak error under 0.5 nor a point's corrections: $line"
         }
         set figures [lindex $line 2]
         if {[catch {dict size $figures}]} {
@@ -165,7 +195,7 @@ proc ::narsize::calibrate::read_file {path} {
     if {![dict size $corrections]} {
         error "$path: no point's corrections"
     }
-    return [dict create step $step corrections $corrections]
+    return [dict create step $step peak_error $peak_error corrections $corrections]
 }
 
 package provide narsize::calibrate 0.1

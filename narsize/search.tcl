@@ -11,11 +11,16 @@ namespace eval ::narsize::search {
     # The points that the search holds, all 27, as the benches put the chain start's latest peak at
     # tt, -40 C, 1.08 V, which no choice of extreme points holds. all_points gives them.
     variable points {}
-    # The design's own margins, inside the specification's rows.
+    # The design's own margins, inside the specification's rows. At the low supply the peak lies
+    # between the row's 0.90 V and the 0.95 V that the output swing allows, each bound moved in by
+    # the peak's error, which guard sets.
     variable limits {
         peaking_ns {95 120} peak_v {0.93 1.07} residual_pct 0.8 idd_ma 1.95
         saturation_v 0.05 headroom_v 0.05 drive_ratio 1.5 steer 0.9 pm_deg 60
+        low_supply 1.08 low_supply_peak_v {0.90 0.95}
     }
+    # The peak's error against the benches, the rounds' agreement until a round has measured it
+    variable peak_error 0.01
     # Each variable's range. Capacitors and the output capacitor count 5 x 5 um MIM units. The kit bins
     # the native device up to 101 um of total width, so the pair, 0.65 uA/um in 20 um steps, stops at 65 uA.
     variable ranges {
@@ -313,9 +318,15 @@ proc ::narsize::search::checks {sizing predictions} {
         lassign $peaking_ns early late
         set value [dict get $figures peaking_ns]
         apply $add peaking_ns $where $value $peaking_ns [expr {max(($early - $value) / $early, ($value - $late) / $late)}]
-        lassign $peak_v low high
+        set band $peak_v
+        if {$vdd == $low_supply} {
+            variable peak_error
+            lassign $low_supply_peak_v low high
+            set band [list [expr {$low * (1 + $peak_error)}] [expr {$high * (1 - $peak_error)}]]
+        }
+        lassign $band low high
         set value [dict get $figures peak_v]
-        apply $add peak_v $where $value $peak_v [expr {max(($low - $value) / $low, ($value - $high) / $high)}]
+        apply $add peak_v $where $value $band [expr {max(($low - $value) / $low, ($value - $high) / $high)}]
         set value [dict get $figures residual_pct]
         apply $add residual_pct $where $value $residual_pct [expr {($value - $residual_pct) / $residual_pct}]
         set value [dict get $figures idd_ma]
@@ -355,6 +366,12 @@ proc ::narsize::search::checks {sizing predictions} {
         apply $add steer $where/a0 $value $steer [expr {($value - $steer) / $steer}]
     }
     return $checks
+}
+
+# The peak's ERROR that the low supply's band takes, the rounds' agreement when none was measured.
+proc ::narsize::search::guard {error} {
+    variable peak_error
+    set peak_error [expr {$error eq "" ? $narsize::calibrate::agreement : $error}]
 }
 
 # Each variable's move from a calibrated round's start, against the round's step share

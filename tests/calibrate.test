@@ -105,13 +105,38 @@ test calibrate-file-round-trip {the file gives back its step share and correctio
     list [dict get $read step] [expr {[dict get $read corrections] eq $corrections}]
 } -result {0.05 1}
 
+test calibrate-file-peak-error {the file gives back the peak's measured error, and none where it has none} -body {
+    set with [narsize::calibrate::read_file [makeFile [narsize::calibrate::file_text 0.05 $corrections "a header" 0.012] with.calibration]]
+    set without [narsize::calibrate::read_file [makeFile [narsize::calibrate::file_text 0.05 $corrections "a header"] without.calibration]]
+    list [dict get $with peak_error] [dict get $without peak_error]
+} -result {0.012 {}}
+
+# ERROR
+test calibrate-error-largest {the peak's error is the largest share apart at any point, in both orders of the points} -body {
+    set predictions [dict create {tt 1.2 27} [figures peak_v 1.0] {ss 1.08 -40} [figures peak_v 0.95]]
+    set one [dict create {tt 1.2 27} [figures peak_v 0.99] {ss 1.08 -40} [figures peak_v 1.0]]
+    set two [dict create {ss 1.08 -40} [figures peak_v 1.0] {tt 1.2 27} [figures peak_v 0.99]]
+    list [format %.4f [narsize::calibrate::measured_error $predictions $one peak_v]] \
+        [format %.4f [narsize::calibrate::measured_error [dict create {ss 1.08 -40} [figures peak_v 0.95] {tt 1.2 27} [figures peak_v 1.0]] $two peak_v]]
+} -result {0.0500 0.0500}
+
+test calibrate-error-missing {a point without the figure in the benches fails, named} -body {
+    narsize::calibrate::measured_error [dict create {tt 1.2 27} [figures]] [dict create {tt 1.2 27} [dict remove [figures] peak_v]] peak_v
+} -returnCodes error -result {calibrate: the benches give no peak_v at tt, 1.2, 27}
+
 foreach {name text message} {
     no-step {point {tt 1.2 27} {peaking_ns {ratio 1} peak_v {ratio 1} noise_uv {ratio 1} idd_ma {ratio 1} residual_pct {difference 0}}}
         {*: no step share}
     step-over {step 1.5}
-        {*:1: neither a step share of at most 1 nor a point's corrections: step 1.5}
+        {*:1: neither a step share of at most 1, a peak error under 0.5 nor a point's corrections: step 1.5}
     step-zero {step 0}
-        {*:1: neither a step share of at most 1 nor a point's corrections: step 0}
+        {*:1: neither a step share of at most 1, a peak error under 0.5 nor a point's corrections: step 0}
+    peak-error-large {step 0.1
+peak_error 0.5}
+        {*:2: neither a step share of at most 1, a peak error under 0.5 nor a point's corrections: peak_error 0.5}
+    peak-error-word {step 0.1
+peak_error small}
+        {*:2: neither a step share of at most 1, a peak error under 0.5 nor a point's corrections: peak_error small}
     no-point {step 0.1}
         {*: no point's corrections}
     wrong-kind {point {tt 1.2 27} {peaking_ns {difference 1} peak_v {ratio 1} noise_uv {ratio 1} idd_ma {ratio 1} residual_pct {difference 0}}}

@@ -59,12 +59,52 @@ proc passing {} {
         contributions {filter 200.0 a0 100.0}
 }
 
+# Passing figures at POINT, whose peak at the low supply lies inside the output swing's band
+proc passing_point {point} {
+    set figures [passing]
+    if {[lindex $point 1] == 1.08} {
+        dict set figures peak_v 0.925
+    }
+    return $figures
+}
+
 proc failed_at {figures {names ""}} {
     set checks [narsize::search::checks $::sizing [dict create {tt 1.2 27} $figures]]
     lsort [lmap check [narsize::search::failures $checks] {
         set name [dict get $check name]
         expr {$name eq "pm_deg" ? [continue] : "$name [dict get $check where]"}
     }]
+}
+
+# The peak's checks at a point of the low supply, with the peak's error ERROR
+proc peak_failed_low {peak {error 0.01} {point {tt 1.08 27}}} {
+    set figures [passing]
+    dict set figures peak_v $peak
+    set saved $narsize::search::peak_error
+    set narsize::search::peak_error $error
+    try {
+        set checks [narsize::search::checks $::sizing [dict create $point $figures]]
+    } finally {
+        set narsize::search::peak_error $saved
+    }
+    lmap check [narsize::search::failures $checks] {
+        expr {[dict get $check name] eq "peak_v" ? [dict get $check where] : [continue]}
+    }
+}
+
+foreach {name peak error point expected} {
+    low_supply_high 0.9406 0.01 {tt 1.08 27} tt/1.08/27
+    low_supply_high_in 0.9404 0.01 {tt 1.08 27} {}
+    low_supply_low 0.9089 0.01 {tt 1.08 27} tt/1.08/27
+    low_supply_low_in 0.9091 0.01 {tt 1.08 27} {}
+    low_supply_measured 0.9320 0.02 {tt 1.08 27} tt/1.08/27
+    low_supply_measured_in 0.9300 0.02 {tt 1.08 27} {}
+    nominal_supply_over 0.9406 0.01 {tt 1.2 27} {}
+    nominal_supply_under 0.9299 0.01 {tt 1.2 27} tt/1.2/27
+} {
+    test search-checks-peak-$name "a peak of $peak with an error of $error at [join $point {, }] is checked against its supply's band" -body {
+        peak_failed_low $peak $error $point
+    } -result $expected
 }
 
 test search-checks-pass {figures inside every limit fail no check of the point} -body {
@@ -398,11 +438,11 @@ proc stand_in {design points} {
     foreach amplifier {a0 a1 a2} {
         set current [expr {$current + [dict get $design $amplifier load width] * 0.5e-3}]
     }
-    set figures [passing]
-    dict set figures noise_uv [expr {3000.0 / sqrt($capacitance)}]
-    dict set figures idd_ma [expr {0.2 + $current + 0.004 * $capacitance}]
     set predictions [dict create]
     foreach point $points {
+        set figures [passing_point $point]
+        dict set figures noise_uv [expr {3000.0 / sqrt($capacitance)}]
+        dict set figures idd_ma [expr {0.2 + $current + 0.004 * $capacitance}]
         dict set predictions $point $figures
     }
     return $predictions
@@ -504,11 +544,11 @@ proc size_with {figures path folder {calibration ""} {round {}}} {
 }
 
 proc passing_at {point} {
-    passing
+    passing_point $point
 }
 
 proc over_supply_at {point} {
-    set figures [passing]
+    set figures [passing_point $point]
     if {$point eq {ff 1.32 85}} {
         dict set figures idd_ma 1.96
     }

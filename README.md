@@ -27,7 +27,7 @@ make         # builds the device tables, the schematics and A2's layout, then ru
 make test    # builds the device tables, then runs the tcltest suites, closing with a line "N passed, N failed"
 ```
 
-`bin/narsize` has the subcommands `lut` (device tables), `filter` (filter optimum and noise map), `search` (the chain's sizing, searched with the chain model and written to `design/chain.search`), `size` (the params and the amplifiers' predictions, from the first sizing's targets or, with `-search FILE`, from a chain sizing that meets the search's checks at the 27 points), `tau` (the sized cascade's time constants over temperature), `compare` (the amplifiers' benches beside the predictions, or the shaper's benches beside the chain model's) `report` (A2's or the shaper's figures from a signoff run), `stretch` (the stretch rows' verdicts against the pending list), `stages` (each amplifier's loop opened in the shaper at seven points, the chain model's stage figures beside ngspice's), `calibrate` (the chain model's corrections by the shaper's benches at the 27 points, which `search -calibration` takes) and `benchmark` (a chain model point against the step bench at three points, which `make benchmark` runs). `make` builds the tables and the sizes before the views. The search runs for tens of minutes on six cores, so `make` does not run it. The flow builds the first sizing, from `design/narsize.targets`, which is `size`'s default, for the reason given in "Chain sizing and its signoff run". Each subcommand prints its options with `-help`. On bad input it prints one line and exits non-zero, and `NARSIZE_TRACE=1` shows the Tcl trace instead.
+`bin/narsize` has the subcommands `lut` (device tables), `filter` (filter optimum and noise map), `search` (the chain's sizing, searched with the chain model and written to `design/chain.search`), `size` (the params and the amplifiers' predictions, from the first sizing's targets or, with `-search FILE`, from a chain sizing that meets the search's checks at the 27 points, corrected by the benches with `-calibration FILE`), `tau` (the sized cascade's time constants over temperature), `compare` (the amplifiers' benches beside the predictions, or the shaper's benches beside the chain model's) `report` (A2's or the shaper's figures from a signoff run), `stretch` (the stretch rows' verdicts against the pending list), `stages` (each amplifier's loop opened in the shaper at seven points, the chain model's stage figures beside ngspice's), `calibrate` (the chain model's corrections by the shaper's benches at the 27 points, which `search -calibration` takes) and `benchmark` (a chain model point against the step bench at three points, which `make benchmark` runs). `make` builds the tables and the sizes before the views. The flow builds the chain sizing in `design/chain.search`, held to the search's checks with the benches' corrections in `design/chain.calibration`. The search runs for tens of minutes on eight cores, so `make` does not run it. `make round ROUND=N` runs one calibrated round outside CI: the search from the last sizing with its corrections, the new params and schematics, the shaper's step, noise, supply and start-up benches at the 27 points, and the corrections of the new sizing, each round's files kept in `build/rounds/N` ("Chain sizing and its signoff run"). Each subcommand prints its options with `-help`. On bad input it prints one line and exits non-zero, and `NARSIZE_TRACE=1` shows the Tcl trace instead.
 
 The flow writes no note or plot. `make docs` writes the committed plots, the filter map, the prediction tables, the figures of A2 and of the shaper and the chain model beside the shaper's benches, each naming the commit it was made at, so it refuses a tree with uncommitted changes. The figures come from the last `signoff run`, which must be of the same commit.
 
@@ -38,7 +38,7 @@ The flow writes no note or plot. `make docs` writes the committed plots, the fil
 | folder | contents |
 |---|---|
 | `narsize/`, `bin/` | the tool |
-| `design/` | the search's start and the first sizing's targets, written by hand, the chain sizing that `bin/narsize search` writes and the params that `bin/narsize size` writes |
+| `design/` | the search's first start and the first sizing's targets, written by hand, the chain sizing that `bin/narsize search` writes, its corrections that `bin/narsize calibrate` writes and the params that `bin/narsize size` writes |
 | `xschem/` | the schematic generator and the generated schematics |
 | `layout/` | Magic Tcl generators and the guard-ring check |
 | `benches/` | the benches that signoff runs, each a command that passes signoff's netlist through the resistor model and keeps its power-up state for the other benches at the same point |
