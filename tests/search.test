@@ -476,8 +476,9 @@ test search-run-starts {the best of two starts costs no more than the first star
         rename ::narsize::search::predict {}
         rename ::narsize::search::predict_chain ::narsize::search::predict
     }
-    list [expr {[dict get $two cost] <= [dict get $one cost]}] [dict get $one start] [expr {[dict get $two start] in {1 2}}]
-} -result {1 1 1}
+    list [expr {[dict get $two cost] <= [dict get $one cost]}] [dict get $one start] [expr {[dict get $two start] in {1 2}}] \
+        [llength [dict get $two ends]] [expr {[dict get $two cost] == [tcl::mathfunc::min {*}[dict get $two ends]]}]
+} -result {1 1 1 2 1}
 
 test search-run-narrowed-grid {in a range narrowed to 10 %, the simplex reaches another output current than the start's} -body {
     rename ::narsize::search::predict ::narsize::search::predict_chain
