@@ -48,7 +48,7 @@ benchmark: lut schematic
 # with the predictions made before them. Each round's files stay in build/rounds/ROUND.
 ROUND = 1
 ROUND_FOLDER = build/rounds/$(ROUND)
-ROUND_JOBS = $(shell nproc)
+ROUND_JOBS = $(shell env -u OMP_NUM_THREADS nproc)
 ROUND_STARTS = 2
 
 round: lut
