@@ -388,9 +388,13 @@ proc ::narsize::search {args} {
         {label.arg "" "commit named in the report, the current one when empty"} \
         {calibration.arg "" "corrections from bin/narsize calibrate, which every prediction takes, and the step share each variable may move from the start; none when empty"} \
         {round "end without an error where the sizing fails checks, for a calibrated round's benches"} \
+        {step.arg "" "the share each variable may move from the start, the calibration's when empty"} \
     ]
     set values [options search $options $args]
     dict with values {}
+    if {$step ne "" && $calibration eq ""} {
+        return -code error -errorcode {NARSIZE USAGE} "search: -step needs a -calibration"
+    }
     if {$order ne "" && ![dict exists $shaper::orders $order]} {
         return -code error -errorcode {NARSIZE USAGE} \
             "search: unknown order $order: must be one of [join [dict keys $shaper::orders] {, }]"
@@ -429,8 +433,14 @@ proc ::narsize::search {args} {
         set calibrated [calibrate::read_file $calibration]
         set search::corrections [dict get $calibrated corrections]
         search::guard [dict get $calibrated peak_error]
-        search::narrow $choice [dict get $calibrated step]
-        puts "search: corrected by $calibration, each variable within [dict get $calibrated step] of the start"
+        if {$step eq ""} {
+            set step [dict get $calibrated step]
+        } elseif {![text::finite $step] || $step <= 0 || $step > $calibrate::step} {
+            return -code error -errorcode {NARSIZE USAGE} \
+                "search: -step needs a share above 0 and at most the rounds' $calibrate::step: $step"
+        }
+        search::narrow $choice $step
+        puts "search: corrected by $calibration, each variable within $step of the start"
     }
     search::start $jobs
     set search::log stdout

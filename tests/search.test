@@ -603,6 +603,20 @@ test search-command-jobs {a negative count of workers is a usage error} -body {
     narsize::main search -jobs -1
 } -returnCodes error -result {search: -jobs needs a whole number, 0 for one a core}
 
+test search-command-step-alone {a step share without a calibration is a usage error} -body {
+    narsize::main search -step 0.1
+} -returnCodes error -result {search: -step needs a -calibration}
+
+test search-command-step-over {a step share past the rounds' 10 % is a usage error} -body {
+    set corrections [dict create]
+    foreach point [narsize::search::all_points] {
+        dict set corrections $point {peaking_ns {ratio 1.0} peak_v {ratio 1.0} noise_uv {ratio 1.0} idd_ma {ratio 1.0} residual_pct {difference 0.0}}
+    }
+    package require narsize::calibrate
+    set path [makeFile [narsize::calibrate::file_text 0.05 $corrections "step over"] step_over.calibration]
+    narsize::main search -start [file join $::root tests cases search start.search] -calibration $path -step 0.11 -report ""
+} -returnCodes error -result {search: -step needs a share above 0 and at most the rounds' 0.1: 0.11}
+
 test search-command-starts {no starts is a usage error} -body {
     narsize::main search -starts 0
 } -returnCodes error -result {search: -starts needs a whole number of at least 1}
