@@ -50,13 +50,16 @@ ROUND = 1
 ROUND_FOLDER = build/rounds/$(ROUND)
 ROUND_JOBS = $(shell env -u OMP_NUM_THREADS nproc)
 ROUND_STARTS = 2
+# A last local round may take the rounds' full step, set here, where the halved one leaves the grid's
+# currents and unit counts no room.
+ROUND_STEP =
 
 round: lut
 	mkdir -p $(ROUND_FOLDER)
 	cp design/chain.search $(ROUND_FOLDER)/start.search
 	cp design/chain.calibration $(ROUND_FOLDER)/start.calibration
 	tclsh bin/narsize search -round -start $(ROUND_FOLDER)/start.search -calibration $(ROUND_FOLDER)/start.calibration \
-		-starts $(ROUND_STARTS) -out design/chain.search -report $(ROUND_FOLDER)/search.md -label "$(COMMIT), round $(ROUND)"
+		-starts $(ROUND_STARTS) $(if $(ROUND_STEP),-step $(ROUND_STEP)) -out design/chain.search -report $(ROUND_FOLDER)/search.md -label "$(COMMIT), round $(ROUND)"
 	tclsh bin/narsize size -round -search design/chain.search -calibration $(ROUND_FOLDER)/start.calibration -report ""
 	tclsh xschem/generate.tcl
 	signoff sim signoff/frontend.toml step noise supply shaper_startup -j $(ROUND_JOBS) --out $(ROUND_FOLDER)/benches
