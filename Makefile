@@ -31,10 +31,11 @@ check-layout: build/layout/ota_a2.gds
 size: $(SIZED)
 
 # The flow writes no note. The prediction tables name their commit and come from make docs.
-# The flow builds the chain search's sizing, held to the search's checks with its last round's corrections.
+# The flow builds the chain search's sizing with the corrections of its own benches. It misses some of
+# the search's margins, which narsize:miss:chain-sizing-margins lists, so size writes it with -unmet.
 SEARCHED = design/chain.search design/chain.calibration
 $(SIZED) &: $(LUT) $(SEARCHED) narsize/search.tcl narsize/chain.tcl narsize/ota.tcl narsize/filter.tcl narsize/calibrate.tcl
-	tclsh bin/narsize size -search design/chain.search -calibration design/chain.calibration -report ""
+	tclsh bin/narsize size -unmet -search design/chain.search -calibration design/chain.calibration -report ""
 
 # The chain model's time at three points beside the step bench's. Both run one at a time, so each
 # takes one core.
@@ -60,9 +61,11 @@ round: lut
 	cp design/chain.calibration $(ROUND_FOLDER)/start.calibration
 	tclsh bin/narsize search -round -start $(ROUND_FOLDER)/start.search -calibration $(ROUND_FOLDER)/start.calibration \
 		-starts $(ROUND_STARTS) $(if $(ROUND_STEP),-step $(ROUND_STEP)) -out design/chain.search -report $(ROUND_FOLDER)/search.md -label "$(COMMIT), round $(ROUND)"
-	tclsh bin/narsize size -round -search design/chain.search -calibration $(ROUND_FOLDER)/start.calibration -report ""
+	tclsh bin/narsize size -unmet -search design/chain.search -calibration $(ROUND_FOLDER)/start.calibration -report ""
 	tclsh xschem/generate.tcl
-	signoff sim signoff/frontend.toml step noise supply shaper_startup -j $(ROUND_JOBS) --out $(ROUND_FOLDER)/benches
+	# A round's sizing may miss a row, which makes signoff sim end non-zero, and calibrate stops the
+	# round where a bench gave no figure.
+	-signoff sim signoff/frontend.toml step noise supply shaper_startup -j $(ROUND_JOBS) --out $(ROUND_FOLDER)/benches
 	tclsh bin/narsize calibrate -runs $(ROUND_FOLDER)/benches/spec -previous $(ROUND_FOLDER)/start.calibration \
 		-jobs $(ROUND_JOBS) -out design/chain.calibration -label "$(COMMIT), round $(ROUND)"
 
@@ -85,7 +88,7 @@ docs:
 	git diff --quiet HEAD
 	tclsh bin/narsize lut -plots doc -label $(COMMIT)
 	tclsh bin/narsize filter -map doc -label $(COMMIT)
-	tclsh bin/narsize size -search design/chain.search -calibration design/chain.calibration -label $(COMMIT)
+	tclsh bin/narsize size -unmet -search design/chain.search -calibration design/chain.calibration -label $(COMMIT)
 	tclsh bin/narsize report -label $(COMMIT)
 	tclsh bin/narsize report -label $(COMMIT) -figures design/shaper.report -out doc/shaper_figures.md -block "the shaper"
 	tclsh bin/narsize compare -block shaper -report doc/chain_figures.md -label $(COMMIT)

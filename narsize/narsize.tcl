@@ -219,7 +219,7 @@ proc ::narsize::size {args} {
     set options {
         {search.arg "" "a chain search's sizing, held to the search's checks at the 27 points; none for the first sizing, the per-amplifier compensation from -targets"}
         {calibration.arg "" "the benches' corrections that the search's sizing was found with, which its checks take"}
-        {round "write the params of a search's sizing that fails checks too, printing them, for a calibrated round's benches"}
+        {unmet "write the params of a search's sizing that fails checks too, printing the farthest, for a calibrated round's benches or a sizing whose misses are listed"}
         {jobs.arg 0 "chain workers for a sizing's checks, as many as the cores when 0"}
         {targets.arg design/narsize.targets "hand-set sizing targets"}
         {lut.arg build/lut "folder of the device tables"}
@@ -319,10 +319,10 @@ proc ::narsize::size_chain {values commit} {
             "size: the sizing in %s fails %d of the search's %d checks at the 27 points, the farthest %s at %s with %.4g against %s" \
             $path [llength $failed] [llength $checks] [dict get $worst name] [dict get $worst where] \
             [dict get $worst value] [join [dict get $worst limit] " to "]]
-        if {![dict get $values round]} {
+        if {![dict get $values unmet]} {
             return -code error -errorcode {NARSIZE INFEASIBLE} $refusal
         }
-        puts "$refusal; written for a calibrated round"
+        puts "$refusal; written as -unmet asks"
     } else {
         puts "size: the sizing in $path meets the search's [llength $checks] checks at the 27 points"
     }

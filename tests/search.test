@@ -657,13 +657,42 @@ test search-size-calibrated-under {size writes a sizing whose corrected supply s
     set narsize::search::corrections [dict create]
 } -result 5
 
-test search-size-round {size -round writes the params of a sizing that fails a check} -body {
+test search-size-unmet {size -unmet writes the params of a sizing that fails a check} -body {
     set folder [makeDirectory size_round]
     set path [sizing_file size_round {}]
-    size_with over_supply_at $path $folder "" -round
+    size_with over_supply_at $path $folder "" -unmet
     llength [glob -directory $folder *.params]
 } -cleanup {
     removeDirectory size_round
 } -result 5
+
+# FLOW
+test search-flow-margins {the flow's sizing meets every check of the search at the 27 points, corrected by its benches} -body {
+    package require narsize::calibrate
+    set saved $narsize::search::corrections
+    set calibrated [narsize::calibrate::read_file [file join $::root design chain.calibration]]
+    set narsize::search::corrections [dict get $calibrated corrections]
+    narsize::search::guard [dict get $calibrated peak_error]
+    set choice [narsize::search::read_choice [file join $::root design chain.search]]
+    set sizing [narsize::search::sizing $choice]
+    narsize::search::start 2
+    try {
+        set predictions [narsize::search::calibrated [narsize::search::predict [dict get $sizing design] [narsize::search::all_points]]]
+    } finally {
+        narsize::search::stop
+        set narsize::search::corrections $saved
+        narsize::search::guard ""
+    }
+    set failed [narsize::search::failures [narsize::search::checks $sizing $predictions]]
+    set counts [dict create]
+    foreach check $failed {
+        dict incr counts [dict get $check name]
+    }
+    set farthest [lmap name [dict keys $counts] {
+        set worst [lindex [lmap check $failed {expr {[dict get $check name] eq $name ? $check : [continue]}}] 0]
+        format "%s %d past, farthest %.4g at %s" $name [dict get $counts $name] [dict get $worst value] [dict get $worst where]
+    }]
+    lsort $farthest
+} -result {}
 
 cleanupTests
