@@ -67,7 +67,7 @@ Second review
      - The resistor model gives the noise resistor the value k(T) · R and its cancelling VCCS −1/(k(T) · R). tcltest ``resistor_model.test`` runs the kT/C test at −40, 27 and 85 °C, where a companion of R alone reads 8 % high and 7 % low.
    * - 2
      - An amplifier can latch with both outputs low at power-up when the input pair is off and the sinks cannot take the whole folding current.
-     - Every amplifier has a start-up clamp that pulls its first-stage outputs low while its output common mode sits near vss ("Shaper", section "One operating point", which also gives why the sinks alone cannot take the folding current). After the start-up the ``shaper_startup`` bench holds each amplifier's outputs at vss for 1 µs, then at vdd, and the stretch row ``shaper_kick`` holds every stage output within 25 mV of VCM 30 µs after each release at the 27 points. A kick that leaves an output more than 30 mV from its rail at release gives that distance as its figure (tcltest cases ``shaper-kick-*``). On the chain start's schematic of commit 5451291, without the clamp, A0's low kick left 533.5 mV at ss, −40 °C, 1.08 V. The supply bench also solves the operating point by Newton alone from the low state, and the stretch row ``shaper_one_state`` holds it to no second state at the 27 points (tcltest cases ``bench-low-start-*``); every refused operating point is named the solver's or a second state (cases ``bench-judge-*``). The step, noise and supply benches solve one operating point at ff, −40 °C, 1.08 V (case ``bench-same-operating-point``), each held to the power-up's supply current within 1 % (cases ``bench-judge-current-*``), and a transient bench takes the transient from the held power-up state where the other ways fail (cases ``bench-solve-*``). On the chain start with the clamp, the signoff run at commit 524213b found the operating point at all 27 points in the three benches. The ``a2_startup`` bench ramps VDD and the reference current from zero with every node discharged, once symmetric and once with one input side held 50 mV apart, and the stretch row ``ota_a2_startup`` holds each output near VCM at the 27 points. The shaper's ``shaper_startup`` bench does the same for the whole shaper, and the stretch rows ``shaper_startup``, ``shaper_startup_a0`` and ``shaper_startup_a1`` hold each stage's outputs within 25 mV of VCM on the schematic at the 27 points, where they end within 1.73 mV in the signoff run at commit ebb8cae. A0's and A1's extracted netlists are pending under ``narsize:ota_a0:startup`` and ``narsize:ota_a1:startup``.
+     - Every amplifier has a start-up clamp that pulls its first-stage outputs low while its output common mode sits near vss ("Shaper", section "One operating point", which also gives why the sinks alone cannot take the folding current). After the start-up the ``shaper_startup`` bench holds each amplifier's outputs at vss for 1 µs, then at vdd, and the stretch row ``shaper_kick`` holds every stage output within 25 mV of VCM 30 µs after each release at the 27 points. A kick that leaves an output more than 30 mV from its rail at release gives that distance as its figure (tcltest cases ``shaper-kick-*``). On the chain start's schematic of commit 5451291, without the clamp, A0's low kick left 533.5 mV at ss, −40 °C, 1.08 V. The supply bench also solves the operating point by Newton alone from the low state, and the stretch row ``shaper_one_state`` holds it to no second state at the 27 points (tcltest cases ``bench-low-start-*``); every refused operating point is named the solver's or a second state (cases ``bench-judge-*``). The step, noise and supply benches solve one operating point at ff, −40 °C, 1.08 V (case ``bench-same-operating-point``), each held to the power-up's supply current within 1 % (cases ``bench-judge-current-*``), and a transient bench takes the transient from the held power-up state where the other ways fail (cases ``bench-solve-*``). On the chain start with the clamp, the signoff run at commit 524213b found the operating point at all 27 points in the three benches. The ``a2_startup`` bench ramps VDD and the reference current from zero with every node discharged, once symmetric and once with one input side held 50 mV apart, and the stretch row ``ota_a2_startup`` holds each output near VCM at the 27 points. The shaper's ``shaper_startup`` bench does the same for the whole shaper, and the stretch rows ``shaper_startup``, ``shaper_startup_a0`` and ``shaper_startup_a1`` hold each stage's outputs within 25 mV of VCM on the schematic at the 27 points, where they end within 1.73 mV in the signoff run at commit ebb8cae. On the flow's sizing, in the signoff run at commit fead7f4, ``shaper_one_state`` finds no second state and every kick ends within 5.68 mV of VCM at the 27 points. A0's and A1's extracted netlists are pending under ``narsize:ota_a0:startup`` and ``narsize:ota_a1:startup``.
    * - 3
      - The shaper's baseline offset, about 22 mV σ, swamps the discriminator's ±10 mV and can hold ``hit`` high.
      - Not built yet. The rule is that shaper and discriminator offset are budgeted together and that a mismatch bench of the connected chain checks the trip point from the shaper input. Pending row ``narsize:mc200``.
@@ -84,16 +84,16 @@ Review of the chain sizing
      - covered by
    * - C1
      - The revised starting point of the chain, with the shares scaled by A2's measured GBW spread, misses the peak and the peaking time at some of the 27 points.
-     - ``narsize::chain`` predicts the chain's peak time, peak, residual, noise and supply at the 27 points with each amplifier's GBW and second pole in its stage and the supply in every device's drain voltage. ``tests/chain.test`` holds it to the shaper's step, noise and supply benches at tt, 27 °C, 1.2 V (cases ``chain-bench-*``), and ``bin/narsize compare -block shaper`` prints it beside the benches at the 27 points in CI. ``bin/narsize search`` moves the starting point with the chain model at six extreme points (``tests/search.test``), and its three runs and the start's signoff run at commit 5451291 are in "Chain sizing and its signoff run". In that signoff run the start misses the peak time at 4 and the noise at 9 of the points the benches measured, and the benches found no operating point at 7, so the flow keeps the first sizing.
+     - ``narsize::chain`` predicts the chain's peak time, peak, residual, noise and supply at the 27 points with each amplifier's GBW and second pole in its stage and the supply in every device's drain voltage, and ``bin/narsize compare -block shaper`` prints it beside the benches at the 27 points in CI. ``bin/narsize search`` holds all 27 points, and ``bin/narsize calibrate`` corrects it by the benches point by point in calibrated rounds (``tests/calibrate.test``, ``tests/search.test``). Rounds 1 to 3 and the signoff run at commit fead7f4 are in "Chain sizing and its signoff run". The flow's sizing peaks at 98.0 to 123.8 ns there, inside the row at the 27 points. The search's own window of 95 to 120 ns is out of reach, as the res_xhigh_po drift sets a spread as wide as the window (case ``search-flow-margins``, listed as ``narsize:miss:search-flow-margins``). A bias whose GBW tracks that drift is not built.
    * - C2
      - A1's output would have to swing past what 1.08 V allows.
-     - The step bench prints each node's largest excursion, and the stretch row ``shaper_headroom`` holds the nearest to 50 mV inside the rails at ss, −40 °C, 1.08 V. On the schematic, in the signoff run at commit ebb8cae, it is A0's cascode bias at 29.1 mV, so the row misses. The chain predicts every summing node, first-stage output and output at that point, and ``chain-bench-swings`` holds it to the step bench within 10 % of each node's swing. It misses, as the half circuit carries no common mode, and is listed as ``narsize:miss:chain-bench-swings``. The chain search holds every node 50 mV inside the rails and each output device before the last stage at VDS − VDSAT of 50 mV or more at all 27 points (cases ``search-checks-headroom*`` and ``search-checks-saturation-*``).
+     - The step bench prints each node's largest excursion, and the stretch row ``shaper_headroom`` holds the nearest to 50 mV inside the rails at ss, −40 °C, 1.08 V. On the flow's sizing, in the signoff run at commit fead7f4, it is A0's cascode bias at 38.0 mV, so the row misses (``narsize:stretch:shaper_headroom``). A1 now comes first with a gain of 0.643, so its outputs stay inside the swing. The chain predicts every summing node, first-stage output and output at that point, and ``chain-bench-swings`` holds it to the step bench within 10 % of each node's swing. It misses, as the half circuit carries no common mode, and is listed as ``narsize:miss:chain-bench-swings``. The chain search holds every node 50 mV inside the rails and each output device before the last stage at VDS − VDSAT of 50 mV or more at all 27 points (cases ``search-checks-headroom*`` and ``search-checks-saturation-*``). The flow's sizing misses the second at A0's outputs at ff, 85 °C, 1.08 V with 45.3 mV (``narsize:miss:search-flow-margins``).
    * - C3
      - A0 cannot follow the step that Cin puts on its summing node.
-     - The step bench applies a real 1 V step with 1 ns edges at every point, the slowest included, and reads 0.369 to 0.507 V in the signoff run at commit ebb8cae (pending under ``frontend:spec:peak_output/schematic``). The chain carries A0's pair over its whole range from the device tables, the fold's limit and the output stage's drive, and ``chain-bench-peak`` holds its real-step peak to the step bench's within 3 % at tt, 27 °C, 1.2 V. The chain search takes the order RC-CR-RC, where no amplifier sees the edge, and holds A0's pair under 90 % of full steering and each output stage at 1.5 times its step's drive (cases ``search-checks-steer`` and ``search-checks-drive``). In the start's signoff run at commit 5451291 the real 1 V step peaked at 0.971 to 1.058 V at the 22 points measured.
+     - The step bench applies a real 1 V step with 1 ns edges at every point, the slowest included. The chain search takes the order RC-CR-RC, where no amplifier sees the edge, and holds A0's pair under 90 % of full steering and each output stage at 1.5 times its step's drive (cases ``search-checks-steer`` and ``search-checks-drive``). On the chain start the step bench showed A0's class-A output stage short of its drive at ss, −40 °C, 1.08 V, and at 150 µA a side it took the peak time there from 150.4 to 119.2 ns ("Chain sizing and its signoff run"). In the signoff run at commit fead7f4 the flow's sizing peaks at 0.915 to 0.929 V at the 27 points, and ``chain-bench-real-step`` holds the real shaper's step at tt, 27 °C, 1.2 V to that run's figures. A1's drive ratio falls to 1.376 at ss, 85 °C, 1.08 V (``narsize:miss:search-flow-margins``).
    * - C4
      - Second-pole and drive current leave nothing under 2.0 mA for noise.
-     - The ``supply`` bench measures the shaper at the 27 points, and the chain's supply current, bias cell and divider included, is held to it within 10 % by ``chain-bench-supply``. The chain search holds the supply at 1.95 mA or less at its points and checks each loop's phase margin from narsize's amplifier model in place of the second-pole rule (cases ``search-checks-supply``, ``search-checks-one-microamp`` and ``search-checks-phase-margin*``). Each of its three runs ended over 2.0 mA at ff, 85 °C, 1.32 V ("Chain sizing and its signoff run").
+     - The ``supply`` bench measures the shaper at the 27 points, and the chain's supply current, bias cell and divider included, is held to it within 10 % by ``chain-bench-supply``. The chain search holds the supply at 1.95 mA or less at the 27 points and checks each loop's phase margin from narsize's amplifier model in place of the second-pole rule (cases ``search-checks-supply``, ``search-checks-one-microamp`` and ``search-checks-phase-margin*``). The flow's sizing draws 1.304 to 1.988 mA in the signoff run at commit fead7f4, inside the row and past the margin at ff, 85 °C, 1.32 V. Round 3 met the drive margins and drew 2.036 mA there ("Chain sizing and its signoff run").
    * - C5
      - A0's offset reaches the output through G1 · G2, and a .dc sweep cannot pass Cin.
      - Not built yet. Pending row ``narsize:mc200``.

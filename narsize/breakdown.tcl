@@ -8,8 +8,8 @@ package require narsize::dc_margins
 package require narsize::chain
 
 namespace eval ::narsize::breakdown {
-    # The search's six points and ff, -40 C, 1.32 V, where a sizing near the chain start had its
-    # noise farthest from the model's
+    # Six points where the 27 points have their extremes and ff, -40 C, 1.32 V, where a sizing
+    # near the chain start had its noise farthest from the model's
     variable points {{tt 1.2 27} {ss 1.08 -40} {ss 1.32 -40} {ff 1.08 85} {ff 1.32 85} {ss 1.32 85} {ff 1.32 -40}}
     variable figures {aol_db gbw_hz p2_hz pm_deg rout_kohm}
     # Title, unit and scale of each figure in the tables

@@ -166,12 +166,14 @@ proc ::narsize::shaper::netlist {counts assembly} {
 }
 
 # IDEAL AMPLIFIERS
-# The same filter around ideal amplifiers of gain 1e6, for tests that hold the benches to narsize's
+# The same filter around ideal amplifiers of gain 1e5, for tests that hold the benches to narsize's
 # filter figures. It is a stand-in, never the product: the amplifiers are controlled sources, and
-# vcm and the reference's load are ideal.
+# vcm and the reference's load are ideal. The chain rests at half the supply, as the real one does,
+# since in the order RC-CR-RC the input reaches the first stage's summing node through R1a. With a
+# gain of 1e6 ngspice's power-up transient stalled at 85 C on the resistor bodies' drift sources.
 proc ::narsize::shaper::ideal_netlist {counts assembly} {
     variable ports
-    set lines [list ".subckt shaper [join $ports]" "Vcommon vcm vss 0" "Rreference ibias vss 60k"]
+    set lines [list ".subckt shaper [join $ports]" "Ecommon vcm vss vdd vss 0.5" "Rreference ibias vss 60k"]
     foreach output {outp outn} {
         lappend lines {*}[units output_capacitor_$output capacitor [dict get $assembly output_capacitor] $output vss vss]
     }
@@ -179,7 +181,7 @@ proc ::narsize::shaper::ideal_netlist {counts assembly} {
         foreach side {p n} nets $sides {
             lappend lines {*}[stage_network $counts $stage $side $nets]
             lassign $nets input summing output
-            lappend lines "E$stage$side $output vcm vcm $summing 1e6"
+            lappend lines "E$stage$side $output vcm vcm $summing 1e5"
         }
     }
     lappend lines ".ends shaper"

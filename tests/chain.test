@@ -78,7 +78,7 @@ proc design_copy {name} {
 
 test chain-design {the committed params give each amplifier's groups and the filter's counts} -body {
     list [dict get $design filter cf0] [dict get $design a2 driver width] [dict get $design bias source_width]
-} -result {54 120 20}
+} -result {58 160 20}
 
 test chain-design-missing-filter {a design without filter params fails} -body {
     set folder [design_copy no_filter]

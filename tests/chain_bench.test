@@ -141,7 +141,7 @@ test chain-bench-cells {the real shaper's cells come after the cells they place,
     set text [real_shaper::cells]
     list [lrange [split $text \n] 0 1] [regexp -all -inline -line {^\.subckt \S+} $text] \
         [regexp -line {\s[WL]=} $text] [regexp -all -line {^Xa2 .* ota_a2$} $text]
-} -result {{{* The cells of bench step} {* shaper}} {{.subckt shaper_bias} {.subckt ota_a0} {.subckt ota_a1} {.subckt ota_a2} {.subckt shaper}} 0 1}
+} -result {{{* The cells of bench step} {* shaper}} {{.subckt shaper_bias} {.subckt ota_a1} {.subckt ota_a0} {.subckt ota_a2} {.subckt shaper}} 0 1}
 
 test chain-bench-header {the header holds the kit's tt section with its includes made absolute, then signoff's options} -body {
     set lines [split [string trimright [real_shaper::header tt 27 1.2] \n] \n]
@@ -197,7 +197,7 @@ test chain-bench-real-step {the real 1 V step at tt, 27 C, 1.2 V gives the figur
         [dict get $figures headroom_mv] [dict size [dict get $figures nodes]]]
     list [not_finite $figures] [format %.6g [dict get $figures peak_v]] [format %.6g [dict get $figures peaking_ns]] \
         [format %.6g [dict get $figures residual_pct]]
-} -result {{} 0.444372 132.8 0.61788}
+} -result {{} 0.925098 108.6 0.144379}
 
 test chain-bench-real-small-step {the real 10 mV step at tt, 27 C, 1.2 V gives finite figures for the 1 V step's nodes} -body {
     set all [reference]
@@ -213,6 +213,6 @@ test chain-bench-real-noise {the real shaper's noise at tt, 27 C, 1.2 V comes in
     set figures [dict get [reference] noise]
     puts "real shaper, output noise by group in uVrms: [rounded $figures]"
     list [not_finite $figures] [dict keys $figures] [format %.6g [dict get $figures total]]
-} -result {{} {filter a0 a1 a2 bodies bias total} 391.025}
+} -result {{} {filter a0 a1 a2 bodies bias total} 291.913}
 
 cleanupTests

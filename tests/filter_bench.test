@@ -9,11 +9,14 @@ package require narsize::shaper
 package require narsize::bench
 
 # The shaper's step and noise benches, run whole as signoff runs them, on the design's filter around
-# ideal amplifiers, against narsize's own figures for the same unit counts.
+# ideal amplifiers, against narsize's own figures for the same unit counts. narsize's filter model
+# takes the stages in the reference's order CR-RC-RC, where each resistor's noise passes the stages
+# after it, so the stand-in takes that order too.
 set counts [narsize::ota::read_filter [file join $root design filter.params]]
 set predicted [narsize::filter::evaluate [narsize::filter::from_counts $counts]]
 set folder [makeDirectory filter_bench]
-set netlist [makeFile [narsize::shaper::ideal_netlist $counts [narsize::shaper::read_assembly [file join $root design shaper.params]]] ideal_shaper.spice $folder]
+set assembly [dict merge [narsize::shaper::read_assembly [file join $root design shaper.params]] {order cr-rc-rc}]
+set netlist [makeFile [narsize::shaper::ideal_netlist $counts $assembly] ideal_shaper.spice $folder]
 
 # Runs benches/NAME.tcl with the environment that signoff gives a command bench at tt and TEMP.
 proc run_script {name temp} {

@@ -126,7 +126,7 @@ test shaper-netlist-divider {vcm comes from two equal res_xhigh_po bodies betwee
 test shaper-netlist-ideal {the ideal stand-in has the shaper's ports and a controlled source for each side of each stage} -body {
     set lines [split [narsize::shaper::ideal_netlist $counts $reference] \n]
     list [lindex $lines 0] [lsearch -all -inline -regexp $lines {^E}]
-} -result {{.subckt shaper inp inn outp outn ibias vdd vss} {{Ea0p oa0p vcm vcm sa0p 1e6} {Ea0n oa0n vcm vcm sa0n 1e6} {Ea1p oa1p vcm vcm sa1p 1e6} {Ea1n oa1n vcm vcm sa1n 1e6} {Ea2p outn vcm vcm sa2p 1e6} {Ea2n outp vcm vcm sa2n 1e6}}}
+} -result {{.subckt shaper inp inn outp outn ibias vdd vss} {{Ecommon vcm vss vdd vss 0.5} {Ea0p oa0p vcm vcm sa0p 1e5} {Ea0n oa0n vcm vcm sa0n 1e5} {Ea1p oa1p vcm vcm sa1p 1e5} {Ea1n oa1n vcm vcm sa1n 1e5} {Ea2p outn vcm vcm sa2p 1e5} {Ea2n outp vcm vcm sa2n 1e5}}}
 
 # The committed schematic is the generator's output for the committed params.
 test shaper-schematic-generated {xschem/shaper.spice is what the generator writes from the committed params} -body {

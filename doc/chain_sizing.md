@@ -1,36 +1,52 @@
 # Chain sizing and its signoff run
 
-`bin/narsize search` sizes the shaper as one chain. It holds the chain model ("Chain model") at six points where the 27 points have their extremes, and minimises the worst point's noise under the design's own margins with tcllib's nelderMead. `bin/narsize size -search FILE` writes the params of A0, A1, A2, the filter and the shaper's assembly from a sizing file, and the schematics and A2's layout follow from them.
+`bin/narsize search` sizes the shaper as one chain. It holds the chain model ("Chain model") at the 27 points and minimises the worst point's noise under the design's own margins with tcllib's nelderMead. `bin/narsize calibrate` corrects the model by the shaper's benches, and `bin/narsize size -search FILE -calibration FILE` writes the params of A0, A1, A2, the filter and the shaper's assembly from a sizing. The flow builds the schematics and A2's layout from them.
 
-This note gives the design that the search's start describes, `design/chain_start.search`, and its run through signoff at commit 5451291. The benches found no operating point of it at seven of the 27 points in that run. With the start-up clamp and the benches' solve path of commit 524213b they find it at all 27, but it still misses the peak time and noise rows, and the flow still builds the first sizing ("Amplifier sizing"), so the chain's design is not signed off.
+This note gives the design that the flow builds, `design/chain.search` with its corrections in `design/chain.calibration`, the calibrated rounds that found it and its signoff run at commit fead7f4. It meets the peak time, peak, noise, residual and supply rows on the schematic at the 27 points. It misses some of the search's own margins, which we list below.
 
 ## The design
 
-The chain keeps the CR-RC² function but takes it in the order RC-CR-RC. A1's lossy integrator comes first, so the step enters as a current into C2a and no amplifier sees the edge. A0's CR stage follows and A2's integrator stays last.
+The chain keeps the CR-RC² function in the order RC-CR-RC. A1's lossy integrator comes first, so the step enters as a current into C2a and no amplifier sees the edge. A0's CR stage follows and A2's integrator stays last.
 
-| stage | amplifier | input | feedback | gain |
-|---|---|---|---|---|
-| first integrator | A1 | R1a, 12 segments | C2a, 60 units, beside R2a, 8 segments | 0.67 |
-| CR high-pass | A0 | Cin, 168 units | Cf0, 60 units, beside Rf0, 8 segments | 2.80 |
-| last integrator | A2 | R1b, 4 segments | C2b, 60 units, beside R2b, 8 segments | 2.00 |
+| stage | amplifier | input | feedback | gain | RC (ns) |
+|---|---|---|---|---|---|
+| first integrator | A1 | R1a, 14 segments | C2a, 61 units, beside R2a, 9 segments | 0.643 | 45.8 |
+| CR high-pass | A0 | Cin, 157 units | Cf0, 58 units, beside Rf0, 9 segments | 2.71 | 43.5 |
+| last integrator | A2 | R1b, 4 segments | C2b, 62 units, beside R2b, 8 segments | 2.00 | 41.3 |
 
-Each output also carries 10 units of MIM to vss. Each stage's RC product is its feedback resistor's 8 segments against its feedback capacitor's 60 units. With the output capacitors the shaper holds 358 units a side.
+Each output also carries 10 units of MIM to vss. The RC products are at tt, 27 °C.
 
-| amplifier | pair (µA a side) | native length (µm) | output stage (µA a side) | Cc units |
-|---|---|---|---|---|
-| A1 | 65 | 0.7 | 120 | 14 |
-| A0 | 50 | 0.7 | 100 | 10 |
-| A2 | 65 | 0.7 | 160 | 16 |
+| amplifier | pair (µA a side) | native length (µm) | output stage (µA a side) | Cc units | nulling resistor |
+|---|---|---|---|---|---|
+| A1 | 65 | 0.7 | 120 | 14 | 1.41 × 1.35 µm, 2.04 kΩ |
+| A0 | 50 | 0.7 | 150 | 10 | 5.73 × 2.4 µm, 878 Ω |
+| A2 | 65 | 0.7 | 160 | 16 | 5.73 × 2.0 µm, 737 Ω |
 
-We took these levers, each for a reason the model shows.
+Against the chain start ("Earlier runs" below), two changes carry the rows and the rounds trim the filter.
 
-- **Order.** In the reference's order the real 1 V step fully steers A0's pair (design review C3), and the first sizing peaked at 0.44 V at tt, 27 °C, 1.2 V in the signoff run at commit ebb8cae ("Figures of the shaper at the PVT points"). In this order the model puts A0's pair at 65 to 80 % of full steering at the 27 points for the third attempt's sizing, in its report at commit 35e4d19 ("Chain sizing").
-- **Gains.** The first integrator settles at its gain times the step, so its gain stays under 1 to keep its output inside the swing at 1.08 V.
-- **Native length.** A longer native device raises its gate-source voltage and so lowers its source, which leaves the folding sources more room at 1.08 V.
-- **Miller capacitors.** Each amplifier's first-stage noise at the output falls as its Cc grows, so every amplifier has a large Cc and the pair current that holds its GBW.
-- **Output capacitor.** A2's second stage and nulling resistor put their noise on the output over a band set by the output's capacitance, and 10 units narrow it.
+- **A0's output stage.** On the chain start's step bench at ss, −40 °C, 1.08 V, A0's first-stage output fell to 64 mV at 100 ns, so its driver was off and the class-A load alone lifted the output, and the output common mode rose 160 mV. The half circuit of the model carries no common mode and did not see it. A0's output stage at 150 µA a side took the peak time there from 150.4 to 119.2 ns. At 200 µA it gave 118.8 ns, with A0's gain at 2.0 it gave 115.4 ns, and A1's output stage at 180 µA left it at 150.6 ns. With A0 at 150 µA the model's peak time lies within 4 % of the bench's at every point.
+- **Wide nulling resistors.** A2's nulling resistor was the largest noise source, 134.6 µVrms of 361.5 at ff, 85 °C, 1.32 V in the model, because the shortest res_xhigh_po_1p41 body that Magic's rules pass, 1.23 kΩ, lies well above the 720 Ω that puts A2's zero on its second pole. A res_xhigh_po_5p73 body reaches it. With A0's and A2's zeros on their second poles the bench's worst noise fell from 368.1 to 329.4 µVrms. In the signoff run at commit fead7f4 A2's differential phase margin in its stage is 97.6° or more at the 27 points, but its common-mode loop's falls to 40.1°, under its 45° target, where the chain start had 47.0° or more (`narsize:ota_a2:cmfb_pm`). The search frees each nulling resistor as a share of that resistance, from 0.2 to 1.
 
-We did not take a bias with a designed temperature coefficient, a degenerated pair or a class-AB output stage. The order removes the edge that the last two answer, and the native length narrows the GBW spread that the first answers. The nulling resistor stays on the second pole, since the shortest body that Magic's rules pass already lies above 1/gm2.
+We did not free the bias's temperature behaviour. The shaper takes its 10 µA reference at a port and has no reference cell of its own to shape, and the peak time's spread comes mostly from the res_xhigh_po drift, which stretches every RC by 36 % from 85 °C to −40 °C. We did not search the reference's order either, since its real 1 V step steers A0's pair whole (design review C3).
+
+## Calibrated rounds
+
+A round searches with the model corrected by the benches of its start, then runs the step, noise, supply and start-up benches on the schematic of the sizing found at the 27 points. `make round ROUND=N` runs one. The corrections are each point's own, the peak time, peak, noise and supply current by ratio and the residual by difference. At 1.08 V the search holds the peak between 0.90 and 0.95 V, each bound moved in by the peak's error that the last round measured.
+
+The first start was the chain start with A0's output stage at 150 µA and the wide nulling resistors, benched at the 27 points. Each round ran on eight cores.
+
+| round | commit | step | starts | evaluations | search (min) | benches (min) | peak time (ns) | peak (V) | noise (µVrms) | supply (mA) | benches against the prediction |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| start | 4875bae | | | | | 1.4 | 92.8 to 119.4 | 0.975 to 0.997 | 245.2 to 329.4 | 1.304 to 1.988 | |
+| 1 | 4875bae | 10 % | 1 | 204 | 17 | 5.4 | 95.8 to 121.2 | 0.915 to 0.931 | 243.3 to 326.5 | 1.300 to 1.988 | 9 of 54 past 1 %, peak time +3.4 % at ss, 85 °C, 1.08 V |
+| 2 | fa5aeb1 | 5 % | 2 | 271 | 30 | 5.6 | 98.0 to 123.8 | 0.915 to 0.929 | 243.9 to 326.6 | 1.304 to 1.988 | within 1 %, the peak within 0.15 % |
+| 3 | 2fd70b6 | 10 % | 2 | 513 | 45 | 5.5 | 96.4 to 122.0 | 0.920 to 0.946 | 249.6 to 334.0 | 1.331 to 2.036 | within 1 %, the peak within 0.50 % |
+
+- Round 1 moved only the filter. Its simplex of 0.3 left every current and unit count rounded back onto the start's grid, so a round's simplex now opens to 1. A peak-time correction shifted by 3.4 %, so the step halved to 5 %.
+- Round 2 agreed with its prediction within 1 % at every point, which ends the rounds. At 5 % no current can leave its 10 µA grid, so the round moved only the filter again. Over its last 20 evaluations the least cost stayed at 932.5.
+- Round 3 was the last local round, with the rounds' full 10 % (`ROUND_STEP=0.1`). It met the drive, saturation and peak margins, but drew 2.036 mA at ff, 85 °C, 1.32 V, past the supply row. Its two starts ended at costs of 616.1 and 398.1.
+
+We kept round 2, the best sizing that the benches confirmed and that meets every row. The flow builds it from `design/chain.search`, with the corrections of its own benches in `design/chain.calibration`.
 
 ## Margins
 
@@ -39,7 +55,8 @@ The search's margins sit inside the specification's rows.
 | check | margin | specification |
 |---|---|---|
 | peak time | 95 to 120 ns | 90 to 125 ns |
-| peak of a real 1 V step | 0.93 to 1.07 V | 0.9 to 1.1 V |
+| peak of a real 1 V step at 1.2 and 1.32 V | 0.93 to 1.07 V | 0.9 to 1.1 V |
+| peak of a real 1 V step at 1.08 V | 0.90 to 0.95 V, each bound moved in by the peak's measured error | 0.9 to 1.1 V |
 | residual | at most 0.8 % | at most 1 % |
 | supply current | at most 1.95 mA | at most 2.0 mA |
 | every node from either rail | at least 50 mV | |
@@ -48,44 +65,32 @@ The search's margins sit inside the specification's rows.
 | A0's pair steering | at most 90 % | |
 | each loop's phase margin | at least 60° | |
 
-The last stage's outputs are held to the rails alone, since the peak row needs them within about 75 mV of a rail at 1.08 V.
+Round 2 misses five of them with its benches' corrections, which the case `search-flow-margins` lists and `narsize:miss:search-flow-margins` holds. The peak time runs to 123.8 ns at ss, −40 °C, 1.08 V, the supply to 1.988 mA at ff, 85 °C, 1.32 V, the peak at 1.2 V falls to 0.922 V, A1's drive ratio to 1.376 and A0's output saturation margin to 45.3 mV at ff, 85 °C, 1.08 V. `size -unmet` writes the sizing all the same, and the flow calls it so.
 
-## Attempts
-
-Each run starts from a hand-written start and writes its sizing and its report ("Chain sizing"). None met every margin.
-
-1. At commit c301cac, from a start with τ 42.5 ns and A1's pair at 70 µA, 60 iterations a pass and a penalty of 1000 µVrms a unit of excess, 169 evaluations. It ended at 337.5 µVrms at ff, 85 °C, 1.32 V with 2.083 mA there and peaks of 0.88 to 0.92 V in the model. A1's pair at 70 µA is 120 µm wide, past the kit's native bin of 101 µm, so ngspice could not run it, and the search now stops at 65 µA.
-2. At commit 983858d, from the same start with A1 at 65 µA, 50 iterations a pass and a penalty of 10000, 141 evaluations. It ended at the first attempt's point, 338.5 µVrms with 2.065 mA at ff, 85 °C, 1.32 V and peaks of 0.875 to 0.919 V.
-3. At commit 35e4d19, from the start 5 % shorter in τ, 5 iterations a pass and a penalty of 10000, 45 evaluations. It raised A0's and A1's output stages for their drive margin and ended at 334.3 µVrms and 2.172 mA at ff, 85 °C, 1.32 V.
-
-All three traded the supply row's margin against noise and drive, and each ended over the 2.0 mA of the specification at ff, 85 °C, 1.32 V. We therefore ran their start through signoff, and `design/chain.search` keeps the third attempt's result on record. `bin/narsize size -search` refuses that result, as it fails the search's supply check.
+Three rounds show the margins out of reach together. The peak time's spread from ff, 85 °C, 1.32 V to ss, −40 °C, 1.08 V is 1.263 in round 2, the same as the margin's 120 / 95, so the window holds only a sizing centred in it to the nanosecond. Round 3 bought the drive and saturation margins with output current and went past 2.0 mA. The res_xhigh_po drift sets the spread, so a bias whose GBW tracks it, or a resistor of lower drift in the filter, would free the peak time's margin and with it the current.
 
 ## Figures at the 27 points
 
-`signoff run signoff/frontend.toml` at commit 5451291 ran the shaper's benches on the schematic built from the start. It ended SIGNOFF FAIL. The step bench found no operating point at 5 points and the noise and supply benches at ss, −40 °C, 1.08 V and one more point each. At ss, −40 °C, 1.08 V the refused solution is a real second state of A0, with its outputs about 5 mV above vss, which the start-up bench's kick now finds on the start's schematic ("Shaper", section "One operating point"). At the other six points the refused solutions lie outside the supply or draw a negative supply current, so they are the solvers' and not the circuit's.
+`signoff run signoff/frontend.toml` at commit fead7f4 ran the shaper's benches on the schematic of round 2.
 
-| row | specification | least | greatest | points measured | outside |
+| row | specification | least | greatest | worst point | margin at the worst point |
 |---|---|---|---|---|---|
-| peak for a real 1 V step (V) | 0.9 to 1.1 | 0.971 | 1.058 | 22 | 0 |
-| peaking time (ns) | 90 to 125 | 94.6 | 138.2 | 22 | 4 |
-| residual (%) | at most 1 | 0.014 | 0.239 | 22 | 0 |
-| output noise (µVrms) | at most 350 | 293.9 | 369.0 | 25 | 9 |
-| supply current (mA) | at most 2.0 | 1.324 | 1.866 | 25 | 0 |
+| peak time (ns) | 90 to 125 | 98.0 | 123.8 | ss, −40 °C, 1.08 V | 1.2 ns |
+| peak for a real 1 V step (V) | 0.9 to 1.1 | 0.915 | 0.929 | ff, 85 °C, 1.08 V | 15 mV |
+| output noise (µVrms) | at most 350 | 243.9 | 326.6 | ff, 85 °C, 1.32 V | 23.4 µVrms |
+| residual (%) | at most 1 | 0.036 | 0.529 | ss, −40 °C, 1.08 V | 0.47 point |
+| supply current (mA) | at most 2.0 | 1.304 | 1.988 | ff, 85 °C, 1.32 V | 12 µA |
 
-We ran the start again through `signoff run` at commit 524213b with the start-up groups added to each amplifier ("Shaper", section "One operating point"). Every bench found its operating point at the 27 points. The peak came to 0.970 to 1.070 V, inside its row everywhere, the peak time to 94.6 to 150.4 ns with 5 points outside and the latest at ss, −40 °C, 1.08 V, the residual to at most 0.243 %, the noise to 281.1 to 369.0 µVrms with 9 points over, and the supply current to 1.216 to 1.868 mA.
+The chain model puts 319.5 µVrms at ff, 85 °C, 1.32 V, against the bench's 326.6.
 
-Against the first sizing the real step's peak rises from 0.37 to 0.51 V into the row at every measured point, and the residual falls well inside its limit. The peak time runs late at −40 °C (138.2 ns at tt, 1.08 V) and the noise is over 350 µVrms at 85 °C and at ff, 27 °C, 1.32 V (369.0 µVrms at ff, 85 °C, 1.32 V). A2's stretch rows in the same run give a GBW of 57.9 MHz at tt, 27 °C, 1.2 V, past its 36 to 44 MHz, and 209.7 to 249.7 µVrms of A2's own noise.
+| group | noise (µVrms) | largest sources |
+|---|---|---|
+| filter resistors | 174.4 | R2a 100.4, R1a 80.7, Rf0 79.6, R1b 71.6 |
+| A2 | 172.4 | driver 104.1, sink 77.8, pair 77.6 |
+| A0 | 140.5 | pair 89.9, sink 83.3, fold source 66.9 |
+| nulling and sense resistors | 106.7 | A2's nulling resistor 105.4 |
+| A1 | 103.9 | pair 65.7, sink 62.2, fold source 49.7 |
 
-The shaper's start-up rows were met at all 27 points, each output ending within 5.7 mV of VCM, and A2 passed drc, lvs and pex.
+## Earlier runs
 
-## Calibrated rounds
-
-The chain model misses the benches' large step by more than the search's margins ("Chain model", section "At the 27 points"), so a search closes on the benches in rounds. A round searches with the model corrected by the benches of the last sizing, then that sizing's successor goes through the benches again.
-
-- `bin/narsize calibrate` reads the step, noise and supply benches of a signoff run at the 27 points and the chain model's predictions of the same params. Each point gets its own corrections. The peak time, the peak, the noise and the supply current take the bench-to-model ratio, and the residual takes the difference, since a ratio of two small residuals can let a limit pass that the model keeps. A point or figure that the benches lack stops the round and is named.
-- `bin/narsize search -calibration FILE` corrects every prediction by its point's corrections and holds each variable within the round's step share of the start, 10 % in the first round. Each variable's range is narrowed to that share, and a step check refuses a choice that rounding to whole units carries past it.
-- Given the last round's calibration with `-previous`, `calibrate` halves the step share where a correction shifted by more than 1 % between the rounds, or by more than 0.01 point for the residual. It also says whether the fresh benches agree with the last round's corrected predictions within 1 % on the peak and the peak time at every point, which ends the rounds.
-
-tests/calibrate.test holds the corrections, the step share, the agreement, the file and the search's step checks.
-
-We ran one round outside CI at commit cba4d40, from `design/chain_start.search` with the chain start's benches of the signoff run at commit 524213b and 60 Nelder-Mead iterations a pass. It stopped after 91 evaluations with 58 of 857 checks past their limits. The corrected peak time reached 151.3 ns, against the search's 120 ns, the corrected peak fell under 0.93 V at 13 of the 27 points, and the output stages' drive ratio missed at 36 of 81. A step of 10 % cannot take the peak time at ss, −40 °C, 1.08 V from 150 ns to 120 ns in one round. The round's sizing was not benched, and the flow still builds the first sizing.
+Three searches without the benches' corrections are on record. Each started from a hand-written start and ended over 2.0 mA at ff, 85 °C, 1.32 V, after 169, 141 and 45 evaluations at commits c301cac, 983858d and 35e4d19. Their start, `design/chain_start.search`, went through signoff at commit 5451291, where the benches found no operating point at seven of the 27 points, and at commit 524213b with the start-up clamp, where they found it at all 27. There it peaked at 0.970 to 1.070 V and drew at most 1.868 mA, but its peak time ran to 150.4 ns at ss, −40 °C, 1.08 V and its noise to 369.0 µVrms at ff, 85 °C, 1.32 V. A first calibrated round from it at commit cba4d40 ended with 58 of 857 checks past, as no 10 % step could bring 150 ns under 120 ns.

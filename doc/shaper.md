@@ -6,19 +6,21 @@ The shaper is the CR-RC² filter of the plan's "Signal chain" around A0, A1 and 
 
 Each stage is an inverting amplifier on either side of the differential signal. The side's summing node drives the amplifier's `inp` or `inn` pin, and the side's output is taken from the opposite output pin, so that the feedback is negative. Three inversions would make the chain inverting, so the last stage's side p output is the shaper's `outn`, and `outp − outn` follows `inp − inn`.
 
+The shaper takes the stages in the order RC-CR-RC that the chain search chose ("Chain sizing and its signoff run"), so the step enters A1's integrator as a current and no amplifier sees its edge.
+
 | stage | amplifier | input | feedback | gain |
 |---|---|---|---|---|
-| CR high-pass | A0 | Cin, 43 units (2.28 pF) | Cf0, 54 units (2.86 pF), beside Rf0, 8 segments (12.6 kΩ) | 0.796 |
-| first integrator | A1 | R1a, 4 segments (6.29 kΩ) | C2a, 31 units (1.64 pF), beside R2a, 14 segments (22.0 kΩ) | 3.50 |
-| second integrator | A2 | R1b, 8 segments (12.6 kΩ) | C2b, 43 units (2.28 pF), beside R2b, 10 segments (15.7 kΩ) | 1.25 |
+| first integrator | A1 | R1a, 14 segments (22.0 kΩ) | C2a, 61 units (3.23 pF), beside R2a, 9 segments (14.2 kΩ) | 0.643 |
+| CR high-pass | A0 | Cin, 157 units (8.32 pF) | Cf0, 58 units (3.07 pF), beside Rf0, 9 segments (14.2 kΩ) | 2.71 |
+| last integrator | A2 | R1b, 4 segments (6.29 kΩ) | C2b, 62 units (3.29 pF), beside R2b, 8 segments (12.6 kΩ) | 2.00 |
 
-A unit is a 5 × 5 µm cap_mim_m3_1 and a segment a 0.69 × 0.5 µm res_xhigh_po body, each an instance of its own. The values are at tt and 27 °C. Every capacitor has its top plate on the summing node, so that the bottom plate's parasitic loads a driven node. The three RC products are 36.0, 36.2 and 35.8 ns, and the amplifiers' share of each time constant adds to them ("Amplifier sizing" gives the shares).
+A unit is a 5 × 5 µm cap_mim_m3_1 and a segment a 0.69 × 0.5 µm res_xhigh_po body, each an instance of its own. The values are at tt and 27 °C. Every capacitor has its top plate on the summing node, so that the bottom plate's parasitic loads a driven node. Each output carries 10 more units to vss. The three RC products are 45.8, 43.5 and 41.3 ns, and the amplifiers' share of each time constant adds to them.
 
 The bias cell takes the 10 µA reference at `ibias` into an NMOS diode, copies it once into a PMOS diode and from there into each amplifier's `ibias` pin through a 20/1 µm PMOS source. Each amplifier keeps its own bias diode and its own native replica beside its input pair, where the replica tracks the pair's threshold. The cell builds no shared replica, because that would change A2's ports and its signed-off layout. VCM comes from two 0.35 × 10 µm res_xhigh_po bodies between the rails, about 73 kΩ each, which take 8 µA at 1.2 V. The reference, the cell's 40 µA and the divider all count in the supply row.
 
 | port | use |
 |---|---|
-| `inp`, `inn` | differential input, capacitively coupled by Cin |
+| `inp`, `inn` | differential input, into R1a, at VCM at rest |
 | `outp`, `outn` | differential output, at VCM at rest |
 | `ibias` | 10 µA reference current, sunk by the bias cell's diode |
 | `vdd`, `vss` | supply, 1.2 V nominal |
