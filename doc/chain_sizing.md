@@ -33,7 +33,7 @@ We did not free the bias's temperature behaviour. The shaper takes its 10 µA re
 
 A round searches with the model corrected by the benches of its start, then runs the step, noise, supply and start-up benches on the schematic of the sizing found at the 27 points. `make round ROUND=N` runs one. The corrections are each point's own, the peak time, peak, noise and supply current by ratio and the residual by difference. At 1.08 V the search holds the peak between 0.90 and 0.95 V, each bound moved in by the peak's error that the last round measured.
 
-The first start was the chain start with A0's output stage at 150 µA and the wide nulling resistors, benched at the 27 points. Each round ran on eight cores.
+The first start was the chain start with A0's output stage at 150 µA and the wide nulling resistors, benched at the 27 points. Each round ran on eight cores in a clone at the commit named, with the params that the round itself wrote, and only round 2's sizing is committed.
 
 | round | commit | step | starts | evaluations | search (min) | benches (min) | peak time (ns) | peak (V) | noise (µVrms) | supply (mA) | benches against the prediction |
 |---|---|---|---|---|---|---|---|---|---|---|---|
