@@ -562,7 +562,7 @@ proc ::narsize::ota::size {name targets gbw stage} {
 # the least length that Magic's rules pass.
 proc ::narsize::ota::zero_length {resistance {width 1.41}} {
     variable zero_least
-    set heads [expr {[zero_resistance $width 0.0592]}]
+    set heads [zero_resistance $width 0.0592]
     set length [expr {max($zero_least, ($resistance - $heads) * ($width - 0.056) / 2000 + 0.0592)}]
     return [expr {round($length * 20) / 20.0}]
 }
