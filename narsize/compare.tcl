@@ -1,6 +1,7 @@
 package require Tcl 8.6
 package require narsize::text
 package require narsize::spice
+package require narsize::shaper
 package require narsize::report
 package require narsize::bench
 
@@ -51,10 +52,11 @@ namespace eval ::narsize::compare {
     ]
     # Elements of each stage, per side, named as narsize::filter names its values. An input or load
     # whose name begins with c is a capacitor, otherwise a resistor. A2's load is a capacitor of its own.
+    # Each stage's load is the next stage's input in the shaper's order.
     variable stages [dict create \
-        a0 {input cin resistor rf0 capacitor cf0 load r1a} \
-        a1 {input r1a resistor r2a capacitor c2a load r1b} \
-        a2 {input r1b resistor r2b capacitor c2b load {}} \
+        a0 {input cin resistor rf0 capacitor cf0} \
+        a1 {input r1a resistor r2a capacitor c2a} \
+        a2 {input r1b resistor r2b capacitor c2b} \
     ]
     variable output_load 0.4e-12
     # A2's open-loop load in this comparison is fixed at 0.4 pF plus a 2 pF integrator capacitor.
@@ -157,9 +159,9 @@ proc ::narsize::compare::checks {bench positive negative} {
 }
 
 # The ngspice deck of AMPLIFIER, whose subcircuit is SUBCIRCUIT, in its stage of the filter NETWORK
-# at one process, supply and temperature. Three instances, each with its own supply, make the open-loop,
-# the loop-gain and the closed-loop benches.
-proc ::narsize::compare::deck {amplifier process vdd temp subcircuit network library} {
+# in the shaper's ORDER at one process, supply and temperature. Three instances, each with its own
+# supply, make the open-loop, the loop-gain and the closed-loop benches.
+proc ::narsize::compare::deck {amplifier process vdd temp subcircuit network library {order cr-rc-rc}} {
     variable output_load
     variable a2_open_load
     variable reference_current
@@ -168,7 +170,7 @@ proc ::narsize::compare::deck {amplifier process vdd temp subcircuit network lib
     set input [dict get $spec input]
     set resistor [dict get $spec resistor]
     set capacitor [dict get $spec capacitor]
-    set load [dict get $spec load]
+    set load [narsize::shaper::load_element $amplifier $order]
     set vcm [format %g [expr {$vdd / 2.0}]]
     set lines [list "* $amplifier at $process, $vdd V, $temp C, written by narsize::compare::deck" \
         ".lib $library $process" ".temp $temp" \
@@ -527,7 +529,7 @@ proc ::narsize::compare::sizer {} {
 # Runs the decks of AMPLIFIERS at POINTS, each {process vdd temp}, with the subcircuit text of each
 # amplifier in SUBCIRCUITS. Gives the tables, one an amplifier and point, the errors of the runs that
 # failed, and the figures of the others by {amplifier point}.
-proc ::narsize::compare::sweep {folder jobs amplifiers points subcircuits network predictor target_paths} {
+proc ::narsize::compare::sweep {folder jobs amplifiers points subcircuits network predictor target_paths {order cr-rc-rc}} {
     set kit [kit]
     set library [dict get $kit library]
     set decks {}
@@ -539,7 +541,7 @@ proc ::narsize::compare::sweep {folder jobs amplifiers points subcircuits networ
             dict set predicted [list $amplifier $point] [predictions $predictor $amplifier $point]
             lassign $point process vdd temp
             set run [file join $folder ${amplifier}_${process}_${vdd}_$temp]
-            lappend decks $run [deck $amplifier $process $vdd $temp [dict get $subcircuits $amplifier] $network $library]
+            lappend decks $run [deck $amplifier $process $vdd $temp [dict get $subcircuits $amplifier] $network $library $order]
             dict set jobs_of $run [list $amplifier $point]
         }
     }

@@ -578,10 +578,11 @@ proc ::narsize::compare {args} {
         dict set subcircuits $amplifier [ota_cell::netlist $params ota_$amplifier]
     }
     set network [filter::from_counts [ota::read_filter [file join design filter.params]]]
+    set order [dict get [shaper::read_assembly [file join design shaper.params]] order]
     set folder [dict get $values out]
     file mkdir $folder
     set outcome [compare::sweep $folder $jobs $amplifiers $points $subcircuits $network $predictor \
-        [list [dict get $values config] [dict get $values limits]]]
+        [list [dict get $values config] [dict get $values limits]] $order]
     puts [join [dict get $outcome tables] \n\n]
     set failures [dict get $outcome failures]
     if {[llength $failures]} {

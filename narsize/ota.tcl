@@ -5,6 +5,7 @@ package require narsize::lut
 package require narsize::filter
 package require narsize::resistor_model
 package require narsize::ota_cell
+package require narsize::shaper
 
 namespace eval ::narsize::ota {
     variable boltzmann 1.380649e-23
@@ -183,6 +184,20 @@ proc ::narsize::ota::stage {name values} {
         }
     }
     error "ota: unknown amplifier $name"
+}
+
+# NAME's stage with the next stage's input element of ORDER as its load. The last stage keeps the
+# load that stage gives it.
+proc ::narsize::ota::ordered_stage {name values order} {
+    set stage [stage $name $values]
+    set input [narsize::shaper::load_element $name $order]
+    if {$input eq ""} {
+        return $stage
+    }
+    if {[string index $input 0] eq "c"} {
+        return [dict merge $stage [dict create load_r 0.0 load_c [dict get $values $input]]]
+    }
+    return [dict merge $stage [dict create load_r [dict get $values $input] load_c 0.0]]
 }
 
 # The feedback factor at FREQUENCY as a complex number {real imaginary}.
@@ -783,8 +798,9 @@ proc ::narsize::ota::prediction_table {name design} {
 proc ::narsize::ota::predict {name process vdd temp {root .}} {
     set values [narsize::filter::from_counts [read_filter [file join $root design filter.params]]]
     set params [narsize::ota_cell::read_params [file join $root design ota_$name.params]]
+    set order [dict get [narsize::shaper::read_assembly [file join $root design shaper.params]] order]
     set sizes [sizes_of $params]
-    return [predict_point $name $sizes [stage $name $values] $process $temp]
+    return [predict_point $name $sizes [ordered_stage $name $values $order] $process $temp]
 }
 
 proc ::narsize::ota::read_filter {path} {

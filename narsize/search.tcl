@@ -182,20 +182,11 @@ proc ::narsize::search::stages {counts order output_capacitor} {
     set values [narsize::filter::from_counts $counts]
     set names [dict get $narsize::shaper::orders $order]
     set stages [dict create]
-    foreach name $names next [concat [lrange $names 1 end] {{}}] {
-        set stage [narsize::ota::stage $name $values]
-        if {$next eq ""} {
+    foreach name $names {
+        set stage [narsize::ota::ordered_stage $name $values $order]
+        if {[narsize::shaper::load_element $name $order] eq ""} {
             dict set stage load_r 0.0
             dict set stage load_c [expr {$narsize::chain::load + $output_capacitor * [narsize::chain::mim $narsize::shaper::capacitor_side]}]
-        } else {
-            set input [dict get $narsize::shaper::stages $next input]
-            if {[string index $input 0] eq "c"} {
-                dict set stage load_r 0.0
-                dict set stage load_c [dict get $values $input]
-            } else {
-                dict set stage load_r [dict get $values $input]
-                dict set stage load_c 0.0
-            }
         }
         dict set stages $name $stage
     }

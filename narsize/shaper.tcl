@@ -24,6 +24,22 @@ namespace eval ::narsize::shaper {
     variable orders {cr-rc-rc {a0 a1 a2} rc-cr-rc {a1 a0 a2}}
 }
 
+# The element that loads STAGE's output in ORDER, the next stage's input, or none for the last stage.
+proc ::narsize::shaper::load_element {stage order} {
+    variable orders
+    variable stages
+    if {![dict exists $orders $order]} {
+        error "shaper: unknown order $order: must be one of [join [dict keys $orders] {, }]"
+    }
+    set names [dict get $orders $order]
+    set index [lsearch -exact $names $stage]
+    if {$index < 0} {
+        error "shaper: no stage $stage in the order $order"
+    }
+    set next [lindex $names $index+1]
+    return [expr {$next eq "" ? "" : [dict get $stages $next input]}]
+}
+
 # ASSEMBLY
 # The stages' order and the units of MIM from each output to vss, from the shaper's params file.
 proc ::narsize::shaper::read_assembly {path} {

@@ -117,6 +117,16 @@ test ota-zero-resistor-least {a nulling resistor under 1.23 kOhm is drawn at 0.8
     list [narsize::ota::zero_length 500] [narsize::ota::zero_length 1229] [narsize::ota::zero_length 2338]
 } -result {0.8 0.8 1.55}
 
+test ota-ordered-stage {in the order RC-CR-RC A1 is loaded by A0's Cin and A0 by R1b, and A2 keeps its load} -body {
+    set v [values]
+    set a1 [narsize::ota::ordered_stage a1 $v rc-cr-rc]
+    set a0 [narsize::ota::ordered_stage a0 $v rc-cr-rc]
+    set a2 [narsize::ota::ordered_stage a2 $v rc-cr-rc]
+    list [expr {[dict get $a1 load_c] == [dict get $v cin]}] [dict get $a1 load_r] \
+        [expr {[dict get $a0 load_r] == [dict get $v r1b]}] [dict get $a0 load_c] \
+        [expr {$a2 eq [narsize::ota::stage a2 $v]}]
+} -result {1 0.0 1 0.0 1}
+
 # 2000 (1.95 - 0.0592) / 5.674 + 2 x 188.2 / (5.674 + 1.41) = 666.5 + 53.1 ohm, by the kit's
 # res_xhigh_po subcircuit, and 136.2 ohm of heads on the narrow body.
 test ota-zero-resistance-hand {the nulling resistance of a body is the kit's body and heads} -body {

@@ -17,12 +17,13 @@ foreach amplifier {a0 a1 a2} {
     dict set subcircuits $amplifier [narsize::ota_cell::netlist $params ota_$amplifier]
 }
 set network [narsize::filter::from_counts [narsize::ota::read_filter [file join $root design filter.params]]]
+set order [dict get [narsize::shaper::read_assembly [file join $root design shaper.params]] order]
 set folder [makeDirectory ota_checks]
 set here [pwd]
 cd $root
 try {
     set outcome [narsize::compare::sweep $folder 3 {a0 a1 a2} {{tt 1.2 27}} $subcircuits $network \
-        ::narsize::ota::predict [list [file join $root signoff frontend.toml] [file join $root signoff frontend.limits.toml]]]
+        ::narsize::ota::predict [list [file join $root signoff frontend.toml] [file join $root signoff frontend.limits.toml]] $order]
 } finally {
     cd $here
 }

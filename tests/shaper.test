@@ -123,6 +123,15 @@ test shaper-netlist-divider {vcm comes from two equal res_xhigh_po bodies betwee
     lsearch -all -inline -regexp [split $netlist \n] {^Xdivider_}
 } -result {{Xdivider_top vdd vcm vss sky130_fd_pr__res_xhigh_po_0p35 L=10} {Xdivider_bottom vcm vss vss sky130_fd_pr__res_xhigh_po_0p35 L=10}}
 
+test shaper-load-element {each stage is loaded by the next stage's input in either order, and the last by none} -body {
+    list [lmap stage {a0 a1 a2} {narsize::shaper::load_element $stage cr-rc-rc}] \
+        [lmap stage {a1 a0 a2} {narsize::shaper::load_element $stage rc-cr-rc}]
+} -result {{r1a r1b {}} {cin r1b {}}}
+
+test shaper-load-element-unknown {an unknown order or stage fails} -body {
+    list [catch {narsize::shaper::load_element a0 rc-rc-cr} one] $one [catch {narsize::shaper::load_element a3 rc-cr-rc} two] $two
+} -result {1 {shaper: unknown order rc-rc-cr: must be one of cr-rc-rc, rc-cr-rc} 1 {shaper: no stage a3 in the order rc-cr-rc}}
+
 test shaper-netlist-ideal {the ideal stand-in has the shaper's ports and a controlled source for each side of each stage} -body {
     set lines [split [narsize::shaper::ideal_netlist $counts $reference] \n]
     list [lindex $lines 0] [lsearch -all -inline -regexp $lines {^E}]
