@@ -48,16 +48,16 @@ The flow writes no note or plot. `make docs` writes the committed plots, the fil
 
 ## CI's time
 
-We timed `.ci/run` on a clean clone with an empty HOME, held to two cores with `taskset`, on one machine. At commit 5a20381 the run took 1649 s. At commit 12f00ef it took 1416 s, for three changes, at commit 17bdbda 2020 s, and at commit f418a2e 2070 s, with the device tables swept at twice the drain voltages and the suites' chain model cases at the six points. The suites run two at a time. The shaper's step, noise and supply benches share one power-up at each point, and so do A2's DC, AC, noise and supply benches. The chain model runs its 29 points on two workers. Every bench still runs at all 27 points, and the shared power-ups gave the same printed figures at all 273 bench runs.
+We timed `.ci/run` on a clean clone with an empty HOME, held to two cores with `taskset`, on one machine. At commit 5a20381 the run took 1649 s. At commit 12f00ef it took 1416 s, for three changes, at commit 17bdbda 2020 s, and at commit f418a2e 2070 s, with the device tables swept at twice the drain voltages and the suites' chain model cases at the six points. At commit 033806a, the first to build the chain search's sizing, it took 2823 s, while two other runs of `.ci/run` held the machine's other six cores. The suites run two at a time. The shaper's step, noise and supply benches share one power-up at each point, and so do A2's DC, AC, noise and supply benches. The chain model runs its 29 points on two workers. Every bench still runs at all 27 points, and the shared power-ups gave the same printed figures at all 273 bench runs.
 
-| step | 5a20381 (s) | 12f00ef (s) | 17bdbda (s) | f418a2e (s) |
-|---|---|---|---|---|
-| device tables | 41 | 46 | 49 | 71 |
-| tcltest suites | 348 | 239 | 253 | 275 |
-| sizes, schematics and A2's layout | 24 | 26 | 21 | 36 |
-| signoff | 1139 | 1037 | 1622 | 1646 |
-| chain model beside the benches | 97 | 68 | 75 | 42 |
-| whole run | 1649 | 1416 | 2020 | 2070 |
+| step | 5a20381 (s) | 12f00ef (s) | 17bdbda (s) | f418a2e (s) | 033806a (s) |
+|---|---|---|---|---|---|
+| device tables | 41 | 46 | 49 | 71 | 94 |
+| tcltest suites | 348 | 239 | 253 | 275 | 439 |
+| sizes, schematics and A2's layout | 24 | 26 | 21 | 36 | 83 |
+| signoff | 1139 | 1037 | 1622 | 1646 | 2167 |
+| chain model beside the benches | 97 | 68 | 75 | 42 | 40 |
+| whole run | 1649 | 1416 | 2020 | 2070 | 2823 |
 
 At commit 17bdbda the start-up bench also kicks each amplifier's outputs to each rail and reads them 30 µs later, six more transients of 31 µs a point ("Shaper", section "One operating point"), and the supply bench solves one more operating point from the low state. Within signoff, each bench's span from its first point's start to its last point's end was as follows. The layout checks take about 5 s.
 

@@ -38,9 +38,9 @@ The first start was the chain start with A0's output stage at 150 µA and the wi
 | round | commit | step | starts | evaluations | search (min) | benches (min) | peak time (ns) | peak (V) | noise (µVrms) | supply (mA) | benches against the prediction |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | start | 4875bae | | | | | 1.4 | 92.8 to 119.4 | 0.975 to 0.997 | 245.2 to 329.4 | 1.304 to 1.988 | |
-| 1 | 4875bae | 10 % | 1 | 204 | 17 | 5.4 | 95.8 to 121.2 | 0.915 to 0.931 | 243.3 to 326.5 | 1.300 to 1.988 | 9 of 54 past 1 %, peak time +3.4 % at ss, 85 °C, 1.08 V |
-| 2 | fa5aeb1 | 5 % | 2 | 271 | 30 | 5.6 | 98.0 to 123.8 | 0.915 to 0.929 | 243.9 to 326.6 | 1.304 to 1.988 | within 1 %, the peak within 0.15 % |
-| 3 | 2fd70b6 | 10 % | 2 | 513 | 45 | 5.5 | 96.4 to 122.0 | 0.920 to 0.946 | 249.6 to 334.0 | 1.331 to 2.036 | within 1 %, the peak within 0.50 % |
+| 1 | 4875bae | 10 % | 1 | 204 | 13.5 | 5.4 | 95.8 to 121.2 | 0.915 to 0.931 | 243.3 to 326.5 | 1.300 to 1.988 | 9 of 54 past 1 %, peak time +3.4 % at ss, 85 °C, 1.08 V |
+| 2 | fa5aeb1 | 5 % | 2 | 271 | 16 | 5.6 | 98.0 to 123.8 | 0.915 to 0.929 | 243.9 to 326.6 | 1.304 to 1.988 | within 1 %, the peak within 0.15 % |
+| 3 | 2fd70b6 | 10 % | 2 | 513 | 41 | 7.0 | 96.4 to 122.0 | 0.920 to 0.946 | 249.6 to 334.0 | 1.331 to 2.036 | within 1 %, the peak within 0.50 % |
 
 - Round 1 moved only the filter. Its simplex of 0.3 left every current and unit count rounded back onto the start's grid, so a round's simplex now opens to 1. A peak-time correction shifted by 3.4 %, so the step halved to 5 %.
 - Round 2 agreed with its prediction within 1 % at every point, which ends the rounds. At 5 % no current can leave its 10 µA grid, so the round moved only the filter again. Over its last 20 evaluations the least cost stayed at 932.5.
