@@ -85,22 +85,31 @@ proc ::narsize::calibrate::next_step {limit old new} {
     return $limit
 }
 
+# Each point and figure of FIGURES with the share by which a fresh bench run BENCHES lies from the
+# round's corrected PREDICTIONS there.
+proc ::narsize::calibrate::shares_apart {predictions benches figures} {
+    set shares {}
+    dict for {point predicted} $predictions {
+        foreach figure $figures {
+            if {![dict exists $benches $point $figure]} {
+                error "calibrate: the benches give no $figure at [join $point {, }]"
+            }
+            set bench [dict get $benches $point $figure]
+            lappend shares [list $point $figure [expr {([dict get $predicted $figure] - $bench) / $bench}]]
+        }
+    }
+    return $shares
+}
+
 # The points and figures where a fresh bench run BENCHES lies farther than the agreement from the
 # round's corrected PREDICTIONS, each as point, figure and share apart; empty when the round agrees.
 proc ::narsize::calibrate::disagreements {predictions benches} {
     variable agreement
     variable agreed
     set found {}
-    dict for {point predicted} $predictions {
-        foreach figure $agreed {
-            if {![dict exists $benches $point $figure]} {
-                error "calibrate: the benches give no $figure at [join $point {, }]"
-            }
-            set bench [dict get $benches $point $figure]
-            set apart [expr {([dict get $predicted $figure] - $bench) / $bench}]
-            if {abs($apart) > $agreement} {
-                lappend found [list $point $figure $apart]
-            }
+    foreach share [shares_apart $predictions $benches $agreed] {
+        if {abs([lindex $share 2]) > $agreement} {
+            lappend found $share
         }
     }
     return $found
@@ -110,12 +119,8 @@ proc ::narsize::calibrate::disagreements {predictions benches} {
 # in FIGURE at any point.
 proc ::narsize::calibrate::measured_error {predictions benches figure} {
     set largest ""
-    dict for {point predicted} $predictions {
-        if {![dict exists $benches $point $figure]} {
-            error "calibrate: the benches give no $figure at [join $point {, }]"
-        }
-        set bench [dict get $benches $point $figure]
-        set apart [expr {abs(([dict get $predicted $figure] - $bench) / $bench)}]
+    foreach share [shares_apart $predictions $benches [list $figure]] {
+        set apart [expr {abs([lindex $share 2])}]
         if {$largest eq "" || $apart > $largest} {
             set largest $apart
         }

@@ -289,21 +289,11 @@ proc ::narsize::size {args} {
 proc ::narsize::size_chain {values commit} {
     package require narsize::search
     set path [dict get $values search]
-    set jobs [dict get $values jobs]
-    if {![string is integer -strict $jobs] || $jobs < 0} {
-        return -code error -errorcode {NARSIZE USAGE} "size: -jobs needs a whole number, 0 for one a core"
-    }
-    if {$jobs == 0} {
-        set jobs [cores]
-    }
+    set jobs [workers_option size [dict get $values jobs]]
     set choice [search::read_choice $path]
     set sizing [search::sizing $choice]
-    set calibration [dict get $values calibration]
-    if {$calibration ne ""} {
-        package require narsize::calibrate
-        set calibrated [calibrate::read_file $calibration]
-        set search::corrections [dict get $calibrated corrections]
-        search::guard [dict get $calibrated peak_error]
+    if {[dict get $values calibration] ne ""} {
+        search::take_calibration [dict get $values calibration]
     }
     search::start [expr {min($jobs, [llength [search::all_points]])}]
     try {
@@ -405,12 +395,7 @@ proc ::narsize::search {args} {
             return -code error -errorcode {NARSIZE USAGE} "search: -$key needs a whole number of at least 1"
         }
     }
-    if {![string is integer -strict $jobs] || $jobs < 0} {
-        return -code error -errorcode {NARSIZE USAGE} "search: -jobs needs a whole number, 0 for one a core"
-    }
-    if {$jobs == 0} {
-        set jobs [cores]
-    }
+    set jobs [workers_option search $jobs]
     if {![text::finite $penalty] || $penalty <= 0} {
         return -code error -errorcode {NARSIZE USAGE} "search: -penalty needs a positive number"
     }
@@ -429,10 +414,7 @@ proc ::narsize::search {args} {
     }
     puts "search: order $order, from $start"
     if {$calibration ne ""} {
-        package require narsize::calibrate
-        set calibrated [calibrate::read_file $calibration]
-        set search::corrections [dict get $calibrated corrections]
-        search::guard [dict get $calibrated peak_error]
+        set calibrated [search::take_calibration $calibration]
         if {$step eq ""} {
             set step [dict get $calibrated step]
         } elseif {![text::finite $step] || $step <= 0 || $step > $calibrate::step} {
@@ -589,6 +571,14 @@ proc ::narsize::compare {args} {
         return -code error "compare: [llength $failures] of [expr {[llength $amplifiers] * [llength $points]}]\
             runs failed:\n[join $failures \n]"
     }
+}
+
+# The chain workers that -jobs VALUE of subcommand NAME asks for, one a core for 0.
+proc ::narsize::workers_option {name value} {
+    if {![string is integer -strict $value] || $value < 0} {
+        return -code error -level 2 -errorcode {NARSIZE USAGE} "$name: -jobs needs a whole number, 0 for one a core"
+    }
+    return [expr {$value == 0 ? [cores] : $value}]
 }
 
 # Refuses VALUE of option KEY of subcommand NAME unless it is a whole number of at least 1.

@@ -359,6 +359,17 @@ proc ::narsize::search::checks {sizing predictions} {
     return $checks
 }
 
+# The benches' corrections and the peak's measured error from the calibration at PATH, which every
+# prediction and the low supply's band take from now on. Gives the calibration read.
+proc ::narsize::search::take_calibration {path} {
+    variable corrections
+    package require narsize::calibrate
+    set calibrated [narsize::calibrate::read_file $path]
+    set corrections [dict get $calibrated corrections]
+    guard [dict get $calibrated peak_error]
+    return $calibrated
+}
+
 # The peak's ERROR that the low supply's band takes, the rounds' agreement when none was measured.
 proc ::narsize::search::guard {error} {
     variable peak_error

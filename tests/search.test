@@ -603,28 +603,6 @@ test search-command-jobs {a negative count of workers is a usage error} -body {
     narsize::main search -jobs -1
 } -returnCodes error -result {search: -jobs needs a whole number, 0 for one a core}
 
-test search-command-step-alone {a step share without a calibration is a usage error} -body {
-    narsize::main search -step 0.1
-} -returnCodes error -result {search: -step needs a -calibration}
-
-test search-command-step-over {a step share past the rounds' 10 % is a usage error} -body {
-    set corrections [dict create]
-    foreach point [narsize::search::all_points] {
-        dict set corrections $point {peaking_ns {ratio 1.0} peak_v {ratio 1.0} noise_uv {ratio 1.0} idd_ma {ratio 1.0} residual_pct {difference 0.0}}
-    }
-    package require narsize::calibrate
-    set path [makeFile [narsize::calibrate::file_text 0.05 $corrections "step over"] step_over.calibration]
-    narsize::main search -start [file join $::root tests cases search start.search] -calibration $path -step 0.11 -report ""
-} -returnCodes error -result {search: -step needs a share above 0 and at most the rounds' 0.1: 0.11}
-
-test search-command-starts {no starts is a usage error} -body {
-    narsize::main search -starts 0
-} -returnCodes error -result {search: -starts needs a whole number of at least 1}
-
-test search-command-penalty {a penalty that is not a positive number is a usage error} -body {
-    narsize::main search -penalty -5
-} -returnCodes error -result {search: -penalty needs a positive number}
-
 # A calibration with a ratio of 1 and a difference of 0 at every point but PLACE, where the supply
 # takes RATIO.
 proc supply_calibration {name place ratio} {
@@ -636,6 +614,23 @@ proc supply_calibration {name place ratio} {
     package require narsize::calibrate
     makeFile [narsize::calibrate::file_text 0.1 $corrections "supply corrected"] $name.calibration
 }
+
+test search-command-step-alone {a step share without a calibration is a usage error} -body {
+    narsize::main search -step 0.1
+} -returnCodes error -result {search: -step needs a -calibration}
+
+test search-command-step-over {a step share past the rounds' 10 % is a usage error} -body {
+    set path [supply_calibration step_over {} 1.0]
+    narsize::main search -start [file join $::root tests cases search start.search] -calibration $path -step 0.11 -report ""
+} -returnCodes error -result {search: -step needs a share above 0 and at most the rounds' 0.1: 0.11}
+
+test search-command-starts {no starts is a usage error} -body {
+    narsize::main search -starts 0
+} -returnCodes error -result {search: -starts needs a whole number of at least 1}
+
+test search-command-penalty {a penalty that is not a positive number is a usage error} -body {
+    narsize::main search -penalty -5
+} -returnCodes error -result {search: -penalty needs a positive number}
 
 test search-size-calibrated {size refuses a sizing whose supply the calibration carries past the margin at one point} -body {
     set folder [makeDirectory size_calibrated]
@@ -668,11 +663,8 @@ test search-size-unmet {size -unmet writes the params of a sizing that fails a c
 
 # FLOW
 test search-flow-margins {the flow's sizing meets every check of the search at the 27 points, corrected by its benches} -body {
-    package require narsize::calibrate
     set saved $narsize::search::corrections
-    set calibrated [narsize::calibrate::read_file [file join $::root design chain.calibration]]
-    set narsize::search::corrections [dict get $calibrated corrections]
-    narsize::search::guard [dict get $calibrated peak_error]
+    narsize::search::take_calibration [file join $::root design chain.calibration]
     set choice [narsize::search::read_choice [file join $::root design chain.search]]
     set sizing [narsize::search::sizing $choice]
     narsize::search::start 2
