@@ -32,7 +32,7 @@ size: $(SIZED)
 
 # The flow writes no note. The prediction tables name their commit and come from make docs.
 # The flow builds the chain search's sizing with the corrections of its own benches. It misses some of
-# the search's margins, which narsize:miss:chain-sizing-margins lists, so size writes it with -unmet.
+# the search's margins, which narsize:miss:search-flow-margins lists, so size writes it with -unmet.
 SEARCHED = design/chain.search design/chain.calibration
 $(SIZED) &: $(LUT) $(SEARCHED) narsize/search.tcl narsize/chain.tcl narsize/ota.tcl narsize/filter.tcl narsize/calibrate.tcl
 	tclsh bin/narsize size -unmet -search design/chain.search -calibration design/chain.calibration -report ""
