@@ -77,6 +77,22 @@ test spice-init-lines {lines given for the start-up file follow the thread count
     set text
 } -result "set num_threads=1\nset ngbehavior=hsa\n"
 
+# A multi-finger device carries the current of its fingers only in the kit's compatibility mode.
+test spice-kit-mode-fingers {an nf = 4 device carries the current of four devices of a quarter of its width} -body {
+    set model sky130_fd_pr__nfet_01v8_lvt
+    set lines [list "* fingers" ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice ff" ".temp 85" \
+        "vg g 0 0.6" "vfingers fingers 0 0.6" "vsingles singles 0 0.6" "xfingers fingers g 0 0 $model W=20 L=1 nf=4"]
+    foreach index {1 2 3 4} {
+        lappend lines "xsingle$index singles g 0 0 $model W=5 L=1 nf=1"
+    }
+    lappend lines ".control" "op" "print i(vfingers)" "print i(vsingles)" ".endc" ".end"
+    set log [narsize::spice::batch [file join [temporaryDirectory] spice_fingers] [join $lines \n]]
+    regexp -line {^i\(vfingers\) = (\S+)$} $log -> fingers
+    regexp -line {^i\(vsingles\) = (\S+)$} $log -> singles
+    set apart [expr {abs($fingers / $singles - 1)}]
+    expr {$apart <= 0.01 ? "within 1 %" : [format "%.2f %% apart (%.4g against %.4g A)" [expr {100 * $apart}] $fingers $singles]}
+} -result {within 1 %}
+
 test spice-parallel-mixed {a parallel run gives each folder's log or its error} -body {
     set good [file join [temporaryDirectory] spice_good]
     set bad [file join [temporaryDirectory] spice_bad]
@@ -90,7 +106,7 @@ test spice-parallel-jobs {a count of runs at once that is no whole number is ref
     narsize::spice::parallel {} 0
 } -returnCodes error -result {ngspice runs at once must be a whole number of at least 1: 0}
 
-foreach name {spice_good spice_bad spice_batch spice_threads spice_init} {
+foreach name {spice_good spice_bad spice_batch spice_threads spice_init spice_fingers} {
     file delete -force [file join [temporaryDirectory] $name]
 }
 cleanupTests
