@@ -324,34 +324,25 @@ proc ::narsize::compare::parse {log folder} {
 }
 
 # RUN
-# The kit's combined models and its ngspice start-up file, which selects the compatibility mode the
-# kit's models are written for.
-proc ::narsize::compare::kit {} {
+# The kit's combined models.
+proc ::narsize::compare::library {} {
     global env
     if {![info exists env(PDK_ROOT)]} {
         error "compare: PDK_ROOT is not set"
     }
-    set paths [dict create \
-        library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] \
-        init [file join $env(PDK_ROOT) sky130A libs.tech ngspice spinit]]
-    dict for {key path} $paths {
-        if {![file exists $path]} {
-            error "compare: the kit has no $path"
-        }
+    set path [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file exists $path]} {
+        error "compare: the kit has no $path"
     }
-    return $paths
+    return $path
 }
 
 # Runs each deck of DECKS, a list of folder and deck text, in its own folder through narsize::spice,
-# JOBS at once, each started with the kit's start-up file INIT. Gives a dict from folder to its
-# figures, or to the error of its run.
-proc ::narsize::compare::run {decks jobs init} {
-    set channel [open $init r]
-    set lines [read $channel]
-    close $channel
+# JOBS at once. Gives a dict from folder to its figures, or to the error of its run.
+proc ::narsize::compare::run {decks jobs} {
     set folders {}
     foreach {folder text} $decks {
-        narsize::spice::write_deck $folder $text $lines
+        narsize::spice::write_deck $folder $text
         lappend folders $folder
     }
     set results [dict create]
@@ -530,8 +521,7 @@ proc ::narsize::compare::sizer {} {
 # amplifier in SUBCIRCUITS. Gives the tables, one an amplifier and point, the errors of the runs that
 # failed, and the figures of the others by {amplifier point}.
 proc ::narsize::compare::sweep {folder jobs amplifiers points subcircuits network predictor target_paths {order cr-rc-rc}} {
-    set kit [kit]
-    set library [dict get $kit library]
+    set library [library]
     set decks {}
     set jobs_of [dict create]
     set predicted [dict create]
@@ -545,7 +535,7 @@ proc ::narsize::compare::sweep {folder jobs amplifiers points subcircuits networ
             dict set jobs_of $run [list $amplifier $point]
         }
     }
-    set results [run $decks $jobs [dict get $kit init]]
+    set results [run $decks $jobs]
     set tables {}
     set failures {}
     set measured [dict create]

@@ -53,10 +53,29 @@ proc ::narsize::spice::check {folder} {
     return [dict get $texts run.log]
 }
 
+# ngspice reads a run folder's .spiceinit in place of the kit's start-up file, which sets the
+# compatibility mode that the kit's models are written for. Without it a device of nf fingers
+# carries about 3 % less current than its fingers do, so each run folder carries the kit's lines.
+proc ::narsize::spice::kit_init {} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "ngspice: PDK_ROOT is not set, so the kit's start-up file cannot be read"
+    }
+    set path [file join $::env(PDK_ROOT) sky130A libs.tech ngspice spinit]
+    if {![file exists $path]} {
+        error "ngspice: the kit has no start-up file $path"
+    }
+    set text [narsize::text::contents $path]
+    if {![regexp -line {^\s*set\s+ngbehavior\s*=} $text]} {
+        error "ngspice: the kit's start-up file $path sets no ngbehavior"
+    }
+    return [string trimright $text \n]
+}
+
 # ngspice takes its OpenMP thread count from its own variable num_threads, 2 by default, and not
 # from OMP_NUM_THREADS. Two runs of two spinning threads on two cores took 15 times as long as one
-# thread each, so every run folder gets a start-up file that sets one thread, then the lines INIT.
-proc ::narsize::spice::write_deck {folder text {init ""}} {
+# thread each, so every run folder's start-up file sets one thread before the kit's lines.
+proc ::narsize::spice::write_deck {folder text} {
+    set init [kit_init]
     file delete -force $folder
     file mkdir $folder
     set channel [open [file join $folder deck.sp] w]
@@ -64,9 +83,7 @@ proc ::narsize::spice::write_deck {folder text {init ""}} {
     close $channel
     set channel [open [file join $folder .spiceinit] w]
     puts $channel "set num_threads=1"
-    if {$init ne ""} {
-        puts $channel $init
-    }
+    puts $channel $init
     close $channel
 }
 

@@ -68,14 +68,39 @@ test spice-one-thread {a run folder's start-up file gives ngspice one thread} -b
     regexp -line -inline {^threads .*$} $log
 } -result {{threads 1}}
 
-test spice-init-lines {lines given for the start-up file follow the thread count} -body {
+test spice-init-lines {a run folder's start-up file sets one thread, then the kit's lines} -body {
     set folder [file join [temporaryDirectory] spice_init]
-    narsize::spice::write_deck $folder "* empty" "set ngbehavior=hsa"
-    set channel [open [file join $folder .spiceinit] r]
-    set text [read $channel]
-    close $channel
-    set text
-} -result "set num_threads=1\nset ngbehavior=hsa\n"
+    narsize::spice::write_deck $folder "* empty"
+    set lines [split [string trim [narsize::text::contents [file join $folder .spiceinit]]] \n]
+    list [lindex $lines 0] [lsearch -inline -all -regexp $lines {^set (ngbehavior|ng_nomodcheck)}]
+} -result {{set num_threads=1} {{set ngbehavior=hsa} {set ng_nomodcheck}}}
+
+# Runs write_deck with PDK_ROOT set to ROOT, or unset where ROOT is empty.
+proc write_with_kit {root} {
+    set saved [array get ::env PDK_ROOT]
+    unset -nocomplain ::env(PDK_ROOT)
+    if {$root ne ""} {
+        set ::env(PDK_ROOT) $root
+    }
+    try {
+        narsize::spice::write_deck [file join [temporaryDirectory] spice_init] "* empty"
+    } finally {
+        unset -nocomplain ::env(PDK_ROOT)
+        array set ::env $saved
+    }
+}
+
+test spice-init-no-kit-file {a kit without its ngspice start-up file fails the run folder} -body {
+    write_with_kit [file join $cases no_kit]
+} -returnCodes error -match glob -result {ngspice: the kit has no start-up file */no_kit/sky130A/libs.tech/ngspice/spinit}
+
+test spice-init-no-mode {a kit start-up file that sets no ngbehavior fails the run folder} -body {
+    write_with_kit [file join $cases modeless_kit]
+} -returnCodes error -match glob -result {ngspice: the kit's start-up file */modeless_kit/sky130A/libs.tech/ngspice/spinit sets no ngbehavior}
+
+test spice-init-no-root {a run folder without PDK_ROOT fails} -body {
+    write_with_kit ""
+} -returnCodes error -result {ngspice: PDK_ROOT is not set, so the kit's start-up file cannot be read}
 
 # A multi-finger device carries the current of its fingers only in the kit's compatibility mode.
 test spice-kit-mode-fingers {an nf = 4 device carries the current of four devices of a quarter of its width} -body {
