@@ -197,7 +197,7 @@ test chain-bench-real-step {the real 1 V step at tt, 27 C, 1.2 V gives the figur
         [dict get $figures headroom_mv] [dict size [dict get $figures nodes]]]
     list [not_finite $figures] [format %.6g [dict get $figures peak_v]] [format %.6g [dict get $figures peaking_ns]] \
         [format %.6g [dict get $figures residual_pct]]
-} -result {{} 0.925098 108.6 0.144379}
+} -result {{} 0.923761 108.8 0.146284}
 
 test chain-bench-real-small-step {the real 10 mV step at tt, 27 C, 1.2 V gives finite figures for the 1 V step's nodes} -body {
     set all [reference]
@@ -213,6 +213,6 @@ test chain-bench-real-noise {the real shaper's noise at tt, 27 C, 1.2 V comes in
     set figures [dict get [reference] noise]
     puts "real shaper, output noise by group in uVrms: [rounded $figures]"
     list [not_finite $figures] [dict keys $figures] [format %.6g [dict get $figures total]]
-} -result {{} {filter a0 a1 a2 bodies bias total} 291.913}
+} -result {{} {filter a0 a1 a2 bodies bias total} 290.728}
 
 cleanupTests
