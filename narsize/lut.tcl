@@ -9,9 +9,11 @@ namespace eval ::narsize::lut {
     # the specification's least length is 0.35 um.
     # The kit's continuous/models_fet.spice bins each device by length, with the same edges in every
     # width bin: nfet_01v8_lvt at 0.15, 0.18, 0.25, 0.5, 1, 2, 4, 8 and 20.2 um, pfet_01v8_lvt at
-    # 0.35, 0.5, 1, 1.5, 2, 4, 8 and 20.2 um, nfet_03v3_nvt at 0.5, 0.6 and 0.908 um. ngspice gives
-    # a length on an edge to the shorter bin, so each edge inside the modelled range is swept, and
-    # so is the first length above it on the 5 nm grid. look_up interpolates only within a bin.
+    # 0.35, 0.5, 1, 1.5, 2, 4, 8 and 20.2 um, nfet_03v3_nvt at 0.5, 0.6 and 0.908 um. Each edge
+    # inside the modelled range is swept, and so is the first length above it on the 5 nm grid.
+    # look_up interpolates only within a bin and takes an edge into the shorter one, but in the
+    # kit's ngspice mode ngspice gives a length on an edge to the longer bin, so a look-up between
+    # an edge and the swept length below it mixes two cards (case lut-bins-at-edges).
     variable devices [dict create \
         nfet_01v8_lvt [dict create model sky130_fd_pr__nfet_01v8_lvt polarity n least 0.35 greatest 4 \
             lengths {0.35 0.5 0.505 0.75 1 1.005 1.5 2 2.005 3 4} edges {0.5 1 2} vgs {0 1.3}] \

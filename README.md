@@ -20,7 +20,7 @@ narsize is a Tcl 8.6 tool that sizes a continuous-time analog front end for its 
 
 ## Set-up
 
-`PDK_ROOT` must name the folder that holds the `sky130A` kit.
+`PDK_ROOT` must name the folder that holds the `sky130A` kit. Every ngspice run that narsize starts takes the kit's ngspice start-up lines from there.
 
 ```
 make         # builds the device tables, the schematics and A2's layout, then runs signoff run signoff/frontend.toml

@@ -79,7 +79,7 @@ The noise and the supply now hold everywhere. Before the fold node the chain sta
 
 The step does not hold. The small-signal step does. On the chain start the step bench's own 10 mV step peaks at 101.4 ns and 0.988 V scaled at tt, 27 °C, 1.2 V and at 113.6 ns and 0.988 V at ss, −40 °C, 1.08 V, in single runs of the step bench of commit 524213b outside CI. At commit 1d47ab8 the model gives 101.4 ns and 0.984 V, and 114.3 ns and 0.977 V. The bench's 1 V step peaks at 112.8 ns and 150.4 ns there, so the large step is what the model misses. At 1.08 V the chain start's peak lies 2.1 to 4.8 % under the bench's and its peak time 8.6 to 22.7 % early, at all nine points. The first sizing's peak there lies from 9.2 % under to 23.5 % over, and its peak time from 8.4 % early to 6.2 % late, past 3 % at 3 of the nine points for the time and 7 for the peak. So at 1.08 V, where the peak must lie between 0.90 and 0.95 V, the model leaves no window, and a search must close it on the benches. There the nearest node comes within 33 mV of a rail, and A0's class-A loads cannot source the step, so the bench's common mode moves. The half circuit moves each side as the mirror of the other and carries no common mode. The first sizing's peak is limited the same way, and the model's lies over the bench's at 20 points. The pending list holds these misses under narsize:predictions, with each case at the six points listed as narsize:miss:chain-point-*, and narsize:miss:chain-bench-swings holds the swing case.
 
-On the flow's sizing, round 2 of the calibrated search ("Chain sizing and its signoff run"), the model lies within every target at the 27 points in "Chain model beside the shaper's benches" at commit fead7f4. The peak time is within 1.5 %, the peak within 1.7 %, the residual within 0.04 point, the noise within 2.2 % and the supply current within 2.4 %.
+On the flow's sizing, round 2 of the calibrated search ("Chain sizing and its signoff run"), the model lies within every target at the 27 points in "Chain model beside the shaper's benches" at commit 9ccd186. The peak time is within 1.9 %, the peak within 1.4 %, the residual within 0.03 point, the noise within 1.7 % and the supply current within 2.7 %.
 
 ## Speed
 

@@ -15,17 +15,17 @@ Every sizing step of narsize reads per-corner tables of the three device types o
 - The native device is swept only over the kit's modelled 0.5 to 0.908 µm (design review m3), and the lvt devices from the specification's least length of 0.35 µm.
 - A noise table holds, every 50 mV of the gate at |VDS| = 0.6 V and VSB = 0, the thermal-noise factor γ = S_id / (4kT gm) and the input-referred flicker noise at 10 kHz times the gate area, in V²·µm²/Hz. Both come from one .noise run a gate voltage over a 200 Hz band around 10 kHz, with each drain on a 1 mΩ noiseless resistor, and ngspice's split of each device's noise into its channel and flicker parts.
 
-The kit's models are binned by length, with a separate card for each bin, and ngspice gives a length on an edge to the shorter bin. The native device's VGS at 1 µA/µm jumps by about 120 mV between L = 0.6 and 0.605 µm, so a straight line between two lengths on either side of an edge can miss a direct operating point by tens of millivolts. The tables therefore sweep every edge inside the modelled range and the first length above it on the 5 nm grid, and the sweeps hold every length that the designs use.
+The kit's models are binned by length, with a separate card for each bin. The native device's VGS at 1 µA/µm jumps by about 120 mV between L = 0.6 and 0.605 µm, so a straight line between two lengths on either side of an edge can miss a direct operating point by tens of millivolts. The tables therefore sweep every edge inside the modelled range and the first length above it on the 5 nm grid, and the sweeps hold every length that the designs use. The look-up takes an edge into the shorter bin, but in the kit's ngspice mode, which every run carries, ngspice gives a length on an edge to the longer bin. A look-up at a swept length is right, and one between an edge and the swept length below it mixes two cards. The native device at 0.55 µm misses its direct run for that reason ("Checks" below), and both cases are listed as misses.
 
 The look-up (`narsize::lut::look_up`) gives any column, ID/W, gm/ID, gm/gds, fT or a ratio of two columns at a length, VDS and VSB, and at a VGS, a current density or a gm/ID. Each loaded table keeps its sorted axes and each curve it has read, so a look-up repeats no work. It interpolates linearly with tcllib's math::interpolate along the gate sweep, on the logarithm of the current for a current density, and on the falling side of the gm/ID curve for a gm/ID, and then linearly between the swept lengths, supplies and body biases around the point. It refuses a length outside the device's modelled range, an interpolation between two lengths that lie in different bins, a corner or temperature that was not swept, and any point outside the swept ranges.
 
 A table is written to a temporary file and renamed only when every table of the run is complete, so a failed run leaves the old tables in place. A run of some corners or temperatures into a folder whose table holds others is refused before any deck runs, and `bin/narsize lut` sends such a run to a folder of its own, since `make` reads the whole tables from `build/lut`.
 
-The tables are swept at a width of 5 µm, which falls in the kit's 3 to 5 µm width bin. ngspice bins by the total width, and most lvt devices of the design are wider, so their VGS can differ from the tables' by 4 to 8 mV at the same current density. The native device has one width bin from 4 µm up and is not affected.
+The tables are swept at a width of 5 µm. In the kit's ngspice mode ngspice bins a device by the width of one finger and gives a width on an edge to the wider bin, so the tables hold the 5 to 7 µm bin. The design's lvt fingers are 2 to 10 µm wide, so a device whose fingers fall in another bin can differ from the tables at the same current density. We have not measured by how much in this mode. The native device has one width bin from 4 µm up and is not affected.
 
 ## Checks
 
-`tests/lut_checks.test` compares the tables with direct ngspice operating points of single devices. The figures below are what it printed in `.ci/run` on a clean clone of commit 7e2b567.
+`tests/lut_checks.test` compares the tables with direct ngspice operating points of single devices. The figures below are what it printed in a run of the suite alone at commit 9ccd186.
 
 The headroom figures are gate-source voltages at 0.5 µA/µm for lvt devices at L = 0.35 µm and 1 µA/µm for the native device, |VDS| = 0.15 V. The direct run forces the current through a high-gain loop on the gate. The limit is 10 mV between the table and the direct run. The native device at 0.55 and 0.65 µm lies between swept lengths, one in each bin.
 
@@ -33,16 +33,16 @@ The headroom figures are gate-source voltages at 0.5 µA/µm for lvt devices at 
 |---|---|---|---|---|
 | nfet_01v8_lvt VGS | 0.35 | ss, −40 °C | 0.5888 | 0.5888 |
 | nfet_01v8_lvt VGS | 0.35 | ff, 85 °C | 0.4496 | 0.4496 |
-| pfet_01v8_lvt VSG | 0.35 | ss, −40 °C | 0.6167 | 0.6166 |
-| pfet_01v8_lvt VSG | 0.35 | ff, 85 °C | 0.1794 | 0.1794 |
+| pfet_01v8_lvt VSG | 0.35 | ss, −40 °C | 0.6168 | 0.6168 |
+| pfet_01v8_lvt VSG | 0.35 | ff, 85 °C | 0.1792 | 0.1792 |
 | nfet_03v3_nvt VGS | 0.5 | ss, −40 °C | −0.0080 | −0.0080 |
 | nfet_03v3_nvt VGS | 0.5 | ff, 85 °C | −0.2357 | −0.2357 |
-| nfet_03v3_nvt VGS | 0.55 | ss, −40 °C | 0.0318 | 0.0320 |
-| nfet_03v3_nvt VGS | 0.55 | ff, 85 °C | −0.1781 | −0.1712 |
+| nfet_03v3_nvt VGS | 0.55 | ss, −40 °C | 0.0628 | 0.0320 |
+| nfet_03v3_nvt VGS | 0.55 | ff, 85 °C | −0.1378 | −0.1712 |
 | nfet_03v3_nvt VGS | 0.65 | ss, −40 °C | 0.1394 | 0.1397 |
 | nfet_03v3_nvt VGS | 0.65 | ff, 85 °C | −0.0329 | −0.0325 |
 
-At swept lengths the tables agree with the direct runs within 0.1 mV. Between swept lengths the native device is within 0.4 mV but for 0.55 µm at ff, 85 °C, 6.9 mV off, inside the limit but with little margin.
+At swept lengths the tables agree with the direct runs within 0.1 mV. Between swept lengths the native device is within 0.4 mV at 0.65 µm, and at 0.55 µm it misses by 30.8 mV at ss, −40 °C and 33.4 mV at ff, 85 °C, past the limit, as the bins above explain.
 
 At one swept point of each device at tt, 27 °C, |VDS| = 0.6 V and L = 0.5 µm, the limit is 2 %.
 
@@ -52,9 +52,9 @@ At one swept point of each device at tt, 27 °C, |VDS| = 0.6 V and L = 0.5 µm, 
 | pfet_01v8_lvt, 0.6 V | 8.501 / 8.501 | 21.30 / 21.30 | 1.372 / 1.372 |
 | nfet_03v3_nvt, 0.1 V | 5.910 / 5.910 | 9.071 / 9.071 | 32.56 / 32.56 |
 
-Between swept points (nfet_01v8_lvt at L = 0.6 µm, VDS = 0.45 V and VGS = 0.555 V, none of them swept), the interpolation gives gm/ID 18.20 S/A against 18.07 (0.7 %, limit 2 %), ID/W 1.322 against 1.354 µA/µm (2.3 %, limit 5 %) and gm/gds 70.8 against 74.3 (4.7 %, limit 10 %). The output conductance bends most between the swept supplies, so sizing that rests on gm/gds should use a swept VDS where it can.
+Between swept points (nfet_01v8_lvt at L = 0.6 µm, VDS = 0.45 V and VGS = 0.555 V, none of them swept), the interpolation gives gm/ID 18.21 S/A against 18.07 (0.8 %, limit 2 %), ID/W 1.325 against 1.354 µA/µm (2.1 %, limit 5 %) and gm/gds 73.9 against 74.3 (0.5 %, limit 10 %). The output conductance bends most between the swept supplies, so sizing that rests on gm/gds should use a swept VDS where it can.
 
-The same suite checks the bin edges against the kit's model file, and that ngspice takes the shorter bin at each edge and the longer one at the next grid length.
+The same suite checks the bin edges against the kit's model file, and that ngspice takes the shorter bin at each edge and the longer one at the next grid length. In the kit's ngspice mode it takes the longer bin at all 8 edges, so that case fails and is listed as a miss.
 
 ## Plots
 

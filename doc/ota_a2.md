@@ -2,7 +2,7 @@
 
 A2 is the last stage of the CR-RC² shaper, the lossy integrator that drives the outputs and 0.4 pF on each. In the chain search's sizing that the flow builds (`design/filter.params`) its stage has R1b = 6.29 kΩ, R2b = 12.6 kΩ and C2b = 3.29 pF, a gain of 2.00, and each output carries 10 more MIM units. The reference calls this stage critical ("Dedicated front-end chip for BeamCal", section "Third stage design is critical"), and the headroom at 1.08 V is tightest here. `bin/narsize size` writes A2's sizes to `design/ota_a2.params` (see the sizing note), and both the schematic (`xschem/ota_a2.spice`) and the layout (`layout/ota_a2.tcl`) are generated from that file.
 
-The design below and the figures from "Layout" to "Figures at the 27 points" are those of the first sizing's A2, which ran its pair at 25 µA and its output stage at 120 µA a side. The chain search's A2 runs its pair at 65 µA and its output stage at 160 µA a side, with 16 Miller units and a 5.73 × 2.0 µm res_xhigh_po_5p73 nulling resistor of 737 Ω, and its figures are in "Figures of A2 at the PVT points" at commit fead7f4 and in "Chain sizing and its signoff run".
+The design below and the figures from "Layout" to "Figures at the 27 points" are those of the first sizing's A2, which ran its pair at 25 µA and its output stage at 120 µA a side. The chain search's A2 runs its pair at 65 µA and its output stage at 160 µA a side, with 16 Miller units and a 5.73 × 2.0 µm res_xhigh_po_5p73 nulling resistor of 737 Ω, and its figures are in "Figures of A2 at the PVT points" at commit 9ccd186 and in "Chain sizing and its signoff run".
 
 We first sized A2 by hand from ngspice operating points, for a stage of R1b = 14.25 kΩ, R2b = 25 kΩ and C2b = 2 pF, with five Miller units a side, in a 107.8 × 122.2 µm cell. The sections "Checks by hand" and "Output noise" keep that A2's figures with the runs that made them. Everything else in this note is narsize's A2.
 

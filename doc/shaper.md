@@ -1,6 +1,6 @@
 # Shaper
 
-The shaper is the CR-RC² filter of the plan's "Signal chain" around A0, A1 and A2, with one bias cell and the VCM divider. `xschem/generate.tcl` types it out from `design/filter.params` and the three amplifiers' params into `xschem/shaper.spice`, so it always holds the filter and the sizes that narsize last wrote. This note describes the circuit and its benches and gives the figures that signoff measured on the schematic at the 27 points. The shaper has no layout yet, so signoff holds only the schematic to the specification's rows (items ROW/schematic).
+The shaper is the CR-RC² filter of the plan's "Signal chain" around A0, A1 and A2, with one bias cell and the VCM divider. `xschem/generate.tcl` types it out from `design/filter.params` and the three amplifiers' params into `xschem/shaper.spice`, so it always holds the filter and the sizes that narsize last wrote. This note describes the circuit and its benches and gives the first sizing's figures on the schematic at the 27 points. The flow's sizing has its figures in "Chain sizing and its signoff run". The shaper has no layout yet, so signoff holds only the schematic to the specification's rows (items ROW/schematic).
 
 ## Circuit
 
@@ -20,14 +20,14 @@ The bias cell takes the 10 µA reference at `ibias` into an NMOS diode, copies i
 
 | port | use |
 |---|---|
-| `inp`, `inn` | differential input, into R1a, at VCM at rest |
+| `inp`, `inn` | differential input, into R1a, at VCM at rest. The rows hold for a low-impedance driver, since the source's resistance adds to R1a and lowers the gain by its share. |
 | `outp`, `outn` | differential output, at VCM at rest |
 | `ibias` | 10 µA reference current, sunk by the bias cell's diode |
 | `vdd`, `vss` | supply, 1.2 V nominal |
 
 ## Benches
 
-Every shaper bench is a signoff command bench that passes `$SIGNOFF_NETLIST` through the resistor model, so every res_xhigh_po body, the amplifiers' nulling and sensing resistors and the divider included, carries its thermal noise and its card's drift at the point's temperature. The bench feeds the shaper from an ideal supply and an ideal 10 µA reference, and loads each output with 0.4 pF.
+Every shaper bench is a signoff command bench that passes `$SIGNOFF_NETLIST` through the resistor model, so every res_xhigh_po body, the amplifiers' nulling and sensing resistors and the divider included, carries its thermal noise and its card's drift at the point's temperature. The bench feeds the shaper from an ideal supply and an ideal 10 µA reference, and loads each output with 0.4 pF. Every ngspice run that narsize starts carries the kit's ngspice start-up lines, which set the compatibility mode that the kit's models are written for. Runs that this note names before commit cf8fb66 went without them.
 
 | bench | stimulus | figures |
 |---|---|---|
@@ -79,9 +79,9 @@ In the signoff run at commit 3950028 the first sizing came back within 1.74 mV o
 
 We ran the chain start with the clamp through `signoff run` once outside CI, with the design folder of commit 5451291 and the start-up groups added to each amplifier. At commit 3950028 the step bench refused two points. At tt, 27 °C, 1.32 V the transient's own operating point put `outp` at 2.1 V, the solver's, and at tt, −40 °C, 1.32 V the only difference was the detector's node, which the benches no longer hold to the power-up state. At commit 524213b, with the transient way, the supply-current bound and the `.nodeset` on the driven nets, the step, noise and supply benches found their operating point at all 27 points. The step bench took the transient way at tt, 27 °C, 1.32 V, tt, −40 °C, 1.32 V and ss, −40 °C, 1.32 V, and every accepted operating point drew within −0.63 to +0.48 % of its power-up's supply current. The kick row held within 5.68 mV and `shaper_one_state` at 0 at the 27 points. The noise came to 281.1 to 369.0 µVrms, over 350 µVrms at 9 points, and the peak time to 94.6 to 150.4 ns, outside 90 to 125 ns at 5.
 
-## Figures at the 27 points
+## Figures of the first sizing
 
-The figures below come from `signoff run signoff/frontend.toml` at commit ebb8cae, on the shaper's schematic with the kit's models at nominal passives. "Figures of the shaper at the PVT points" gives every point.
+The figures below come from `signoff run signoff/frontend.toml` at commit ebb8cae, on the first sizing's schematic with the kit's models at nominal passives. On the flow's sizing the schematic meets the peak time, peak, noise and residual rows and misses the supply row at ff, 85 °C, 1.32 V ("Chain sizing and its signoff run"), and "Figures of the shaper at the PVT points" gives its every point.
 
 | row | limit | least | greatest | points outside | worst point |
 |---|---|---|---|---|---|
@@ -117,8 +117,6 @@ Our noise at 85 °C is the review's figure with the amplifiers' resistor bodies,
 - The residual exceeds 1 % only at −40 °C and 1.08 or 1.2 V, where the time constants are longest.
 - The noise rises with temperature, from 328 µVrms at ss, −40 °C to 434 µVrms at ff, 85 °C. The filter's resistors alone give 216 and 236 µVrms at 27 and 85 °C, so the amplifiers and their resistor bodies add about 355 µVrms at tt, 85 °C, 1.2 V against the 253 µVrms that the budget leaves them.
 - At ss, −40 °C, 1.08 V the node nearest a rail during the step is A0's cascode bias `xa0.pc`, 29 mV over vss. It sits at 110 mV at rest, so the cascode bias of A0 has little room at the slow, cold corner even before the step.
-
-This issue measures and does not resize. The chain sizing closes these rows, and until then each row's schematic item is listed in `signoff/pending` with its worst figure.
 
 ## Checks of the benches
 
