@@ -132,5 +132,5 @@ Findings on the project's runs
      - narsize's run folders dropped the kit's ngspice mode, so multi-finger devices carried 3 % less current and the supply row read as met.
      - Every run folder carries the kit's start-up lines (tcltest ``spice-kit-mode-fingers``).
    * - driver and passives
-     - The rows hold only from a low-impedance driver, and the kit's res and cap corners against the transistors take the peak time and residual past their rows.
+     - The rows hold only from a low-impedance driver, and the kit's res and cap corners against the transistors push peak time and residual past their rows.
      - The ports table in "Shaper" and the pending row ``narsize:crossings``.
