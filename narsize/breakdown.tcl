@@ -342,13 +342,7 @@ proc ::narsize::breakdown::bench_point {settings cells stages} {
 # RUN
 # The header of a point, the kit's combined models at its corner with signoff's options
 proc ::narsize::breakdown::header {process vdd temp} {
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "breakdown: PDK_ROOT is not set"
-    }
-    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file isfile $library]} {
-        error "breakdown: no library $library"
-    }
+    set library [narsize::spice::library]
     return [join [list "* $process temp=$temp vdd=$vdd" ".lib $library $process" ".option seed=1 rshunt=1e12 itl1=500" \
         ".temp $temp" ".param vdd=$vdd"] \n]
 }

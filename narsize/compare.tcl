@@ -324,19 +324,6 @@ proc ::narsize::compare::parse {log folder} {
 }
 
 # RUN
-# The kit's combined models.
-proc ::narsize::compare::library {} {
-    global env
-    if {![info exists env(PDK_ROOT)]} {
-        error "compare: PDK_ROOT is not set"
-    }
-    set path [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file exists $path]} {
-        error "compare: the kit has no $path"
-    }
-    return $path
-}
-
 # Runs each deck of DECKS, a list of folder and deck text, in its own folder through narsize::spice,
 # JOBS at once. Gives a dict from folder to its figures, or to the error of its run.
 proc ::narsize::compare::run {decks jobs} {
@@ -521,7 +508,7 @@ proc ::narsize::compare::sizer {} {
 # amplifier in SUBCIRCUITS. Gives the tables, one an amplifier and point, the errors of the runs that
 # failed, and the figures of the others by {amplifier point}.
 proc ::narsize::compare::sweep {folder jobs amplifiers points subcircuits network predictor target_paths {order cr-rc-rc}} {
-    set library [library]
+    set library [narsize::spice::library]
     set decks {}
     set jobs_of [dict create]
     set predicted [dict create]

@@ -297,21 +297,9 @@ proc ::narsize::lut::selection {names corner_list temp_list} {
     return [list $names $corner_list $temp_list]
 }
 
-proc ::narsize::lut::library {} {
-    global env
-    if {![info exists env(PDK_ROOT)]} {
-        error "lut: PDK_ROOT is not set"
-    }
-    set path [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file exists $path]} {
-        error "lut: no combined models at $path"
-    }
-    return $path
-}
-
 # One single-threaded ngspice a deck, in its own folder under FOLDER/runs, as many at once as JOBS.
 proc ::narsize::lut::run {folder jobs names corner_list temp_list} {
-    set library [library]
+    set library [narsize::spice::library]
     set runs {}
     foreach name $names {
         foreach corner $corner_list {

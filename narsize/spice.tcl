@@ -53,17 +53,28 @@ proc ::narsize::spice::check {folder} {
     return [dict get $texts run.log]
 }
 
+# KIT
+# The path of one of the kit's files, named WHAT in its errors, under sky130A in PDK_ROOT.
+proc ::narsize::spice::kit_file {what args} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "ngspice: PDK_ROOT is not set, so the kit's $what cannot be read"
+    }
+    set path [file join $::env(PDK_ROOT) sky130A {*}$args]
+    if {![file isfile $path]} {
+        error "ngspice: the kit has no $what $path"
+    }
+    return $path
+}
+
+proc ::narsize::spice::library {} {
+    kit_file "combined models" libs.tech combined sky130.lib.spice
+}
+
 # ngspice reads a run folder's .spiceinit in place of the kit's start-up file, which sets the
 # compatibility mode that the kit's models are written for. Without it a device of nf fingers
 # carries about 3 % less current than its fingers do, so each run folder carries the kit's lines.
 proc ::narsize::spice::kit_init {} {
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "ngspice: PDK_ROOT is not set, so the kit's start-up file cannot be read"
-    }
-    set path [file join $::env(PDK_ROOT) sky130A libs.tech ngspice spinit]
-    if {![file exists $path]} {
-        error "ngspice: the kit has no start-up file $path"
-    }
+    set path [kit_file "start-up file" libs.tech ngspice spinit]
     set text [narsize::text::contents $path]
     if {![regexp -line {^\s*set\s+ngbehavior\s*=} $text]} {
         error "ngspice: the kit's start-up file $path sets no ngbehavior"
